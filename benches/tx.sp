@@ -1,0 +1,52 @@
+regcpa tx: calibration from power-up, then the carrier into 50 ohm
+.include ../spice/regcpa.spice
+
+* supplies ramp together; vddpa is tied to vdd on the board but sourced apart to measure the pair
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+vsupplypa vddpa 0 pwl(0 0 0.1u {vdd})
+
+* bandgap from 1 kohm
+vbandgap bandgap 0 pwl(0 0 0.1u 0.6)
+rbandgap bandgap vbg 1k
+
+* calibration start
+vreset reset 0 pwl(0 0 1u 0 1.001u {vdd})
+rreset reset cal_rst_n 1k
+
+* carrier from 3.4 us, 200 mV peak each side from 50 ohm
+vcarrierp carrierp 0 sin(0 0.2 403.5meg 3.4u 0 0)
+vcarriern carriern 0 sin(0 0.2 403.5meg 3.4u 0 180)
+rcarrierp carrierp rfinp 50
+rcarriern carriern rfinn 50
+
+xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n cal_done ant regcpa
+rantenna ant 0 50
+cdone cal_done 0 100f
+
+.save v(ant) v(vdd) v(vddpa) i(vsupply) i(vsupplypa) v(cal_done) v(xdut.phi1) v(xdut.vhold)
+.save v(xdut.drainp) v(xdut.drainn) v(xdut.xcore.midp) v(xdut.xcore.midn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
+
+.control
+tran 10p 3.55u 0 25p
+meas tran vhold_v find v(xdut.vhold) at=3.4u
+wrdata tx_cal.dat v(xdut.phi1) v(cal_done) v(vdd)
+
+* only the last 100 ns go to the spectrum file
+let first = length(time) - mean(time ge 3.45e-6) * length(time)
+let last = length(time) - 1
+let w_ant = v(ant)[first, last]
+let w_vddpa = v(vddpa)[first, last]
+let w_i_vddpa = i(vsupplypa)[first, last]
+let w_vdd = v(vdd)[first, last]
+let w_i_vdd = i(vsupply)[first, last]
+let w_drainp = v(xdut.drainp)[first, last]
+let w_drainn = v(xdut.drainn)[first, last]
+let w_midp = v(xdut.xcore.midp)[first, last]
+let w_midn = v(xdut.xcore.midn)[first, last]
+let w_gatep = v(xdut.xcore.gatep)[first, last]
+let w_gaten = v(xdut.xcore.gaten)[first, last]
+let w_time = time[first, last]
+setscale w_time
+wrdata tx_rf.dat w_ant w_vddpa w_i_vddpa w_vdd w_i_vdd w_drainp w_drainn w_midp w_midn w_gatep w_gaten
+.endc
+.end

@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Output power of pa_core and pa_network against gate bias and supply at three corners."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+from regcpa import measure, wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+
+CARRIER_HZ = 403.5e6
+PERIOD = 1 / CARRIER_HZ
+PERIODS = 16
+SETTLE = 120e-9
+SAMPLES_PER_PERIOD = 64
+LOAD_OHM = 50.0
+TARGET_DBM = -12.0
+
+CORNERS = {
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27},
+    "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": -20},
+    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 85},
+}
+
+PROBES = [
+    "ant", "drainp", "drainn", "xcore.midp", "xcore.midn",
+    "xcore.gatep", "xcore.gaten", "vdd",
+]
+
+
+def deck_text(corner, vddpa, biases, folder):
+    spec = CORNERS[corner]
+    tstop = SETTLE + PERIODS * PERIOD
+    lines = [
+        f"pa_map {corner} vddpa={vddpa}",
+        f".lib {MODELS}/cornerMOSlv.lib {spec['mos']}",
+        f".lib {MODELS}/cornerRES.lib {spec['res']}",
+        f".lib {MODELS}/cornerCAP.lib {spec['cap']}",
+        f".include {ROOT}/build/xschem/pa_core.spice",
+        f".include {ROOT}/spice/pa_network.spice",
+        f".temp {spec['temp']}",
+        f".param vbias={biases[0]}",
+        ".option method=gear reltol=1e-4",
+        "",
+        "* supplies, tied on the board",
+        f"vpa vddpa 0 {vddpa}",
+        f"vdd vdd 0 {vddpa}",
+        "",
+        "* carrier from 50 ohm",
+        f"vrfp srcp 0 sin(0 0.2 {CARRIER_HZ:g} 0 0 0)",
+        f"vrfn srcn 0 sin(0 0.2 {CARRIER_HZ:g} 0 0 180)",
+        "rsrcp srcp rfinp 50",
+        "rsrcn srcn rfinn 50",
+        "",
+        "* gate bias",
+        "vbs vbsrc 0 {vbias}",
+        "rbs vbsrc vbias 1k",
+        "",
+        "xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 pa_core",
+        "xnet drainp drainn tapp tapn ant vddpa 0 pa_network",
+        f"rant ant 0 {LOAD_OHM:g}",
+        "",
+        "* top-level wire loads",
+        "Xcwire_dp drainp 0 cparasitic c=30f",
+        "Xcwire_dn drainn 0 cparasitic c=30f",
+        "Xcwire_tp tapp 0 cparasitic c=30f",
+        "Xcwire_tn tapn 0 cparasitic c=30f",
+        "",
+        ".save " + " ".join(f"v({name})" for name in PROBES) + " i(vpa) i(vdd)",
+        "",
+        ".control",
+    ]
+    for index, bias in enumerate(biases):
+        out = folder / f"{corner}_{vddpa:.2f}_{index}.txt"
+        lines += [
+            f"alterparam vbias={bias}",
+            "reset",
+            f"tran {PERIOD / SAMPLES_PER_PERIOD:.4e} {tstop:.6e} 0 {PERIOD / 100:.4e}",
+            "wrdata " + str(out) + " " + " ".join(f"v({name})" for name in PROBES) + " i(vpa) i(vdd)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spiceinit(folder):
+    text = ["set num_threads=1"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        text.append(f"osdi '{OSDI / name}'")
+    (folder / ".spiceinit").write_text("\n".join(text) + "\n")
+
+
+def measure_point(path, vddpa):
+    names = [name.replace(".", "_") for name in PROBES] + ["i_vpa", "i_vdd"]
+    waves = wrdata.read(path, names)
+    time = waves["ant"][0]
+    start = time[-1] - PERIODS * PERIOD
+    if start < SETTLE * 0.9:
+        raise wrdata.MeasureError(f"{path}: run ended early")
+    stop = start + PERIODS * PERIOD
+    first, second, third = measure.harmonics(*waves["ant"], CARRIER_HZ, start, PERIODS)
+    pout = first**2 / (2 * LOAD_OHM)
+    pair = measure.mean_power(*waves["vdd"], waves["i_vpa"][1], start, stop)
+    drive = measure.mean_power(*waves["vdd"], waves["i_vdd"][1], start, stop)
+
+    stress = {}
+    for side in "pn":
+        drain, middle, gate = waves["drain" + side], waves["xcore_mid" + side], waves["xcore_gate" + side]
+        zero = (time, 0 * time)
+        for name, (a, b) in {"upper_ds": (drain, middle), "upper_gd": (drain, waves["vdd"]), "upper_gs": (waves["vdd"], middle),
+                             "lower_ds": (middle, zero), "lower_gd": (middle, gate), "lower_gs": (gate, zero)}.items():
+            stress[name + "_" + side] = measure.peak_difference(*a, *b, start, stop)
+    peak = max(measure.peak_difference(*waves["drain" + side], time, 0 * time, start, stop) for side in "pn")
+    return {
+        "pout_dbm": measure.power_dbm(first, LOAD_OHM),
+        "eff_pct": measure.drain_efficiency_pct(pout, pair),
+        "h2_dbc": measure.dbc(second, first),
+        "h3_dbc": measure.dbc(third, first),
+        "pair_ua": 1e6 * pair / vddpa,
+        "drive_ua": 1e6 * drive / vddpa,
+        "vmax": measure.worst(stress)[1],
+        "drain_peak": peak,
+    }
+
+
+def run_point(corner, vddpa, biases, folder):
+    deck = folder / f"{corner}_{vddpa:.2f}.sp"
+    deck.write_text(deck_text(corner, vddpa, biases, folder))
+    log = folder / f"{corner}_{vddpa:.2f}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    rows = []
+    for index, bias in enumerate(biases):
+        rows.append((corner, vddpa, bias, measure_point(folder / f"{corner}_{vddpa:.2f}_{index}.txt", vddpa)))
+    return rows
+
+
+def slope_near_target(points):
+    """Bias and slope (dB/mV) where the power crosses the target, from the bracketing pair."""
+    points = sorted(points)
+    for (v0, p0), (v1, p1) in zip(points, points[1:]):
+        if (p0 - TARGET_DBM) * (p1 - TARGET_DBM) <= 0 and p1 != p0:
+            bias = v0 + (TARGET_DBM - p0) * (v1 - v0) / (p1 - p0)
+            return bias, (p1 - p0) / ((v1 - v0) * 1e3)
+    return None, None
+
+
+def table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
+    lines += ["  ".join(str(item).ljust(w) for item, w in zip(row, widths)) for row in rows]
+    lines.append(rule)
+    return lines
+
+
+def write_report(path, results):
+    lines = [
+        "Output power against gate bias",
+        "==============================",
+        "",
+        "pa_core with pa_network into 50 ohm, schematic, 30 fF wire load at each drain and tap, "
+        "vdd tied to vddpa, carrier 403.5 MHz at 200 mV peak each side from 50 ohm. "
+        f"Figures are taken over {PERIODS} carrier periods after {SETTLE * 1e9:.0f} ns. "
+        "Efficiency is the antenna power over the DC power drawn from vddpa. vmax is the "
+        "largest gate-source, gate-drain or drain-source voltage of the four output devices, "
+        "and the drain peak is taken against vss.",
+        "",
+    ]
+    rows = []
+    for corner, vddpa, bias, m in results:
+        rows.append((corner, f"{vddpa:.2f}", f"{bias:.3f}", f"{m['pout_dbm']:.2f}", f"{m['eff_pct']:.1f}",
+                     f"{m['h2_dbc']:.1f}", f"{m['h3_dbc']:.1f}", f"{m['pair_ua']:.0f}",
+                     f"{m['drive_ua']:.0f}", f"{m['drain_peak']:.2f}", f"{m['vmax']:.2f}"))
+    lines += table(["corner", "vddpa (V)", "vbias (V)", "pout (dBm)", "eff (%)", "h2 (dBc)", "h3 (dBc)",
+                    "vddpa (uA)", "vdd (uA)", "drain peak (V)", "vmax (V)"], rows)
+    lines += ["", "Bias for -12 dBm", "----------------", "",
+              "The slope is taken between the two bias points that bracket -12 dBm.", ""]
+    rows = []
+    for corner in dict.fromkeys(r[0] for r in results):
+        for vddpa in dict.fromkeys(r[1] for r in results if r[0] == corner):
+            points = [(r[2], r[3]["pout_dbm"]) for r in results if r[0] == corner and r[1] == vddpa]
+            bias, slope = slope_near_target(points)
+            if bias is None:
+                rows.append((corner, f"{vddpa:.2f}", "not reached", "", f"{max(p for _, p in points):.2f}"))
+            else:
+                rows.append((corner, f"{vddpa:.2f}", f"{bias:.3f}", f"{slope:.4f}",
+                             f"{max(p for _, p in points):.2f}"))
+    lines += table(["corner", "vddpa (V)", "vbias (V)", "dP/dVbias (dB/mV)", "highest pout (dBm)"], rows)
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def values(text):
+    if ":" in text:
+        start, stop, step = (float(x) for x in text.split(":"))
+        count = int(round((stop - start) / step)) + 1
+        return [round(start + k * step, 6) for k in range(count)]
+    return [float(x) for x in text.split(",")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("workdir", help="folder for scratch decks, logs and waveforms")
+    parser.add_argument("output", help="reStructuredText table to write")
+    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--vddpa", default="1.08,1.2,1.32")
+    parser.add_argument("--vbias", default="0.15:0.6:0.05", help="start:stop:step or a list")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    folder = pathlib.Path(args.workdir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    corners = args.corners.split(",")
+    for corner in corners:
+        if corner not in CORNERS:
+            parser.error(f"unknown corner {corner}")
+    biases = values(args.vbias)
+    if not biases or len(biases) > 40:
+        parser.error("between 1 and 40 bias points")
+    supplies = values(args.vddpa)
+
+    jobs = [(corner, vddpa) for corner in corners for vddpa in supplies]
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+        futures = [pool.submit(run_point, corner, vddpa, biases, folder) for corner, vddpa in jobs]
+        for future in futures:
+            results += future.result()
+    write_report(args.output, results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+import numpy as np
+import pytest
+
+from conftest import write_wrdata
+from regcpa import post
+from regcpa.wrdata import MeasureError
+
+F0 = post.CARRIER_HZ
+VDD = 1.2
+
+
+def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8):
+    time = np.arange(0, 3.55e-6, 1e-9)
+    period = 40e-9
+    phase = ((time - 1.2e-6) / period) % 1
+    phi1 = np.where((time > 1.2e-6) & (time < 1.2e-6 + pulses * period) & (phase < 0.45), VDD, 0.0)
+    done = np.where(time > done_at, VDD, 0.0)
+    write_wrdata(folder / "tx_cal.dat", time, phi1, done, np.full_like(time, VDD))
+
+    time = np.arange(3.45e-6, 3.55e-6, 10e-12)
+    carrier = np.sin(2 * np.pi * F0 * time)
+    ant = amplitude * carrier + amplitude / 100 * np.sin(4 * np.pi * F0 * time)
+    pair_current = -150e-6 * np.ones_like(time)
+    core_current = -200e-6 * np.ones_like(time)
+    drainp = VDD + swing * carrier
+    drainn = VDD - swing * carrier
+    midp, midn = 0.5 + 0.4 * carrier, 0.5 - 0.4 * carrier
+    gatep, gaten = 0.3 + 0.5 * carrier, 0.3 - 0.5 * carrier
+    supply = np.full_like(time, VDD)
+    write_wrdata(folder / "tx_rf.dat", time, ant, supply, pair_current, supply, core_current,
+                 drainp, drainn, midp, midn, gatep, gaten)
+
+
+def test_tx_figures_of_a_known_waveform(tmp_path):
+    write_tx(tmp_path)
+    figures = post.tx(tmp_path)
+    assert figures["charge_pulses"] == 16
+    assert figures["pout_dbm"] == pytest.approx(-12.0, abs=0.01)
+    assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["drain_eff_pct"] == pytest.approx(63.04e-6 / 180e-6 * 100, rel=5e-3)
+    assert figures["supply_mw"] == pytest.approx(0.42, rel=1e-3)
+    assert figures["upper_ds_v"] == pytest.approx(1.1, abs=0.01)
+    assert figures["lower_ds_v"] == pytest.approx(0.9, abs=0.01)
+    assert figures["upper_gd_v"] == pytest.approx(0.8, abs=0.01)
+    assert figures["lower_gd_v"] == pytest.approx(0.2 + 0.1, abs=0.01)
+    assert figures["upper_gs_v"] == pytest.approx(1.1, abs=0.01)
+    assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
+    assert figures["drain_bulk_p_v"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_tx_counts_fifteen_pulses(tmp_path):
+    write_tx(tmp_path, pulses=15)
+    assert post.tx(tmp_path)["charge_pulses"] == 15
+
+
+def test_tx_fails_when_cal_done_rises_late(tmp_path):
+    write_tx(tmp_path, done_at=3.45e-6)
+    with pytest.raises(MeasureError, match="cal_done is low"):
+        post.tx(tmp_path)
+
+
+def test_tx_fails_without_its_files(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        post.tx(tmp_path)
+
+
+def test_tx_main_exits_nonzero_on_a_garbled_file(tmp_path, capsys):
+    write_tx(tmp_path)
+    (tmp_path / "tx_rf.dat").write_text("0 1 2\nnot numbers\n")
+    assert post.main(["tx", str(tmp_path)]) == 1
+    assert "tx post" in capsys.readouterr().err
+
+
+def write_hold(folder, slope=-10.0, second=0.40):
+    time = np.arange(0, 36e-6, 10e-9)
+    vhold = np.where(time < 3e-6, 0.0, 0.40 + slope * (time - 3e-6))
+    vhold = np.where(time > 30e-6, second, vhold)
+    done = np.where(((time > 3e-6) & (time < 28.5e-6)) | (time > 32e-6), VDD, 0.0)
+    write_wrdata(folder / "hold.dat", time, vhold, done, np.full_like(time, VDD))
+
+
+def test_hold_droop_and_recalibration(tmp_path):
+    write_hold(tmp_path, slope=-10.0, second=0.41)
+    figures = post.hold(tmp_path)
+    assert figures["droop_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["recal_diff_mv"] == pytest.approx(10 + 10.0 * 5.4e-6 * 1e3, rel=1e-3)
+
+
+def test_hold_droop_upward_is_a_magnitude(tmp_path):
+    write_hold(tmp_path, slope=+10.0)
+    assert post.hold(tmp_path)["droop_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_hold_fails_without_second_calibration(tmp_path):
+    time = np.arange(0, 36e-6, 10e-9)
+    write_wrdata(tmp_path / "hold.dat", time, np.full_like(time, 0.4), np.where(time > 3e-6, VDD, 0.0), np.full_like(time, VDD))
+    with pytest.raises(MeasureError, match="second calibration"):
+        post.hold(tmp_path)
+
+
+def test_startup_takes_the_slowest_node(tmp_path):
+    time = np.linspace(0, 4e-6, 4001)
+    after = np.maximum(time - 0.1e-6, 0)
+    fast = 0.6 * (1 - np.exp(-after / 0.05e-6))
+    slow = 0.8 * (1 - np.exp(-after / 0.2e-6))
+    write_wrdata(tmp_path / "startup.dat", time, fast, slow, fast)
+    figures = post.startup(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.2 * np.log(100), rel=2e-2)
+    write_wrdata(tmp_path / "startup.dat", time, slow, fast, fast)
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(0.2 * np.log(100), rel=2e-2)
+
+
+def test_startup_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        post.startup(tmp_path)

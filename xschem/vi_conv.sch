@@ -1,0 +1,90 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=vbg}
+C {ipin.sym} -400 50 0 0 {name=p2 lab=vi_en}
+C {opin.sym} -400 100 0 0 {name=p3 lab=iout}
+C {opin.sym} -400 150 0 0 {name=p4 lab=amp}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=gate}
+C {iopin.sym} -400 250 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 300 0 0 {name=p7 lab=vss}
+T {enable} -100 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l9 sig_type=std_logic lab=vi_en}
+C {lab_pin.sym} 20 -270 0 1 {name=l10 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 -300 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -150 0 1 {name=l12 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 -120 0 0 {name=l13 sig_type=std_logic lab=vi_en}
+C {lab_pin.sym} 20 -90 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -120 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {reference divider} -100 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 70 0 0 {name=l16 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 0 130 0 0 {name=l17 sig_type=std_logic lab=divider}
+T {three 103 kohm units draw 2 ua from vbg} 90 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 190 0 0 {name=l18 sig_type=std_logic lab=divider}
+C {lab_pin.sym} 0 250 0 0 {name=l19 sig_type=std_logic lab=vref}
+C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R3 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 310 0 0 {name=l20 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 0 370 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {the divider stays on vbg while disabled because a switch in} -100 420 0 0 0.2 0.2 {}
+T {its bottom leg would add its own resistance to the ratio} -100 445 0 0 0.2 0.2 {}
+T {regulation loop} 500 -460 0 0 0.2 0.2 {}
+T {amp and gate are joined one level up so the loop can be probed} 500 -420 0 0 0.2 0.2 {}
+C {opamp.sym} 600 -200 0 0 {name=x1}
+C {lab_pin.sym} 520 -240 0 0 {name=l22 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 520 -220 0 0 {name=l23 sig_type=std_logic lab=feedback}
+C {lab_pin.sym} 520 -180 0 0 {name=l24 sig_type=std_logic lab=vi_en}
+C {lab_pin.sym} 520 -160 0 0 {name=l25 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 680 -200 0 1 {name=l26 sig_type=std_logic lab=amp}
+C {lab_pin.sym} 600 -280 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 -120 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M3 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l29 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 580 100 0 0 {name=l30 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 620 130 0 1 {name=l31 sig_type=std_logic lab=feedback}
+C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {wide so the gate stays low at ss} 660 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=1e-6 l=354e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=feedback}
+C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {rv near 91 kohm for 2.2 ua, so iout is 8.9 ua} 710 290 0 0 0.2 0.2 {}
+T {output mirror} 1100 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -300 0 0 {name=l36 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1220 -270 0 1 {name=l37 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1220 -300 0 1 {name=l38 sig_type=std_logic lab=vdd}
+T {diode and four output units} 1260 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -150 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -120 0 0 {name=l40 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1220 -90 0 1 {name=l41 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1220 -120 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 60 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 60 0 0 {name=l44 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1220 90 0 1 {name=l45 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1220 60 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 240 0 0 {name=l48 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1220 270 0 1 {name=l49 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1220 240 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 420 0 0 {name=M8 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 390 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 420 0 0 {name=l52 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1220 450 0 1 {name=l53 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 1220 420 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -300 0 0 {name=l56 sig_type=std_logic lab=vi_en}
+C {lab_pin.sym} 1620 -270 0 1 {name=l57 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1620 -300 0 1 {name=l58 sig_type=std_logic lab=vdd}
+T {turns iout firmly off} 1660 -310 0 0 0.2 0.2 {}
