@@ -36,4 +36,39 @@ The first current-injection term of the driver loop bench had the wrong sign. Th
 Reference over its power budget
 -------------------------------
 
-The first converter (mirror ratio 3, 2.5 uA reference branch, 5.8 uA in the opamp) drew 19 uW at tt and about 25 uW at ff. The ratio went to 4 and the opamp bias resistor from 1200 um to 1600 um, which gives 16.6 uW at tt. ff still draws 21.7 uW against the 20 uW budget of the plan.
+The first converter (mirror ratio 3, 2.5 uA reference branch, 5.8 uA in the opamp) drew 19 uW at tt and about 25 uW at ff. The ratio went to 4 and the opamp bias resistor from 1200 um to 1600 um, which gives 16.6 uW at tt. ff still drew 21.7 uW against the 20 uW budget of the plan. Rv was later cut to raise Iref (next entry), which adds about 1.7 uA more, so the budget is missed further at ff. The converter draws current only during calibration, so the transmitting supply power does not see it.
+
+Calibrated bias short of the operating point
+--------------------------------------------
+
+With Iref at 7.5 uA the whole circuit held 0.249 V at tt, while the output pair needs 0.294 V for -12 dBm. Rv was cut from 108 kohm to 91 kohm (Iref 8.9 uA), which holds 0.294 V and gives -12.00 dBm at tt. Iref was chosen over a slower ring to keep the ring period in the middle of its window.
+
+Sequencer saw two edges per clock edge
+--------------------------------------
+
+The first whole-circuit run counted 8 phi1 pulses and reached DONE after half the planned time. The adc_bridge passes an unknown while an input lies between its thresholds, and Verilog takes 0 to x and x to 1 as two rising edges. The co-simulation wrapper now takes an input as high only when it is a known 1.
+
+A charge pulse during the supply ramp
+-------------------------------------
+
+The second whole-circuit run counted 17 pulses, one of them at 0.08 us while the supply was still ramping. The RTL's flops clear on the falling edge of cal_rst_n, but the pin is low from time zero, so nothing cleared them until the first ring edge, and charge_en came out of the bridge undefined. The silicon's reset is level-sensitive, so the wrapper's copy of cal_rst_n starts high and follows the pin 1 ns into the run, which resets the sequencer before the ring starts.
+
+Non-overlap gap too short
+-------------------------
+
+With 0.13 um delay inverters in noc_gen the gap was 0.17 ns at tt and 0.11 ns at ff, -20 C, below the 0.3 ns minimum. The feedback inverters were lengthened to 0.7 um, which gives 0.41 ns to 0.87 ns.
+
+Hold switch starved at ss, 85 C
+-------------------------------
+
+At 0.5 um the hold switch, with Vgs near 0.68 V and 0.4 V of source bias, barely carried 7.5 uA. The far side rose 0.5 V above vhold and the mirror output reached 0.88 V at a 1.08 V supply. The switch was widened to 1 um (57 mV of drop, 18 pA of leakage at ff, 85 C) and the steering gates to 2 um and 1 um.
+
+Dump level below the charge node
+--------------------------------
+
+With a 26 kohm dump resistor the dump node sat at 0.19 V, below the charge node late in COUNT at ss, so the mirror output stepped at every phi2. The resistor went to 39 kohm (0.29 V at tt).
+
+Ring map failed to converge at ss, 1.32 V, -20 C
+------------------------------------------------
+
+The operating point stopped with 'timestep too small' after gmin and source stepping. The ring-map decks now ramp the supply from 0 V, as the benches do.

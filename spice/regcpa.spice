@@ -22,6 +22,7 @@ xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd vss integrator
 xseq clk cal_rst_n ring_en vi_en int_rst charge_en hold cal_done vdd vss cal_sequencer
 
 * estimated wire loads between the leaves
+* the drain and tap loads stand for the wiring out to the network, so they stay once pa_core is drawn
 xcwire_drainp drainp vss cparasitic c=30f
 xcwire_drainn drainn vss cparasitic c=30f
 xcwire_tapp tapp vss cparasitic c=30f
