@@ -22,6 +22,8 @@ ff       1.20        0.277        0.048
 ff       1.32        0.239        0.055
 =======  ==========  ===========  ==================
 
+.. image:: map/pout_vs_bias.png
+
 With the planned load of about 14 kohm across the drains, the pair is current-limited at -12 dBm at every corner. Drain-voltage saturation lies 3 dB to 6 dB higher (the highest power at 0.6 V of bias is -9.4 dBm at ss and 1.08 V, and -6.6 dBm at ff and 1.32 V). The slope of 0.04 dB/mV to 0.06 dB/mV is the current-limited region, five times the 0.01 dB/mV that the spread budget gives to the rppd term.
 
 A load of about 28 kohm puts -12 dBm at the edge of saturation, with slopes of 0.005 dB/mV to 0.02 dB/mV at 1.08 V and 1.2 V. It was tried in a scratch run while designing, which was not kept. That load left the slope at 1.32 V near 0.035 dB/mV, limited the saturated power at ss and 1.08 V to -11.95 dBm with no margin, raised h3 at ss to between -17 dBc and -27 dBc, and drove the device voltages to 1.6 V to 1.8 V. The 14 kohm load was kept, and the bias was set to 0.294 V at tt, which the whole circuit holds (-12.00 dBm, 38 % drain efficiency in the tx bench at tt).

@@ -165,6 +165,13 @@ def table(header, rows):
     return lines
 
 
+def write_csv(path, results):
+    names = ["pout_dbm", "eff_pct", "h2_dbc", "h3_dbc", "pair_ua", "drive_ua", "vmax", "drain_peak"]
+    lines = [",".join(["corner", "vddpa", "vbias"] + names)]
+    lines += [",".join([corner, f"{vddpa:g}", f"{bias:g}"] + [f"{m[name]:.6g}" for name in names]) for corner, vddpa, bias, m in results]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write_report(path, results):
     lines = [
         "Output power against gate bias",
@@ -238,6 +245,7 @@ def main(argv=None):
         for future in futures:
             results += future.result()
     write_report(args.output, results)
+    write_csv(pathlib.Path(args.output).with_suffix(".csv"), results)
     return 0
 
 
