@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic simulations unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and its fix. All figures are schematic. Those of the whole circuit come from the tx bench at tt run by ``signoff sim``, and the others from block decks run while designing, which are not kept.
 
 Sequencer held the sixteenth pulse short
 ----------------------------------------

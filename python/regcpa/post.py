@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .wrdata import MeasureError, read
 
@@ -75,8 +77,8 @@ def hold(folder, fit_start=8.4e-6, fit_stop=28.4e-6, second_at=33e-6):
     if measure.low_during(*waves["cal_done"], vdd / 2, second_at, time[-1]) is not None:
         raise MeasureError(f"the second calibration had not finished by {second_at * 1e6:g} us")
 
-    first = float(measure.np.interp(fit_start, time, vhold))
-    again = float(measure.np.interp(second_at, time, vhold))
+    first = float(np.interp(fit_start, time, vhold))
+    again = float(np.interp(second_at, time, vhold))
     return {
         "droop_mv": measure.droop_mv(time, vhold, fit_start, fit_stop),
         "vhold_v": first,
