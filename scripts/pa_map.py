@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 from regcpa import measure, wrdata
+from regcpa.rst import simple_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -156,15 +157,6 @@ def slope_near_target(points):
     return None, None
 
 
-def table(header, rows):
-    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
-    lines += ["  ".join(str(item).ljust(w) for item, w in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return lines
-
-
 def write_csv(path, results):
     names = ["pout_dbm", "eff_pct", "h2_dbc", "h3_dbc", "pair_ua", "drive_ua", "vmax", "drain_peak"]
     lines = [",".join(["corner", "vddpa", "vbias"] + names)]
@@ -190,7 +182,7 @@ def write_report(path, results):
         rows.append((corner, f"{vddpa:.2f}", f"{bias:.3f}", f"{m['pout_dbm']:.2f}", f"{m['eff_pct']:.1f}",
                      f"{m['h2_dbc']:.1f}", f"{m['h3_dbc']:.1f}", f"{m['pair_ua']:.0f}",
                      f"{m['drive_ua']:.0f}", f"{m['drain_peak']:.2f}", f"{m['vmax']:.2f}"))
-    lines += table(["corner", "vddpa (V)", "vbias (V)", "pout (dBm)", "eff (%)", "h2 (dBc)", "h3 (dBc)",
+    lines += simple_table(["corner", "vddpa (V)", "vbias (V)", "pout (dBm)", "eff (%)", "h2 (dBc)", "h3 (dBc)",
                     "vddpa (uA)", "vdd (uA)", "drain peak (V)", "vmax (V)"], rows)
     lines += ["", "Bias for -12 dBm", "----------------", "",
               "The slope is taken between the two bias points that bracket -12 dBm.", ""]
@@ -204,7 +196,7 @@ def write_report(path, results):
             else:
                 rows.append((corner, f"{vddpa:.2f}", f"{bias:.3f}", f"{slope:.4f}",
                              f"{max(p for _, p in points):.2f}"))
-    lines += table(["corner", "vddpa (V)", "vbias (V)", "dP/dVbias (dB/mV)", "highest pout (dBm)"], rows)
+    lines += simple_table(["corner", "vddpa (V)", "vbias (V)", "dP/dVbias (dB/mV)", "highest pout (dBm)"], rows)
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from regcpa.rst import simple_table
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
@@ -72,13 +74,7 @@ def table(periods):
                 cells.append("failed" if period is None else f"{period * 1e9:.1f}")
             rows.append((process, f"res_{PASSIVES[process]}, cap_{PASSIVES[process]}",
                          f"{supply:.2f}", *cells))
-    widths = [max(len(row[i]) for row in rows + [header]) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = ["Ring period Tring (ns), schematic", "", rule,
-             "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    for row in rows:
-        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    lines.append(rule)
+    lines = ["Ring period Tring (ns), schematic", "", *simple_table(header, rows)]
     return "\n".join(lines) + "\n"
 
 
