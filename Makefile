@@ -5,9 +5,9 @@ export PDK := ihp-sg13g2
 LEAVES := pa_driver pa_core ring_osc noc_gen integrator opamp vi_conv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim test tx map datasheet clean
+.PHONY: all netlists cosim layout layout-png test tx map datasheet clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(LEAVES:%=build/xschem/%.spice)
 
@@ -23,6 +23,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	$(XSCHEM) -o build/xschem -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	rm build/xschem/$*.raw.spice
+
+# Magic leaves EXTBlock off rppd, so KLayout adds it to the GDS
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pa_core.gds
+
+build/layout/pa_core.gds: layout/pa_core.tcl layout/extblock.py
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/pa_core.tcl < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || [ ! -f $@ ]; then tail -20 build/layout/magic.log; exit 1; fi
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+layout-png: doc/layout/pa_core.png
+
+doc/layout/pa_core.png: build/layout/pa_core.gds layout/png.py
+	@mkdir -p doc/layout
+	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
 
 # every configuration but the locked limits it includes
 test: all

@@ -113,3 +113,19 @@ def test_startup_takes_the_slowest_node(tmp_path):
 def test_startup_fails_on_a_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such"):
         post.startup(tmp_path)
+
+
+def test_core_figures_of_a_known_waveform(tmp_path):
+    time = np.arange(0, 150e-9, 10e-12)
+    ant = 0.0794 * np.sin(2 * np.pi * F0 * time)
+    write_wrdata(tmp_path / "core.dat", time, ant, np.full_like(time, VDD), np.full_like(time, -150e-6))
+    figures = post.core(tmp_path)
+    assert figures["pout_dbm"] == pytest.approx(-12.0, abs=0.01)
+    assert figures["drain_eff_pct"] == pytest.approx(63.04e-6 / 180e-6 * 100, rel=5e-3)
+
+
+def test_core_fails_on_a_short_run(tmp_path):
+    time = np.arange(0, 100e-9, 10e-12)
+    write_wrdata(tmp_path / "core.dat", time, np.sin(2 * np.pi * F0 * time), np.full_like(time, VDD), np.full_like(time, -1e-4))
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        post.core(tmp_path)

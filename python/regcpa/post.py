@@ -1,4 +1,4 @@
-"""Post steps of the tx, hold and startup benches: read the waveforms a deck wrote and print its figures."""
+"""Post steps of the tx, hold, startup and core benches: read the waveforms a deck wrote and print its figures."""
 
 import argparse
 import os
@@ -16,6 +16,7 @@ TX_CAL = ["phi1", "cal_done", "vdd"]
 TX_RF = ["ant", "vddpa", "i_vddpa", "vdd", "i_vdd", "drainp", "drainn", "midp", "midn", "gatep", "gaten"]
 HOLD = ["vhold", "cal_done", "vdd"]
 STARTUP = ["drvp", "drvn", "mirror"]
+CORE = ["ant", "vddpa", "i_vddpa"]
 
 
 def tx(folder, carrier_start=3.4e-6, window_start=3.5e-6, periods=16, load=50.0):
@@ -93,13 +94,24 @@ def startup(folder, ramp_end=0.1e-6, tolerance=0.01):
     return figures
 
 
+def core(folder, window_start=110e-9, periods=16, load=50.0):
+    waves = read(folder / "core.dat", CORE)
+    window_stop = window_start + periods / CARRIER_HZ
+    fundamental = measure.harmonics(*waves["ant"], CARRIER_HZ, window_start, periods)[0]
+    pair_power = measure.mean_power(*waves["vddpa"], waves["i_vddpa"][1], window_start, window_stop)
+    return {
+        "pout_dbm": measure.power_dbm(fundamental, load),
+        "drain_eff_pct": measure.drain_efficiency_pct(fundamental**2 / (2 * load), pair_power),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tx", "hold", "startup"])
+    parser.add_argument("bench", choices=["tx", "hold", "startup", "core"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = {"tx": tx, "hold": hold, "startup": startup}[args.bench](Path(args.folder))
+        figures = {"tx": tx, "hold": hold, "startup": startup, "core": core}[args.bench](Path(args.folder))
     except MeasureError as error:
         print(f"{args.bench} post: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,376 @@
+# sizes from xschem/pa_core.sch and xschem/pa_driver.sch, in um (a MOS w is the total over its ng fingers)
+set cin_w 25.77            ;# Cinp Cinn
+set cin_l 25.77
+set cc_w 4.00              ;# Ccp Ccn
+set cc_l 4.00
+set c1_w 17.03             ;# C1p C1n
+set c1_l 17.03
+set c2_w 11.21             ;# C2p C2n
+set c2_l 11.21
+set rb_w 0.5               ;# Rbp Rbn
+set rb_l 58
+set pair_w 6               ;# Mp1 Mn1
+set pair_l 0.13
+set pair_ng 2
+set casc_w 6               ;# Mp2 Mn2
+set casc_l 0.13
+set casc_ng 2
+set drvp_w 7.5             ;# xdrvp/M2 xdrvn/M2
+set drvp_l 0.4
+set drvn_w 3               ;# xdrvp/M1 xdrvn/M1
+set drvn_l 0.4
+set drvr_w 0.5             ;# xdrvp/R1 xdrvn/R1
+set drvr_l 60
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc at {x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc one {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# the p half is drawn left of x = 0, and every shape is mirrored into the n half
+proc both {layer x1 y1 x2 y2} {
+    one $layer $x1 $y1 $x2 $y2
+    one $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+proc hwire {layer width y x1 x2} {
+    both $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer width x y1 y2} {
+    both $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc square {layer x y half} {
+    both $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vias from metal bottom up to metal top on one point
+proc stack {bottom top x y} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        if {$level == 6} {
+            square metal6 $x $y 0.82
+        } elseif {$level == 5 && $top == 6} {
+            square metal5 $x $y 0.41
+        } else {
+            square metal$level $x $y 0.25
+        }
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        square via$level $x $y [expr {$level == 5 ? 0.31 : 0.1}]
+    }
+}
+
+# one via1 inside a 0.26 um source or drain stripe, or on up to metal3
+proc cut {x y} {
+    square via1 $x $y 0.1
+}
+
+proc cut3 {x y} {
+    both metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via1 $x $y 0.1
+    square via2 $x $y 0.1
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    one $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc pins {names layer x1 y1 x2 y2} {
+    pin [lindex $names 0] $layer $x1 $y1 $x2 $y2
+    pin [lindex $names 1] $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+# a generated cell with its origin on (x, y), and its mirror image
+proc place {name cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    identify ${name}p
+    box 0 0 0 0
+    getcell $cell h child 0 0 parent [snap [expr {-$x}]]um [snap $y]um
+    identify ${name}n
+}
+
+# bounding box of one layer in a generated cell, in the cell's own coordinates
+# the cells are measured rather than assumed, because the generator recentres a device that has gate
+# contacts on one side only
+proc extent {cell layer} {
+    load $cell
+    select top cell
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    load pa_core
+    return $found
+}
+
+proc even {items} {
+    return [lmap {item -} $items {set item}]
+}
+
+proc odd {items} {
+    return [lrange [lmap {- item} $items {set item}] 0 [expr {[llength $items] / 2 - 1}]]
+}
+
+# a MOS cell and where its stripes and gate contacts lie: x of each stripe (drain first), stripe bottom
+# and top, gate contact bottom and top
+proc mos {type w l ng {extra {}}} {
+    set cell [magic::gencell_makecell sg13g2::$type w [expr {double($w) / $ng}] l $l nf $ng \
+        guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 doports 0 {*}$extra]
+    lassign [extent $cell [string index $type end-3]diffc] x1 y1 x2 y2
+    lassign [extent $cell polycont] - g1 - g2
+    set pitch [expr {($x2 - $x1 - 0.16) / $ng}]
+    set xs {}
+    for {set k 0} {$k <= $ng} {incr k} {
+        lappend xs [expr {$x1 + 0.08 + $k * $pitch}]
+    }
+    return [list $cell $xs $y1 $y2 $g1 $g2 [expr {$x2 - $x1 + 0.1}]]
+}
+
+# a MIM cell and the half sizes of its bottom plate and its top plate contact
+proc mim {w l} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 0]
+    lassign [extent $cell metal5] - - x y
+    lassign [extent $cell mimcc] - - cx cy
+    return [list $cell $x $y $cx $cy]
+}
+
+# an rppd cell and the distance of its metal2 ends from its centre
+proc rppd {w l} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 doports 0]
+    lassign [extent $cell metal2] - - - y
+    return [list $cell [expr {$y - 0.185}]]
+}
+
+cellname create pa_core
+load pa_core
+
+lassign [mos sg13_lv_nmos $pair_w $pair_l $pair_ng {botc 0}] cell_pair pair_xs pair_y1 pair_y2 pair_g1 pair_g2 w_pair
+lassign [mos sg13_lv_nmos $casc_w $casc_l $casc_ng {topc 0}] cell_casc casc_xs casc_y1 casc_y2 casc_g1 casc_g2 w_casc
+lassign [mos sg13_lv_nmos [expr {double($pair_w) / $pair_ng}] $pair_l 1] \
+    cell_dummy dummy_xs dummy_y1 dummy_y2 dummy_g1 dummy_g2 w_dummy
+lassign [mos sg13_lv_pmos $drvp_w $drvp_l 1 {botc 0}] cell_drvp drvp_xs drvp_y1 drvp_y2 drvp_g1 drvp_g2 w_drvp
+lassign [mos sg13_lv_nmos $drvn_w $drvn_l 1 {botc 0}] cell_drvn drvn_xs drvn_y1 drvn_y2 drvn_g1 drvn_g2 w_drvn
+lassign [mim $cin_w $cin_l] cell_cin cin_x cin_y cin_cx cin_cy
+lassign [mim $cc_w $cc_l] cell_cc cc_x cc_y cc_cx cc_cy
+lassign [mim $c1_w $c1_l] cell_c1 c1_x c1_y c1_cx c1_cy
+lassign [mim $c2_w $c2_l] cell_c2 c2_x c2_y c2_cx c2_cy
+lassign [rppd $rb_w $rb_l] cell_rb rb_end
+lassign [rppd $drvr_w $drvr_l] cell_drvr drvr_end
+
+# columns, from the centre line outward: bias resistors, output row with Cc above it, drivers,
+# then the inp trunk and the driver resistors
+# the long runs are on inp, which Cin holds at a low impedance
+set ring 0.6
+set x_rb -1.0
+set x_tie -1.7
+set x_in -2.2
+set gap_row 0.5
+set gap_tap 2.8
+set x_dummy_in [expr {$x_in - $w_dummy / 2.0}]
+set x_pair [expr {$x_in - $w_dummy - $gap_row - $w_pair / 2.0}]
+set x_casc [expr {$x_pair - $w_pair / 2.0 - $gap_row - $w_casc / 2.0}]
+set x_dummy_out [expr {$x_casc - $w_casc / 2.0 - $gap_row - $w_dummy / 2.0}]
+set x_cc [expr {min($x_pair, $x_in + 0.6 - $cc_x)}]
+set x_drv_cc [expr {min($x_cc - $cc_x, $x_dummy_out - $w_dummy / 2.0) - 1.0}]
+set x_tie_out $x_dummy_out
+if {$x_cc - $cc_x - 0.6 < $x_dummy_out} {
+    set x_tie_out [expr {min($x_cc - $cc_x - 0.6, $x_dummy_out - $w_dummy / 2.0 - 0.4)}]
+}
+set x_drvp [expr {$x_drv_cc - 1.0 - $w_drvp / 2.0}]
+set x_drvn [expr {$x_drvp - $w_drvp / 2.0 - 2.0 - $w_drvn / 2.0}]
+set x_cin [expr {$x_in - $cin_x}]
+set x_c1 [expr {$x_in - $c1_x}]
+set x_c2 [expr {$x_in - 2 * $c1_x - $gap_tap - $c2_x}]
+set x_out [expr {min($x_drvn - $w_drvn / 2.0 - 1.0, $x_cin - $cin_x, $x_c2 - $c2_x)}]
+set x_stack [expr {$x_out - 0.9}]
+set x_trunk [expr {$x_stack - 1.2}]
+set x_drvr [expr {$x_trunk - 1.6}]
+set x_ring [expr {$x_drvr - 1.8}]
+
+# rows from the bottom of Cin up, raised as far as the resistors need
+proc rows {y0} {
+    uplevel 1 [list set y0 $y0]
+    uplevel 1 {
+        set y_cin [expr {$y0 + $cin_y}]
+        set y_c1 [expr {$y_cin + $cin_y + 1.0 + $c1_y}]
+        set y_c_top [expr {$y_c1 + $c1_y}]
+        set y_c2 [expr {$y_c_top - $c2_y}]
+        set y_drain [expr {$y_c_top + 1.1}]
+        set y_vddl [expr {$y_drain + 1.0}]
+        set y_row [expr {$y_vddl + 0.5 - min($pair_g1, $casc_g1)}]
+        set y_gatel [expr {$y_row + max($pair_g2, $casc_g2) + 0.45}]
+        set y_cc [expr {$y_gatel + 0.6 + $cc_y}]
+        set y_drvp [expr {$y_vddl + 0.9 - $drvp_y1}]
+        set y_gate [expr {$y_drvp + ($drvp_g1 + $drvp_g2) / 2.0}]
+        set y_drvn [expr {$y_gate - ($drvn_g1 + $drvn_g2) / 2.0}]
+        set y_drvline [expr {$y_drvn + ($drvn_y1 + $drvn_y2) / 2.0}]
+        set y_inp [expr {$y_gate + 0.6}]
+        set y_rb [expr {$y_gatel - $rb_end}]
+        set y_vbias [expr {$y_gatel - 2 * $rb_end}]
+        set y_drvr [expr {$y_drvline - $drvr_end}]
+        set y_fb [expr {$y_drvline - 2 * $drvr_end}]
+    }
+}
+rows 0
+rows [expr {max($ring + 1.6, $ring + 1.2 - min($y_vbias, $y_fb))}]
+if {abs($x_casc - $x_c1) > $c1_cx - 1.5} {
+    error "C1 is too narrow to take the cascode drains on its top plate"
+}
+set y_top [expr {max($y_cc + $cc_y + 1.0, $y_inp + 1.0)}]
+set y_low [expr {$y_row + 0.75 * max($pair_y1, $casc_y1) + 0.25 * min($pair_y2, $casc_y2)}]
+set y_mid [expr {$y_row + 0.25 * max($pair_y1, $casc_y1) + 0.75 * min($pair_y2, $casc_y2)}]
+
+place Mp1 $cell_pair $x_pair $y_row
+place Mp2 $cell_casc $x_casc $y_row
+place Mpd1 $cell_dummy $x_dummy_in $y_row
+place Mpd2 $cell_dummy $x_dummy_out $y_row
+place Cc $cell_cc $x_cc $y_cc
+place Rb $cell_rb $x_rb $y_rb
+place C1 $cell_c1 $x_c1 $y_c1
+place C2 $cell_c2 $x_c2 $y_c2
+place Cin $cell_cin $x_cin $y_cin
+place xdrv_M2 $cell_drvp $x_drvp $y_drvp
+place xdrv_M1 $cell_drvn $x_drvn $y_drvn
+place xdrv_R1 $cell_drvr $x_drvr $y_drvr
+
+# substrate ring
+set xr [expr {-$x_ring}]
+set yr [expr {$y_top + $ring}]
+foreach {x1 y1 x2 y2} [list -$xr 0 $xr $ring  -$xr $y_top $xr $yr \
+        -$xr 0 [expr {$ring - $xr}] $yr  [expr {$xr - $ring}] 0 $xr $yr] {
+    one psd $x1 $y1 $x2 $y2
+    one metal1 $x1 $y1 $x2 $y2
+    one psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+pin vss metal1 -1 0 1 $ring
+
+# dummies: every terminal on the ring, clear of the plate of Cc
+foreach {x tie} [list $x_dummy_in $x_tie $x_dummy_out $x_tie_out] {
+    both metal1 [expr {$x - $w_dummy / 2.0}] [expr {$y_row + $dummy_g1}] \
+        [expr {$x + $w_dummy / 2.0}] [expr {$y_row + $dummy_g2}]
+    hwire metal1 0.6 $y_row $x $tie
+    vwire metal1 0.3 $tie [expr {$y_row - 0.3}] $yr
+}
+
+# pair sources to the inner dummy
+set xs [lmap x [odd $pair_xs] {expr {$x_pair + $x}}]
+foreach x [concat $xs $x_dummy_in] {
+    cut $x $y_low
+}
+hwire metal2 0.3 $y_low [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$x_dummy_in + 0.15}]
+
+# cascode midpoint
+set xs [concat [lmap x [even $pair_xs] {expr {$x_pair + $x}}] [lmap x [odd $casc_xs] {expr {$x_casc + $x}}]]
+foreach x $xs {
+    cut $x $y_mid
+}
+hwire metal2 0.3 $y_mid [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+
+# cascode drains down to the top plate of C1
+set xs [lmap x [even $casc_xs] {expr {$x_casc + $x}}]
+foreach x $xs {
+    cut3 $x $y_low
+}
+set x_drain [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+hwire metal3 0.3 $y_low [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+vwire metal3 0.3 $x_drain $y_drain $y_low
+stack 3 6 $x_drain $y_drain
+both metal6 [expr {$x_drain - 0.82}] [expr {$y_c_top - 1.6}] [expr {$x_drain + 0.82}] $y_drain
+pins {drainp drainn} metal6 [expr {$x_drain - 0.82}] [expr {$y_drain - 0.82}] [expr {$x_drain + 0.82}] [expr {$y_drain + 0.82}]
+
+# vdd: cascode gates and the pmos well, joined across the centre
+vwire metal1 0.3 $x_casc [expr {$y_vddl - 0.15}] [expr {$y_row + $casc_g1 + 0.05}]
+cut $x_casc $y_vddl
+hwire metal2 0.3 $y_vddl [expr {$x_drvp - 0.15}] 0
+pin vdd metal2 -0.5 [expr {$y_vddl - 0.15}] 0.5 [expr {$y_vddl + 0.15}]
+
+# gate: the pair, the bottom plate of Cc just above it, and the bias resistor
+# the pair is contacted from the top only and kept next to Cc and Rb, because every fF on the gate
+# lowers the output power
+vwire metal1 0.3 $x_pair [expr {$y_row + $pair_g2 - 0.05}] $y_gatel
+stack 1 5 $x_pair $y_gatel
+vwire metal5 0.5 $x_pair $y_gatel [expr {$y_cc - $cc_y + 0.2}]
+hwire metal2 0.3 $y_gatel $x_pair $x_rb
+
+# bias resistors meet in the centre
+hwire metal2 0.3 $y_vbias $x_rb 0
+pin vbias metal2 -0.5 [expr {$y_vbias - 0.15}] 0.5 [expr {$y_vbias + 0.15}]
+
+# tap: bottom plate of C1 up to the top plate of C2, level with the middle of the smaller one
+set x_c1_edge [expr {$x_c1 - $c1_x}]
+set x_tap [expr {$x_c1_edge - 1.75}]
+set y_tap [expr {$y_c_top - min($c1_y, $c2_y)}]
+stack 5 6 $x_tap $y_tap
+hwire metal5 0.82 $y_tap $x_tap [expr {$x_c1_edge + 0.2}]
+both metal6 [expr {$x_c2 + $c2_cx - 0.9}] [expr {$y_tap - 0.82}] $x_tap [expr {$y_tap + 0.82}]
+pins {tapp tapn} metal6 [expr {$x_c2 + $c2_cx - 0.9}] [expr {$y_tap - 0.82}] [expr {$x_c2 + $c2_x}] [expr {$y_tap + 0.82}]
+
+# bottom plate of C2 to the ring
+stack 1 5 $x_stack $y_c2
+hwire metal5 0.5 $y_c2 $x_stack [expr {$x_c2 - $c2_x + 0.2}]
+hwire metal1 0.5 $y_c2 $x_stack [expr {$x_ring + $ring / 2.0}]
+
+# rf inputs on the top plates of Cin
+pins {rfinp rfinn} metal6 [expr {$x_cin - 0.82}] [expr {$y_cin - 0.82}] [expr {$x_cin + 0.82}] [expr {$y_cin + 0.82}]
+
+# driver input: both gates, a trunk down to the bottom plate of Cin, and the feedback resistor
+foreach x [list $x_drvp $x_drvn] {
+    vwire metal1 0.3 $x [expr {$y_gate - 0.05}] [expr {$y_inp + 0.15}]
+    cut $x $y_inp
+}
+hwire metal2 0.3 $y_inp [expr {$x_drvp + 0.15}] $x_trunk
+stack 2 3 $x_trunk $y_inp
+set y_tab [expr {$y_cin + $cin_y - 1.5}]
+stack 3 5 $x_stack $y_tab
+hwire metal5 0.5 $y_tab $x_stack [expr {$x_cin - $cin_x + 0.2}]
+hwire metal3 0.5 $y_tab $x_stack $x_trunk
+hwire metal2 0.3 $y_fb $x_drvr $x_trunk
+stack 2 3 $x_trunk $y_fb
+vwire metal3 0.5 $x_trunk [expr {min($y_fb, $y_tab)}] $y_inp
+
+# driver output: both drains, the feedback resistor and the top plate of Cc
+set x_drvp_d [expr {$x_drvp + [lindex $drvp_xs 0]}]
+set x_drvp_s [expr {$x_drvp + [lindex $drvp_xs 1]}]
+set x_drvn_d [expr {$x_drvn + [lindex $drvn_xs 0]}]
+set x_drvn_s [expr {$x_drvn + [lindex $drvn_xs 1]}]
+cut $x_drvp_d $y_drvline
+cut $x_drvn_d $y_drvline
+hwire metal2 0.3 $y_drvline $x_drvr $x_drv_cc
+stack 2 3 $x_drv_cc $y_drvline
+vwire metal3 0.5 $x_drv_cc $y_drvline $y_cc
+stack 3 6 $x_drv_cc $y_cc
+both metal6 $x_drv_cc [expr {$y_cc - 0.82}] [expr {$x_cc - $cc_cx + 0.9}] [expr {$y_cc + 0.82}]
+
+# driver supplies: nmos source to the ring, pmos source and well on vdd
+set y_tie [expr {$y_c_top + 0.45}]
+vwire metal1 0.26 $x_drvn_s $y_tie [expr {$y_drvn + $drvn_y1 + 0.1}]
+hwire metal1 0.5 $y_tie $x_drvn_s [expr {$x_ring + $ring / 2.0}]
+set x_well [expr {$w_drvp / 2.0 + 0.6}]
+both nwell [expr {$x_drvp - $x_well}] [expr {$y_vddl - 0.65}] [expr {$x_drvp + $x_well}] [expr {$y_gate + 0.6}]
+both nsd [expr {$x_drvp - $x_well + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_drvp + $x_well - 0.3}] [expr {$y_vddl + 0.25}]
+both nsc [expr {$x_drvp - $x_well + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_drvp + $x_well - 0.45}] [expr {$y_vddl + 0.1}]
+both metal1 [expr {$x_drvp - $x_well + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_drvp + $x_well - 0.3}] [expr {$y_vddl + 0.25}]
+vwire metal1 0.26 $x_drvp_s $y_vddl [expr {$y_drvp + $drvp_y1 + 0.1}]
+cut $x_drvp $y_vddl
+
+save pa_core
+catch {cellname delete (UNNAMED)}
+writeall force
+gds write pa_core
+quit -noprompt
