@@ -26,9 +26,9 @@ LOAD_OHM = 50.0
 TARGET_DBM = -12.0
 
 CORNERS = {
-    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27},
-    "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": -20},
-    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 85},
+    "tt": {"mos": "tt", "res": "typ", "cap": "typ", "temp": 27},
+    "ss": {"mos": "ss", "res": "wcs", "cap": "wcs", "temp": -20},
+    "ff": {"mos": "ff", "res": "bcs", "cap": "bcs", "temp": 85},
 }
 
 PROBES = [
@@ -37,17 +37,16 @@ PROBES = [
 ]
 
 
-def deck_text(corner, vddpa, biases, folder):
-    spec = CORNERS[corner]
-    tstop = SETTLE + PERIODS * PERIOD
+def deck_text(corner, vddpa, biases, folder, stem, settle=SETTLE):
+    tstop = settle + PERIODS * PERIOD
     lines = [
-        f"pa_map {corner} vddpa={vddpa}",
-        f".lib {MODELS}/cornerMOSlv.lib {spec['mos']}",
-        f".lib {MODELS}/cornerRES.lib {spec['res']}",
-        f".lib {MODELS}/cornerCAP.lib {spec['cap']}",
+        f"pa_map {stem}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{corner['mos']}",
+        f".lib {MODELS}/cornerRES.lib res_{corner['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}",
         f".include {ROOT}/build/xschem/pa_core.spice",
         f".include {ROOT}/spice/pa_network.spice",
-        f".temp {spec['temp']}",
+        f".temp {corner['temp']}",
         f".param vbias={biases[0]}",
         ".option method=gear reltol=1e-4",
         "",
@@ -80,7 +79,7 @@ def deck_text(corner, vddpa, biases, folder):
         ".control",
     ]
     for index, bias in enumerate(biases):
-        out = folder / f"{corner}_{vddpa:.2f}_{index}.txt"
+        out = folder / f"{stem}_{index}.txt"
         lines += [
             f"alterparam vbias={bias}",
             "reset",
@@ -99,12 +98,12 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(text) + "\n")
 
 
-def measure_point(path, vddpa):
+def measure_point(path, vddpa, settle=SETTLE):
     names = [name.replace(".", "_") for name in PROBES] + ["i_vpa", "i_vdd"]
     waves = wrdata.read(path, names)
     time = waves["ant"][0]
     start = time[-1] - PERIODS * PERIOD
-    if start < SETTLE * 0.9:
+    if start < settle * 0.9:
         raise wrdata.MeasureError(f"{path}: run ended early")
     stop = start + PERIODS * PERIOD
     first, second, third = measure.harmonics(*waves["ant"], CARRIER_HZ, start, PERIODS)
@@ -132,19 +131,22 @@ def measure_point(path, vddpa):
     }
 
 
-def run_point(corner, vddpa, biases, folder):
-    deck = folder / f"{corner}_{vddpa:.2f}.sp"
-    deck.write_text(deck_text(corner, vddpa, biases, folder))
-    log = folder / f"{corner}_{vddpa:.2f}.log"
+def run_deck(corner, vddpa, biases, folder, stem, settle=SETTLE):
+    """Simulate one corner and supply at each bias, and return the figures of each run."""
+    deck = folder / f"{stem}.sp"
+    deck.write_text(deck_text(corner, vddpa, biases, folder, stem, settle))
+    log = folder / f"{stem}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=3600)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
-    rows = []
-    for index, bias in enumerate(biases):
-        rows.append((corner, vddpa, bias, measure_point(folder / f"{corner}_{vddpa:.2f}_{index}.txt", vddpa)))
-    return rows
+    return [measure_point(folder / f"{stem}_{index}.txt", vddpa, settle) for index in range(len(biases))]
+
+
+def run_point(name, vddpa, biases, folder):
+    figures = run_deck(CORNERS[name], vddpa, biases, folder, f"{name}_{vddpa:.2f}")
+    return [(name, vddpa, bias, m) for bias, m in zip(biases, figures)]
 
 
 def slope_near_target(points):

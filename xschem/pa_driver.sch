@@ -19,9 +19,9 @@ C {lab_pin.sym} -20 60 0 0 {name=p10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=p11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 60 0 1 {name=p12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 90 0 1 {name=p13 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -30 0 0 {name=p14 sig_type=std_logic lab=out}
 C {lab_pin.sym} 140 30 0 0 {name=p15 sig_type=std_logic lab=fb}
 T {l = 0.4u keeps vthn + |vthp| low when cold} 40 -130 0 0 0.2 0.2 {}
 T {about 70 uA self-biased at tt} 40 110 0 0 0.2 0.2 {}
-T {about 30k, carries the bias only} 170 -10 0 0 0.2 0.2 {}
+T {about 62k; a lower value loads the output and ties the swing to the rppd corner} 170 -10 0 0 0.2 0.2 {}
