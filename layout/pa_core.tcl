@@ -1,15 +1,15 @@
 # sizes from xschem/pa_core.sch and xschem/pa_driver.sch, in um (a MOS w is the total over its ng fingers)
 set cin_w 25.77            ;# Cinp Cinn
 set cin_l 25.77
-set cc_w 4.00              ;# Ccp Ccn
-set cc_l 4.00
-set c1_w 17.03             ;# C1p C1n
-set c1_l 17.03
-set c2_w 11.21             ;# C2p C2n
-set c2_l 11.21
+set cc_w 11.5              ;# Ccp Ccn
+set cc_l 11.5
+set c1_w 9.1             ;# C1p C1n
+set c1_l 9.1
+set c2_w 3.1             ;# C2p C2n
+set c2_l 3.1
 set rb_w 0.5               ;# Rbp Rbn
-set rb_l 58
-set pair_w 6               ;# Mp1 Mn1
+set rb_l 174
+set pair_w 2               ;# Mp1 Mn1
 set pair_l 0.13
 set pair_ng 2
 set casc_w 6               ;# Mp2 Mn2
@@ -20,7 +20,7 @@ set drvp_l 0.4
 set drvn_w 3               ;# xdrvp/M1 xdrvn/M1
 set drvn_l 0.4
 set drvr_w 0.5             ;# xdrvp/R1 xdrvn/R1
-set drvr_l 60
+set drvr_l 120
 
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
