@@ -20,7 +20,7 @@ xphi2b phi2b tielow vdd 0 sg13g2_buf_2
 rcarrierp rfinp 0 50
 rcarriern rfinn 0 50
 
-xref vbg vi_en iref amp amp vdd 0 vi_conv
+xref vbg vi_en iref amp amp vdd 0 vdd vi_conv
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd 0 integrator
 xcore rfinp rfinn vhold drainp drainn tapp tapn vdd 0 pa_core
 

@@ -8,7 +8,7 @@ vbandgap bandgap 0 0.6
 rbandgap bandgap vbg 1k
 renable vdd vi_en 10k
 
-xdut vbg vi_en iout amp gate vdd 0 vi_conv
+xdut vbg vi_en iout amp gate vdd 0 vdd vi_conv
 
 * tian probe
 vprobe gate amp dc 0 ac 1

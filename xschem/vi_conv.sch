@@ -11,6 +11,7 @@ C {opin.sym} -400 150 0 0 {name=p4 lab=amp}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=gate}
 C {iopin.sym} -400 250 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 300 0 0 {name=p7 lab=vss}
+C {iopin.sym} -400 350 0 0 {name=p8 lab=vddpa}
 T {enable} -100 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l8 sig_type=std_logic lab=vdd}
@@ -23,14 +24,15 @@ C {lab_pin.sym} -20 -120 0 0 {name=l13 sig_type=std_logic lab=vi_en}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -120 0 1 {name=l15 sig_type=std_logic lab=vss}
 T {reference divider} -100 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=1e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l16 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 0 130 0 0 {name=l17 sig_type=std_logic lab=divider}
 T {three 103 kohm units draw 2 ua from vbg} 90 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 um wide, since an error in vref counts 1.7 times in iref} 90 115 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=1e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 190 0 0 {name=l18 sig_type=std_logic lab=divider}
 C {lab_pin.sym} 0 250 0 0 {name=l19 sig_type=std_logic lab=vref}
-C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R3 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R3 w=1e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 310 0 0 {name=l20 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 0 370 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {the divider stays on vbg while disabled because a switch in} -100 420 0 0 0.2 0.2 {}
@@ -51,33 +53,35 @@ C {lab_pin.sym} 580 100 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 130 0 1 {name=l31 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {wide so the gate stays low at ss} 660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=1e-6 l=354e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=197e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=feedback}
-C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {rv near 91 kohm for 2.2 ua, so iout is 8.9 ua} 710 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=tap}
+T {rv near 25.5 kohm in series with the tap's 26 kohm} 710 290 0 0 0.2 0.2 {}
+T {carries 2.25 ua at 1.2 v, so iout is 9 ua} 710 315 0 0 0.2 0.2 {}
 T {output mirror} 1100 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -300 0 0 {name=l36 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 -270 0 1 {name=l37 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 -300 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {diode and four output units} 1260 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6 um squares give about 0.3 % a unit, larger gates slow the start-up} 1260 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M5 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -120 0 0 {name=l40 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 -90 0 1 {name=l41 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1220 -120 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 60 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 60 0 0 {name=M6 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 60 0 0 {name=l44 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 90 0 1 {name=l45 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1220 60 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=M7 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 240 0 0 {name=l48 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 270 0 1 {name=l49 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1220 240 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 420 0 0 {name=M8 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 420 0 0 {name=M8 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 390 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 420 0 0 {name=l52 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 450 0 1 {name=l53 sig_type=std_logic lab=iout}
@@ -88,3 +92,20 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l56 sig_type=std_logic lab=vi_en}
 C {lab_pin.sym} 1620 -270 0 1 {name=l57 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1620 -300 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {turns iout firmly off} 1660 -310 0 0 0.2 0.2 {}
+T {supply divider} 2000 -460 0 0 0.2 0.2 {}
+T {rv returns to a tap of vddpa, so iref falls with the supply} 2000 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l59 sig_type=std_logic lab=vddpa}
+C {lab_pin.sym} 2080 -300 0 0 {name=l60 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2120 -270 0 1 {name=l61 sig_type=std_logic lab=tap_top}
+C {lab_pin.sym} 2120 -300 0 1 {name=l62 sig_type=std_logic lab=vddpa}
+T {on-resistance under 0.4 % of ra} 2160 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=730e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 -150 0 0 {name=l63 sig_type=std_logic lab=tap_top}
+C {lab_pin.sym} 2120 -90 0 0 {name=l64 sig_type=std_logic lab=tap}
+T {ra near 372 kohm} 2210 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=216e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 30 0 0 {name=l65 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 2120 90 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {rb near 28 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
+T {rb / (ra + rb) is 0.07 and the divider draws 3 ua at 1.2 v} 2000 150 0 0 0.2 0.2 {}
