@@ -23,11 +23,43 @@ xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 
-.save v(ant) v(vdd) v(vddpa) i(vsupply) i(vsupplypa) v(cal_done) v(xdut.phi1) v(xdut.vhold)
+.save v(ant) v(vdd) v(vddpa) i(vsupply) i(vsupplypa) v(cal_done) v(xdut.phi1) v(xdut.vhold) v(xdut.charge_en)
 .save v(xdut.drainp) v(xdut.drainn) v(xdut.xcore.midp) v(xdut.xcore.midn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
 
 .control
-tran 10p 3.55u 0 25p
+
+* 25 ps steps through the count and the carrier, up to 71 ns elsewhere
+* no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
+* a resume after the end would start the run again, so each one checks the last time point first
+
+* power-up and reset
+set nostepsizelimit
+stop when v(xdut.charge_en) > 0.7
+tran 25p 3.55u
+
+* count and hold
+unset nostepsizelimit
+delete all
+stop when v(cal_done) > 0.5
+if time[length(time) - 1] < 3.5u
+  resume
+end
+
+* held bias, carrier off
+if time[length(time) - 1] < 3.38u
+  set nostepsizelimit
+  delete all
+  stop when time > 3.38u
+  resume
+end
+
+* carrier
+unset nostepsizelimit
+delete all
+if time[length(time) - 1] < 3.5u
+  resume
+end
+
 meas tran vhold_v find v(xdut.vhold) at=3.4u
 wrdata tx_cal.dat v(xdut.phi1) v(cal_done) v(vdd)
 

@@ -26,10 +26,12 @@ let gate_v = v(gate)
 let amp_headroom_v = v(vdd) - v(amp)
 let follower_headroom_v = v(xdut.mirror) - v(xdut.feedback)
 let iout_ua = i(vsense) * 1e6
+let rv_v = v(xdut.feedback)
 echo "gate_v = $&gate_v"
 echo "amp_headroom_v = $&amp_headroom_v"
 echo "follower_headroom_v = $&follower_headroom_v"
 echo "iout_ua = $&iout_ua"
+echo "rv_v = $&rv_v"
 
 ac dec 20 10 1g
 alter vprobe acmag=0
