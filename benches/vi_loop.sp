@@ -44,15 +44,21 @@ let current_gain = i(vprobe) / (1 - i(vprobe))
 let loop_gain = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
+
+* a latched loop has no unity crossing, so both measures keep these values and no margin is printed
+let unity_gain = 0
+let crossing_phase = 0
 meas ac unity_gain when loop_db = 0 fall = 1
 meas ac crossing_phase find loop_phase at = unity_gain
 
 * a loop that is positive at dc folds to a negative margin
-let folded_phase = crossing_phase - 360 * floor(crossing_phase / 360) - 360
-let phase_margin_deg = 180 + folded_phase
-let unity_gain_mhz = unity_gain / 1e6
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_gain_mhz = $&unity_gain_mhz"
+if unity_gain > 0
+  let folded_phase = crossing_phase - 360 * floor(crossing_phase / 360) - 360
+  let phase_margin_deg = 180 + folded_phase
+  let unity_gain_mhz = unity_gain / 1e6
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "unity_gain_mhz = $&unity_gain_mhz"
+end
 .endc
 
 .end
