@@ -233,8 +233,21 @@ if {abs($x_casc - $x_c1) > $c1_cx - 1.5} {
     error "C1 is too narrow to take the cascode drains on its top plate"
 }
 set y_top [expr {max($y_cc + $cc_y + 1.0, $y_inp + 1.0)}]
-set y_low [expr {$y_row + 0.75 * max($pair_y1, $casc_y1) + 0.25 * min($pair_y2, $casc_y2)}]
-set y_mid [expr {$y_row + 0.25 * max($pair_y1, $casc_y1) + 0.75 * min($pair_y2, $casc_y2)}]
+
+# via rows on the output devices
+# the 1 um pair fingers hold only the source and midpoint buses, so the cascode drains are taken below
+# them on the longer cascode stripes
+# metal2 must keep its 0.21 um spacing here, because a gap near 0.03 um gives Magic an infinite
+# sidewall capacitance and ext2spice then never ends
+set y_low [expr {$y_row + max($pair_y1, $casc_y1) + 0.15}]
+set y_mid [expr {$y_row + min($pair_y2, $casc_y2) - 0.15}]
+set y_sink [expr {$y_low - 0.65}]
+if {$y_mid - $y_low < 0.51} {
+    error "the pair fingers are too short for the source and midpoint buses"
+}
+if {$y_sink < $y_row + $casc_y1 + 0.15} {
+    error "the cascode fingers are too short to take the drains below the pair"
+}
 
 place Mp1 $cell_pair $x_pair $y_row
 place Mp2 $cell_casc $x_casc $y_row
@@ -285,11 +298,11 @@ hwire metal2 0.3 $y_mid [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl:
 # cascode drains down to the top plate of C1
 set xs [lmap x [even $casc_xs] {expr {$x_casc + $x}}]
 foreach x $xs {
-    cut3 $x $y_low
+    cut3 $x $y_sink
 }
 set x_drain [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-hwire metal3 0.3 $y_low [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
-vwire metal3 0.3 $x_drain $y_drain $y_low
+hwire metal3 0.3 $y_sink [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+vwire metal3 0.3 $x_drain $y_drain $y_sink
 stack 3 6 $x_drain $y_drain
 both metal6 [expr {$x_drain - 0.82}] [expr {$y_c_top - 1.6}] [expr {$x_drain + 0.82}] $y_drain
 pins {drainp drainn} metal6 [expr {$x_drain - 0.82}] [expr {$y_drain - 0.82}] [expr {$x_drain + 0.82}] [expr {$y_drain + 0.82}]
