@@ -17,7 +17,7 @@ xnetwork drainp drainn tapp tapn ant vddpa vss pa_network
 * calibration
 xring ring_en clk vddpa vss ring_osc
 xnoc clk charge_en phi1 phi1b phi2 phi2b vdd vss noc_gen
-xref vbg vi_en iref amp amp vdd vss vi_conv
+xref vbg vi_en iref amp amp vdd vss vddpa vi_conv
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd vss integrator
 xseq clk cal_rst_n ring_en vi_en int_rst charge_en hold cal_done vdd vss cal_sequencer
 

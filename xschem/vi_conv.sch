@@ -53,11 +53,11 @@ C {lab_pin.sym} 580 100 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 130 0 1 {name=l31 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {wide so the gate stays low at ss} 660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=197e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=444e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=tap}
-T {rv near 25.5 kohm in series with the tap's 26 kohm} 710 290 0 0 0.2 0.2 {}
-T {carries 2.25 ua at 1.2 v, so iout is 9 ua} 710 315 0 0 0.2 0.2 {}
+T {rv near 58 kohm in series with the tap's 16.5 kohm} 710 290 0 0 0.2 0.2 {}
+T {carries 1.4 ua at 1.2 v, so iout is 5.7 ua} 710 315 0 0 0.2 0.2 {}
 T {output mirror} 1100 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l35 sig_type=std_logic lab=vdd}
@@ -93,19 +93,25 @@ C {lab_pin.sym} 1620 -270 0 1 {name=l57 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1620 -300 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {turns iout firmly off} 1660 -310 0 0 0.2 0.2 {}
 T {supply divider} 2000 -460 0 0 0.2 0.2 {}
-T {rv returns to a tap of vddpa, so iref falls with the supply} 2000 -420 0 0 0.2 0.2 {}
+T {rv returns to a tap of vddpa less an nmos gate voltage, so iref falls with the supply and rises for a slow nmos} 2000 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 1 {name=l59 sig_type=std_logic lab=vddpa}
 C {lab_pin.sym} 2080 -300 0 0 {name=l60 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 -270 0 1 {name=l61 sig_type=std_logic lab=tap_top}
+C {lab_pin.sym} 2120 -270 0 1 {name=l61 sig_type=std_logic lab=switched}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -300 0 0 {name=M11 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -330 0 1 {name=l80 sig_type=std_logic lab=switched}
+C {lab_pin.sym} 2480 -300 0 0 {name=l81 sig_type=std_logic lab=switched}
+C {lab_pin.sym} 2520 -270 0 1 {name=l82 sig_type=std_logic lab=tap_top}
+C {lab_pin.sym} 2520 -300 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {diode near its zero-temperature-coefficient current, 2.5 ua/um at l = 4 um} 2560 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l62 sig_type=std_logic lab=vddpa}
-T {on-resistance under 0.4 % of ra} 2160 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=730e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {on-resistance under 1 % of ra} 2160 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=244e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -150 0 0 {name=l63 sig_type=std_logic lab=tap_top}
 C {lab_pin.sym} 2120 -90 0 0 {name=l64 sig_type=std_logic lab=tap}
-T {ra near 372 kohm} 2210 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=216e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ra near 127 kohm} 2210 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=146e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 30 0 0 {name=l65 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2120 90 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {rb near 28 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
-T {rb / (ra + rb) is 0.07 and the divider draws 3 ua at 1.2 v} 2000 150 0 0 0.2 0.2 {}
+T {rb near 19 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
+T {rb / (ra + rb) is 0.13 and the divider draws 5 ua at 1.2 v} 2000 150 0 0 0.2 0.2 {}
