@@ -72,3 +72,103 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - model.pout_error_db is the magnitude of the difference between the model's and the transistors' output power.
      - Unit test ``test_model_error_is_a_magnitude_in_both_orders``. The model bench is a later step.
+
+Review of the first circuit and of the revised law
+---------------------------------------------------
+
+The first whole circuit was read again as netlists and waveforms and run at crossings outside the locked corners (DR11 to DR17). The revised law was then given, with the specification, to a reviewer who had no part in it and who worked cases at its limits in decks of its own (DR18 to DR22 came from the review of the plan's revised law, DR23 from the scratch runs of the first circuit, DR24 to DR27 from the review of the law as built). Each row names its covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The held bias does not follow temperature: 0.2941 V at -20 C and 0.2939 V at 85 C at tt, while the pair gains about 1 dB from cold to hot.
+     - high
+     - The output stage was redesigned (lower loaded Q, coupling ratio near one), after which the needed bias is flat within 4 mV from -20 C to 85 C. The ring's trip devices run near their zero-temperature-coefficient current, so the held bias is nearly flat too.
+     - pout_hi and pout_lo at -20 C, 27 C and 85 C; the needed-bias map (make map) and the cal map in doc/calibration.rst.
+   * - DR12
+     - Iref follows the absolute rppd value, so crossed passives move the held bias by about 10 % (ss with bcs resistors gave -10.82 dBm, ff with wcs -14.16 dBm).
+     - high
+     - The ring's charge time is set by rppd and cmim (Rd C), so Rd against Rv and C against Ch cancel to first order. A residual of about 3 % remains (see DR24).
+     - The project's configuration signoff/crossings.toml (tx at four crossings).
+   * - DR13
+     - A balanced CMOS ring follows NMOS and PMOS alike, while the pair is NMOS only.
+     - high
+     - The ring has NMOS pull-downs and rppd pull-ups only. Its charge time moves 1.05 at sf and 0.95 at fs. An NMOS diode in the converter's tap adds NMOS process gain.
+     - The needed-bias map at every MOS corner of the kit, and the cal map.
+   * - DR14
+     - Mismatch moved the held bias by about 9 mV (sigma, 10 samples at tt).
+     - medium
+     - The converter's opamp pair (64 um x 4 um), loads and mirror (6 um squares) were resized, the ring's NMOS are 4 um x 1 um and its resistors 1 um wide.
+     - pout_mc_hi and pout_mc_lo; the block mismatch table in doc/calibration.rst.
+   * - DR15
+     - The planted opamp fault was caught only by a measure that found nothing.
+     - medium
+     - vi_loop prints rv_v, the regulated voltage at the top of Rv, which the loop holds at vbg/3. The measures that a latched loop cannot make are listed in may_fail.
+     - The project's row vi_rv (0.196 V to 0.204 V); the fault swap_opamp_inputs now fails spec:vi_rv.
+   * - DR16
+     - The tx bench held a 25 ps step over all 3.55 us, which pushed CI past its aim.
+     - medium
+     - The bench keeps 25 ps only through the count and the carrier and steps up to 71 ns elsewhere (stop and resume). One run at tt moved no figure by more than 3e-5 and took 46 % of the CPU time.
+     - CI's own time, printed by .ci/run.
+   * - DR17
+     - The droop figure lies near the simulator's tolerance.
+     - medium
+     - None needed: a run at reltol 1e-6 gave the same figure.
+     - The droop row.
+   * - DR18
+     - The degeneration law left out the stage swing, so a degenerated ring gave too little supply gain.
+     - high
+     - The supply gain is carried apart: Rv returns to a tap at 0.16 of vddpa less an NMOS gate voltage, so Iref falls as the supply rises.
+     - The cal map at 1.08 V, 1.2 V and 1.32 V, and the tx rows at the supply extremes.
+   * - DR19
+     - A constant reset level only compresses every ratio toward one.
+     - high
+     - No reset level is used (Ch resets to vss); the extra process gain comes from the diode in the tap.
+     - The cal map and the spread goal.
+   * - DR20
+     - Partial degeneration keeps the rppd term.
+     - high
+     - The ring's rise is set by rppd alone (no PMOS in series). The residual of DR24 remains.
+     - The crossing rows.
+   * - DR21
+     - A law that falls with temperature makes the ring slowest cold, so the ring's period limit belongs at -20 C.
+     - medium
+     - Tring is 79 ns at ss, 1.08 V, -20 C with wcs passives and 44 ns at ff, 1.32 V, 85 C with bcs (cal map), inside 15 ns to 100 ns.
+     - cal_pulses at every corner point and crossing, and the tx post step's cal_done check.
+   * - DR22
+     - The mismatch allowance needs a held-bias sigma of at most 3.6 mV.
+     - medium
+     - Block runs split the sigma between the ring and the converter (doc/calibration.rst).
+     - pout_mc_hi, pout_mc_lo and the block mismatch table.
+   * - DR23
+     - The output stage followed the cmim corner, which every law cancels (-2.58 dB at bcs, -0.45 dB at wcs at a fixed bias).
+     - high
+     - Tank 600 nH, both traps at the drains, staggered tuning, coupling capacitor 200 fF (ratio 0.947), bias resistor 90 kohm. At 0.295 V the cmim corner now moves the output power +0.03 dB (bcs) and -0.08 dB (wcs).
+     - The pa_map at each passive corner (make map) and the crossing rows.
+   * - DR24
+     - The rppd corner does not fully cancel in the new law: the ring's trip current is set by an absolute (vddpa - Vtrip)/Rd and its fall by the NMOS, so t1 goes as about Rd to the power 0.73. At tt the held bias moves -2.4 % (wcs) and +2.7 % (bcs), at ff about -3.3 % and +3.8 %.
+     - high
+     - No fix inside this law. The rppd corners are an axis of the map and of the fit, and the residual is carried in the spread budget.
+     - The cal map's passive and crossing points, and signoff/crossings.toml.
+   * - DR25
+     - A stopped ring parks clk high, the charging phase, and a restart shortly after a stop gives a runt clk pulse and a short first phi1.
+     - medium
+     - None in the ring. The sequencer holds charge_en low and hold high before ring_en falls, and a restart passes the synchroniser and two RESET periods before it counts, so a runt never reaches the count or Ch.
+     - The hold bench's recalibration (recal); the logic bench with a clock gated by ring_en (model step).
+   * - DR26
+     - A long PMOS mirror diode loses the follower's headroom at ss, 1.08 V, 85 C rather than -20 C.
+     - medium
+     - The mirror takes its match from 6 um squares; the follower keeps 0.26 V at ss, 1.08 V, -20 C and 0.28 V at 85 C.
+     - vi_pm and startup at ss; the vi_loop operating-point figures.
+   * - DR27
+     - The supply share needed leaves about 0.1 V across the regulated path, so the opamp offset counts 2 to 3 times in the held bias.
+     - low
+     - The opamp's input pair is 64 um x 4 um in weak inversion (offset sigma 0.27 mV); the Iref sigma is 0.5 % at tt.
+     - scripts/converter_mismatch.py and the mismatch rows.

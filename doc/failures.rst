@@ -72,3 +72,58 @@ Ring map failed to converge at ss, 1.32 V, -20 C
 ------------------------------------------------
 
 The operating point stopped with 'timestep too small' after gmin and source stepping. The ring-map decks now ramp the supply from 0 V, as the benches do.
+
+Balun detuned the two drains
+----------------------------
+
+A network held flat over the capacitor corner in a linear model, with the pair as ideal current sources, put 0.88 V on one drain and 0.41 V on the other at typical in transient, because only the summed transimpedance was held and the balun's arms lay far apart. The network was tuned again in transient with the pair, driver and wire loads in place, the drain balance held within 8 %, and both traps moved to the drains.
+
+Bias resistor loaded the driver
+-------------------------------
+
+With a 200 fF gate coupling capacitor the 30 kohm bias resistor sat almost across the driver output, and with the driver's 31 kohm feedback resistor it tied the gate swing to the rppd corner (-0.26 dB at bcs, +0.20 dB at wcs at a fixed bias). The bias resistor went to 90 kohm and the feedback resistor to 62 kohm, which leaves -0.09 dB and +0.07 dB.
+
+Extraction hung on a metal2 gap
+-------------------------------
+
+With 1 um pair fingers the layout script put the cascode drain via pads 0.03 um from the midpoint bus. Magic's metal2 sidewall model then gave an infinite capacitance, and ext2spice never finished writing it. The via rows are now placed from the pair's own stripe ends, the cascode drains leave below the pair, and the script stops when metal2 spacing cannot be kept.
+
+Gate coupling capacitor's bottom plate on the gate
+--------------------------------------------------
+
+The first layout of the new output stage put the bottom plate of the 200 fF coupling capacitor on the pair gate, which added about 3 fF to vss there and cost 0.43 dB of output power at tt after extraction (core bench at 0.295 V). The capacitor was turned round, so the bottom plate sits on the driver output.
+
+Opamp sized for matching went unstable
+--------------------------------------
+
+With the matched input pair (64 um x 4 um) and loads, keeping the output stage as two copies of the load and a 15 kohm nulling resistor gave phase margins of -3 to 16 degrees, because the large output gates pulled the output pole down and the zero stayed in the right half-plane. Short 0.5 um x 6 um output devices and a 215 kohm nulling resistor give 67 to 82 degrees.
+
+Mirror of 8 um squares slowed start-up
+--------------------------------------
+
+The follower's 2.25 uA had to charge five 64 um2 gates, so Iref took about 1.05 us to settle at ss and 85 C. The mirror uses 6 um squares, about 0.3 % a unit.
+
+Slow corner at high supply read low with the first law
+------------------------------------------------------
+
+At ss, 1.32 V, -20 C with wcs passives the first law held 0.269 V and gave -14.46 dBm, because the plain ring's supply gain over-corrected. The revised law carries the supply term apart.
+
+Narrow ring devices stopped at the slow corner
+----------------------------------------------
+
+A ring of 0.5 um x 0.5 um pull-downs did not oscillate at ss, 1.08 V, -20 C, because its trip point came too close to the supply. The pull-downs are 4 um x 1 um at about 10 uA/um.
+
+Ring mismatch from short channels
+---------------------------------
+
+Ring pull-downs of 1 um x 0.13 um gave a 2.4 % sigma on the charge time in 10 samples at tt, almost all from the NMOS. Longer, wider devices (4 um x 1 um) and 1 um wide resistors bring it near 1 %.
+
+Coarse steps during the count moved the held bias
+-------------------------------------------------
+
+A 71 ns maximum step during the count moved the held bias by 0.22 mV, since the summed phi1 time grew by 0.08 %. The tx bench keeps 25 ps through the count and the carrier.
+
+A resume after the end reran the whole transient
+------------------------------------------------
+
+In ngspice a resume after the transient has ended starts it again, and a stop set for a time already passed is ignored. Each resume in the tx bench first checks the last time point.

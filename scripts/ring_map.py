@@ -5,6 +5,7 @@ import argparse
 import csv
 import os
 import re
+import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -37,10 +38,10 @@ def points():
 
 # the supply ramps from zero because the operating point at ss and -20 C does not converge
 DECK = """ring charge time, {process} res_{res} cap_{cap} {supply} V {temp} C
-.lib {models}/cornerMOSlv.lib mos_{process}
-.lib {models}/cornerRES.lib res_{res}
-.lib {models}/cornerCAP.lib cap_{cap}
-.include {root}/build/xschem/ring_osc.spice
+.lib {models}/cornerMOSlv.lib mos_{process}{mismatch}
+.lib {models}/cornerRES.lib res_{res}{mismatch}
+.lib {models}/cornerCAP.lib cap_{cap}{mismatch}
+{seed}.include {root}/build/xschem/ring_osc.spice
 .include {root}/build/xschem/noc_gen.spice
 .option method=gear reltol=1e-4
 .temp {temp}
@@ -69,13 +70,16 @@ def name_of(point):
     return f"ring_{process}_{res}_{cap}_{supply:.2f}_{temp}".replace("-", "m")
 
 
-def run_point(scratch, point):
+def run_point(scratch, point, seed=None):
     process, res, cap, supply, temp = point
-    deck = scratch / f"{name_of(point)}.sp"
+    name = name_of(point) if seed is None else f"{name_of(point)}_seed{seed}"
+    deck = scratch / f"{name}.sp"
     deck.write_text(DECK.format(process=process, res=res, cap=cap, supply=supply, temp=temp,
-                                half=supply / 2, models=MODELS, root=ROOT))
+                                half=supply / 2, models=MODELS, root=ROOT,
+                                mismatch="" if seed is None else "_mismatch",
+                                seed="" if seed is None else f".option seed={seed}\n"))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=scratch, capture_output=True, text=True)
-    (scratch / f"{name_of(point)}.log").write_text(result.stdout + result.stderr)
+    (scratch / f"{name}.log").write_text(result.stdout + result.stderr)
     values = {key: float(value) for key, value in MEASURE.findall(result.stdout)}
     if result.returncode != 0 or set(values) != {"first", "charge"}:
         return None
@@ -104,11 +108,32 @@ def table(results):
     return "\n".join(lines) + "\n"
 
 
+def mismatch(args):
+    point = ("tt", "typ", "typ", 1.2, 27)
+    seeds = range(1, args.samples + 1)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda seed: run_point(args.scratch.resolve(), point, seed), seeds))
+    if any(value is None for value in results):
+        print("a mismatch sample gave no charge time", file=sys.stderr)
+        return 1
+    charge = [value[1] * 1e9 for value in results]
+    period = [value[0] * 1e9 for value in results]
+    rows = [(str(seed), f"{p:.3f}", f"{c:.3f}") for seed, p, c in zip(seeds, period, charge)]
+    rows.append(("mean", f"{statistics.mean(period):.3f}", f"{statistics.mean(charge):.3f}"))
+    rows.append(("sigma (%)", f"{100 * statistics.stdev(period) / statistics.mean(period):.2f}",
+                 f"{100 * statistics.stdev(charge) / statistics.mean(charge):.2f}"))
+    lines = ["Ring mismatch, tt, 1.2 V, 27 C", "", *simple_table(("Seed", "Tring (ns)", "t1 (ns)"), rows)]
+    args.output.write_text("\n".join(lines) + "\n")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("scratch", type=Path, help="folder for decks and logs")
     parser.add_argument("output", type=Path, help="reStructuredText table to write, with a CSV beside it")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--samples", type=int, default=0,
+                        help="mismatch samples at tt, 1.2 V, 27 C (seeds 1 to N) in place of the map")
     args = parser.parse_args()
 
     for cell in ("ring_osc", "noc_gen"):
@@ -116,6 +141,9 @@ def main():
             sys.exit(f"build/xschem/{cell}.spice is missing, run make netlists first")
     args.scratch.mkdir(parents=True, exist_ok=True)
     (args.scratch / ".spiceinit").write_text(SPICEINIT)
+
+    if args.samples:
+        return mismatch(args)
 
     grid = points()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
