@@ -215,7 +215,8 @@ proc rows {y0} {
         set y_vddl [expr {$y_drain + 1.0}]
         set y_row [expr {$y_vddl + 0.5 - min($pair_g1, $casc_g1)}]
         set y_gatel [expr {$y_row + max($pair_g2, $casc_g2) + 0.45}]
-        set y_cc [expr {$y_gatel + 0.6 + $cc_y}]
+        # room for the metal5 landing of the gate stack below the bottom plate of Cc
+        set y_cc [expr {$y_gatel + 0.7 + $cc_y}]
         set y_drvp [expr {$y_vddl + 0.9 - $drvp_y1}]
         set y_gate [expr {$y_drvp + ($drvp_g1 + $drvp_g2) / 2.0}]
         set y_drvn [expr {$y_gate - ($drvn_g1 + $drvn_g2) / 2.0}]
@@ -313,12 +314,16 @@ cut $x_casc $y_vddl
 hwire metal2 0.3 $y_vddl [expr {$x_drvp - 0.15}] 0
 pin vdd metal2 -0.5 [expr {$y_vddl - 0.15}] 0.5 [expr {$y_vddl + 0.15}]
 
-# gate: the pair, the bottom plate of Cc just above it, and the bias resistor
+# gate: the pair, the top plate of Cc just above it, and the bias resistor
 # the pair is contacted from the top only and kept next to Cc and Rb, because every fF on the gate
-# lowers the output power
+# lowers the output power. For the same reason the gate takes the top plate of Cc, and the bottom plate
+# with its larger capacitance to the substrate is driven from the driver output.
+if {$x_pair - 0.82 < $x_cc - $cc_cx || $x_pair + 0.82 > $x_cc + $cc_cx} {
+    error "the gate does not rise under the top plate of Cc"
+}
 vwire metal1 0.3 $x_pair [expr {$y_row + $pair_g2 - 0.05}] $y_gatel
-stack 1 5 $x_pair $y_gatel
-vwire metal5 0.5 $x_pair $y_gatel [expr {$y_cc - $cc_y + 0.2}]
+stack 1 6 $x_pair $y_gatel
+vwire metal6 1.64 $x_pair $y_gatel [expr {$y_cc - $cc_cy + 0.9}]
 hwire metal2 0.3 $y_gatel $x_pair $x_rb
 
 # bias resistors meet in the centre
@@ -357,7 +362,7 @@ hwire metal2 0.3 $y_fb $x_drvr $x_trunk
 stack 2 3 $x_trunk $y_fb
 vwire metal3 0.5 $x_trunk [expr {min($y_fb, $y_tab)}] $y_inp
 
-# driver output: both drains, the feedback resistor and the top plate of Cc
+# driver output: both drains, the feedback resistor and the bottom plate of Cc
 set x_drvp_d [expr {$x_drvp + [lindex $drvp_xs 0]}]
 set x_drvp_s [expr {$x_drvp + [lindex $drvp_xs 1]}]
 set x_drvn_d [expr {$x_drvn + [lindex $drvn_xs 0]}]
@@ -367,8 +372,8 @@ cut $x_drvn_d $y_drvline
 hwire metal2 0.3 $y_drvline $x_drvr $x_drv_cc
 stack 2 3 $x_drv_cc $y_drvline
 vwire metal3 0.5 $x_drv_cc $y_drvline $y_cc
-stack 3 6 $x_drv_cc $y_cc
-both metal6 $x_drv_cc [expr {$y_cc - 0.82}] [expr {$x_cc - $cc_cx + 0.9}] [expr {$y_cc + 0.82}]
+stack 3 5 $x_drv_cc $y_cc
+hwire metal5 0.5 $y_cc $x_drv_cc [expr {$x_cc - $cc_x + 0.2}]
 
 # driver supplies: nmos source to the ring, pmos source and well on vdd
 set y_tie [expr {$y_c_top + 0.45}]

@@ -23,8 +23,8 @@ C {lab_pin.sym} 210 -300 0 1 {name=l5 sig_type=std_logic lab=drvp}
 C {lab_pin.sym} 150 -340 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 150 -260 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Ccp model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -330 0 0 {name=l8 sig_type=std_logic lab=drvp}
-C {lab_pin.sym} 300 -270 0 0 {name=l9 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 300 -330 0 0 {name=l8 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 300 -270 0 0 {name=l9 sig_type=std_logic lab=drvp}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=Rbp w=0.5e-6 l=174e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l10 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 400 -270 0 0 {name=l11 sig_type=std_logic lab=gatep}
@@ -54,8 +54,8 @@ C {lab_pin.sym} 1210 -300 0 1 {name=l28 sig_type=std_logic lab=drvn}
 C {lab_pin.sym} 1150 -340 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1150 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=Ccn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -330 0 0 {name=l31 sig_type=std_logic lab=drvn}
-C {lab_pin.sym} 1300 -270 0 0 {name=l32 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 1300 -330 0 0 {name=l31 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 1300 -270 0 0 {name=l32 sig_type=std_logic lab=drvn}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=Rbn w=0.5e-6 l=174e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -330 0 0 {name=l33 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1400 -270 0 0 {name=l34 sig_type=std_logic lab=gaten}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1650 -270 0 0 {name=l44 sig_type=std_logic lab=tapn}
 C {sg13g2_pr/cap_cmim.sym} 1750 -300 0 0 {name=C2n model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1750 -330 0 0 {name=l45 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 1750 -270 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {cc about twenty times the pair gate, so the capacitor corner hardly moves the gate swing; top plate on the driver, as drawn} 280 -420 0 0 0.2 0.2 {}
+T {cc about twenty times the pair gate, so the capacitor corner hardly moves the gate swing; top plate on the gate, so the bottom plate's capacitance to the substrate loads the driver output instead} 280 -420 0 0 0.2 0.2 {}
 T {90k: through cc it loads the driver output, and a lower value ties the gate swing to the rppd corner} 380 -220 0 0 0.2 0.2 {}
 T {2 um pair reaches -12 dBm near 0.3 V of bias with the full driver swing} 560 -80 0 0 0.2 0.2 {}
 T {cascode splits the drain peak, gate at vdd} 560 -230 0 0 0.2 0.2 {}
