@@ -9,6 +9,7 @@ set c2_w 3.1             ;# C2p C2n
 set c2_l 3.1
 set rb_w 0.5               ;# Rbp Rbn
 set rb_l 174
+set rb_n 4                 ;# segments
 set pair_w 2               ;# Mp1 Mn1
 set pair_l 0.13
 set pair_ng 2
@@ -21,6 +22,7 @@ set drvn_w 3               ;# xdrvp/M1 xdrvn/M1
 set drvn_l 0.4
 set drvr_w 0.5             ;# xdrvp/R1 xdrvn/R1
 set drvr_l 120
+set drvr_n 3               ;# segments
 
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -157,6 +159,21 @@ proc rppd {w l} {
     return [list $cell [expr {$y - 0.185}]]
 }
 
+# a resistor as equal straight segments in series, one column each from x0 in steps of dx, all hanging
+# from y_top, joined at the bottom and the top in turn
+# the generator's snake geometry is not used, because Magic extracts it at half its width with both ends
+# on one net
+proc fold {name cell count x0 dx y_top end} {
+    set y_bottom [expr {$y_top - 2 * $end}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x0 + $k * $dx}]
+        place $name$k $cell $x [expr {$y_top - $end}]
+        if {$k > 0} {
+            hwire metal2 0.3 [expr {$k % 2 ? $y_bottom : $y_top}] [expr {$x - $dx}] $x
+        }
+    }
+}
+
 cellname create pa_core
 load pa_core
 
@@ -170,16 +187,21 @@ lassign [mim $cin_w $cin_l] cell_cin cin_x cin_y cin_cx cin_cy
 lassign [mim $cc_w $cc_l] cell_cc cc_x cc_y cc_cx cc_cy
 lassign [mim $c1_w $c1_l] cell_c1 c1_x c1_y c1_cx c1_cy
 lassign [mim $c2_w $c2_l] cell_c2 c2_x c2_y c2_cx c2_cy
-lassign [rppd $rb_w $rb_l] cell_rb rb_end
-lassign [rppd $drvr_w $drvr_l] cell_drvr drvr_end
+lassign [rppd $rb_w [expr {double($rb_l) / $rb_n}]] cell_rb rb_end
+lassign [rppd $drvr_w [expr {double($drvr_l) / $drvr_n}]] cell_drvr drvr_end
+if {$rb_n % 2 || !($drvr_n % 2)} {
+    error "Rb must end at the top, next to the gate, and R1 at the bottom"
+}
 
 # columns, from the centre line outward: bias resistors, output row with Cc above it, drivers,
 # then the inp trunk and the driver resistors
 # the long runs are on inp, which Cin holds at a low impedance
 set ring 0.6
-set x_rb -1.0
-set x_tie -1.7
-set x_in -2.2
+set pitch_res 1.2
+set x_vbias -1.0
+set x_rb [expr {$x_vbias - ($rb_n - 1) * $pitch_res}]
+set x_tie [expr {$x_rb - 0.7}]
+set x_in [expr {$x_rb - 1.2}]
 set gap_row 0.5
 set gap_tap 2.8
 set x_dummy_in [expr {$x_in - $w_dummy / 2.0}]
@@ -201,7 +223,8 @@ set x_out [expr {min($x_drvn - $w_drvn / 2.0 - 1.0, $x_cin - $cin_x, $x_c2 - $c2
 set x_stack [expr {$x_out - 0.9}]
 set x_trunk [expr {$x_stack - 1.2}]
 set x_drvr [expr {$x_trunk - 1.6}]
-set x_ring [expr {$x_drvr - 1.8}]
+set x_fb [expr {$x_drvr - ($drvr_n - 1) * $pitch_res}]
+set x_ring [expr {$x_fb - 1.8}]
 
 # rows from the bottom of Cin up, raised as far as the resistors need
 proc rows {y0} {
@@ -222,14 +245,12 @@ proc rows {y0} {
         set y_drvn [expr {$y_gate - ($drvn_g1 + $drvn_g2) / 2.0}]
         set y_drvline [expr {$y_drvn + ($drvn_y1 + $drvn_y2) / 2.0}]
         set y_inp [expr {$y_gate + 0.6}]
-        set y_rb [expr {$y_gatel - $rb_end}]
-        set y_vbias [expr {$y_gatel - 2 * $rb_end}]
-        set y_drvr [expr {$y_drvline - $drvr_end}]
+        set y_rb_foot [expr {$y_gatel - 2 * $rb_end}]
         set y_fb [expr {$y_drvline - 2 * $drvr_end}]
     }
 }
 rows 0
-rows [expr {max($ring + 1.6, $ring + 1.2 - min($y_vbias, $y_fb))}]
+rows [expr {max($ring + 1.6, $ring + 1.2 - min($y_rb_foot, $y_fb))}]
 if {abs($x_casc - $x_c1) > $c1_cx - 1.5} {
     error "C1 is too narrow to take the cascode drains on its top plate"
 }
@@ -255,13 +276,13 @@ place Mp2 $cell_casc $x_casc $y_row
 place Mpd1 $cell_dummy $x_dummy_in $y_row
 place Mpd2 $cell_dummy $x_dummy_out $y_row
 place Cc $cell_cc $x_cc $y_cc
-place Rb $cell_rb $x_rb $y_rb
+fold Rb $cell_rb $rb_n $x_rb $pitch_res $y_gatel $rb_end
 place C1 $cell_c1 $x_c1 $y_c1
 place C2 $cell_c2 $x_c2 $y_c2
 place Cin $cell_cin $x_cin $y_cin
 place xdrv_M2 $cell_drvp $x_drvp $y_drvp
 place xdrv_M1 $cell_drvn $x_drvn $y_drvn
-place xdrv_R1 $cell_drvr $x_drvr $y_drvr
+fold xdrv_R1 $cell_drvr $drvr_n $x_drvr -$pitch_res $y_drvline $drvr_end
 
 # substrate ring
 set xr [expr {-$x_ring}]
@@ -327,8 +348,8 @@ vwire metal6 1.64 $x_pair $y_gatel [expr {$y_cc - $cc_cy + 0.9}]
 hwire metal2 0.3 $y_gatel $x_pair $x_rb
 
 # bias resistors meet in the centre
-hwire metal2 0.3 $y_vbias $x_rb 0
-pin vbias metal2 -0.5 [expr {$y_vbias - 0.15}] 0.5 [expr {$y_vbias + 0.15}]
+hwire metal2 0.3 $y_gatel $x_vbias 0
+pin vbias metal2 -0.5 [expr {$y_gatel - 0.15}] 0.5 [expr {$y_gatel + 0.15}]
 
 # tap: bottom plate of C1 up to the top plate of C2, level with the middle of the smaller one
 set x_c1_edge [expr {$x_c1 - $c1_x}]
@@ -358,8 +379,9 @@ set y_tab [expr {$y_cin + $cin_y - 1.5}]
 stack 3 5 $x_stack $y_tab
 hwire metal5 0.5 $y_tab $x_stack [expr {$x_cin - $cin_x + 0.2}]
 hwire metal3 0.5 $y_tab $x_stack $x_trunk
-hwire metal2 0.3 $y_fb $x_drvr $x_trunk
-stack 2 3 $x_trunk $y_fb
+# the far end of R1 reaches the trunk in metal3, over the metal2 jumper of its first two segments
+stack 2 3 $x_fb $y_fb
+hwire metal3 0.5 $y_fb $x_fb $x_trunk
 vwire metal3 0.5 $x_trunk [expr {min($y_fb, $y_tab)}] $y_inp
 
 # driver output: both drains, the feedback resistor and the bottom plate of Cc
