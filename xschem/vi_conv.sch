@@ -53,10 +53,10 @@ C {lab_pin.sym} 580 100 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 130 0 1 {name=l31 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {wide so the gate stays low at ss} 660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=312e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=254e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=tap}
-T {rv near 40.6 kohm in series with the tap's 20 kohm} 710 290 0 0 0.2 0.2 {}
+T {rv near 33 kohm in series with the tap's 20.6 kohm} 710 290 0 0 0.2 0.2 {}
 T {carries 1.4 ua at 1.2 v, so iout is 5.7 ua} 710 315 0 0 0.2 0.2 {}
 T {output mirror} 1100 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 2520 -300 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {diode near its zero-temperature-coefficient current, 2.5 ua/um at l = 4 um} 2560 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l62 sig_type=std_logic lab=vddpa}
 T {on-resistance under 1 % of ra} 2160 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=236e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=233e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -150 0 0 {name=l63 sig_type=std_logic lab=tap_top}
 C {lab_pin.sym} 2120 -90 0 0 {name=l64 sig_type=std_logic lab=tap}
-T {ra near 123 kohm} 2210 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=180e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ra near 121 kohm} 2210 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=191e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 30 0 0 {name=l65 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2120 90 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {rb near 23.4 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
-T {rb / (ra + rb) is 0.16 and the divider draws 5 ua at 1.2 v} 2000 150 0 0 0.2 0.2 {}
+T {rb near 24.8 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
+T {rb / (ra + rb) is 0.17 and the divider draws 5 ua at 1.2 v} 2000 150 0 0 0.2 0.2 {}
