@@ -41,6 +41,8 @@ Held bias against the needed bias
 
 ``scripts/cal_map.py`` runs the whole circuit with the carrier off (the cal bench, schematic, the tx bench's timeline) through signoff sim at map points of its own, and sets the held bias beside the needed bias. The error column is the difference times the slope, the first-order distance of the output power from -12 dBm.
 
+The table below is from ``python3 scripts/cal_map.py`` at commit 0f3d509 (the make map step alone, with the committed needed-bias table), run once for this document.
+
 .. include:: map/cal_map.rst
 
 Spread budget

@@ -120,7 +120,7 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR17
      - The droop figure lies near the simulator's tolerance.
      - medium
-     - None needed: a run at reltol 1e-6 gave the same figure.
+     - None needed for the first circuit: a run at reltol 1e-6 gave the same figure. The present circuit droops 0.094 mV, and that figure was not rerun at a tighter tolerance.
      - The droop row.
    * - DR18
      - The degeneration law left out the stage swing, so a degenerated ring gave too little supply gain.
@@ -140,7 +140,7 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR21
      - A law that falls with temperature makes the ring slowest cold, so the ring's period limit belongs at -20 C.
      - medium
-     - Tring is 79 ns at ss, 1.08 V, -20 C with wcs passives and 44 ns at ff, 1.32 V, 85 C with bcs (cal map), inside 15 ns to 100 ns.
+     - Tring is 79 ns at ss, 1.08 V, -20 C with wcs passives and 44 ns to 51 ns at ff, 1.32 V with bcs (cal map), inside 15 ns to 100 ns.
      - cal_pulses at every corner point and crossing, and the tx post step's cal_done check.
    * - DR22
      - The mismatch allowance needs a held-bias sigma of at most 3.6 mV.

@@ -2,7 +2,7 @@
 
 regcpa is a 403.5 MHz class-C power amplifier for MedRadio body-worn transmitters on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). It delivers -12 dBm into a 50 ohm antenna from a supply of 1.08 V to 1.32 V between -20 C and 85 C.
 
-Class-C output power normally follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply serves as the process, supply and temperature detector. For exactly sixteen of its periods it gates a current derived from the bandgap voltage into a 10 pF hold capacitor, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on.
+Class-C output power normally follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply serves as the process, supply and temperature detector. Its stages are NMOS pull-downs with rppd pull-ups into cap_cmim loads, so its charge phase follows the NMOS threshold and the supply while the resistor and capacitor corners cancel. For exactly sixteen of its periods it gates a current derived from the bandgap voltage into a 10 pF hold capacitor, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on.
 
 ```
  rfinp, rfinn --> pa_core -------------------------------> pa_network --> ant (50 ohm)
@@ -21,44 +21,59 @@ Class-C output power normally follows the threshold voltage, because the gate bi
 
 The held bias follows
 
-    Vhold = Iref * 16 * (Tring/2 - tgap) / Ch,    Iref = 4 * (vbg/3) / Rv
+    Vhold = 16 * Iref * t1 / Ch,    Iref = 4 * (vbg/3 - k * (vddpa - Vgs,d)) / (Rv + Rth)
 
-The ring's load capacitors and Ch are both cap_cmim, so the capacitor corner cancels between Tring and Ch.
+t1 is the ring's charge phase, two rises of Rd C ln(vddpa / (vddpa - Vtrip)) and one fall. Rv returns to a tap of vddpa (k = 0.17) below a diode-connected NMOS, which adds the supply gain and part of the NMOS process gain that the ring alone lacks. doc/calibration.rst gives the derivation, the fit against the needed-bias map and the mismatch figures.
 
 ## Results
 
-Figures from `signoff run signoff/regcpa.toml` on the schematic netlists with estimated wire loads (no layout is drawn yet). tt is 1.2 V and 27 C.
+Figures from `signoff run signoff/regcpa.toml` at commit 0f3d509, with pa_core drawn and extracted (capacitance only, layout/pa_core.tcl) and the other blocks on their schematics with estimated wire loads. tt is 1.2 V and 27 C. The corners are the locked ones (ss at 1.08 V with wcs passives, ff at 1.32 V with bcs), each at -20 C, 27 C and 85 C, and the mismatch run is 10 fixed-seed samples at tt.
 
-| Figure | Specification | tt, 27 C | Worst over corners and mismatch | Status |
-|---|---|---|---|---|
-| output power | -12 dBm within 1.5 dB at tt | -12.00 dBm | -14.56 dBm (ff, -20 C) to -11.05 dBm (sample 5) | met at tt |
-| calibrated spread | at most 3 dB | | 3.51 dB | open |
-| drain efficiency | at least 25 % at tt, 18 % at every corner | 38.1 % | 20.6 % (ff, -20 C) | met |
-| second harmonic | at most -25 dBc | -54.6 dBc | -34.2 dBc (ss, -20 C) | met |
-| third harmonic | at most -25 dBc | -54.7 dBc | -34.1 dBc (ss, 27 C) | met |
-| supply power while transmitting | under 1.2 mW at tt | 0.277 mW | | met |
-| held-bias droop, ff, 85 C | under 5 mV over 100 us | | 0.21 mV | met |
-| charge pulses | exactly 16 | 16 | 16 at every point | met |
-| converter loop phase margin | at least 45 deg | 70.6 deg | 69.0 deg (ff) | met |
-| driver loop phase margin | at least 45 deg | 82.1 deg | 81.2 deg (ss) | met |
-| start-up after the supply ramp | at most 1 us | 0.08 us | 0.11 us (ss) | met |
-| peak device voltage (own row) | at most 1.65 V | 1.16 V | 1.26 V (ss, -20 C) | met |
-| recalibration difference (own row) | at most 5 mV | | 0.009 mV (ff, 85 C) | met |
+| Figure | Specification | tt, 27 C | Worst over corners and mismatch | Netlist | Status |
+|---|---|---|---|---|---|
+| output power | -12 dBm within 1.5 dB at tt | -11.90 dBm | -12.40 dBm (ss, 85 C) to -11.25 dBm (ff, 85 C) | extracted core | met |
+| calibrated spread | at most 3 dB (stretch 1.5 dB) | | 1.14 dB | extracted core | met, stretch met |
+| drain efficiency | at least 25 % at tt (stretch 35 %), 18 % at every corner | 37.0 % | 36.2 % (tt, -20 C) | extracted core | met, stretch met |
+| second harmonic | at most -25 dBc | -57.7 dBc | -37.9 dBc (ss, -20 C) | extracted core | met |
+| third harmonic | at most -25 dBc | -71.4 dBc | -56.2 dBc (ss, -20 C) | extracted core | met |
+| supply power while transmitting | under 1.2 mW at tt | 0.282 mW | | extracted core | met |
+| held-bias droop, ff, 85 C | under 5 mV over 100 us | | 0.094 mV | extracted core | met |
+| charge pulses | exactly 16 | 16 | 16 at every point | extracted core | met |
+| converter loop phase margin | at least 45 deg | 73.0 deg | 63.2 deg (ff) | schematic | met |
+| driver loop phase margin | at least 45 deg | 81.7 deg | 79.2 deg (ss) | schematic | met |
+| start-up after the supply ramp | at most 1 us | 0.45 us | 0.49 us (ff) | extracted core | met |
+| peak device voltage (own row) | at most 1.65 V | 1.12 V | 1.39 V (ff, 85 C) | extracted core | met |
+| recalibration difference (own row) | at most 5 mV | | 0.002 mV (ff, 85 C) | extracted core | met |
+| converter's regulated voltage (own row) | 0.196 V to 0.204 V | 0.1994 V | 0.1993 V (ff) | schematic | met |
 
-The run is `signoff run signoff/regcpa.toml` at commit d406578 (schematic). The model, logic and flow rows are not built yet.
+The held bias's mismatch sigma over the 10 samples is 4.09 mV against a sizing target of 3.6 mV, and the output power's is 0.18 dB (same run). The model, logic and flow rows are not built yet.
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons. doc/datasheet.rst has the figures at every corner.
+pa_core passes its own configuration (`signoff run signoff/pa_core.toml`: DRC zero, LVS match, the planted open caught), 4,965 um2. At tt the core alone at a fixed bias of 0.295 V gives -12.53 dBm on its schematic and -12.89 dBm extracted. The whole circuit at tt and 27 C:
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| held bias | 0.3070 V | 0.3067 V |
+| output power | -11.61 dBm | -11.90 dBm |
+| drain efficiency | 38.6 % | 37.0 % |
+| h2, h3 | -56.9 dBc, -72.9 dBc | -57.7 dBc, -71.4 dBc |
+| supply power | 0.284 mW | 0.282 mW |
+
+The schematic column is `signoff sim --schematic` of the tx bench at tt, 27 C on the same design. In that run's tx deck at tt, 27 C, the cells file holds one pa_core (extracted by Magic) and no pa_driver, and the deck includes nothing from build/xschem, so no schematic copy shadows the extracted core.
+
+The crossings of the ranges (signoff/crossings.toml, extracted core, same commit) give -11.83 dBm (ss, 1.08 V, -20 C, bcs passives), -12.40 dBm (ff, 1.32 V, 85 C, wcs), -10.90 dBm (ff, 1.08 V, 85 C, bcs) and -14.35 dBm (ss, 1.32 V, -20 C, wcs). The last misses the -12 dBm plus or minus 1.5 dB window and is pending. Efficiency there is at least 25.0 %, and both harmonics are at most -37.1 dBc.
+
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons. doc/datasheet.rst has the figures at every corner, and doc/calibration.rst the calibration law with its maps.
 
 ## Set-up and use
 
-On a fresh machine of the chip kind (ngspice 45, xschem, Icarus Verilog 13 with ngspice's ivlng bridge, the IHP SG13G2 kit under $PDK_ROOT and the `signoff` command):
+On a fresh machine of the chip kind (ngspice 45, xschem, Icarus Verilog 13 with ngspice's ivlng bridge, Magic, KLayout, the IHP SG13G2 kit under $PDK_ROOT and the `signoff` command):
 
-    scripts/setup.sh && make tx       # the whole circuit at tt: calibration, then the carrier
+    scripts/setup.sh && make tx       # the whole circuit at tt and 27 C: calibration, then the carrier
     scripts/setup.sh && make test     # unit tests, then signoff on every configuration
 
-`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses. `make map` records the sensitivity map and its plot in doc/map/ (it needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
+`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses. `make layout` draws pa_core from layout/pa_core.tcl and `make layout-png` renews its picture in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
 
-The project is signed off by `signoff` alone, which runs the benches at every corner, holds each figure to the specification, and plants the faults listed in signoff/regcpa.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project is signed off by `signoff` alone, which runs the benches at every corner, holds each figure to the specification, checks pa_core's layout (DRC, LVS, extraction), and plants the faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff/regcpa.toml holds the locked rows, signoff/pa_core.toml the drawn core, and signoff/crossings.toml the project's own rows at the crossings of the supply, temperature and passive ranges.
 
 ## Files
 
@@ -66,13 +81,14 @@ The project is signed off by `signoff` alone, which runs the benches at every co
 |---|---|
 | xschem/ | leaf schematics: pa_driver, pa_core, ring_osc, noc_gen, integrator, opamp, vi_conv |
 | spice/ | hand-written levels: regcpa (top), pa_network, the cal_sequencer co-simulation wrapper |
+| layout/ | Magic Tcl script of pa_core, with its GDS and picture helpers |
 | rtl/ | cal_sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks: tx, hold, vi_loop, driver_loop, startup |
+| benches/ | ngspice decks: tx, hold, vi_loop, driver_loop, startup, core (pa_core alone), cal (calibration alone, for the map) |
 | python/regcpa/ | measurement code read by the decks' post steps |
-| scripts/ | sensitivity map and set-up |
+| scripts/ | sensitivity, needed-bias, ring and calibration maps, mismatch runs, set-up |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | unit tests, test cases, planted faults |
-| doc/ | datasheet, design review, design failures, sensitivity map |
+| doc/ | datasheet, calibration law, design review, design failures, maps, layout picture |
 
 ## Ports
 
