@@ -62,6 +62,22 @@ Results
 
 The calibrated output power spans -12.40 dBm (ss, 85 C) to -11.25 dBm (ff, 85 C) over the locked corners, and -12.09 dBm to -11.55 dBm over the ten mismatch samples, a spread of 1.14 dB against the specification's 3 dB and its 1.5 dB stretch. The held bias runs from 0.199 V (ff, -20 C) to 0.444 V (ss, 85 C), and its mismatch sigma is 4.1 mV. doc/calibration.rst sets the held bias beside the bias that each point needs. The uncalibrated spread, from the real-number model, is not built yet.
 
+Crossings
+---------
+
+The specification's ranges also allow slow silicon at high supply, fast silicon at low supply, and each MOS corner with the opposite passives. signoff/crossings.toml runs the tx bench there (extracted core, commit 0f3d509), and its rows hold the output power within -12 dBm plus or minus 1.5 dB, the efficiency at 18 %, both harmonics at -25 dBc, and the sixteen pulses.
+
+=================  =======  ========  ====  ==========  =======  ========  ========  ======
+Crossing           Supply   Temp      R, C  Pout (dBm)  Eff (%)  H2 (dBc)  H3 (dBc)  Pulses
+=================  =======  ========  ====  ==========  =======  ========  ========  ======
+ss, high supply    1.32 V   -20 C     wcs   -14.35      25.0     -37.1     -49.1     16
+ff, low supply     1.08 V   85 C      bcs   -10.90      45.1     -42.3     -58.5     16
+ss, bcs passives   1.08 V   -20 C     bcs   -11.83      43.2     -43.5     -64.9     16
+ff, wcs passives   1.32 V   85 C      wcs   -12.40      30.7     -37.8     -51.0     16
+=================  =======  ========  ====  ==========  =======  ========  ========  ======
+
+The first crossing misses the output-power window and is pending. The short benches at the same four points (a scratch copy of that configuration with the vi_loop, driver_loop and startup benches, ``signoff sim`` at commit 1ee38f2, schematic) all work: the converter's phase margin is 64 deg to 76 deg and its follower keeps at least 0.26 V (ss with bcs passives), the driver's phase margin is 78 deg to 85 deg with 22 uA to 130 uA a driver, and start-up takes 0.41 us to 0.50 us.
+
 Output-pair stress
 ------------------
 
