@@ -9,7 +9,7 @@ The held bias is the charge that Iref puts on Ch during sixteen charge phases of
    I_{ref} = M \, \frac{V_{ref} - V_{tap}}{R_v + R_{th}}, \qquad
    V_{tap} = k \, (v_{ddpa} - V_{gs,d})
 
-with Vref = vbg/3 = 0.2 V held at the top of Rv by the converter's loop, M = 4 the mirror ratio, Ch = 10 pF, and t1 the width of one phi1 pulse. Rv (about 40.6 kohm) returns to a tap of an rppd divider (k = 0.16, Thevenin resistance Rth of about 20 kohm) that hangs from vddpa through a diode-connected NMOS (2 um x 4 um at about 2.5 uA/um, near its zero-temperature-coefficient current). Iref is 6.0 uA at tt, 1.2 V, 27 C.
+with Vref = vbg/3 = 0.2 V held at the top of Rv by the converter's loop, M = 4 the mirror ratio, Ch = 10 pF, and t1 the width of one phi1 pulse. Rv (about 33 kohm) returns to a tap of an rppd divider (k = 0.17, Thevenin resistance Rth of about 20.6 kohm) that hangs from vddpa through a diode-connected NMOS (2 um x 4 um at about 2.5 uA/um, near its zero-temperature-coefficient current). Iref is 6.2 uA at tt, 1.2 V, 27 C (scripts/converter_mismatch.py, schematic).
 
 The ring has three identical stages. In each, an rppd resistor Rd (9.4 kohm) charges a node with two 1.2 pF cap_cmim from vddpa, and an NMOS (4 um x 1 um, in series with a wide enable switch) pulls the next node down once its gate passes its trip point. There is no PMOS in the ring. A node therefore rises as
 
@@ -19,10 +19,10 @@ The ring has three identical stages. In each, an rppd resistor Rd (9.4 kohm) cha
 
 where Vtrip is the NMOS gate voltage that sinks about (vddpa - Vtrip)/Rd. A fourth stage with a light load copies the trip point for the clock buffer, so clk is high while the third node is low, the phase that holds two rises and one fall, and t1 is about 2 t_r + t_f less the non-overlap gap.
 
-What each term does:
+What each term does, from scratch runs of the ring and the converter on their schematics while sizing (not kept) unless named:
 
-- rppd: Rd against Rv + Rth, and the tap's ratio, are like resistors, so the sheet resistance and its temperature coefficient cancel to first order. The trip current is absolute, and the fall is set by the NMOS, so t1 goes as about Rd to the power 0.73, and about 3 % of the rppd corner remains (DR24).
-- cap_cmim: C against Ch (and the 200 fF gate coupling capacitors that sit on the hold node behind the bias resistors) cancels to within 0.5 %.
+- rppd: Rd against Rv + Rth, and the tap's ratio, are like resistors, so the sheet resistance and its temperature coefficient cancel to first order. The trip current is absolute, and the fall is set by the NMOS, so t1 goes as about Rd to the power 0.73, and about 3 % of the rppd corner remains (DR24, from the reviewer's own decks and these scratch runs).
+- cap_cmim: C against Ch (and the 200 fF gate coupling capacitors that sit on the hold node behind the bias resistors) cancels to within 0.5 % (the reviewer's decks).
 - NMOS process: Vtrip and Vgs,d are NMOS gate voltages, so a slow NMOS lengthens t1 and lowers the tap. The ring alone moves t1 by about 1.13 at ss and 0.89 at ff (1.2 V, 27 C), 1.05 at sf and 0.95 at fs.
 - supply: the logarithm falls about 9 % from 1.08 V to 1.32 V, and the tap takes the rest of the pair's need (about 1.23 at 1.08 V and 0.81 at 1.32 V against 1.2 V).
 - temperature: the ring's NMOS run near 10 uA/um and the diode near its zero-temperature-coefficient current, so the held bias is nearly flat, as the pair now needs.
@@ -34,7 +34,7 @@ Needed bias
 
 ``make map`` finds the gate bias that gives -12 dBm (pa_core and pa_network into 50 ohm, schematic, a secant search of at most six runs a point) at every MOS corner of the kit at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C, at each passive corner alone, at the locked corners and at the crossings. The table is doc/map/needed_bias.rst. It spans 0.182 V (ff, 1.32 V) to 0.445 V (ss with wcs passives, 1.08 V, 85 C), with a slope of 0.023 dB/mV to 0.042 dB/mV at -12 dBm. It is flat with temperature within about 4 mV at each corner and supply, and it moves about 1.23 and 0.81 from 1.08 V and 1.32 V against 1.2 V.
 
-The law was sized against this table. Scratch runs of ring variants (width and length of the pull-downs, Rd, C), each over the same points, were fitted with the tap's k and the level as free constants. The 4 um x 1 um pull-down was chosen for its temperature slope, its process gain and its matching, and k = 0.16 for the locked corners; the crossing at ss, 1.32 V, -20 C is the point that limits k.
+The law was sized against this table. Scratch runs of ring variants (width and length of the pull-downs, Rd, C), each over the same points, were fitted with the tap's k and the level as free constants. The 4 um x 1 um pull-down was chosen for its temperature slope, its process gain and its matching, and k = 0.16 for the locked corners; the crossing at ss, 1.32 V, -20 C is the point that limits k. A first whole-circuit check of the locked corners (cal map, schematic) left ss about 0.5 dB low and ff about 0.5 dB high once the extracted core's loss at ss was counted, so k was raised to 0.17 and the level set for the extracted core's need at tt (0.306 V).
 
 Held bias against the needed bias
 ---------------------------------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and its fix. All figures are schematic. Those of the whole circuit come from the tx bench at tt run by ``signoff sim``, and the others from block decks run while designing, which are not kept.
+Each entry is a failure met while designing, with its cause and its fix. Figures are schematic unless a note says extracted. Those of the whole circuit come from the tx bench run by ``signoff sim``, and the others from block decks run while designing, which are not kept.
 
 Sequencer held the sixteenth pulse short
 ----------------------------------------
@@ -127,3 +127,13 @@ A resume after the end reran the whole transient
 ------------------------------------------------
 
 In ngspice a resume after the transient has ended starts it again, and a stop set for a time already passed is ignored. Each resume in the tx bench first checks the last time point.
+
+Converter tap too small for the locked corners
+----------------------------------------------
+
+With the tap at 0.13 of vddpa less the diode, the cal map (schematic) held the slow corner about 43 mV below its need (-1.3 dB) and the fast corner up to 49 mV above (+1.7 dB), a locked spread near 3 dB, because the ring's process gain is smaller than the pair's. The tap went to 0.16 and then 0.17, which brought the locked spread to 1.14 dB on the extracted core and left the crossing at ss, 1.32 V, -20 C low.
+
+Droop read as a unit slip
+-------------------------
+
+With the new held level the droop at ff, 85 C fell to 0.094 mV over 100 us, which signoff takes for a figure missing its unit prefix. The slope of the held voltage in hold.dat gave the same 0.094 mV, so the figure is listed in the hold bench's as_printed.
