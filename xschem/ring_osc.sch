@@ -108,12 +108,12 @@ C {lab_pin.sym} 1320 630 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 600 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 600 0 0 {name=l64 sig_type=std_logic lab=en_late}
 T {stage one starts later, so the three stages never fall together} 380 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MP7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MP7 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l65 sig_type=std_logic lab=vddpa}
 C {lab_pin.sym} 2020 630 0 1 {name=l66 sig_type=std_logic lab=xbn}
 C {lab_pin.sym} 2020 600 0 1 {name=l67 sig_type=std_logic lab=vddpa}
 C {lab_pin.sym} 1980 600 0 0 {name=l68 sig_type=std_logic lab=xb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=MN7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=MN7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 1 {name=l69 sig_type=std_logic lab=xbn}
 C {lab_pin.sym} 2320 630 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 600 0 1 {name=l71 sig_type=std_logic lab=vss}
@@ -129,3 +129,4 @@ C {lab_pin.sym} 2920 630 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 600 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2880 600 0 0 {name=l80 sig_type=std_logic lab=xbn}
 T {out is high while x3 is low, the phase with two rises} 1980 680 0 0 0.2 0.2 {}
+T {xb falls slowly, so a small first buffer let its trip mismatch move t1 by about 0.6 %. long, wide devices keep it low} 1980 710 0 0 0.2 0.2 {}
