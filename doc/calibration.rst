@@ -58,3 +58,24 @@ Mismatch
 Ten fixed-seed samples at tt, 1.2 V, 27 C (kit mismatch sections for MOS, rppd and cap_cmim):
 
 .. include:: mismatch.rst
+
+Crossings and the tap ratio
+---------------------------
+
+The law over-corrects the supply at every process corner. At tt and 27 C the held bias moves by 1.31 and 0.74 from 1.2 V to 1.08 V and 1.32 V, while the pair needs 1.23 and 0.81. The locked corners hide this, because each pairs the supply end with the process corner whose shortfall the tap's supply share makes up. The crossing of slow silicon with high supply and wcs passives (ss, 1.32 V, -20 C) takes both shortfalls together and held 0.255 V against 0.298 V needed, -14.35 dBm in the tx bench on the extracted core.
+
+A smaller tap ratio trades the locked spread for the crossings, since the tap supplies both the supply gain and part of the process gain. Three converters were run in the cal bench at seven points (schematic, scratch configurations at commit 012fa93, not kept), each with Rv set for the same Iref at tt (6.27 uA into 0.3 V): k = 0.17 as built, k = 0.14 (R5 283 um, R6 184.6 um, Rv 345.2 um) and k = 0.12 (R5 330 um, R6 180 um, Rv 409.0 um). The error is the held bias less the needed bias, times the slope.
+
+========================================  ===========  =========  =========  =========
+Point                                     Needed (mV)  k = 0.17   k = 0.14   k = 0.12
+========================================  ===========  =========  =========  =========
+ss, wcs, 1.08 V, 85 C (locked)            444.5        +0.10 dB   -0.60 dB   -0.96 dB
+ff, bcs, 1.32 V, 85 C (locked)            191.5        +0.81 dB   +1.50 dB   +1.86 dB
+tt, 1.2 V, 27 C                           296.4        +0.37 dB   +0.39 dB   +0.40 dB
+tt, 1.08 V, 27 C                          363.3        +1.18 dB   +0.57 dB   +0.26 dB
+tt, 1.32 V, 27 C                          240.2        -0.47 dB   +0.21 dB   +0.56 dB
+ss, wcs, 1.32 V, -20 C (crossing)         298.0        -1.75 dB   -1.14 dB   -0.84 dB
+ff, bcs, 1.08 V, 85 C (crossing)          307.9        +1.53 dB   +1.18 dB   +1.00 dB
+========================================  ===========  =========  =========  =========
+
+At k = 0.17 the tx bench on the extracted core read 0.63 dB below this first-order error at the slow crossing, 0.43 dB below it at the fast crossing, 0.5 dB below it at ss and 85 C, and within 0.06 dB at ff and 85 C. With the same offsets, k = 0.14 would put the slow crossing near -13.8 dBm and widen the locked span to about 2.5 dB before mismatch. Raising the level by 0.3 dB would bring the crossing to about -13.5 dBm, on the window's edge with no room for the 0.15 dB mismatch sigma, and lose the 1.5 dB stretch. k = 0.12 lifts the crossing to about -13.5 dBm but takes the locked span past 3 dB. No single tap ratio holds both, so the crossing stays open with k = 0.17 and the locked spread that meets the stretch. A law that separates the process gain from the supply gain would be needed to close it.
