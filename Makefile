@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 LEAVES := pa_driver pa_core ring_osc noc_gen integrator opamp vi_conv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout-png test tx map datasheet clean
+.PHONY: all netlists cosim layout layout-png test tx logic flow map datasheet clean
 
 all: netlists cosim layout
 
@@ -50,6 +50,13 @@ test: all
 # one run, tt at 27 C, on one core
 tx: all
 	signoff sim -j 1 --samples 0 --at temp=27 signoff/regcpa.toml tx --corner tt
+
+# sequencer testbench and reset test (a few seconds), and the stock flow of the sequencer (about two CPU minutes)
+logic:
+	tb/run.sh
+
+flow:
+	flow/run.sh
 
 # sensitivity map: output power against bias and supply, the bias for -12 dBm at every corner point,
 # ring period and charge time, and the whole calibration's held bias at the same points
