@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 LEAVES := pa_driver pa_core ring_osc noc_gen integrator opamp vi_conv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim layout layout-png test tx logic flow map datasheet clean
+.PHONY: all netlists cosim layout layout-png test tx map datasheet clean
 
 all: netlists cosim layout
 
@@ -52,6 +52,8 @@ tx: all
 	signoff sim -j 1 --samples 0 --at temp=27 signoff/regcpa.toml tx --corner tt
 
 # sequencer testbench and reset test (a few seconds), and the stock flow of the sequencer (about two CPU minutes)
+.PHONY: logic flow
+
 logic:
 	tb/run.sh
 

@@ -1,9 +1,8 @@
 current_design cal_sequencer
 
-# The ring's fastest period is 24 ns (fast silicon at 1.32 V). Its high phase, two rises and one fall of a
-# stage, is half to two thirds of the period because a stage rises through its resistor more slowly than
-# it falls, so at 24 ns it is at least 12 ns high and 8 ns low. This clock is shorter in every phase (16 ns,
-# 10 ns high, 6 ns low) to leave margin for the ring's mismatch and for its buffer.
+# The ring is never faster than 24 ns (fast silicon at 1.32 V). A 16 ns clock, high for 10 ns and low for
+# 6 ns, keeps both phases shorter than the ring's for any high share of a 24 ns period from 42 % to 75 %,
+# which takes in the ring's duty cycle with room for its mismatch and its buffer.
 create_clock -name clk -period 16 -waveform {0 10} [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 

@@ -10,27 +10,10 @@ module cal_sequencer_reset_tb;
   logic [5:0] idle_outputs, outputs;
   int unknowns = 0;
 
-  cal_sequencer idle (
-      .clk      (idle_clk),
-      .cal_rst_n(idle_rst_n),
-      .ring_en  (idle_outputs[5]),
-      .vi_en    (idle_outputs[4]),
-      .int_rst  (idle_outputs[3]),
-      .charge_en(idle_outputs[2]),
-      .hold     (idle_outputs[1]),
-      .cal_done (idle_outputs[0])
-  );
-
-  cal_sequencer clocked (
-      .clk      (clk),
-      .cal_rst_n(cal_rst_n),
-      .ring_en  (outputs[5]),
-      .vi_en    (outputs[4]),
-      .int_rst  (outputs[3]),
-      .charge_en(outputs[2]),
-      .hold     (outputs[1]),
-      .cal_done (outputs[0])
-  );
+  // ports in order: clk, cal_rst_n, then the outputs as in the vectors
+  cal_sequencer idle (idle_clk, idle_rst_n, idle_outputs[5], idle_outputs[4], idle_outputs[3],
+                      idle_outputs[2], idle_outputs[1], idle_outputs[0]);
+  cal_sequencer clocked (clk, cal_rst_n, outputs[5], outputs[4], outputs[3], outputs[2], outputs[1], outputs[0]);
 
   task automatic look(input string when, input logic [5:0] value);
     int count;
