@@ -137,3 +137,18 @@ Droop read as a unit slip
 -------------------------
 
 With the new held level the droop at ff, 85 C fell to 0.094 mV over 100 us, which signoff takes for a figure missing its unit prefix. The slope of the held voltage in hold.dat gave the same 0.094 mV, so the figure is listed in the hold bench's as_printed.
+
+Clock constraint longer than the ring's low phase
+-------------------------------------------------
+
+The first SDC of the sequencer's flow set a 20 ns clock high for 15 ns, taking the ring's high phase as three quarters of its period. The ring's phases are closer to equal (22.0 ns high and 23.2 ns low at ff, 1.32 V, -20 C on the ring_osc schematic, a scratch ngspice run), so a high phase of 15 ns could have been longer than the ring's at its fastest. The clock is now 16 ns, high for 10 ns and low for 6 ns, which is shorter than a 24 ns ring in both phases for any high share from 42 % to 75 %.
+
+Flow dropped the clock's waveform after global routing
+------------------------------------------------------
+
+The stock flow redefines the clock after global routing to write a reference SDC, and leaves it without its waveform. Detailed routing and the final report then timed the falling-edge paths against half the period, and the flow's own final report gave 5 ns more setup slack than OpenSTA with the SDC. flow/post_grt.tcl sources the SDC again at that point, and the slack figures are taken from OpenSTA with the SDC.
+
+Testbench hung on a clock that never started
+--------------------------------------------
+
+The testbench was tried on edited copies of the RTL. In one whose state register had lost its asynchronous reset, ring_en stayed unknown, the model's ring never started, and the testbench waited for a clock edge for ever without printing a count. Every wait in the testbench now has a 5 us time-out that counts as a failure.

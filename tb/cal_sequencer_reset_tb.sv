@@ -45,7 +45,7 @@ module cal_sequencer_reset_tb;
     look("reset held without a clock", idle_outputs);
 
     @(negedge clk) #1 cal_rst_n = 1'b1;
-    repeat (CYCLES) begin
+    repeat (2 * CYCLES) begin
       @(clk) #1;
       look("after the release", outputs);
     end

@@ -53,7 +53,7 @@ module cal_sequencer_tb;
   int edges = 0;
   int pulses = 0;
   logic charge_expected = 1'b0;
-  realtime release_time = 0, reset_time = 0, last_rise = 0, last_edge = 0, period = 0, hold_rise = 0;
+  realtime release_time = 0, last_rise = 0, last_edge = 0, period = 0, hold_rise = 0;
 
   task automatic fail(input string message);
     failures++;
@@ -111,7 +111,6 @@ module cal_sequencer_tb;
   end
 
   always @(negedge cal_rst_n) begin
-    reset_time = $realtime;
     edges = 0;
     pulses = 0;
     charge_expected = 1'b0;
