@@ -62,15 +62,15 @@ Each run goes through five calibrations. The first starts from power-up and comp
 
 tb/cal_sequencer_reset_tb.sv powers up two copies of the sequencer with every net unknown. One gets cal_rst_n with its clock held unknown, and the other with a 24 ns clock running. Every output of both must be 0 or 1 at 1 ns after the assertion. The idle copy is looked at again at the end of the reset, and the clocked one 1 ns after each rising edge through 40 cycles of reset and after each edge through 40 cycles following the release, which takes it to DONE.
 
-tb/run.sh compiles both, runs the testbench with the model's parameter files at the points below, and runs the reset test. It prints ``failures`` (the sum over the points) and ``reset_unknowns``, and exits non-zero when a compilation or a run fails or a count is missing. It works in $SIGNOFF_DIR under signoff, and in build/logic from ``make logic``.
+tb/run.sh compiles both, runs the testbench with the model's parameter files (model/params/tt.txt, ss.txt and ff.txt) at the points below, and runs the reset test. It prints ``failures`` (the sum over the points) and ``reset_unknowns``, and exits non-zero when a compilation or a run fails or a count is missing. It works in $SIGNOFF_DIR under signoff, and in build/logic from ``make logic``.
 
-=========  ==========  ====================
-Model      vddpa (V)   Temperature (C)
-=========  ==========  ====================
-tt         1.20        27
-ss         1.08        -20, 85
-ff         1.32        -20, 85
-=========  ==========  ====================
+==========  ==========  ===============
+Parameters  vddpa (V)   Temperature (C)
+==========  ==========  ===============
+tt          1.20        27
+ss          1.08        -20, 85
+ff          1.32        -20, 85
+==========  ==========  ===============
 
 The bench ``logic`` in signoff/regcpa.toml runs tb/run.sh once, and the rows logic_failures and logic_reset hold both counts to zero. The planted fault tests/faults/count_fifteen.patch ends COUNT after fifteen pulses, and must fail logic_failures.
 
