@@ -51,6 +51,15 @@ test: all
 tx: all
 	signoff sim -j 1 --samples 0 --at temp=27 signoff/regcpa.toml tx --corner tt
 
+# sequencer testbench and reset test (a few seconds), and the stock flow of the sequencer (about two CPU minutes)
+.PHONY: logic flow
+
+logic:
+	tb/run.sh
+
+flow:
+	flow/run.sh
+
 # sensitivity map: output power against bias and supply, the bias for -12 dBm at every corner point,
 # ring period and charge time, and the whole calibration's held bias at the same points
 map: netlists cosim
