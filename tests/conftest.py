@@ -6,6 +6,9 @@ import pytest
 
 CASES = Path(__file__).parent / "cases"
 
+# the checked-out package, ahead of any installed copy
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
 
 def write_wrdata(path, time, *vectors):
     columns = []

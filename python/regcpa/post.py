@@ -95,7 +95,11 @@ def startup(folder, ramp_end=0.1e-6, tolerance=0.01):
 
 
 def core(folder, window_start=110e-9, periods=16, load=50.0):
-    waves = read(folder / "core.dat", CORE)
+    return core_file(folder / "core.dat", window_start, periods, load)
+
+
+def core_file(path, window_start, periods=16, load=50.0):
+    waves = read(path, CORE)
     window_stop = window_start + periods / CARRIER_HZ
     fundamental = measure.harmonics(*waves["ant"], CARRIER_HZ, window_start, periods)[0]
     pair_power = measure.mean_power(*waves["vddpa"], waves["i_vddpa"][1], window_start, window_stop)

@@ -1,0 +1,371 @@
+"""Model bench: block runs at one corner, the model's parameters, one calibration of the model, and the
+whole circuit's tx run for comparison."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import measure, model_fit, post
+from .wrdata import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+SUPPLIES = (1.08, 1.2, 1.32)
+TEMPERATURES = (-20, 27, 85)
+BIASES = (0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+SIDE_BIASES = (0.2, 0.3, 0.4, 0.5)
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                           r"no such vector|Unable to open|undefined parameter|^Too (few|many) parameters", re.MULTILINE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    """A simulation, a fit or a parse failed."""
+
+
+# decks; every one starts from the corner's header and the cells that signoff gives
+
+RING = """model bench: ring with its non-overlap clocks, loaded as in the calibration
+.include {header}
+.include {netlist}
+.param supply={vdd}
+vdd vdd 0 pwl(0 0 10n {{supply}})
+vstart start 0 pwl(0 0 30n 0 30.2n {{supply}})
+riin iin 0 40k
+xring start clk vdd 0 ring_osc
+xnoc clk start phi1 phi1b phi2 phi2b vdd 0 noc_gen
+xint iin phi1 phi1b phi2 phi2b vdd 0 vhold vdd 0 integrator
+xseqin clk_buf clk vdd 0 sg13g2_buf_1
+cwire_clk clk 0 10f
+cwire_phi1 phi1 0 10f
+cwire_phi1b phi1b 0 10f
+cwire_phi2 phi2 0 10f
+cwire_phi2b phi2b 0 10f
+.save v(clk) v(phi1)
+.control
+* the ring needs four periods to settle from its start, so the fifth is measured
+foreach tempc {temperatures}
+  foreach volts {supplies}
+    alterparam supply=$volts
+    reset
+    option temp=$tempc
+    tran 0.05n {stop} 0 0.5n
+    let half = $volts / 2
+    meas tran rest find v(clk) at=25n
+    meas tran cycle when v(clk)=half rise=5
+    meas tran high trig v(clk) val=half rise=5 targ v(clk) val=half fall=5
+    meas tran low trig v(clk) val=half fall=5 targ v(clk) val=half rise=6
+    meas tran t1 trig v(phi1) val=half td=$&cycle rise=1 targ v(phi1) val=half td=$&cycle fall=1
+    echo "ring point $volts $tempc $&rest $&high $&low $&t1"
+  end
+end
+.endc
+.end
+"""
+
+CONVERTER = """model bench: converter output current into a fixed voltage
+.include {header}
+.include {netlist}
+.param supply={vdd}
+vdd vdd 0 {{supply}}
+vbandgap bandgap 0 0.6
+rbandgap bandgap vbg 1k
+xconv vbg vdd iref amp amp vdd 0 vdd vi_conv
+vout iref 0 0.2
+.control
+foreach tempc {temperatures}
+  foreach volts {supplies}
+    alterparam supply=$volts
+    reset
+    option temp=$tempc
+    op
+    let current = 1e6 * i(vout)
+    let reference = v(xconv.feedback)
+    let drop = $volts - v(xconv.tap_top)
+    echo "converter point $volts $tempc $&current $&reference $&drop"
+  end
+end
+.endc
+.end
+"""
+
+# the sequencer's timeline with an ideal clock: reset for two periods, sixteen charge pulses, hold one period later
+INTEGRATOR = """model bench: sixteen charge pulses into the hold capacitor, pa_core as its load
+.include {header}
+.include {netlist}
+.param supply={vdd} high=30n period=60n start=100n edge=0.1n
+vdd vdd 0 {{supply}}
+vbandgap bandgap 0 0.6
+rbandgap bandgap vbg 1k
+vclk clk 0 pulse(0 {{supply}} {{start}} {{edge}} {{edge}} {{high}} {{period}})
+vrst int_rst 0 pwl(0 {{supply}} {{start+2*period}} {{supply}} {{start+2*period+edge}} 0)
+vcharge charge_en 0 pwl(0 0 {{start+2*period+high}} 0 {{start+2*period+high+edge}} {{supply}} {{start+18*period+high}} {{supply}} {{start+18*period+high+edge}} 0)
+vhold hold 0 pwl(0 0 {{start+19*period}} 0 {{start+19*period+edge}} {{supply}})
+xconv vbg vdd iref amp amp vdd 0 vdd vi_conv
+xnoc clk charge_en phi1 phi1b phi2 phi2b vdd 0 noc_gen
+xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd 0 integrator
+rinp rfinp 0 50
+rinn rfinn 0 50
+xcore rfinp rfinn vhold drainp drainn tapp tapn vdd 0 pa_core
+rdrainp drainp vdd 100
+rdrainn drainn vdd 100
+rtapp tapp 0 1k
+rtapn tapn 0 1k
+cwire_vhold vhold 0 20f
+cwire_iref iref 0 10f
+cwire_phi1 phi1 0 10f
+cwire_phi1b phi1b 0 10f
+cwire_phi2 phi2 0 10f
+cwire_phi2b phi2b 0 10f
+.save v(vhold) v(phi1)
+.control
+foreach high {highs}
+  alterparam high=$high
+  alterparam period={period}
+  reset
+  tran 0.1n {stop} 0 0.5n
+  let half = {vdd} / 2
+  meas tran t1 trig v(phi1) val=half rise=8 targ v(phi1) val=half fall=8
+  meas tran before find v(vhold) at={before}
+  meas tran after find v(vhold) at={after}
+  echo "integrator run $&t1 $&before $&after"
+end
+.endc
+.end
+"""
+
+# pa_core and pa_network from their operating point, so the drivers' self-bias has settled as in the tx bench
+CORE = """model bench: pa_core and pa_network into 50 ohm at fixed gate biases
+.include {header}
+.include {netlist}
+.include {root}/spice/pa_network.spice
+.param supply={vdd} bias=0.3
+vsupply vdd 0 {{supply}}
+vsupplypa vddpa 0 {{supply}}
+vbias bias 0 {{bias}}
+rbias bias vbias 1k
+chold vbias 0 10p
+vcarrierp carrierp 0 sin(0 0.2 403.5meg 5n 0 0)
+vcarriern carriern 0 sin(0 0.2 403.5meg 5n 0 180)
+rcarrierp carrierp rfinp 50
+rcarriern carriern rfinn 50
+xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 pa_core
+xnetwork drainp drainn tapp tapn ant vddpa 0 pa_network
+rantenna ant 0 50
+cwire_drainp drainp 0 30f
+cwire_drainn drainn 0 30f
+cwire_tapp tapp 0 30f
+cwire_tapn tapn 0 30f
+.save v(ant) v(vddpa) i(vsupplypa)
+.control
+{points}
+.endc
+.end
+"""
+
+CORE_POINT = """alterparam supply={vddpa}
+alterparam bias={bias}
+reset
+option temp={temp}
+tran 10p 145n 0 25p
+wrdata core_{index}.dat v(ant) v(vddpa) i(vsupplypa)
+echo "core point {index}"
+"""
+
+CORE_WINDOW = 105e-9
+
+
+def ngspice(folder, name, deck, log):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    log.append((name, time.monotonic() - started))
+    errors = NGSPICE_ERROR.findall(text)
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice {name} failed (exit {result.returncode}); see {folder / name}.log")
+    return text
+
+
+def lines(text, prefix, count, width):
+    """The numbers after prefix on each line that begins with it; exactly count lines of width numbers."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith(prefix + " "):
+            words = line[len(prefix):].split()
+            if len(words) != width or not all(re.fullmatch(NUMBER, word) for word in words):
+                raise BenchError(f"garbled line: {line.strip()[:80]}")
+            rows.append([float(word) for word in words])
+    if len(rows) != count:
+        raise BenchError(f"{len(rows)} '{prefix}' lines, expected {count}")
+    return rows
+
+
+def spice_list(values, unit=""):
+    return " ".join(f"{value:g}{unit}" for value in values)
+
+
+def ring_points(folder, files, corner, log):
+    deck = RING.format(vdd=corner["vdd"], stop="700n", supplies=spice_list(SUPPLIES), temperatures=spice_list(TEMPERATURES), **files)
+    rows = lines(ngspice(folder, "ring", deck, log), "ring point", len(SUPPLIES) * len(TEMPERATURES), 6)
+    for volts, temp, rest, *_ in rows:
+        if rest < 0.9 * volts:
+            raise BenchError(f"the stopped ring's clock rests at {rest:.3f} V at {volts} V, {temp} C, not high")
+    return [(volts, temp, high * 1e9, low * 1e9, t1 * 1e9) for volts, temp, rest, high, low, t1 in rows]
+
+
+def converter_points(folder, files, corner, log):
+    deck = CONVERTER.format(vdd=corner["vdd"], supplies=spice_list(SUPPLIES), temperatures=spice_list(TEMPERATURES), **files)
+    return lines(ngspice(folder, "converter", deck, log), "converter point", len(SUPPLIES) * len(TEMPERATURES), 5)
+
+
+def integrator_runs(folder, files, corner, high_ns, period_ns, log):
+    highs = (0.9 * high_ns, 1.1 * high_ns)
+    period = period_ns
+    start, edge = 100.0, 0.1
+    hold_at = start + 19 * period
+    deck = INTEGRATOR.format(vdd=corner["vdd"], highs=spice_list(highs, "n"), period=f"{period:g}n",
+                             stop=f"{hold_at + 60:g}n", before=f"{hold_at - 1:g}n", after=f"{hold_at + 50:g}n", **files)
+    rows = lines(ngspice(folder, "integrator", deck, log), "integrator run", len(highs), 3)
+    return [(t1 * 1e9, before, after) for t1, before, after in rows]
+
+
+def core_points(folder, files, corner, log):
+    vdd, temp = corner["vdd"], corner["temp"]
+    points = [(bias, vdd, temp) for bias in BIASES]
+    points += [(bias, supply, temp) for supply in SUPPLIES if supply != vdd for bias in SIDE_BIASES]
+    points += [(bias, vdd, other) for other in TEMPERATURES if other != temp for bias in SIDE_BIASES]
+    text = "".join(CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at) for index, (bias, supply, at) in enumerate(points))
+    deck = CORE.format(vdd=vdd, points=text, root=ROOT, **files)
+    for old in folder.glob("core_*.dat"):
+        old.unlink()
+    lines(ngspice(folder, "core", deck, log), "core point", len(points), 1)
+    rows = []
+    for index, (bias, supply, at) in enumerate(points):
+        try:
+            figures = post.core_file(folder / f"core_{index}.dat", CORE_WINDOW)
+        except MeasureError as error:
+            raise BenchError(f"core point {index} ({bias} V bias, {supply} V, {at} C): {error}") from None
+        rows.append((bias, supply, at, figures["pout_dbm"], figures["drain_eff_pct"]))
+    return rows
+
+
+def run_model(folder, params_file, corner):
+    binary = folder / "model.vvp"
+    sources = [ROOT / "model/regcpa_model.sv", ROOT / "rtl/cal_sequencer.sv"]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "regcpa_model", "-o", str(binary), *map(str, sources)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:300]}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", f"+vddpa={corner['vdd']}", f"+temp={corner['temp']}"],
+                            capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"the model stopped (exit {result.returncode}); see {folder}/model.log")
+    figures = {}
+    for name, value in re.findall(rf"^model (\w+) = ({NUMBER})$", result.stdout, re.MULTILINE):
+        figures[name] = float(value)
+    missing = {"pout_dbm", "tring_ns", "vhold_v", "drain_eff_pct"} - figures.keys()
+    if missing:
+        raise BenchError(f"the model printed no {', '.join(sorted(missing))}; see {folder}/model.log")
+    return figures
+
+
+def tx_deck(header, netlist, folder):
+    """benches/tx.sp over the hand-written levels of spice/regcpa.spice, with the cells from the netlist alone."""
+    cosim = folder / "cal_sequencer.vvp"
+    cosim.unlink(missing_ok=True)
+    cosim.symlink_to(ROOT / "build/rtl/cal_sequencer.vvp")
+    levels = []
+    for line in (ROOT / "spice/regcpa.spice").read_text().splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            levels.append(line)
+        elif match[1] in ("pa_network.spice", "cal_sequencer.spice"):
+            text = (ROOT / "spice" / match[1]).read_text()
+            levels.append(text.replace("$ROOT/build/rtl/cal_sequencer.vvp", "./cal_sequencer.vvp"))
+        elif not (match[1].startswith("../build/xschem/") or match[1] == "sg13g2_stdcell.spice"):
+            raise BenchError(f"spice/regcpa.spice includes {match[1]}, which the model bench does not know")
+    bench = (ROOT / "benches/tx.sp").read_text().splitlines()
+    if bench[1].strip() != ".include ../spice/regcpa.spice":
+        raise BenchError("benches/tx.sp no longer includes spice/regcpa.spice on its second line")
+    deck = "\n".join([bench[0], f".include {header}", f".include {netlist}", *levels, *bench[2:]]) + "\n"
+    shadows = re.findall(r"(?im)^\.subckt\s+(pa_core|pa_driver|ring_osc|noc_gen|integrator|opamp|vi_conv)\b", deck)
+    if shadows or "build/xschem" in deck:
+        raise BenchError(f"the tx deck would define {', '.join(shadows) or 'cells from build/xschem'} beside the netlist")
+    return deck
+
+
+def transistors(folder, header, netlist, log):
+    ngspice(folder, "tx", tx_deck(header, netlist, folder), log)
+    try:
+        figures = post.tx(folder)
+    except MeasureError as error:
+        raise BenchError(f"tx post: {error}") from None
+    text = (folder / "tx.log").read_text()
+    held = re.search(rf"^vhold_v\s*=\s*({NUMBER})", text, re.MULTILINE)
+    if not held:
+        raise BenchError("the tx deck printed no vhold_v")
+    return figures | {"vhold_v": float(held[1])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--params", type=Path, help="parameter file to write (default: params.txt in the folder)")
+    parser.add_argument("--no-tx", action="store_true", help="fit and run the model only")
+    args = parser.parse_args(argv)
+    if None in (args.folder, args.header, args.netlist, args.corner, args.vdd, args.temp):
+        parser.error("give the folder, header, netlist, corner, vdd and temp (signoff sets them)")
+    folder = args.folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    files = {"header": args.header.resolve(), "netlist": args.netlist.resolve()}
+    corner = {"name": args.corner, "vdd": args.vdd, "temp": args.temp}
+    params_file = args.params.resolve() if args.params else folder / "params.txt"
+    log = []
+    figures = {}
+    try:
+        for tool in ("ngspice", "iverilog", "vvp"):
+            if not shutil.which(tool):
+                raise BenchError(f"{tool} is not installed")
+        ring = ring_points(folder, files, corner, log)
+        converter = converter_points(folder, files, corner, log)
+        params = model_fit.fit_ring(ring) | model_fit.fit_converter(converter)
+        here = model_fit.ring_times(params, corner["vdd"], corner["temp"])
+        runs = integrator_runs(folder, files, corner, here["high"], here["period"], log)
+        params |= model_fit.fit_integrator(runs, model_fit.iref_ua(params, corner["vdd"], corner["temp"]))
+        params |= model_fit.fit_output(core_points(folder, files, corner, log), corner["vdd"], corner["temp"])
+        model_fit.write_params(params_file, params, f"generated by the model bench (python/regcpa/model_bench.py) at corner {corner['name']}")
+        model = run_model(folder, params_file, corner)
+        figures |= model
+        if not args.no_tx:
+            tx = transistors(folder, files["header"], files["netlist"], log)
+            figures |= {"tx_" + name: tx[name] for name in ("pout_dbm", "vhold_v", "drain_eff_pct")}
+            figures["pout_error_db"] = measure.pout_error_db(model["pout_dbm"], tx["pout_dbm"])
+            figures["vhold_error_mv"] = 1e3 * (model["vhold_v"] - tx["vhold_v"])
+    except (BenchError, MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, seconds in log:
+        figures[f"{name}_wall_s"] = seconds
+    figures["cpu_min"] = (children.ru_utime + children.ru_stime) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
