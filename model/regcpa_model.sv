@@ -244,7 +244,7 @@ endmodule
 // +vbias freezes the output stage's bias at that value
 module regcpa_model;
 
-  real vddpa, temp_c, iref_ua, vhold, t1_ns, vbias, frozen, pout_dbm, drain_eff_pct;
+  real vddpa, temp_c, iref_ua, iref_charged, vhold, t1_ns, vbias, frozen, pout_dbm, drain_eff_pct;
   logic clk, cal_rst_n, ring_en, vi_en, int_rst, charge_en, hold, cal_done;
   bit freeze;
   int pulses;
@@ -263,7 +263,10 @@ module regcpa_model;
   always @(vhold, freeze, frozen) vbias = freeze ? frozen : vhold;
 
   always @(posedge clk) begin
-    if (charge_en) pulses++;
+    if (charge_en) begin
+      pulses++;
+      iref_charged = iref_ua;
+    end
     if (last_rise > 0) tring = $realtime - last_rise;
     last_rise = $realtime;
   end
@@ -317,7 +320,7 @@ module regcpa_model;
       calibrate(supply_first, temp_first);
       $display("model vhold_v = %.6f", vhold);
       $display("model vbias_v = %.6f", vbias);
-      $display("model iref_ua = %.5f", iref_ua);
+      $display("model iref_ua = %.5f", iref_charged);
       $display("model t1_ns = %.4f", t1_ns);
       $display("model tring_ns = %.4f", tring);
       $display("model charge_pulses = %0d", pulses);
