@@ -136,7 +136,8 @@ module regcpa_converter (
 
 endmodule
 
-// Vhold = 16 Iref (t1 + tx) / Ch less the hold switch's step; t1 is clk's high time less the non-overlap gap
+// each phi1 pulse adds (Iref (t1 + tx) share - Cin Vhold) / Ch, where share falls off as Vhold nears the switch's
+// headroom limit vc; t1 is clk's high time less the non-overlap gap, and hold takes off the hold switch's step
 module regcpa_integrator (
     input  logic clk,
     input  logic charge_en,
@@ -149,24 +150,39 @@ module regcpa_integrator (
     output real  t1_ns
 );
 
-  real ch_pf, extra_ns, hold_mv, gap_ns, gap_dv, gap_tc;
+  real ref_vddpa, ref_temp, ch_pf, extra_ns, cin_ff, hold_mv, vc_v, vc_dv, vc_tc, vc_width;
+  real gap_ns, gap_dv, gap_tc;
   realtime rose;
   logic charging;
 
   initial begin
-    ch_pf    = regcpa_params::get("int_ch_pf");
-    extra_ns = regcpa_params::get("int_extra_ns");
-    hold_mv  = regcpa_params::get("int_hold_mv");
-    gap_ns   = regcpa_params::get("noc_gap_ns");
-    gap_dv   = regcpa_params::get("noc_gap_dv");
-    gap_tc   = regcpa_params::get("noc_gap_tc");
-    vhold    = 0.0;
-    t1_ns    = 0.0;
-    charging = 1'b0;
+    ref_vddpa = regcpa_params::get("int_ref_vddpa_v");
+    ref_temp  = regcpa_params::get("int_ref_temp_c");
+    ch_pf     = regcpa_params::get("int_ch_pf");
+    extra_ns  = regcpa_params::get("int_extra_ns");
+    cin_ff    = regcpa_params::get("int_cin_ff");
+    hold_mv   = regcpa_params::get("int_hold_mv");
+    vc_v      = regcpa_params::get("int_vc_v");
+    vc_dv     = regcpa_params::get("int_vc_dv");
+    vc_tc     = regcpa_params::get("int_vc_tc");
+    vc_width  = regcpa_params::get("int_vc_width_v");
+    gap_ns    = regcpa_params::get("noc_gap_ns");
+    gap_dv    = regcpa_params::get("noc_gap_dv");
+    gap_tc    = regcpa_params::get("noc_gap_tc");
+    vhold     = 0.0;
+    t1_ns     = 0.0;
+    charging  = 1'b0;
   end
 
   function automatic real gap();
     return gap_ns * $exp(gap_dv * (vddpa - 1.2) + gap_tc * (temp_c - 27));
+  endfunction
+
+  function automatic real step(input real width_ns);
+    real limit, share;
+    limit = vc_v + vc_dv * (vddpa - ref_vddpa) + vc_tc * (temp_c - ref_temp);
+    share = 1 - $exp((vhold - limit) / vc_width < 50 ? (vhold - limit) / vc_width : 50);
+    return (iref_ua * 1e-6 * (width_ns + extra_ns) * 1e-9 * share - cin_ff * 1e-15 * vhold) / (ch_pf * 1e-12);
   endfunction
 
   // charge_en moves on clk's falling edge, so it is sampled as the pulse starts
@@ -178,7 +194,7 @@ module regcpa_integrator (
   always @(negedge clk)
     if (charging) begin
       t1_ns = $realtime - rose - gap();
-      if (t1_ns > 0) vhold = vhold + iref_ua * 1e-6 * (t1_ns + extra_ns) * 1e-9 / (ch_pf * 1e-12);
+      if (t1_ns > 0) vhold = vhold + step(t1_ns);
       charging = 1'b0;
     end
 

@@ -144,3 +144,16 @@ def test_settle_time_fails_while_moving():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError, match="still moving"):
         measure.settle_time(time, time * 1e6, 0.1e-6, 0.01)
+
+
+def test_rising_edges_of_a_sine():
+    time = np.linspace(0, 3e-6, 30001)
+    value = 0.6 + 0.6 * np.sin(2 * np.pi * 1e6 * time - 0.3)
+    edges = measure.rising_edges(time, value, 0.6)
+    assert edges == pytest.approx([(0.3 / (2 * np.pi) + n) * 1e-6 for n in range(3)], abs=1e-10)
+    assert measure.rising_edges(time, -value, -0.6) == pytest.approx([(0.3 / (2 * np.pi) + n + 0.5) * 1e-6 for n in range(3)], abs=1e-10)
+
+
+def test_rising_edges_needs_a_waveform():
+    with pytest.raises(MeasureError):
+        measure.rising_edges([0.0], [1.0], 0.5)

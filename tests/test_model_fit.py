@@ -107,35 +107,76 @@ def test_converter_fit_rejects_garbled_points():
         model_fit.fit_converter([*points[:-1], (1.32, 85, 5.0, 0.2)])
 
 
-INTEGRATOR = {"int_ch_pf": 10.8, "int_extra_ns": 2.1, "int_hold_mv": 0.15}
+INTEGRATOR = {"int_ref_vddpa_v": 1.08, "int_ref_temp_c": -20, "int_ch_pf": 10.8, "int_extra_ns": 2.1, "int_cin_ff": 50.0,
+              "int_hold_mv": 0.15, "int_vc_v": 0.47, "int_vc_dv": 1.0, "int_vc_tc": 5e-4, "int_vc_width_v": 0.025}
 
 
 def test_held_bias_of_a_known_charge():
-    # sixteen pulses of 6 uA for 31 ns plus 2.1 ns onto 10.8 pF, less 0.15 mV
-    assert model_fit.held_bias(INTEGRATOR, 6.0, 31.0) == pytest.approx(16 * 6e-6 * 33.1e-9 / 10.8e-12 - 0.15e-3)
+    # far from the headroom limit, with no charge sharing: sixteen pulses of 6 uA for 31 ns plus 2.1 ns onto 10.8 pF
+    params = INTEGRATOR | {"int_cin_ff": 0.0, "int_vc_v": 5.0}
+    assert model_fit.held_bias(params, 6.0, 31.0, 1.08, -20) == pytest.approx(16 * 6e-6 * 33.1e-9 / 10.8e-12 - 0.15e-3)
+    # the limit moves with the supply, so a held bias near it at 1.08 V is clear of it at 1.32 V
+    near, free = INTEGRATOR | {"int_vc_v": 0.4}, INTEGRATOR | {"int_vc_v": 5.0}
+    assert model_fit.held_bias(near, 6.0, 31.0, 1.08, -20) < model_fit.held_bias(free, 6.0, 31.0, 1.08, -20) - 0.01
+    assert model_fit.held_bias(near, 6.0, 31.0, 1.32, -20) == pytest.approx(model_fit.held_bias(free, 6.0, 31.0, 1.32, -20), abs=1e-4)
+
+
+def integrator_runs(params=INTEGRATOR, iref=7.1):
+    runs = []
+    for t1 in (39.7, 48.7):
+        samples = [0.0]
+        for _ in range(16):
+            samples.append(samples[-1] + model_fit.pulse_step(params, iref, t1, samples[-1], 1.08, -20))
+        runs.append((t1, samples, samples[-1] - params["int_hold_mv"] * 1e-3))
+    return runs
 
 
 def test_integrator_fit_recovers_a_known_hold_in_either_order():
-    runs = []
-    for t1 in (28.0, 34.5):
-        after = model_fit.held_bias(INTEGRATOR, 6.2, t1)
-        runs.append((t1, after + 0.15e-3, after))
+    runs = integrator_runs()
+    slopes = {"int_vc_dv": 1.0, "int_vc_tc": 5e-4}
     for order in (runs, runs[::-1]):
-        fitted = model_fit.fit_integrator(order, 6.2)
-        assert fitted["int_ch_pf"] == pytest.approx(10.8, rel=1e-6)
-        assert fitted["int_extra_ns"] == pytest.approx(2.1, rel=1e-6)
+        fitted = model_fit.fit_integrator(order, 7.1, 1.08, -20, slopes)
+        assert fitted["int_ch_pf"] == pytest.approx(10.8, rel=1e-3)
+        assert fitted["int_extra_ns"] == pytest.approx(2.1, rel=1e-2)
+        assert fitted["int_cin_ff"] == pytest.approx(50.0, rel=1e-2)
+        assert fitted["int_vc_v"] == pytest.approx(0.47, abs=1e-3)
         assert fitted["int_hold_mv"] == pytest.approx(0.15, rel=1e-6)
+        assert model_fit.held_bias(fitted, 7.1, 44.0, 1.08, -20) == pytest.approx(
+            model_fit.held_bias(INTEGRATOR, 7.1, 44.0, 1.08, -20), abs=1e-5)
 
 
 def test_integrator_fit_rejects_garbled_runs():
+    runs = integrator_runs()
+    slopes = {"int_vc_dv": 1.0, "int_vc_tc": 5e-4}
     with pytest.raises(FitError):
-        model_fit.fit_integrator([(31.0, 0.30, 0.30)], 6.2)
+        model_fit.fit_integrator(runs[:1], 7.1, 1.08, -20, slopes)
     with pytest.raises(FitError):
-        model_fit.fit_integrator([(31.0, 0.30, 0.30), (31.1, 0.301, 0.301)], 6.2)
+        model_fit.fit_integrator([runs[0], (39.8, runs[1][1], runs[1][2])], 7.1, 1.08, -20, slopes)
     with pytest.raises(FitError):
-        model_fit.fit_integrator([(28.0, 0.30, 0.30), (34.0, 0.28, 0.28)], 6.2)
+        model_fit.fit_integrator([runs[0], (48.7, runs[1][1][:-1], runs[1][2])], 7.1, 1.08, -20, slopes)
     with pytest.raises(FitError):
-        model_fit.fit_integrator([(28.0, 0.27, 0.27), (34.0, 0.33, 0.33)], float("nan"))
+        model_fit.fit_integrator(runs, float("nan"), 1.08, -20, slopes)
+
+
+def test_cliff_of_a_known_curve():
+    vheld = np.linspace(0.2, 1.0, 81)
+    current = 6.0 / (1 + np.exp((vheld - 0.6) / 0.02))
+    assert model_fit.cliff(vheld, current) == pytest.approx(0.6, abs=2e-3)
+    assert model_fit.cliff(vheld, np.full_like(vheld, 6.0)) is None
+    with pytest.raises(FitError):
+        model_fit.cliff(vheld[::-1], current)
+    with pytest.raises(FitError):
+        model_fit.cliff(vheld, -current)
+
+
+def test_cliff_slopes_of_known_points_in_either_order():
+    points = [(v, t, 0.66 + 1.0 * (v - 1.2) + 6e-4 * (t - 27)) for v in SUPPLIES for t in TEMPERATURES]
+    for order in (points, points[::-1]):
+        slopes = model_fit.fit_cliff(order)
+        assert slopes["int_vc_dv"] == pytest.approx(1.0)
+        assert slopes["int_vc_tc"] == pytest.approx(6e-4)
+    with pytest.raises(FitError):
+        model_fit.fit_cliff(points[:3])
 
 
 def output_points(params=OUTPUT):

@@ -80,6 +80,17 @@ def count_pulses(time, value, high, low=None):
     return count
 
 
+def rising_edges(time, value, threshold):
+    """Times at which the waveform rises through threshold, interpolated between samples."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("a waveform needs two or more samples of time and value")
+    above = value >= threshold
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - value[crossings]) / (value[crossings + 1] - value[crossings])
+    return [float(t) for t in time[crossings] + share * (time[crossings + 1] - time[crossings])]
+
+
 def low_during(time, value, threshold, start, stop):
     """The first time in [start, stop] at which the logic signal lies below threshold, or None."""
     time, value = _window(time, value, start, stop)

@@ -11,8 +11,10 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, model_fit, post
-from .wrdata import MeasureError
+from .wrdata import MeasureError, read
 
 ROOT = Path(__file__).resolve().parents[2]
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -68,7 +70,7 @@ end
 .end
 """
 
-CONVERTER = """model bench: converter output current into a fixed voltage
+CONVERTER = """model bench: converter output current into a fixed voltage, and through the phi1 switch into the hold node
 .include {header}
 .include {netlist}
 .param supply={vdd}
@@ -77,6 +79,11 @@ vbandgap bandgap 0 0.6
 rbandgap bandgap vbg 1k
 xconv vbg vdd iref amp amp vdd 0 vdd vi_conv
 vout iref 0 0.2
+vbandgap2 bandgap2 0 0.6
+rbandgap2 bandgap2 vbg2 1k
+xsource vbg2 vdd charge charge_amp charge_amp vdd 0 vdd vi_conv
+xswitch charge vdd 0 0 vdd 0 0 held vdd 0 integrator
+vheld held 0 0
 .control
 foreach tempc {temperatures}
   foreach volts {supplies}
@@ -88,6 +95,9 @@ foreach tempc {temperatures}
     let reference = v(xconv.feedback)
     let drop = $volts - v(xconv.tap_top)
     echo "converter point $volts $tempc $&current $&reference $&drop"
+    dc vheld 0.2 $volts 0.01
+    let charge = 1e6 * i(vheld)
+    wrdata charge_{{$volts}}_{{$tempc}}.dat charge
   end
 end
 .endc
@@ -124,19 +134,20 @@ cwire_phi2 phi2 0 10f
 cwire_phi2b phi2b 0 10f
 .save v(vhold) v(phi1)
 .control
-foreach high {highs}
-  alterparam high=$high
-  alterparam period={period}
-  reset
-  tran 0.1n {stop} 0 0.5n
-  let half = {vdd} / 2
-  meas tran t1 trig v(phi1) val=half rise=8 targ v(phi1) val=half fall=8
-  meas tran before find v(vhold) at={before}
-  meas tran after find v(vhold) at={after}
-  echo "integrator run $&t1 $&before $&after"
-end
+{runs}
 .endc
 .end
+"""
+
+INTEGRATOR_RUN = """alterparam high={high}n
+alterparam period={period}n
+reset
+tran 0.1n {stop}n 0 0.5n
+meas tran t1 trig v(phi1) val={half} rise=8 targ v(phi1) val={half} fall=8
+meas tran before find v(vhold) at={before}n
+meas tran after find v(vhold) at={after}n
+wrdata integrator_{index}.dat v(vhold) v(phi1)
+echo "integrator run {index} $&t1 $&before $&after"
 """
 
 # pa_core and pa_network from their operating point, so the drivers' self-bias has settled as in the tx bench
@@ -223,18 +234,45 @@ def ring_points(folder, files, corner, log):
 
 def converter_points(folder, files, corner, log):
     deck = CONVERTER.format(vdd=corner["vdd"], supplies=spice_list(SUPPLIES), temperatures=spice_list(TEMPERATURES), **files)
-    return lines(ngspice(folder, "converter", deck, log), "converter point", len(SUPPLIES) * len(TEMPERATURES), 5)
+    for old in folder.glob("charge_*.dat"):
+        old.unlink()
+    rows = lines(ngspice(folder, "converter", deck, log), "converter point", len(SUPPLIES) * len(TEMPERATURES), 5)
+    cliffs = []
+    for supply, temp, *_ in rows:
+        path = folder / f"charge_{supply:g}_{temp:g}.dat"
+        try:
+            curve = read(path, ["charge"])["charge"]
+        except MeasureError as error:
+            raise BenchError(str(error)) from None
+        voltage = model_fit.cliff(*curve)
+        if voltage is not None:
+            cliffs.append((supply, temp, voltage))
+    return rows, cliffs
 
 
 def integrator_runs(folder, files, corner, high_ns, period_ns, log):
-    highs = (0.9 * high_ns, 1.1 * high_ns)
-    period = period_ns
-    start, edge = 100.0, 0.1
-    hold_at = start + 19 * period
-    deck = INTEGRATOR.format(vdd=corner["vdd"], highs=spice_list(highs, "n"), period=f"{period:g}n",
-                             stop=f"{hold_at + 60:g}n", before=f"{hold_at - 1:g}n", after=f"{hold_at + 50:g}n", **files)
-    rows = lines(ngspice(folder, "integrator", deck, log), "integrator run", len(highs), 3)
-    return [(t1 * 1e9, before, after) for t1, before, after in rows]
+    """Two runs of phi1 width about t1 less and more a tenth; the held bias before each pulse and around hold."""
+    start, vdd = 100.0, corner["vdd"]
+    hold_at = start + 19 * period_ns
+    blocks = [INTEGRATOR_RUN.format(index=index, high=f"{scale * high_ns:.4f}", period=f"{period_ns:.4f}", half=vdd / 2,
+                                    stop=f"{hold_at + 60:.4f}", before=f"{hold_at - 1:.4f}", after=f"{hold_at + 50:.4f}")
+              for index, scale in enumerate((0.9, 1.1))]
+    deck = INTEGRATOR.format(vdd=vdd, runs="".join(blocks), **files)
+    for old in folder.glob("integrator_*.dat"):
+        old.unlink()
+    rows = lines(ngspice(folder, "integrator", deck, log), "integrator run", len(blocks), 4)
+    runs = []
+    for index, t1, before, after in rows:
+        try:
+            waves = read(folder / f"integrator_{index:g}.dat", ["vhold", "phi1"])
+            rises = measure.rising_edges(*waves["phi1"], vdd / 2)
+        except MeasureError as error:
+            raise BenchError(f"integrator run {index:g}: {error}") from None
+        if len(rises) != model_fit.PULSES:
+            raise BenchError(f"integrator run {index:g}: {len(rises)} phi1 pulses, expected {model_fit.PULSES}")
+        samples = [float(value) for value in np.interp(rises, *waves["vhold"])] + [before]
+        runs.append((t1 * 1e9, samples, after))
+    return runs
 
 
 def core_points(folder, files, corner, log):
@@ -341,11 +379,12 @@ def main(argv=None):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not installed")
         ring = ring_points(folder, files, corner, log)
-        converter = converter_points(folder, files, corner, log)
+        converter, cliffs = converter_points(folder, files, corner, log)
         params = model_fit.fit_ring(ring) | model_fit.fit_converter(converter)
         here = model_fit.ring_times(params, corner["vdd"], corner["temp"])
         runs = integrator_runs(folder, files, corner, here["high"], here["period"], log)
-        params |= model_fit.fit_integrator(runs, model_fit.iref_ua(params, corner["vdd"], corner["temp"]))
+        current = model_fit.iref_ua(params, corner["vdd"], corner["temp"])
+        params |= model_fit.fit_integrator(runs, current, corner["vdd"], corner["temp"], model_fit.fit_cliff(cliffs))
         params |= model_fit.fit_output(core_points(folder, files, corner, log), corner["vdd"], corner["temp"])
         model_fit.write_params(params_file, params, f"generated by the model bench (python/regcpa/model_bench.py) at corner {corner['name']}")
         model = run_model(folder, params_file, corner)

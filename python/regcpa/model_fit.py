@@ -181,28 +181,93 @@ def fit_converter(points):
 
 # integrator
 
-INTEGRATOR = ("int_ch_pf", "int_extra_ns", "int_hold_mv")
+INTEGRATOR = ("int_ref_vddpa_v", "int_ref_temp_c", "int_ch_pf", "int_extra_ns", "int_cin_ff", "int_hold_mv",
+              "int_vc_v", "int_vc_dv", "int_vc_tc", "int_vc_width_v")
+COMPRESSION_WIDTH = 0.025
 
 
-def held_bias(params, iref, t1):
-    """Held bias in V from Iref in uA and the phi1 width in ns."""
-    return PULSES * iref * 1e-6 * (t1 + params["int_extra_ns"]) * 1e-9 / (params["int_ch_pf"] * 1e-12) - params["int_hold_mv"] * 1e-3
+def pulse_step(params, iref, t1, vhold, vddpa, temp):
+    """Rise of the held bias in V over one phi1 pulse of t1 ns from Iref in uA.
+
+    The charge falls off as the held bias nears vc, where the phi1 switch and the mirror run out of headroom."""
+    limit = (params["int_vc_v"] + params["int_vc_dv"] * (vddpa - params["int_ref_vddpa_v"])
+             + params["int_vc_tc"] * (temp - params["int_ref_temp_c"]))
+    share = 1 - math.exp(min((vhold - limit) / params["int_vc_width_v"], 50.0))
+    charge = iref * 1e-6 * (t1 + params["int_extra_ns"]) * 1e-9 * share - params["int_cin_ff"] * 1e-15 * vhold
+    return charge / (params["int_ch_pf"] * 1e-12)
 
 
-def fit_integrator(runs, iref):
-    """runs: (phi1 width ns, bias before hold V, bias after hold V) at one supply and temperature, with Iref in uA there."""
-    table = _table(runs, 3, "integrator")
-    _need(table, "integrator", 2, phi1_width=0)
+def held_bias(params, iref, t1, vddpa, temp):
+    """Held bias in V after sixteen pulses from zero and the hold switch's step."""
+    vhold = 0.0
+    for _ in range(PULSES):
+        vhold += pulse_step(params, iref, t1, vhold, vddpa, temp)
+    return vhold - params["int_hold_mv"] * 1e-3
+
+
+def cliff(vheld, current):
+    """The held voltage at which the current through the phi1 switch has fallen to half its first value, or None."""
+    vheld, current = np.asarray(vheld, float), np.asarray(current, float)
+    if len(vheld) < 3 or len(vheld) != len(current) or not np.all(np.isfinite(current)) or np.any(np.diff(vheld) <= 0):
+        raise FitError("charge curve: not a rising sweep of finite currents")
+    if current[0] <= 0:
+        raise FitError("charge curve: no current at the start of the sweep")
+    below = np.nonzero(current < current[0] / 2)[0]
+    if not below.size:
+        return None
+    after, before = below[0], below[0] - 1
+    share = (current[before] - current[0] / 2) / (current[before] - current[after])
+    return float(vheld[before] + share * (vheld[after] - vheld[before]))
+
+
+def fit_cliff(points):
+    """points: (vddpa, temp, voltage where the charge current halves); supply and temperature slopes of that voltage."""
+    table = _table(points, 3, "charge cliff")
+    _need(table, "charge cliff", 4, supply=0, temperature=1)
+    vddpa, temp, voltage = table.T
+    design = np.column_stack([np.ones_like(vddpa), vddpa - SUPPLY_REF, temp - TEMP_REF])
+    (_, per_volt, per_kelvin), error = _linear(design, voltage)
+    if np.max(np.abs(error)) > 0.03:
+        raise FitError(f"charge cliff: the linear law misses a point by {1e3 * np.max(np.abs(error)):.0f} mV")
+    return {"int_vc_dv": float(per_volt), "int_vc_tc": float(per_kelvin)}
+
+
+def fit_integrator(runs, iref, vddpa, temp, slopes):
+    """runs: (phi1 width ns, held bias before each of the sixteen pulses and before hold, bias after hold) at one supply
+    and temperature, with Iref in uA there and the cliff's slopes from fit_cliff."""
+    try:
+        table = [(float(t1), np.array(samples, float), float(after)) for t1, samples, after in runs]
+    except (TypeError, ValueError):
+        raise FitError("integrator: a run is not a width, a list of samples and a final bias") from None
+    if len(table) < 2:
+        raise FitError(f"integrator: {len(table)} runs, at least 2 needed")
+    if any(samples.shape != (PULSES + 1,) or not np.all(np.isfinite(samples)) or not math.isfinite(after)
+           for _, samples, after in table):
+        raise FitError(f"integrator: each run needs {PULSES + 1} finite samples")
+    widths = np.array([t1 for t1, _, _ in table])
+    if np.ptp(widths) < 0.05 * np.mean(widths):
+        raise FitError("integrator: the phi1 widths lie within 5 % of each other")
     if not (math.isfinite(iref) and iref > 0):
         raise FitError(f"integrator: Iref {iref} uA is not a positive current")
-    t1, before, after = table.T
-    if np.ptp(t1) < 0.05 * np.mean(t1):
-        raise FitError("integrator: the phi1 widths lie within 5 % of each other")
-    (slope, intercept), _ = _linear(np.column_stack([t1, np.ones_like(t1)]), before)
-    if slope <= 0:
-        raise FitError("integrator: the held bias does not grow with the phi1 width")
-    values = (PULSES * iref * 1e-6 / slope * 1e3, intercept / slope, 1e3 * float(np.mean(before - after)))
-    return dict(zip(INTEGRATOR, map(float, values)))
+    fixed = {"int_ref_vddpa_v": vddpa, "int_ref_temp_c": temp, "int_hold_mv": 0.0, "int_vc_width_v": COMPRESSION_WIDTH} | slopes
+    names = ("int_ch_pf", "int_extra_ns", "int_cin_ff", "int_vc_v")
+
+    def error(p):
+        params = fixed | dict(zip(names, p))
+        misses = []
+        for t1, samples, _ in table:
+            vhold = samples[0]
+            for measured in samples[1:]:
+                vhold += pulse_step(params, iref, t1, vhold, vddpa, temp)
+                misses.append(vhold - measured)
+        return np.array(misses) * 1e3
+
+    top = max(float(samples[-1]) for _, samples, _ in table)
+    found, misses = least_squares(error, [10.0, 2.0, 50.0, top + 0.05])
+    if found[0] <= 0 or np.max(np.abs(misses)) > 2.0:
+        raise FitError(f"integrator: the pulse law misses a sample by {np.max(np.abs(misses)):.2f} mV")
+    hold = 1e3 * float(np.mean([samples[-1] - after for _, samples, after in table]))
+    return fixed | dict(zip(names, map(float, found))) | {"int_hold_mv": hold}
 
 
 # output stage
@@ -309,7 +374,7 @@ def law(params, vddpa, temp):
     """Figures of one calibration by the model's laws: ring times, Iref, held bias, output power and efficiency."""
     times = ring_times(params, vddpa, temp)
     current = iref_ua(params, vddpa, temp)
-    vhold = held_bias(params, current, times["t1"])
+    vhold = held_bias(params, current, times["t1"], vddpa, temp)
     pout, efficiency = output(params, vhold, vddpa, temp)
     return {"tring_ns": times["period"], "t1_ns": times["t1"], "iref_ua": current, "vhold_v": vhold,
             "pout_dbm": pout, "drain_eff_pct": efficiency}
