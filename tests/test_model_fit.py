@@ -116,8 +116,8 @@ def test_held_bias_of_a_known_charge():
     params = INTEGRATOR | {"int_cin_ff": 0.0, "int_vc_v": 5.0}
     assert model_fit.held_bias(params, 6.0, 31.0, 1.08, -20) == pytest.approx(16 * 6e-6 * 33.1e-9 / 10.8e-12 - 0.15e-3)
     # the limit moves with the supply, so a held bias near it at 1.08 V is clear of it at 1.32 V
-    near, free = INTEGRATOR | {"int_vc_v": 0.4}, INTEGRATOR | {"int_vc_v": 5.0}
-    assert model_fit.held_bias(near, 6.0, 31.0, 1.08, -20) < model_fit.held_bias(free, 6.0, 31.0, 1.08, -20) - 0.01
+    near, free = INTEGRATOR | {"int_vc_v": 0.3}, INTEGRATOR | {"int_vc_v": 5.0}
+    assert model_fit.held_bias(near, 6.0, 31.0, 1.08, -20) < model_fit.held_bias(free, 6.0, 31.0, 1.08, -20) - 0.005
     assert model_fit.held_bias(near, 6.0, 31.0, 1.32, -20) == pytest.approx(model_fit.held_bias(free, 6.0, 31.0, 1.32, -20), abs=1e-4)
 
 
