@@ -1,0 +1,130 @@
+Real-number model
+=================
+
+model/regcpa_model.sv is a real-number SystemVerilog model of the calibration and the output stage, one module a block, run in Icarus Verilog 13 (-g2012) around the sequencer's own RTL (rtl/cal_sequencer.sv). It computes the held bias from the ring's charge time and the converter's current, and the output power and drain efficiency from the held bias. Its parameters are fitted at each corner to short runs of the blocks on their transistors, and its output power is held against the whole circuit's tx run at tt, ss and ff.
+
+Blocks
+------
+
+=====================  ===============================================  ==========================================
+Module                 Ports                                            Block
+=====================  ===============================================  ==========================================
+``regcpa_ring``        ring_en, vddpa, temp_c in; clk out               ring_osc
+``regcpa_converter``   vi_en, vddpa, temp_c in; iref_ua out              vi_conv
+``regcpa_integrator``  clk, charge_en, int_rst, hold, iref_ua, vddpa,   noc_gen and integrator, with pa_core's
+                       temp_c in; vhold, t1_ns out                      bias input as load
+``regcpa_output``      vbias, vddpa, temp_c in; pout_dbm,               pa_core (extracted) and pa_network
+                       drain_eff_pct out
+``regcpa_model``       plusargs                                         the top, with ``cal_sequencer``
+=====================  ===============================================  ==========================================
+
+vddpa, temp_c and the analog outputs are ``real``. clk rests high while ring_en is low, as the transistor ring does once its nodes have charged to vddpa. The top runs one calibration at ``+vddpa=V +temp=C`` and prints ``model NAME = VALUE`` lines (held bias, Iref, t1, ring period, charge pulses, output power, efficiency). With ``+sweep_vddpa=first:last:step`` and ``+sweep_temp=first:last:step`` it calibrates at every point and prints one ``point`` line each, and ``+vbias=V`` holds the output stage's bias at V while the calibration still runs.
+
+The parameters come from a text file given as ``+params=FILE``, one ``name value`` a line, with ``#`` starting a comment line. Every block reads its own, and a missing, repeated or unparsed parameter stops the model with a fatal error.
+
+Laws
+----
+
+The ring's node rises through Rd into C and falls through the NMOS pull-down. clk is high for two rises and one fall:
+
+.. math::
+
+   t_r = R_d C \, (1 + \alpha_{RC} \Delta T) \, \ln \frac{v_{ddpa}}{v_{ddpa} - V_{trip}}, \qquad
+   V_{trip} = V_{t0} + a_V \Delta V + a_T \Delta T + a_{TT} \Delta T^2
+
+.. math::
+
+   t_f = t_{f0} \, e^{f_V \Delta V + f_{VV} \Delta V^2 + f_T \Delta T + f_{VT} \Delta V \Delta T}, \qquad
+   T_{ring} = 3 (t_r + t_f), \qquad t_1 = 2 t_r + t_f - t_{gap}
+
+with ΔV = vddpa - 1.2 V and ΔT = T - 27 C. The non-overlap gap is t_gap = t_g0 exp(g_V ΔV + g_T ΔT). The converter gives
+
+.. math::
+
+   I_{ref} = M \, \frac{V_{ref} - k \, (v_{ddpa} - V_{gs,d})}{R \, (1 + \alpha_R \Delta T)}
+
+where Vgs,d (the diode and its enable switch) is a quadratic in ΔV with ΔT and ΔV ΔT terms, and R is Rv + Rth as the mirror sees it. Each phi1 pulse raises the held bias by
+
+.. math::
+
+   \Delta V_{hold} = \frac{I_{ref} \, (t_1 + t_x) \, \left(1 - e^{(V_{hold} - V_c)/w}\right) - C_{in} V_{hold}}{C_h}
+
+from zero at reset, and hold takes off the hold switch's step. t_x is the charge that the gap and the switches add to each pulse, counted as time. C_in is the charge shared with the current node, which sits at the dump resistor's voltage between pulses. V_c is the held voltage near which the phi1 switch and the mirror run out of headroom. It follows the supply and the temperature as the DC charge current's cliff does, and w is fixed at 25 mV. Far from V_c and with C_in small this is the design law, V_hold = 16 I_ref (t_1 + t_x) / C_h.
+
+The output stage's antenna amplitude has a soft threshold and a supply limit:
+
+.. math::
+
+   u = G \, s \, \ln\left(1 + e^{(V_{bias} - V_{th})/s}\right), \qquad
+   A = \frac{u}{\left(1 + (u / A_{sat})^n\right)^{1/n}}, \qquad
+   P_{out} = \frac{A^2}{2 \cdot 50 \, \Omega}
+
+V_th, ln G and A_sat move linearly with supply and temperature about the corner's own point. The drain efficiency is η_k (A / vddpa) exp(η_b (V_bias - 0.3 V) + η_V ΔV + η_T ΔT).
+
+Parameters
+----------
+
+=======================================  ======  ==================================================
+Parameters                               Unit    Fitted to
+=======================================  ======  ==================================================
+ring_rc_ns, ring_rc_tc                   ns, /K  ring deck: rise times at 3 supplies and 3 temperatures
+ring_vtrip_v, _dv, _tc, _tc2             V       ring deck, with the above
+ring_fall_ns, _dv, _dv2, _tc, _dvtc      ns      ring deck: fall times
+noc_gap_ns, _dv, _tc                     ns      ring deck: clk high time less the phi1 width
+conv_mirror                                      design value, 4
+conv_vref_v                              V       converter deck: voltage at Rv's top
+conv_vgs_v, _dv, _dv2, _tc, _dvtc        V       converter deck: drop from vddpa to the tap divider
+conv_k, conv_r_kohm, conv_r_tc           kohm    converter deck: output current at 0.2 V
+int_vc_dv, int_vc_tc                     V/V     converter deck: DC current through the phi1 switch
+int_ch_pf, int_extra_ns, int_cin_ff,     pF, ns  integrator deck: held bias before every pulse
+int_vc_v                                 fF, V
+int_hold_mv                              mV      integrator deck: step as hold rises
+int_vc_width_v                           V       fixed, 25 mV
+int_ref_vddpa_v, int_ref_temp_c          V, C    the corner's own supply and temperature
+out_vth_v, out_soft_v, out_gain,         V       core deck: 8 biases, 0.15 V to 0.5 V, at the corner
+out_vsat_v, out_knee
+out_vth_dv, _tc, out_gain_dv, _tc,               core deck: 4 biases at the other two supplies and
+out_vsat_dv, _tc                                 the other two temperatures
+out_eff_k, _bias, _dv, _tc                       core deck: every point
+out_ref_vddpa_v, out_ref_temp_c          V, C    the corner's own supply and temperature
+=======================================  ======  ==================================================
+
+Model bench
+-----------
+
+The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice run after another:
+
+- ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (the second is 0.6 ns short at tt).
+- converter deck: vi_conv into 0.2 V at the same nine points, and a DC sweep of the current through the phi1 switch into a held voltage from 0.2 V to vddpa.
+- integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
+- core deck: pa_core and pa_network into 50 ohm from their operating point, the carrier from 5 ns and the spectrum over 16 periods from 105 ns, as the tx bench takes it 100 ns after the carrier starts.
+
+It then writes the parameter file, runs one calibration of the model at the corner's vddpa and temperature, and runs the tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) with its post step. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+
+Agreement
+---------
+
+The table is from ``make sweep`` at commit COMMIT (``signoff sim -j 3 --samples 0 signoff/regcpa.toml model --corner tt,ss,ff``). The model_agree row allows 0.5 dB.
+
+.. include:: sweep/agreement.rst
+
+Sweep
+-----
+
+``make sweep`` keeps the three parameter files as model/params/tt.txt, ss.txt and ff.txt, and runs the model alone from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, calibrated and with the bias frozen. The spread is the highest minus the lowest output power over the points named.
+
+.. include:: sweep/spread.rst
+
+.. image:: sweep/pout_supply.png
+
+.. image:: sweep/pout_temp.png
+
+What the model leaves out
+-------------------------
+
+- Mismatch. The model has no random terms.
+- The integrator deck runs at the corner's own supply and temperature only. Away from it, C_h, t_x and C_in are held, and V_c moves with the DC cliff's slopes.
+- The output stage's supply and temperature terms rest on four biases at each of four points and miss those points by up to about 0.15 dB. At the corner itself the bias law misses its eight points by a few hundredths of a dB.
+- The ring's first periods after it starts. The model's clk runs at its steady period from the first edge.
+- The converter's start-up and the loop's settling, the carrier's effect on the held bias, droop, harmonics, device stress, and the drivers' supply current.
+- Process and passive corners other than the one the parameters were fitted at. A parameter file serves one corner.
