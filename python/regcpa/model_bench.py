@@ -21,7 +21,7 @@ SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-20, 27, 85)
 BIASES = (0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 SIDE_BIASES = (0.2, 0.3, 0.4, 0.5)
-NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|failed!|simulation\(s\) aborted|Timestep too small|"
                            r"no such vector|Unable to open|undefined parameter|^Too (few|many) parameters", re.MULTILINE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -43,20 +43,23 @@ xring start clk vdd 0 ring_osc
 xnoc clk start phi1 phi1b phi2 phi2b vdd 0 noc_gen
 xint iin phi1 phi1b phi2 phi2b vdd 0 vhold vdd 0 integrator
 xseqin clk_buf clk vdd 0 sg13g2_buf_1
-cwire_clk clk 0 10f
-cwire_phi1 phi1 0 10f
-cwire_phi1b phi1b 0 10f
-cwire_phi2 phi2 0 10f
-cwire_phi2b phi2b 0 10f
+xcwire_clk clk 0 cparasitic c=10f
+xcwire_phi1 phi1 0 cparasitic c=10f
+xcwire_phi1b phi1b 0 cparasitic c=10f
+xcwire_phi2 phi2 0 cparasitic c=10f
+xcwire_phi2b phi2b 0 cparasitic c=10f
 .save v(clk) v(phi1)
 .control
-* the ring needs four periods to settle from its start, so the fifth is measured
+* the ring needs four periods to settle from its start, so the fifth is measured; each run lasts six and a half
+* of the longest period yet, and the first assumes {longest} ns
+let longest = {longest}e-9
 foreach tempc {temperatures}
   foreach volts {supplies}
     alterparam supply=$volts
     reset
     option temp=$tempc
-    tran 0.05n {stop} 0 0.5n
+    let stop = 40e-9 + 6.5 * longest
+    tran 0.05n $&stop 0 0.5n
     let half = $volts / 2
     meas tran rest find v(clk) at=25n
     meas tran cycle when v(clk)=half rise=5
@@ -64,6 +67,7 @@ foreach tempc {temperatures}
     meas tran low trig v(clk) val=half fall=5 targ v(clk) val=half rise=6
     meas tran t1 trig v(phi1) val=half td=$&cycle rise=1 targ v(phi1) val=half td=$&cycle fall=1
     echo "ring point $volts $tempc $&rest $&high $&low $&t1"
+    let longest = (longest + high + low + abs(longest - high - low)) / 2
   end
 end
 .endc
@@ -126,12 +130,12 @@ rdrainp drainp vdd 100
 rdrainn drainn vdd 100
 rtapp tapp 0 1k
 rtapn tapn 0 1k
-cwire_vhold vhold 0 20f
-cwire_iref iref 0 10f
-cwire_phi1 phi1 0 10f
-cwire_phi1b phi1b 0 10f
-cwire_phi2 phi2 0 10f
-cwire_phi2b phi2b 0 10f
+xcwire_vhold vhold 0 cparasitic c=20f
+xcwire_iref iref 0 cparasitic c=10f
+xcwire_phi1 phi1 0 cparasitic c=10f
+xcwire_phi1b phi1b 0 cparasitic c=10f
+xcwire_phi2 phi2 0 cparasitic c=10f
+xcwire_phi2b phi2b 0 cparasitic c=10f
 .save v(vhold) v(phi1)
 .control
 {runs}
@@ -168,10 +172,10 @@ rcarriern carriern rfinn 50
 xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 pa_core
 xnetwork drainp drainn tapp tapn ant vddpa 0 pa_network
 rantenna ant 0 50
-cwire_drainp drainp 0 30f
-cwire_drainn drainn 0 30f
-cwire_tapp tapp 0 30f
-cwire_tapn tapn 0 30f
+xcwire_drainp drainp 0 cparasitic c=30f
+xcwire_drainn drainn 0 cparasitic c=30f
+xcwire_tapp tapp 0 cparasitic c=30f
+xcwire_tapn tapn 0 cparasitic c=30f
 .save v(ant) v(vddpa) i(vsupplypa)
 .control
 {points}
@@ -224,9 +228,11 @@ def spice_list(values, unit=""):
 
 
 def ring_points(folder, files, corner, log):
-    deck = RING.format(vdd=corner["vdd"], stop="700n", supplies=spice_list(SUPPLIES), temperatures=spice_list(TEMPERATURES), **files)
+    deck = RING.format(vdd=corner["vdd"], longest=100, supplies=spice_list(SUPPLIES), temperatures=spice_list(TEMPERATURES), **files)
     rows = lines(ngspice(folder, "ring", deck, log), "ring point", len(SUPPLIES) * len(TEMPERATURES), 6)
-    for volts, temp, rest, *_ in rows:
+    for volts, temp, rest, *times in rows:
+        if min(times) <= 0:
+            raise BenchError(f"the ring gave no steady period at {volts} V, {temp} C")
         if rest < 0.9 * volts:
             raise BenchError(f"the stopped ring's clock rests at {rest:.3f} V at {volts} V, {temp} C, not high")
     return [(volts, temp, high * 1e9, low * 1e9, t1 * 1e9) for volts, temp, rest, high, low, t1 in rows]
