@@ -133,9 +133,9 @@ def integrator_runs(params=INTEGRATOR, iref=7.1):
 
 def test_integrator_fit_recovers_a_known_hold_in_either_order():
     runs = integrator_runs()
-    slopes = {"int_vc_dv": 1.0, "int_vc_tc": 5e-4}
+    limit = {"int_vc_v": 0.45, "int_vc_dv": 1.0, "int_vc_tc": 5e-4}
     for order in (runs, runs[::-1]):
-        fitted = model_fit.fit_integrator(order, 7.1, 1.08, -20, slopes)
+        fitted = model_fit.fit_integrator(order, 7.1, 1.08, -20, limit)
         assert fitted["int_ch_pf"] == pytest.approx(10.8, rel=1e-3)
         assert fitted["int_extra_ns"] == pytest.approx(2.1, rel=1e-2)
         assert fitted["int_cin_ff"] == pytest.approx(50.0, rel=1e-2)
@@ -145,9 +145,16 @@ def test_integrator_fit_recovers_a_known_hold_in_either_order():
             model_fit.held_bias(INTEGRATOR, 7.1, 44.0, 1.08, -20), abs=1e-5)
 
 
+def test_integrator_fit_keeps_a_distant_limit():
+    runs = integrator_runs(INTEGRATOR | {"int_vc_v": 5.0})
+    fitted = model_fit.fit_integrator(runs, 7.1, 1.08, -20, {"int_vc_v": 0.9, "int_vc_dv": 1.0, "int_vc_tc": 5e-4})
+    assert fitted["int_vc_v"] == 0.9
+    assert fitted["int_ch_pf"] == pytest.approx(10.8, rel=1e-3)
+
+
 def test_integrator_fit_rejects_garbled_runs():
     runs = integrator_runs()
-    slopes = {"int_vc_dv": 1.0, "int_vc_tc": 5e-4}
+    slopes = {"int_vc_v": 0.45, "int_vc_dv": 1.0, "int_vc_tc": 5e-4}
     with pytest.raises(FitError):
         model_fit.fit_integrator(runs[:1], 7.1, 1.08, -20, slopes)
     with pytest.raises(FitError):
@@ -172,11 +179,12 @@ def test_cliff_of_a_known_curve():
 def test_cliff_slopes_of_known_points_in_either_order():
     points = [(v, t, 0.66 + 1.0 * (v - 1.2) + 6e-4 * (t - 27)) for v in SUPPLIES for t in TEMPERATURES]
     for order in (points, points[::-1]):
-        slopes = model_fit.fit_cliff(order)
-        assert slopes["int_vc_dv"] == pytest.approx(1.0)
-        assert slopes["int_vc_tc"] == pytest.approx(6e-4)
+        limit = model_fit.fit_cliff(order, 1.08, -20)
+        assert limit["int_vc_v"] == pytest.approx(0.66 - 0.12 - 6e-4 * 47)
+        assert limit["int_vc_dv"] == pytest.approx(1.0)
+        assert limit["int_vc_tc"] == pytest.approx(6e-4)
     with pytest.raises(FitError):
-        model_fit.fit_cliff(points[:3])
+        model_fit.fit_cliff(points[:3], 1.08, -20)
 
 
 def output_points(params=OUTPUT):

@@ -220,21 +220,22 @@ def cliff(vheld, current):
     return float(vheld[before] + share * (vheld[after] - vheld[before]))
 
 
-def fit_cliff(points):
-    """points: (vddpa, temp, voltage where the charge current halves); supply and temperature slopes of that voltage."""
+def fit_cliff(points, vddpa, temp):
+    """points: (vddpa, temp, voltage where the charge current halves). The voltage at the given supply and temperature,
+    and its slopes."""
     table = _table(points, 3, "charge cliff")
     _need(table, "charge cliff", 4, supply=0, temperature=1)
-    vddpa, temp, voltage = table.T
-    design = np.column_stack([np.ones_like(vddpa), vddpa - SUPPLY_REF, temp - TEMP_REF])
-    (_, per_volt, per_kelvin), error = _linear(design, voltage)
+    supply, temperature, voltage = table.T
+    design = np.column_stack([np.ones_like(supply), supply - vddpa, temperature - temp])
+    (level, per_volt, per_kelvin), error = _linear(design, voltage)
     if np.max(np.abs(error)) > 0.03:
         raise FitError(f"charge cliff: the linear law misses a point by {1e3 * np.max(np.abs(error)):.0f} mV")
-    return {"int_vc_dv": float(per_volt), "int_vc_tc": float(per_kelvin)}
+    return {"int_vc_v": float(level), "int_vc_dv": float(per_volt), "int_vc_tc": float(per_kelvin)}
 
 
-def fit_integrator(runs, iref, vddpa, temp, slopes):
+def fit_integrator(runs, iref, vddpa, temp, limit):
     """runs: (phi1 width ns, held bias before each of the sixteen pulses and before hold, bias after hold) at one supply
-    and temperature, with Iref in uA there and the cliff's slopes from fit_cliff."""
+    and temperature, with Iref in uA there and the headroom limit from fit_cliff."""
     try:
         table = [(float(t1), np.array(samples, float), float(after)) for t1, samples, after in runs]
     except (TypeError, ValueError):
@@ -249,8 +250,12 @@ def fit_integrator(runs, iref, vddpa, temp, slopes):
         raise FitError("integrator: the phi1 widths lie within 5 % of each other")
     if not (math.isfinite(iref) and iref > 0):
         raise FitError(f"integrator: Iref {iref} uA is not a positive current")
-    fixed = {"int_ref_vddpa_v": vddpa, "int_ref_temp_c": temp, "int_hold_mv": 0.0, "int_vc_width_v": COMPRESSION_WIDTH} | slopes
-    names = ("int_ch_pf", "int_extra_ns", "int_cin_ff", "int_vc_v")
+    fixed = {"int_ref_vddpa_v": vddpa, "int_ref_temp_c": temp, "int_hold_mv": 0.0, "int_vc_width_v": COMPRESSION_WIDTH} | limit
+    names = ("int_ch_pf", "int_extra_ns", "int_cin_ff")
+    start = [10.0, 2.0, 50.0]
+    # the runs place the limit themselves only where they come near the DC cliff; elsewhere it stays there
+    if max(float(samples[-1]) for _, samples, _ in table) > limit["int_vc_v"] - 4 * COMPRESSION_WIDTH:
+        names, start = (*names, "int_vc_v"), [*start, limit["int_vc_v"]]
 
     def error(p):
         params = fixed | dict(zip(names, p))
@@ -262,8 +267,7 @@ def fit_integrator(runs, iref, vddpa, temp, slopes):
                 misses.append(vhold - measured)
         return np.array(misses) * 1e3
 
-    top = max(float(samples[-1]) for _, samples, _ in table)
-    found, misses = least_squares(error, [10.0, 2.0, 50.0, top + 0.05])
+    found, misses = least_squares(error, start)
     if found[0] <= 0 or np.max(np.abs(misses)) > 2.0:
         raise FitError(f"integrator: the pulse law misses a sample by {np.max(np.abs(misses)):.2f} mV")
     hold = 1e3 * float(np.mean([samples[-1] - after for _, samples, after in table]))
