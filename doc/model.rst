@@ -49,7 +49,9 @@ where Vgs,d (the diode and its enable switch) is a quadratic in ΔV with ΔT and
 
    \Delta V_{hold} = \frac{I_{ref} \, (t_1 + t_x) \, \left(1 - e^{(V_{hold} - V_c)/w}\right) - C_{in} V_{hold}}{C_h}
 
-from zero at reset, and hold takes off the hold switch's step. t_x is the charge that the gap and the switches add to each pulse, counted as time. C_in is the charge shared with the current node, which sits at the dump resistor's voltage between pulses. V_c is the held voltage near which the phi1 switch and the mirror run out of headroom. It follows the supply and the temperature as the DC charge current's cliff does, and w is fixed at 25 mV. Far from V_c and with C_in small this is the design law, V_hold = 16 I_ref (t_1 + t_x) / C_h.
+from zero at reset, and hold takes off the hold switch's step. t_x is the charge that the gap and the switches add to each pulse, counted as time. C_in is the charge shared with the current node, which sits at the dump resistor's voltage between pulses. V_c is the held voltage near which the phi1 switch and the mirror run out of headroom. It is taken where the DC current through the phi1 switch halves, and it follows the supply (about 1 V/V) and the temperature (about 0.5 mV/K) as that point does. w is fixed at 25 mV. Far from V_c and with C_in small this is the design law, V_hold = 16 I_ref (t_1 + t_x) / C_h.
+
+At ss, 1.08 V, -20 C the held bias of about 0.44 V lies within 30 mV of V_c, and the charge of the last pulses falls off by up to about 9 %. A law linear in t_1 fitted there left the model's held bias 5 mV low.
 
 The output stage's antenna amplitude has a soft threshold and a supply limit:
 
@@ -75,9 +77,10 @@ conv_mirror                                      design value, 4
 conv_vref_v                              V       converter deck: voltage at Rv's top
 conv_vgs_v, _dv, _dv2, _tc, _dvtc        V       converter deck: drop from vddpa to the tap divider
 conv_k, conv_r_kohm, conv_r_tc           kohm    converter deck: output current at 0.2 V
-int_vc_dv, int_vc_tc                     V/V     converter deck: DC current through the phi1 switch
-int_ch_pf, int_extra_ns, int_cin_ff,     pF, ns  integrator deck: held bias before every pulse
-int_vc_v                                 fF, V
+int_vc_v, int_vc_dv, int_vc_tc           V       converter deck: where the DC current through the phi1
+                                                 switch halves, at the corner and its slopes
+int_ch_pf, int_extra_ns, int_cin_ff      pF, ns  integrator deck: held bias before every pulse
+                                         fF      (int_vc_v too where the runs reach within 100 mV of it)
 int_hold_mv                              mV      integrator deck: step as hold rises
 int_vc_width_v                           V       fixed, 25 mV
 int_ref_vddpa_v, int_ref_temp_c          V, C    the corner's own supply and temperature
@@ -94,17 +97,17 @@ Model bench
 
 The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice run after another:
 
-- ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (the second is 0.6 ns short at tt).
+- ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
 - converter deck: vi_conv into 0.2 V at the same nine points, and a DC sweep of the current through the phi1 switch into a held voltage from 0.2 V to vddpa.
 - integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
-- core deck: pa_core and pa_network into 50 ohm from their operating point, the carrier from 5 ns and the spectrum over 16 periods from 105 ns, as the tx bench takes it 100 ns after the carrier starts.
+- core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 105 ns, as the tx bench takes it 100 ns after the carrier starts. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
 It then writes the parameter file, runs one calibration of the model at the corner's vddpa and temperature, and runs the tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) with its post step. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------
 
-The table is from ``make sweep`` at commit COMMIT (``signoff sim -j 3 --samples 0 signoff/regcpa.toml model --corner tt,ss,ff``). The model_agree row allows 0.5 dB.
+The table is from ``make sweep`` at commit 1ebbc28, whose first step is ``signoff sim -j 3 --samples 0 signoff/regcpa.toml model --corner tt,ss,ff``. The CPU time is the model bench's own, with three runs at once on a shared machine, and the tx deck takes about 5 minutes of it. The model_agree row allows 0.5 dB.
 
 .. include:: sweep/agreement.rst
 
@@ -115,6 +118,8 @@ Sweep
 
 .. include:: sweep/spread.rst
 
+The lowest calibrated point is slow silicon at high supply and cold, where the converter's supply share over-corrects, as in the transistor runs at the crossings of the ranges. The model's parameters at ss were fitted with the ss corner's wcs passives, so its points at 1.32 V stand for the crossing ss_high_supply of signoff/crossings.toml.
+
 .. image:: sweep/pout_supply.png
 
 .. image:: sweep/pout_temp.png
@@ -124,7 +129,7 @@ What the model leaves out
 
 - Mismatch. The model has no random terms.
 - The integrator deck runs at the corner's own supply and temperature only. Away from it, C_h, t_x and C_in are held, and V_c moves with the DC cliff's slopes.
-- The output stage's supply and temperature terms rest on four biases at each of four points and miss those points by up to about 0.15 dB. At the corner itself the bias law misses its eight points by a few hundredths of a dB.
+- The output stage's supply and temperature terms rest on four biases at each of four points. In the fits of the run above they miss those points by up to 0.13 dB at tt, 0.24 dB at ss and 0.06 dB at ff, while the bias law misses its eight points at the corner by up to 0.02 dB at tt and ff and 0.09 dB at ss (at 0.2 V, far below the held bias).
 - The ring's first periods after it starts. The model's clk runs at its steady period from the first edge.
 - The converter's start-up and the loop's settling, the carrier's effect on the held bias, droop, harmonics, device stress, and the drivers' supply current.
 - Process and passive corners other than the one the parameters were fitted at. A parameter file serves one corner.
