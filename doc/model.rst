@@ -107,7 +107,7 @@ It then writes the parameter file, runs one calibration of the model at the corn
 Agreement
 ---------
 
-The table is from ``make sweep`` at commit 1ebbc28, whose first step is ``signoff sim -j 3 --samples 0 signoff/regcpa.toml model --corner tt,ss,ff``. The CPU time is the model bench's own, with three runs at once on a shared machine, and the tx deck takes about 5 minutes of it. The model_agree row allows 0.5 dB.
+The table is from ``make sweep`` at commit 234e490, whose first step is ``signoff sim -j 3 --samples 0 signoff/regcpa.toml model --corner tt,ss,ff``. The CPU time is the model bench's own, with three runs at once on a shared machine, and the tx deck takes about 5 minutes of it. The model_agree row allows 0.5 dB.
 
 .. include:: sweep/agreement.rst
 
@@ -129,7 +129,7 @@ What the model leaves out
 
 - Mismatch. The model has no random terms.
 - The integrator deck runs at the corner's own supply and temperature only. Away from it, C_h, t_x and C_in are held, and V_c moves with the DC cliff's slopes.
-- The output stage's supply and temperature terms rest on four biases at each of four points. In the fits of the run above they miss those points by up to 0.13 dB at tt, 0.24 dB at ss and 0.06 dB at ff, while the bias law misses its eight points at the corner by up to 0.02 dB at tt and ff and 0.09 dB at ss (at 0.2 V, far below the held bias).
+- The output stage's supply and temperature terms rest on four biases at each of four points. In the fits of an earlier make sweep (commit 1ebbc28, before the ring's clock buffer was resized) they missed those points by up to 0.13 dB at tt, 0.24 dB at ss and 0.06 dB at ff, while the bias law missed its eight points at the corner by up to 0.02 dB at tt and ff and 0.09 dB at ss (at 0.2 V, far below the held bias).
 - The ring's first periods after it starts. The model's clk runs at its steady period from the first edge.
 - The converter's start-up and the loop's settling, the carrier's effect on the held bias, droop, harmonics, device stress, and the drivers' supply current.
 - Process and passive corners other than the one the parameters were fitted at. A parameter file serves one corner.
