@@ -43,9 +43,19 @@ doc/layout/pa_core.png: build/layout/pa_core.gds layout/png.py
 	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
 
 # every configuration but the locked limits it includes
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the configurations run side by side, because the faults at the end of the main one leave most cores
+# idle; each log is printed whole once all have finished
 test: all
 	python3 -m pytest -q
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	@mkdir -p build/test
+	@pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo; echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # one run, tt at 27 C, on one core
 tx: all

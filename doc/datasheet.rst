@@ -1,35 +1,70 @@
 regcpa datasheet
 ================
 
-regcpa is a 403.5 MHz class-C power amplifier with an open-loop bias calibration, on IHP SG13G2. A pseudo-differential cascoded NMOS pair drives a tapped-capacitor match, third-harmonic traps, a common-mode second-harmonic trap and a lattice balun into a 50 ohm antenna. Before each transmission a three-stage ring oscillator on the PA supply runs for exactly sixteen periods. During the high phase of each period a current derived from the bandgap voltage charges a 10 pF hold capacitor, and the held voltage biases the output pair. The ring then stops and the reference powers down.
+regcpa is a 403.5 MHz class-C power amplifier for MedRadio body-worn transmitters on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). It delivers -12 dBm into a 50 ohm antenna from a supply of 1.08 V to 1.32 V between -20 C and 85 C. A pseudo-differential cascoded NMOS pair drives a tapped-capacitor match, third-harmonic traps, a common-mode second-harmonic trap and a lattice balun into the antenna. Its inductors are lumped models with a Q of 30 outside the core.
 
-pa_core (drivers, coupling and bias parts, the cascoded pair and the match capacitors) is drawn in Magic. Unless a figure says otherwise, it comes from the sign-off run named in the corner tables, which simulates the extracted pa_core (capacitance only) and every other block on its schematic with estimated wire loads.
+Class-C output power follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply runs for exactly sixteen periods. During the high phase of each period a current derived from the bandgap voltage charges a 10 pF hold capacitor, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on.
+
+::
+
+    rfinp, rfinn --> pa_core -------------------------------> pa_network --> ant (50 ohm)
+                     2 x pa_driver, coupling C, bias R,          tank, harmonic-trap and
+                     cascoded output pair, match capacitors      balun inductors (Q = 30)
+                         ^ vbias = vhold                              | vddpa
+                         |
+    vbg --> vi_conv --iref--> integrator --vhold--+
+              ^ vi_en           ^ phi1, phi2      ^ int_rst, hold
+              |                 |
+              |              noc_gen <-- charge_en --+
+              |                 ^ clk                |
+    cal_rst_n --> cal_sequencer <---- clk -- ring_osc (vddpa) <-- ring_en
+                     | cal_done
+
+Every figure below names the run that made it and says whether it comes from the real-number model, the schematic or the extracted layout. "Extracted" means pa_core drawn in Magic and extracted with capacitance only, with every other block on its schematic and estimated wire loads. The main run is ``signoff run signoff/regcpa.toml`` at commit 234e490, called the sign-off run below.
+
+Ports
+-----
+
+=========  =========  ======================================================================
+Port       Direction  Description
+=========  =========  ======================================================================
+vdd        supply     core supply: drivers, calibration, logic
+vddpa      supply     PA supply, tied to vdd on the board: tank and ring oscillator
+vss        ground
+rfinp      input      carrier, 403.5 MHz, 200 mV peak from 50 ohm, AC-coupled inside
+rfinn      input      carrier, opposite phase
+vbg        input      bandgap voltage, 0.6 V from 1 kohm
+cal_rst_n  input      starts a calibration on its release, active low, asynchronous
+cal_done   output     high once the bias is held and the ring has stopped
+ant        output     single-ended RF into the 50 ohm antenna
+=========  =========  ======================================================================
 
 Operating conditions
 --------------------
 
-============================  =====================  ==============================
-Quantity                      Value                  Note
-============================  =====================  ==============================
-Carrier                       403.5 MHz              200 mV peak each side, 50 ohm
-vdd, vddpa                    1.08 V to 1.32 V       tied on the board
-Temperature                   -20 C to 85 C
-vbg                           0.6 V                  from 1 kohm
-Antenna                       50 ohm                 single-ended
-============================  =====================  ==============================
+==================  =====================  ==========================================
+Quantity            Value                  Note
+==================  =====================  ==========================================
+Carrier             403.5 MHz              200 mV peak each side, 50 ohm
+vdd, vddpa          1.08 V to 1.32 V       tied on the board
+Temperature         -20 C to 85 C
+vbg                 0.6 V                  from 1 kohm
+Antenna             50 ohm                 single-ended
+cal_rst_n low       at least 1 us          before the release that starts a calibration
+Carrier start       after cal_done rises   the calibration takes at most 22 ring periods
+==================  =====================  ==========================================
 
-Corners
--------
+The locked corners pair the process with the supply, the temperature and the passives:
 
-======  =======  =======  ======  ======
-Corner  MOS      Supply   rppd    MIM
-======  =======  =======  ======  ======
-tt      typical  1.2 V    typ     typ
-ss      slow     1.08 V   wcs     wcs
-ff      fast     1.32 V   bcs     bcs
-======  =======  =======  ======  ======
+======  =======  =======  ======  ======  ========================
+Corner  MOS      Supply   rppd    MIM     Temperatures
+======  =======  =======  ======  ======  ========================
+tt      typical  1.2 V    typ     typ     -20 C, 27 C, 85 C
+ss      slow     1.08 V   wcs     wcs     -20 C, 27 C, 85 C
+ff      fast     1.32 V   bcs     bcs     -20 C, 27 C, 85 C
+======  =======  =======  ======  ======  ========================
 
-Each corner is run at -20 C, 27 C and 85 C. The mismatch run is ten fixed-seed samples at tt and 27 C.
+The mismatch run is ten fixed-seed samples at tt and 27 C. The crossings of the ranges that the locked pairing leaves out are run apart (see Crossings).
 
 Calibration
 -----------
@@ -38,50 +73,176 @@ The held bias is
 
 .. math::
 
-   V_{hold} = \frac{16 \, I_{ref} \, t_1}{C_h}, \qquad I_{ref} = 4 \, \frac{v_{bg}/3 - k \, (v_{ddpa} - V_{gs,d})}{R_v + R_{th}}
+   V_{hold} = \frac{16 \, I_{ref} \, t_1}{C_h}, \qquad
+   I_{ref} = 4 \, \frac{v_{bg}/3 - k \, (v_{ddpa} - V_{gs,d})}{R_v + R_{th}}
 
-where t1 is the charge phase of an rppd-loaded NMOS ring, k = 0.17 is the ratio of an rppd divider that hangs from vddpa through a diode-connected NMOS, and Ch is 10 pF. The ring's rise time is set by an rppd resistor and two cap_cmim per stage, so both corners cancel against Rv and Ch, while the ring's trip point and the diode follow the NMOS threshold. The derivation, the fit against the needed-bias map and the mismatch figures are in doc/calibration.rst. Iref is 6.2 uA at tt, 1.2 V, 27 C (scripts/converter_mismatch.py, schematic).
+where t1 is the charge phase of the ring, Ch is 10 pF, Rv is about 33 kohm and k = 0.17 is the ratio of an rppd divider that hangs from vddpa through a diode-connected NMOS (Thevenin resistance Rth of 20.6 kohm). The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch, while the trip point and the diode follow the NMOS threshold and the supply. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, and the mismatch split.
 
-The sequence runs from the release of cal_rst_n: two clock periods of synchroniser, two of RESET, sixteen phi1 pulses in COUNT, one period of HOLD, then DONE with the ring and the reference off. It takes 22 ring periods, which is 1.7 us at the slowest corner point (ss, 1.08 V, -20 C with wcs passives, 79 ns, cal map).
+cal_sequencer counts rising clock edges from the release of cal_rst_n. Two edges pass the synchroniser, COUNT begins on the fourth, the sixteen phi1 pulses begin on edges 5 to 20, HOLD comes on the 21st and DONE on the 22nd, where the ring stops with clk high. charge_en moves on the falling edge, so every phi1 pulse is a whole high phase of the ring. doc/logic.rst has the state table and the sequencer's checks.
 
-=========  =======  =====  =======  =========  ====  ========
-State      ring_en  vi_en  int_rst  charge_en  hold  cal_done
-=========  =======  =====  =======  =========  ====  ========
-RESET      1        1      1        0          0     0
-COUNT      1        1      0        1          0     0
-HOLD       1        1      0        0          1     0
-DONE       0        0      0        0          1     1
-=========  =======  =====  =======  =========  ====  ========
-
-charge_en changes on the falling clock edge, so every phi1 pulse is a whole charge phase of the ring. cal_rst_n resets the sequencer without a clock, which restarts a ring that DONE has stopped. A stopped ring rests with every node at vddpa and draws only leakage.
+=================================  =====================  ==============================================
+Timing                             Value                  Run
+=================================  =====================  ==============================================
+ring period, tt, 1.2 V, 27 C       63.4 ns                ring map (doc/map/ring_map.rst), schematic
+ring period over the map           45.2 ns to 84.5 ns     ring map, every MOS and passive corner point
+charge time t1, tt, 1.2 V, 27 C    31.3 ns                ring map, schematic
+release to cal_done                at most 22 periods,    doc/logic.rst, 84.5 ns a period
+                                   1.9 us
+supply power in COUNT, tt          0.52 mW                Supply power by block, below
+=================================  =====================  ==============================================
 
 Results
 -------
 
-.. include:: corners.rst
+The sign-off run holds every locked row at the three corners, each at -20 C, 27 C and 85 C where the row asks, and over the ten mismatch samples. tt is 1.2 V and 27 C.
 
-The calibrated output power spans -12.40 dBm (ss, 85 C) to -11.25 dBm (ff, 85 C) over the locked corners, and -12.09 dBm to -11.55 dBm over the ten mismatch samples, a spread of 1.14 dB against the specification's 3 dB and its 1.5 dB stretch. The held bias runs from 0.199 V (ff, -20 C) to 0.444 V (ss, 85 C), and its mismatch sigma is 4.1 mV. doc/calibration.rst sets the held bias beside the bias that each point needs. The uncalibrated spread, from the real-number model, is not built yet.
+=================================  =======================  ===========  ==============================  ==============  ===========
+Figure                             Specification            tt, 27 C     Worst over corners, mismatch    Netlist         Bench
+=================================  =======================  ===========  ==============================  ==============  ===========
+output power                       -12 dBm within 1.5 dB    -11.92 dBm   -12.33 dBm (ss, 85 C) to        extracted       tx
+                                   at tt                                 -11.44 dBm (ff, 27 C)
+calibrated spread                  at most 3 dB             0.88 dB                                      extracted       tx
+                                   (stretch 1.5 dB)
+drain efficiency                   at least 25 % at tt      37.0 %       36.3 % (tt, -20 C)              extracted       tx
+                                   (stretch 35 %), 18 %
+                                   at every corner
+second harmonic                    at most -25 dBc          -57.8 dBc    -37.9 dBc (ss, -20 C)           extracted       tx
+third harmonic                     at most -25 dBc          -71.1 dBc    -56.5 dBc (ss, -20 C)           extracted       tx
+supply power while transmitting    under 1.2 mW at tt       0.282 mW                                     extracted       tx
+held-bias droop over 100 us        under 5 mV                            0.107 mV (ff, 85 C)             extracted       hold
+charge pulses                      exactly 16               16           16 at every point               extracted       tx
+model against transistors          within 0.5 dB            0.004 dB     0.034 dB (ss)                   model,          model
+                                                                                                         extracted
+converter loop phase margin        at least 45 deg          73.0 deg     63.2 deg (ff)                   schematic       vi_loop
+driver loop phase margin           at least 45 deg          81.7 deg     79.2 deg (ss)                   schematic       driver_loop
+start-up after the supply ramp     at most 1 us             0.45 us      0.49 us (ff)                    extracted       startup
+sequencer bench failures           0                        0                                            RTL, model      logic
+                                                                                                         ring
+outputs unknown after reset        0                        0                                            RTL             logic
+routing violations                 0                        0                                            routed          flow
+setup slack, 5 % derate            not negative             3.352 ns     (slow corner)                   routed          flow
+hold slack, 5 % derate             not negative             0.189 ns     (fast corner)                   routed          flow
+=================================  =======================  ===========  ==============================  ==============  ===========
+
+The project adds rows of its own to the same run:
+
+=================================  =======================  ===========  ==============================  ==============  ===========
+Figure                             Own limit                tt, 27 C     Worst over corners              Netlist         Bench
+=================================  =======================  ===========  ==============================  ==============  ===========
+peak device voltage                at most 1.65 V           1.12 V       1.39 V (ff, 85 C)               extracted       tx
+recalibration difference           at most 5 mV                          0.003 mV (ff, 85 C)             extracted       hold
+voltage held across Rv             0.196 V to 0.204 V       0.1994 V     0.1993 V (ff)                   schematic       vi_loop
+model output power                 -12 dBm within 1.5 dB    -11.92 dBm                                   model           model
+=================================  =======================  ===========  ==============================  ==============  ===========
+
+The output power spans -12.07 dBm to -11.62 dBm over the ten mismatch samples, with a sigma of 0.15 dB. The held bias runs from 0.197 V (ff, -20 C) to 0.447 V (ss, 85 C), and its mismatch sigma over the same ten samples is 3.66 mV (1.19 %). Twenty samples of the calibration alone (doc/calibration.rst, Mismatch) gave 2.86 mV.
+
+At commit 0f3d509 the whole circuit at tt and 27 C read -11.61 dBm and 38.6 % with the schematic core (``signoff sim --schematic``) against -11.90 dBm and 37.0 % extracted, and pa_core alone at a fixed bias of 0.295 V (benches/core.sp) lost 0.36 dB at tt, 0.85 dB at ss and 0.08 dB at ff to extraction. Neither was run again after the ring's clock buffer was resized, which leaves pa_core as it was.
+
+Corner tables
+-------------
+
+.. include:: corners.rst
 
 Crossings
 ---------
 
-The specification's ranges also allow slow silicon at high supply, fast silicon at low supply, and each MOS corner with the opposite passives. signoff/crossings.toml runs the tx bench there (extracted core, commit 0f3d509), and its rows hold the output power within -12 dBm plus or minus 1.5 dB, the efficiency at 18 %, both harmonics at -25 dBc, and the sixteen pulses.
+The specification's ranges also allow slow silicon at high supply, fast silicon at low supply, and each MOS corner with the opposite passives. signoff/crossings.toml runs the tx bench there (extracted core, ``signoff run signoff/crossings.toml`` at commit 234e490), and its rows hold the output power within -12 dBm plus or minus 1.5 dB, the efficiency at 18 %, both harmonics at -25 dBc, and the sixteen pulses.
 
-=================  =======  ========  ====  ==========  =======  ========  ========  ======
-Crossing           Supply   Temp      R, C  Pout (dBm)  Eff (%)  H2 (dBc)  H3 (dBc)  Pulses
-=================  =======  ========  ====  ==========  =======  ========  ========  ======
-ss, high supply    1.32 V   -20 C     wcs   -14.35      25.0     -37.1     -49.1     16
-ff, low supply     1.08 V   85 C      bcs   -10.90      45.1     -42.3     -58.5     16
-ss, bcs passives   1.08 V   -20 C     bcs   -11.83      43.2     -43.5     -64.9     16
-ff, wcs passives   1.32 V   85 C      wcs   -12.40      30.7     -37.8     -51.0     16
-=================  =======  ========  ====  ==========  =======  ========  ========  ======
+=================  =======  ========  ====  ==========  =======  ========  ========  ======  ===========
+Crossing           Supply   Temp      R, C  Pout (dBm)  Eff (%)  H2 (dBc)  H3 (dBc)  Pulses  Held (V)
+=================  =======  ========  ====  ==========  =======  ========  ========  ======  ===========
+ss, high supply    1.32 V   -20 C     wcs   -14.39      24.9     -37.1     -49.1     16      0.255
+ff, low supply     1.08 V   85 C      bcs   -10.93      45.0     -42.4     -58.8     16      0.374
+ss, bcs passives   1.08 V   -20 C     bcs   -11.79      43.3     -43.5     -65.2     16      0.458
+ff, wcs passives   1.32 V   85 C      wcs   -12.58      30.1     -37.8     -50.8     16      0.184
+=================  =======  ========  ====  ==========  =======  ========  ========  ======  ===========
 
-The first crossing misses the output-power window and is pending. The short benches at the same four points (a scratch copy of that configuration with the vi_loop, driver_loop and startup benches, ``signoff sim`` at commit 1ee38f2, schematic) all work: the converter's phase margin is 64 deg to 76 deg and its follower keeps at least 0.26 V (ss with bcs passives), the driver's phase margin is 78 deg to 85 deg with 22 uA to 130 uA a driver, and start-up takes 0.41 us to 0.50 us.
+The first crossing misses the output-power window. It needs about 0.30 V of bias and holds 0.255 V, because the converter's supply share, which the locked corners need, over-corrects slow silicon at high supply. Three attempts are recorded (-14.46 dBm with the first law, -14.35 dBm with the present law at commit 0f3d509, and a scan of the tap ratio in doc/calibration.rst), and no tap ratio holds both this crossing and the locked spread, so the row stands as out of reach with its best figure of -14.35 dBm. The short benches at the same four points (a scratch copy of that configuration with the vi_loop, driver_loop and startup benches, ``signoff sim`` at commit 1ee38f2, schematic) all worked: the converter's phase margin was 64 deg to 76 deg and its follower kept at least 0.26 V (ss with bcs passives), the driver's phase margin was 78 deg to 85 deg with 22 uA to 130 uA a driver, and start-up took 0.41 us to 0.50 us.
+
+Uncalibrated against calibrated spread
+--------------------------------------
+
+The real-number model (model/regcpa_model.sv, doc/model.rst) is fitted at each corner to short transistor runs of the ring, the converter, the integrator and the extracted pa_core, and agrees with the whole circuit within the model_agree row's 0.5 dB:
+
+.. include:: sweep/agreement.rst
+
+``make sweep`` ran the model from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, once calibrated and once with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C (commit 234e490, model):
+
+.. include:: sweep/spread.rst
+
+The calibration cuts the spread over the whole range from 9.7 dB to 3.4 dB. With the bias frozen, the output power follows the process and the supply (6.4 dB at slow silicon alone) and moves little with temperature, because the bias that the pair needs is nearly flat with temperature. Calibrated, it stays within 0.2 dB over temperature at 1.2 V and falls by about 1.4 dB from 1.08 V to 1.32 V at slow silicon, where the converter's supply share over-corrects. That slope is what leaves the crossing at ss, 1.32 V and -20 C low. Over the locked corners and the mismatch samples alone, the transistors give the 0.88 dB of the results table.
+
+.. image:: sweep/pout_supply.png
+
+.. image:: sweep/pout_temp.png
 
 Output-pair stress
 ------------------
 
-Each side is a cascode of two sg13_lv NMOS with the upper gate at vdd. The largest voltage across any two terminals of either device, drain-bulk aside, is 1.39 V (lower gate-drain, ff, 85 C), against the 1.65 V rating. The drain-bulk junction of the upper device sees the whole drain swing (up to 2.29 V at ff, 85 C), since sg13_lv devices sit in the substrate; no row holds it. The stress table above is printed by the tx bench at every point.
+Each side is a cascode of two sg13_lv NMOS with the upper gate at vdd. The tx bench prints the peak voltage across each pair of terminals over the spectrum window at every point, and doc/corners.rst lists them. The highest over the locked corners and the mismatch samples in the sign-off run (extracted):
+
+=================  ==========  ============
+Voltage            Peak        Point
+=================  ==========  ============
+lower Vds          1.11 V      ff, 85 C
+lower Vgd          1.39 V      ff, 85 C
+lower Vgs          0.97 V      ss, -20 C
+upper Vds          1.22 V      ff, -20 C
+upper Vgd          0.95 V      ff, 85 C
+upper Vgs          0.98 V      ff, 27 C
+upper drain-bulk   2.27 V      ff, 85 C
+=================  ==========  ============
+
+The project's stress row holds the first six at 1.65 V. The drain-bulk junction of the upper device sees the whole drain swing, since sg13_lv devices sit in the substrate, and no row holds it.
+
+Supply power by block
+---------------------
+
+While the carrier is on, only the output pair and the drivers draw current. In the sign-off run (tx bench, extracted) at tt and 27 C, the pair takes 174 uW from vddpa and the drivers with the stopped calibration take 108 uW from vdd, 0.282 mW in all. Over the locked corners the total runs from 0.199 mW (ss, -20 C) to 0.438 mW (ff, 85 C).
+
+During COUNT the ring takes most of the current. A copy of the cal bench with a 0 V source in each block's supply (tt, 1.2 V, 27 C, carrier off, schematic, scratch run at commit 234e490, not kept) gave, as means over COUNT and after DONE:
+
+==============================  =============  ==============  ==================
+Block                           Supply         During COUNT    After DONE
+==============================  =============  ==============  ==================
+ring_osc                        vddpa          278 uA          2.5 nA
+vi_conv (divider and diode)     vddpa          4.5 uA          0.1 nA
+vi_conv (opamp, Rv, mirror)     vdd            12.2 uA         6 nA
+noc_gen                         vdd            2.3 uA          0.9 nA
+integrator                      vdd            under 1 nA      0.2 nA
+cal_sequencer's buffers         vdd            0.15 uA         1.1 nA
+pa_core's drivers               vdd            134 uA          134 uA
+all, from vdd and vddpa                        0.52 mW         0.16 mW
+==============================  =============  ==============  ==================
+
+The drivers are self-biased inverters and draw their current whenever vdd is up, with or without the carrier.
+
+Sequencer logic and flow
+------------------------
+
+cal_sequencer (rtl/cal_sequencer.sv) is checked in Icarus around the model's ring, whose clock runs only while ring_en is high. The testbench goes through five calibrations at each of five ring settings (tt at 1.2 V and 27 C, ss at 1.08 V and ff at 1.32 V, each at -20 C and 85 C, from the model's parameter files), with cal_rst_n asserted in the middle of COUNT, in a low and in a high phase, and after DONE with the clock stopped. A reset test starts from every net unknown. The stock OpenROAD flow places and routes it on ihp-sg13g2 at the slow and fast corners with a 5 % derate and a 16 ns clock, well inside the ring's shortest period of 45 ns. doc/logic.rst gives the checks and the flow's settings.
+
+============================  ==========  =========================================
+Figure                        Value       Run
+============================  ==========  =========================================
+testbench failures            0           logic bench, sign-off run
+outputs unknown after reset   0           logic bench, sign-off run
+routing violations            0           flow bench, sign-off run
+setup slack                   3.352 ns    flow bench, slow corner, sign-off run
+hold slack                    0.189 ns    flow bench, fast corner, sign-off run
+============================  ==========  =========================================
+
+Four faults are planted in copies of the project, each a patch whose first lines say it is a deliberate test bug, and each must turn a passing row into a failing one:
+
+===============================================  ======================================================
+Fault                                            Caught by
+===============================================  ======================================================
+opamp inputs swapped in vi_conv                  vi_rv, the voltage held across Rv (vi_loop bench)
+ring load capacitors drawn 20 um square          model_pout, the model's output power at tt
+sequencer that ends COUNT after fifteen pulses   logic_failures
+open connection in pa_core's layout              LVS of signoff/pa_core.toml
+===============================================  ======================================================
 
 Blocks
 ------
@@ -96,7 +257,8 @@ pa_core     1 pF input coupling, 200 fF gate coupling (top plate on the gate),
 pa_network  600 nH tanks, lattice balun 145 nH and 0.95 pF, third-harmonic traps
             at the drains 295 nH and 59 fF, common-mode trap 51 fF and 378 nH
 ring_osc    three stages of 9.4 kohm rppd, 2 x 1.2 pF cap_cmim and a 4 um / 1 um
-            NMOS with an enable switch; a fourth stage copies the trip for clk
+            NMOS with an enable switch; a fourth stage copies the trip for clk,
+            whose first buffer is 16 um / 1 um over 2 um / 1 um for matching
 noc_gen     NAND of clk and charge_en into cross-coupled NORs, L = 0.7 um delays
 integrator  transmission-gate steering, 39 kohm dump, NMOS hold switch,
             far side pulled to vdd in HOLD and DONE, Ch 10 pF
@@ -105,33 +267,24 @@ vi_conv     vbg/3 divider, 5 um / 1 um follower, Rv 33 kohm to a tap of vddpa
             (k = 0.17, through an NMOS diode), mirror ratio 4 of 6 um squares
 ==========  =====================================================================
 
-==================================================  ==========================  =======================================
-Figure                                              Value                       Run
-==================================================  ==========================  =======================================
-driver loop phase margin                            79 deg to 84 deg            driver_loop bench, signoff run above
-converter loop phase margin                         63 deg to 80 deg            vi_loop bench, signoff run above
-Iref, tt                                            6.2 uA                      scripts/converter_mismatch.py
-start-up after the supply ramp                      0.45 us to 0.49 us          startup bench, signoff run above
-ring period                                         44 ns to 79 ns              doc/map/cal_map.rst, ``make map``
-needed bias at every corner point                   doc/map/needed_bias.rst     ``make map``
-output power against bias and supply                see doc/map/pa_map.rst      ``make map``
-non-overlap gap tgap                                0.41 ns to 0.87 ns          block decks while designing, not kept
-hold-node leakage, ff, 85 C, Vhold 0.17 V           18 pA                       block deck while designing, not kept
-reset residue on Ch after 1 us, from 0.6 V          below 0.5 uV                block deck while designing, not kept
-==================================================  ==========================  =======================================
-
-The ring's figures in this table come from the cal map; the other block figures from earlier design steps were not run again on the present blocks.
-
-The driver's length of 0.4 um keeps Vthn + abs(Vthp) at 0.78 V at ss and -20 C (0.13 um gives 1.01 V), so the self-biased inverter stays in strong inversion at 1.08 V. The hold switch's far side is pulled to vdd once the switch is off, so the held node is the switch's source with Vgs = -Vhold. The leakage into Ch is then 18 pA at ff, 85 C with Vhold = 0.17 V. It rises steeply below a held level of about 0.11 V, which the calibration never reaches.
-
-Open items
-----------
-
-The real-number model, the sequencer's logic bench and flow, the crossing at ss, 1.32 V, -20 C, and the held bias's mismatch sizing target are open. signoff/pending lists each with its reason.
+The driver's length of 0.4 um keeps Vthn + abs(Vthp) at 0.78 V at ss and -20 C, so the self-biased inverter stays in strong inversion at 1.08 V. The hold switch's far side is pulled to vdd once the switch is off, so the held node is the switch's source with Vgs = -Vhold, and the leakage into Ch is 18 pA at ff, 85 C with Vhold = 0.17 V (a block deck while designing, not kept).
 
 Layout
 ------
 
 .. image:: layout/pa_core.png
 
-pa_core measures 4,965 um2. The halves mirror about the centre line, each cascode sits between dummies, and a substrate tie ring surrounds the cell. The bias and feedback resistors are drawn as series segments.
+pa_core measures 4,965 um2 (layout/pa_core.tcl, ``make layout``). The halves mirror about the centre line, each cascode sits between dummies, and a substrate tie ring surrounds the cell. The bias and feedback resistors are drawn as series segments. ``signoff run signoff/pa_core.toml`` at commit 234e490 gives zero DRC errors, an LVS match, and the planted open caught by LVS. The other blocks are not drawn.
+
+Not run
+-------
+
+- Resistance in the extraction. pa_core is extracted with capacitance only, and the other blocks are not drawn, so they carry estimated wire loads.
+- The sf and fs corners in the tx bench. They appear only in the cal map on the schematic (doc/map/cal_map.rst).
+- Noise. ngspice has no periodic noise analysis, and no .noise estimate of the calibration was made.
+- Supply rejection, and a supply that moves during a calibration.
+- Mismatch away from tt, and more than ten samples in the sign-off run.
+- The hold, vi_loop, driver_loop and startup benches at the crossings on the present design (they were run at commit 1ee38f2).
+- The model away from its own corner's process and passives, and mismatch in the model.
+- A rating for the upper device's drain-bulk junction.
+- The later release's -2 dBm range.

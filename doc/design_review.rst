@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The rppd corner and the ring's supply slope move Vhold by 30 mV to 40 mV, which a current-limited pair at 0.05 dB/mV to 0.1 dB/mV turns into 2 dB to 4 dB.
      - high
      - The pair reaches drain-voltage saturation at the slow corner and sits at its edge elsewhere. The sensitivity map is recorded before sizing, and the law is reshaped if the allowances cannot be met.
-     - ``make map`` (doc/sensitivity.rst), the goal pout_spread_db, and the uncalibrated-against-calibrated table of the datasheet (model step).
+     - ``make map`` (doc/sensitivity.rst), the goal pout_spread_db, and the uncalibrated-against-calibrated table of the datasheet (``make sweep``, doc/sweep/spread.rst).
    * - DR3
      - The common-mode second harmonic passes the lattice balun at 807 MHz, giving about -24 dBc at ff with bcs capacitors.
      - medium, high at ff
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - No bench recalibrates from a charged Ch, restarts the reference, or restarts a sequencer stopped in DONE with its clock stopped.
      - medium
      - int_rst high for all of cal_rst_n low, reset path at most 20 kohm. cal_rst_n forces RESET and ring_en without a clock. The hold bench recalibrates.
-     - The project's row recal (hold bench). The logic bench with a gated clock is a later step.
+     - The project's row recal (hold bench). The logic bench (tb/cal_sequencer_tb.sv) with its clock gated by ring_en, resets in COUNT and after DONE (logic_failures).
    * - DR7
      - The drain peak of about 2.2 V exceeds the 1.65 V rating of a single device.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - A signed model error passes however far the model reads low.
      - medium
      - model.pout_error_db is the magnitude of the difference between the model's and the transistors' output power.
-     - Unit test ``test_model_error_is_a_magnitude_in_both_orders``. The model bench is a later step.
+     - Unit test ``test_model_error_is_a_magnitude_in_both_orders``. The model bench prints it at tt, ss and ff (model_agree).
 
 Review of the first circuit and of the revised law
 ---------------------------------------------------
@@ -161,7 +161,7 @@ The first whole circuit was read again as netlists and waveforms and run at cros
      - A stopped ring parks clk high, the charging phase, and a restart shortly after a stop gives a runt clk pulse and a short first phi1.
      - medium
      - None in the ring. The sequencer holds charge_en low and hold high before ring_en falls, and a restart passes the synchroniser and two RESET periods before it counts, so a runt never reaches the count or Ch.
-     - The hold bench's recalibration (recal); the logic bench with a clock gated by ring_en (model step).
+     - The hold bench's recalibration (recal); the logic bench with a clock gated by ring_en, whose model ring rests with clk high (logic_failures).
    * - DR26
      - A long PMOS mirror diode loses the follower's headroom at ss, 1.08 V, 85 C rather than -20 C.
      - medium

@@ -141,7 +141,7 @@ With the new held level the droop at ff, 85 C fell to 0.094 mV over 100 us, whic
 Clock buffer mismatch on a slow edge
 ------------------------------------
 
-The held bias's mismatch sigma was 4.09 mV in the sign-off run against a 3.6 mV target, while the ring and converter block runs explained only 2.7 mV. The first inverter of the ring's clock buffer (1 um / 0.13 um over 0.5 um / 0.13 um) reads a node that falls as slowly as the ring's own stages rise, so its trip mismatch moved the end of every charge phase. A 16 um / 1 um over 2 um / 1 um inverter keeps the same trip point and brought the held-bias sigma from 3.57 mV to 2.86 mV over 20 samples.
+The held bias's mismatch sigma was 4.09 mV in the sign-off run at commit 0f3d509 against a 3.6 mV target, while the ring and converter block runs explained only 2.7 mV. The first inverter of the ring's clock buffer (1 um / 0.13 um over 0.5 um / 0.13 um) reads a node that falls as slowly as the ring's own stages rise, so its trip mismatch moved the end of every charge phase. A 16 um / 1 um over 2 um / 1 um inverter keeps the same trip point and brought the held-bias sigma from 3.57 mV to 2.86 mV over 20 samples of the calibration alone. The ten samples of the sign-off run at commit 234e490 give 3.66 mV.
 
 Clock constraint longer than the ring's low phase
 -------------------------------------------------

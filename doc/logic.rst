@@ -96,7 +96,7 @@ HOLD_SLACK_MARGIN         0.2 ns
 POST_GLOBAL_ROUTE_TCL     sources the SDC again                  see below
 ========================  =====================================  ==============================================
 
-flow/constraint.sdc sets a 16 ns clock, high for 10 ns and low for 6 ns, against a ring of at least 24 ns. Both phases stay shorter than the ring's for any high share from 42 % to 75 % of its period. The falling-edge paths through charge_en are thus timed against a low phase no longer than the ring's. Every output is captured at its port by the next rising edge (output delay 0), which is the condition that charge_en settles while clk is low. A 5 % derate applies at both corners (late 1.05, early 0.95), with 0.2 ns of clock uncertainty. The inputs are driven by sg13g2_buf_1 and each output carries 5 fF, as in the co-simulation wrapper. The path from cal_rst_n is false, because its release reaches the state, count and charge_en registers while the synchroniser still holds zero, so only the synchroniser's first stage can go metastable.
+flow/constraint.sdc sets a 16 ns clock, high for 10 ns and low for 6 ns, against a ring whose shortest period is 45 ns (doc/map/ring_map.rst, fast silicon with bcs passives at 1.32 V and -20 C). Both phases would stay shorter than the ring's for any high share from 42 % to 75 % of a period as short as 24 ns. The falling-edge paths through charge_en are thus timed against a low phase no longer than the ring's. Every output is captured at its port by the next rising edge (output delay 0), which is the condition that charge_en settles while clk is low. A 5 % derate applies at both corners (late 1.05, early 0.95), with 0.2 ns of clock uncertainty. The inputs are driven by sg13g2_buf_1 and each output carries 5 fF, as in the co-simulation wrapper. The path from cal_rst_n is false, because its release reaches the state, count and charge_en registers while the synchroniser still holds zero, so only the synchroniser's first stage can go metastable.
 
 The flow redefines the clock after global routing and drops its waveform, so the later stages and the flow's own final report would time the falling-edge paths against half the period. flow/post_grt.tcl sources the SDC again at that point. The flow's make lvs fails as installed and is not used.
 

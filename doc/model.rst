@@ -95,14 +95,14 @@ out_ref_vddpa_v, out_ref_temp_c          V, C    the corner's own supply and tem
 Model bench
 -----------
 
-The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice run after another:
+The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The block decks run one after another:
 
 - ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
 - converter deck: vi_conv into 0.2 V at the same nine points, and a DC sweep of the current through the phi1 switch into a held voltage from 0.2 V to vddpa.
 - integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
 - core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 105 ns, as the tx bench takes it 100 ns after the carrier starts. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
-It then writes the parameter file, runs one calibration of the model at the corner's vddpa and temperature, and runs the tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) with its post step. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+It then writes the parameter file and runs one calibration of the model at the corner's vddpa and temperature. The tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) and its post step need nothing from the block decks, so they run beside them in a second ngspice process from the start. This brings a model run at tt from about 10 to 6 minutes of wall time for the same 10 CPU minutes (``signoff sim -j 1`` at tt, with the same figures to the last digit). It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------

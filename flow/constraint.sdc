@@ -1,8 +1,8 @@
 current_design cal_sequencer
 
-# The ring is never faster than 24 ns (fast silicon at 1.32 V). A 16 ns clock, high for 10 ns and low for
-# 6 ns, keeps both phases shorter than the ring's for any high share of a 24 ns period from 42 % to 75 %,
-# which takes in the ring's duty cycle with room for its mismatch and its buffer.
+# The ring's shortest period is 45 ns (fast silicon, bcs passives, 1.32 V, -20 C). A 16 ns clock, high for
+# 10 ns and low for 6 ns, keeps both phases shorter than the ring's for any high share of even a 24 ns
+# period from 42 % to 75 %, which takes in the ring's duty cycle with room for its mismatch and its buffer.
 create_clock -name clk -period 16 -waveform {0 10} [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 

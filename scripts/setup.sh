@@ -16,9 +16,10 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 # tools that this machine kind carries and no registry serves
-for tool in ngspice xschem iverilog magic klayout signoff; do
+for tool in ngspice xschem iverilog vvp magic klayout yosys openroad signoff; do
   command -v "$tool" >/dev/null || { echo "setup: missing tool $tool" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+[ -d "${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 platform under ${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
 
 python3 -m pip install -q --disable-pip-version-check -e ".[test]"

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -380,10 +381,13 @@ def main(argv=None):
     params_file = args.params.resolve() if args.params else folder / "params.txt"
     log = []
     figures = {}
+    pool = ThreadPoolExecutor(max_workers=1)
     try:
         for tool in ("ngspice", "iverilog", "vvp"):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not installed")
+        # the tx deck needs nothing from the block decks, so it runs beside them
+        whole = None if args.no_tx else pool.submit(transistors, folder, files["header"], files["netlist"], log)
         ring = ring_points(folder, files, corner, log)
         converter, cliffs = converter_points(folder, files, corner, log)
         params = model_fit.fit_ring(ring) | model_fit.fit_converter(converter)
@@ -397,13 +401,15 @@ def main(argv=None):
         model = run_model(folder, params_file, corner)
         figures |= model
         if not args.no_tx:
-            tx = transistors(folder, files["header"], files["netlist"], log)
+            tx = whole.result()
             figures |= {"tx_" + name: tx[name] for name in ("pout_dbm", "vhold_v", "drain_eff_pct")}
             figures["pout_error_db"] = measure.pout_error_db(model["pout_dbm"], tx["pout_dbm"])
             figures["vhold_error_mv"] = 1e3 * (model["vhold_v"] - tx["vhold_v"])
     except (BenchError, MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown(wait=True)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, seconds in log:
         figures[f"{name}_wall_s"] = seconds

@@ -27,42 +27,38 @@ t1 is the ring's charge phase, two rises of Rd C ln(vddpa / (vddpa - Vtrip)) and
 
 ## Results
 
-Figures from `signoff run signoff/regcpa.toml` at commit 0f3d509, with pa_core drawn and extracted (capacitance only, layout/pa_core.tcl) and the other blocks on their schematics with estimated wire loads. tt is 1.2 V and 27 C. The corners are the locked ones (ss at 1.08 V with wcs passives, ff at 1.32 V with bcs), each at -20 C, 27 C and 85 C, and the mismatch run is 10 fixed-seed samples at tt.
+Figures from `signoff run signoff/regcpa.toml` at commit 234e490, with pa_core drawn and extracted (capacitance only, layout/pa_core.tcl) and the other blocks on their schematics with estimated wire loads. tt is 1.2 V and 27 C. The corners are the locked ones (ss at 1.08 V with wcs passives, ff at 1.32 V with bcs), each at -20 C, 27 C and 85 C, and the mismatch run is 10 fixed-seed samples at tt. The run ends SIGNOFF PASS.
 
 | Figure | Specification | tt, 27 C | Worst over corners and mismatch | Netlist | Status |
 |---|---|---|---|---|---|
-| output power | -12 dBm within 1.5 dB at tt | -11.90 dBm | -12.40 dBm (ss, 85 C) to -11.25 dBm (ff, 85 C) | extracted core | met |
-| calibrated spread | at most 3 dB (stretch 1.5 dB) | | 1.14 dB | extracted core | met, stretch met |
-| drain efficiency | at least 25 % at tt (stretch 35 %), 18 % at every corner | 37.0 % | 36.2 % (tt, -20 C) | extracted core | met, stretch met |
-| second harmonic | at most -25 dBc | -57.7 dBc | -37.9 dBc (ss, -20 C) | extracted core | met |
-| third harmonic | at most -25 dBc | -71.4 dBc | -56.2 dBc (ss, -20 C) | extracted core | met |
+| output power | -12 dBm within 1.5 dB at tt | -11.92 dBm | -12.33 dBm (ss, 85 C) to -11.44 dBm (ff, 27 C) | extracted core | met |
+| calibrated spread | at most 3 dB (stretch 1.5 dB) | | 0.88 dB | extracted core | met, stretch met |
+| drain efficiency | at least 25 % at tt (stretch 35 %), 18 % at every corner | 37.0 % | 36.3 % (tt, -20 C) | extracted core | met, stretch met |
+| second harmonic | at most -25 dBc | -57.8 dBc | -37.9 dBc (ss, -20 C) | extracted core | met |
+| third harmonic | at most -25 dBc | -71.1 dBc | -56.5 dBc (ss, -20 C) | extracted core | met |
 | supply power while transmitting | under 1.2 mW at tt | 0.282 mW | | extracted core | met |
-| held-bias droop, ff, 85 C | under 5 mV over 100 us | | 0.094 mV | extracted core | met |
+| held-bias droop, ff, 85 C | under 5 mV over 100 us | | 0.107 mV | extracted core | met |
+| model against transistors | within 0.5 dB at each corner | 0.004 dB | 0.034 dB (ss) | model, extracted core | met |
 | charge pulses | exactly 16 | 16 | 16 at every point | extracted core | met |
 | converter loop phase margin | at least 45 deg | 73.0 deg | 63.2 deg (ff) | schematic | met |
 | driver loop phase margin | at least 45 deg | 81.7 deg | 79.2 deg (ss) | schematic | met |
 | start-up after the supply ramp | at most 1 us | 0.45 us | 0.49 us (ff) | extracted core | met |
+| sequencer bench failures | 0 | 0 | | RTL around the model's ring | met |
+| outputs unknown after reset | 0 | 0 | | RTL | met |
+| routing violations of the sequencer | 0 | 0 | | stock OpenROAD flow | met |
+| setup and hold slack, slow and fast, 5 % derate | not negative | 3.352 ns, 0.189 ns | | stock OpenROAD flow | met |
 | peak device voltage (own row) | at most 1.65 V | 1.12 V | 1.39 V (ff, 85 C) | extracted core | met |
-| recalibration difference (own row) | at most 5 mV | | 0.002 mV (ff, 85 C) | extracted core | met |
+| recalibration difference (own row) | at most 5 mV | | 0.003 mV (ff, 85 C) | extracted core | met |
 | converter's regulated voltage (own row) | 0.196 V to 0.204 V | 0.1994 V | 0.1993 V (ff) | schematic | met |
+| model output power (own row) | -12 dBm within 1.5 dB at tt | -11.92 dBm | | model | met |
 
-The held bias's mismatch sigma over the 10 samples is 4.09 mV against a sizing target of 3.6 mV, and the output power's is 0.18 dB (same run). The model, logic and flow rows are not built yet.
+The output power's mismatch sigma over the 10 samples is 0.15 dB, and the held bias's is 3.66 mV. The planted faults (a swapped opamp input pair, a ring load capacitor of the wrong value, a sequencer that counts fifteen, and a broken connection in pa_core's layout) are each caught.
 
-pa_core passes its own configuration (`signoff run signoff/pa_core.toml`: DRC zero, LVS match, the planted open caught), 4,965 um2. At tt the core alone at a fixed bias of 0.295 V gives -12.53 dBm on its schematic and -12.89 dBm extracted. The whole circuit at tt and 27 C:
+The real-number model (model/regcpa_model.sv), swept with `make sweep` over the whole supply and temperature range at each corner, spreads the output power over 9.69 dB with the bias frozen at its tt value and over 3.36 dB calibrated (commit 234e490). doc/datasheet.rst sets the two side by side with their curves.
 
-| Figure | Schematic | Extracted core |
-|---|---|---|
-| held bias | 0.3070 V | 0.3067 V |
-| output power | -11.61 dBm | -11.90 dBm |
-| drain efficiency | 38.6 % | 37.0 % |
-| h2, h3 | -56.9 dBc, -72.9 dBc | -57.7 dBc, -71.4 dBc |
-| supply power | 0.284 mW | 0.282 mW |
+The crossings of the ranges (signoff/crossings.toml, extracted core, commit 234e490) give -11.79 dBm (ss, 1.08 V, -20 C, bcs passives), -12.58 dBm (ff, 1.32 V, 85 C, wcs), -10.93 dBm (ff, 1.08 V, 85 C, bcs) and -14.39 dBm (ss, 1.32 V, -20 C, wcs). The last misses the -12 dBm plus or minus 1.5 dB window, and after three recorded attempts it stands as out of reach of the present law, with its best figure of -14.35 dBm (doc/calibration.rst, Crossings and the tap ratio). Efficiency there is at least 24.9 %, and both harmonics are at most -37.1 dBc.
 
-The schematic column is `signoff sim --schematic` of the tx bench at tt, 27 C on the same design. In that run's tx deck at tt, 27 C, the cells file holds one pa_core (extracted by Magic) and no pa_driver, and the deck includes nothing from build/xschem, so no schematic copy shadows the extracted core.
-
-The crossings of the ranges (signoff/crossings.toml, extracted core, same commit) give -11.83 dBm (ss, 1.08 V, -20 C, bcs passives), -12.40 dBm (ff, 1.32 V, 85 C, wcs), -10.90 dBm (ff, 1.08 V, 85 C, bcs) and -14.35 dBm (ss, 1.32 V, -20 C, wcs). The last misses the -12 dBm plus or minus 1.5 dB window and is pending. Efficiency there is at least 25.0 %, and both harmonics are at most -37.1 dBc.
-
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending with their reasons. doc/datasheet.rst has the figures at every corner, and doc/calibration.rst the calibration law with its maps.
+The rows that are not met yet are listed in signoff/pending with their reasons. doc/datasheet.rst has the figures at every corner, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
 
 ## Set-up and use
 
@@ -71,7 +67,7 @@ On a fresh machine of the chip kind (ngspice 45, xschem, Icarus Verilog 13 with 
     scripts/setup.sh && make tx       # the whole circuit at tt and 27 C: calibration, then the carrier
     scripts/setup.sh && make test     # unit tests, then signoff on every configuration
 
-`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses. `make layout` draws pa_core from layout/pa_core.tcl and `make layout-png` renews its picture in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
+`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the configurations side by side and takes about half an hour on 8 cores. `make sweep` runs the model bench at tt, ss and ff and sweeps the model over supply and temperature into doc/sweep/ (about 30 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core from layout/pa_core.tcl and `make layout-png` renews its picture in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
 
 The project is signed off by `signoff` alone, which runs the benches at every corner, holds each figure to the specification, checks pa_core's layout (DRC, LVS, extraction), and plants the faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff/regcpa.toml holds the locked rows, signoff/pa_core.toml the drawn core, and signoff/crossings.toml the project's own rows at the crossings of the supply, temperature and passive ranges.
 
@@ -83,12 +79,15 @@ The project is signed off by `signoff` alone, which runs the benches at every co
 | spice/ | hand-written levels: regcpa (top), pa_network, the cal_sequencer co-simulation wrapper |
 | layout/ | Magic Tcl script of pa_core, with its GDS and picture helpers |
 | rtl/ | cal_sequencer in SystemVerilog and its d_cosim wrapper |
+| tb/ | the sequencer's self-checking testbench around the model's ring, the reset test, and their script |
+| model/ | real-number SystemVerilog model of the calibration and the output stage, with the parameter files of make sweep |
+| flow/ | stock OpenROAD flow of the sequencer on ihp-sg13g2: settings, SDC, static timing |
 | benches/ | ngspice decks: tx, hold, vi_loop, driver_loop, startup, core (pa_core alone), cal (calibration alone, for the map) |
-| python/regcpa/ | measurement code read by the decks' post steps |
-| scripts/ | sensitivity, needed-bias, ring and calibration maps, mismatch runs, set-up |
+| python/regcpa/ | measurement code read by the decks' post steps, the model bench and its fits |
+| scripts/ | sensitivity, needed-bias, ring and calibration maps, mismatch runs, the model sweep, set-up |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | unit tests, test cases, planted faults |
-| doc/ | datasheet, calibration law, design review, design failures, maps, layout picture |
+| doc/ | datasheet, calibration law, model, sequencer, design review, design failures, maps, sweep, layout picture |
 
 ## Ports
 
