@@ -44,17 +44,19 @@ doc/layout/pa_core.png: build/layout/pa_core.gds layout/png.py
 
 # every configuration but the locked limits it includes
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ORDERED := signoff/pa_core.toml signoff/crossings.toml signoff/regcpa.toml
 
-# the configurations run side by side, because the faults at the end of the main one leave most cores
-# idle; each log is printed whole once all have finished
+# pa_core is short and plants its fault first. crossings then runs beside regcpa, whose faults at the end
+# leave most cores idle, and prints its log once both have finished.
 test: all
+	@[ "$(sort $(CONFIGS))" = "$(sort $(ORDERED))" ] || { echo "make test runs $(ORDERED), not $(CONFIGS)"; exit 1; }
 	python3 -m pytest -q
+	signoff run signoff/pa_core.toml
 	@mkdir -p build/test
-	@pids=""; for config in $(CONFIGS); do \
-	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do echo; echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; done; \
+	@signoff run signoff/crossings.toml > build/test/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/regcpa.toml; status=$$?; \
+	wait $$crossings || status=1; \
+	echo; echo "signoff run signoff/crossings.toml"; cat build/test/crossings.log; \
 	exit $$status
 
 # one run, tt at 27 C, on one core

@@ -78,6 +78,8 @@ The held bias is
 
 where t1 is the charge phase of the ring, Ch is 10 pF, Rv is about 33 kohm and k = 0.17 is the ratio of an rppd divider that hangs from vddpa through a diode-connected NMOS (Thevenin resistance Rth of 20.6 kohm). The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch, while the trip point and the diode follow the NMOS threshold and the supply. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, and the mismatch split.
 
+At ss, 1.08 V and -20 C the held bias (0.44 V) lies within about 30 mV of the level where the phi1 switch and the mirror run out of headroom, and the last pulses lose up to 9 % of their charge (the model bench's integrator deck at ss, doc/model.rst). The row figures include this, and the margin is thin.
+
 cal_sequencer counts rising clock edges from the release of cal_rst_n. Two edges pass the synchroniser, COUNT begins on the fourth, the sixteen phi1 pulses begin on edges 5 to 20, HOLD comes on the 21st and DONE on the 22nd, where the ring stops with clk high. charge_en moves on the falling edge, so every phi1 pulse is a whole high phase of the ring. doc/logic.rst has the state table and the sequencer's checks.
 
 =================================  =====================  ==============================================

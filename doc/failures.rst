@@ -157,3 +157,33 @@ Testbench hung on a clock that never started
 --------------------------------------------
 
 The testbench was tried on edited copies of the RTL. In one whose state register had lost its asynchronous reset, ring_en stayed unknown, the model's ring never started, and the testbench waited for a clock edge for ever without printing a count. Every wait in the testbench now has a 5 us time-out that counts as a failure.
+
+Model's ring measured in its first periods
+------------------------------------------
+
+The first periods after ring_en rises are shorter than the steady ones (at tt the second high phase is 31.24 ns against 31.92 ns), because the stages start from vddpa. Fitted to them, the model's charge time was 0.6 ns short and its held bias 5 mV low. The ring deck of the model bench measures the fifth period.
+
+Core deck read before the drivers settled
+-----------------------------------------
+
+Started from a supply ramp, the self-biased drivers of pa_core had not settled within the 150 ns of a core run, so the model's output stage read away from the tx bench. The core deck starts from its operating point, which lands within 0.03 dB of the tx bench at the same held bias.
+
+Drain wire loads that ignored the capacitor corner
+--------------------------------------------------
+
+The model bench's core deck first loaded the drains with plain 30 fF capacitors, while the top level uses the kit's parasitic capacitor, which moves with the cap corner. At ss the output read 0.12 dB off. The deck now uses the same parasitic capacitor as the top level.
+
+Charge path out of headroom at ss, 1.08 V, -20 C
+------------------------------------------------
+
+At the slow corner the held bias (0.44 V) comes within about 30 mV of the level where the phi1 switch and the mirror run out of headroom, and the last pulses lose up to 9 % of their charge. A model law linear in the charge time left its held bias 5 mV low there. The integrator law in the model now carries a headroom limit taken from a DC sweep of the charge path. The circuit keeps this thin margin.
+
+Model's ring unloaded by the integrator
+---------------------------------------
+
+An unloaded noc_gen gave phi1 pulses 0.13 ns longer than in the whole circuit. The model bench's ring deck carries the integrator's switches, the sequencer's input buffer and the wire loads.
+
+Temperature lost on reset in ngspice
+------------------------------------
+
+An ``option temp`` set before ``reset`` in an ngspice control block is lost, because reset reads .temp again. The model bench's decks set the temperature after each reset.
