@@ -11,11 +11,15 @@ rbandgap bandgap vbg 1k
 vreset reset 0 pwl(0 0 1u 0 1.001u {vdd} 28.5u {vdd} 28.501u 0 30u 0 30.001u {vdd})
 rreset reset cal_rst_n 1k
 
+* transmit enable with the supplies; the release waits for the drivers' wake
+vtxen txen 0 pwl(0 0 0.1u {vdd})
+rtxen txen tx_en 1k
+
 * carrier off, inputs terminated
 rcarrierp rfinp 0 50
 rcarriern rfinn 0 50
 
-xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n cal_done ant regcpa
+xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 

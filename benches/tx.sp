@@ -13,13 +13,17 @@ rbandgap bandgap vbg 1k
 vreset reset 0 pwl(0 0 1u 0 1.001u {vdd})
 rreset reset cal_rst_n 1k
 
+* transmit enable with the supplies; the release waits for the drivers' wake
+vtxen txen 0 pwl(0 0 0.1u {vdd})
+rtxen txen tx_en 1k
+
 * carrier from 3.4 us, 200 mV peak each side from 50 ohm
 vcarrierp carrierp 0 sin(0 0.2 403.5meg 3.4u 0 0)
 vcarriern carriern 0 sin(0 0.2 403.5meg 3.4u 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
 
-xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n cal_done ant regcpa
+xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 

@@ -35,6 +35,7 @@ rfinp      input      carrier, 403.5 MHz, 200 mV peak from 50 ohm, AC-coupled in
 rfinn      input      carrier, opposite phase
 vbg        input      bandgap voltage, 0.6 V from 1 kohm
 cal_rst_n  input      starts a calibration on its release, active low, asynchronous
+tx_en      input      transmit enable, active high; low is standby (see Operating sequence)
 cal_done   output     high once the bias is held and the ring has stopped
 ant        output     single-ended RF into the 50 ohm antenna
 =========  =========  ======================================================================

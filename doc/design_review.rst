@@ -172,3 +172,58 @@ The first whole circuit was read again as netlists and waveforms and run at cros
      - low
      - The opamp's input pair is 64 um x 4 um in weak inversion (offset sigma 0.27 mV); the Iref sigma is 0.5 % at tt.
      - scripts/converter_mismatch.py and the mismatch rows.
+   * - DR28
+     - The law over-corrects the supply and under-corrects the process, and the locked corners hide both. Its supply slope relative to the held bias is about -2.3 /V against the pair's -1.7 /V, and from tt to ss, ff, sf and fs at 1.2 V and 27 C it moves +54, -45, +19 and -17 mV against +65, -62, +41 and -41 mV needed. The cal map at commit 0f3d509 spans -1.72 dB to +1.83 dB, and the crossing at ss, 1.32 V, -20 C gives -14.39 dBm.
+     - high
+     - A law that carries the NMOS process gain apart from the supply gain, sized on the whole grid (see Whole-grid law in the calibration page).
+     - ``make map`` (cal map at every grid point), signoff/crossings.toml, ``make sweep``.
+   * - DR29
+     - The detector's devices see less of the corner than the pair. A diode-connected sg13_lv_nmos at the same current per square moves +57, -54, +29, -27 mV at ss, ff, sf, fs at L = 0.13 um, but +46, -43, +23, -22 mV at 1 um (the ring's pull-downs) and +38, -36, +19, -18 mV at 4 um (the converter's diode).
+     - high
+     - Detector devices at the pair's length, or a gain that makes up the difference, sized on the map.
+     - The cal map at every MOS corner, sf and fs included.
+   * - DR30
+     - The self-biased drivers draw 134 uA whenever vdd is up, 0.16 mW with the carrier off at tt, and the IP has no input to stop them.
+     - high
+     - tx_en. With it low the drivers are off and the IP draws leakage only.
+     - The standby bench: standby_typ and standby at every corner point and crossing.
+   * - DR31
+     - A held bias in standby leaks and creeps upward. At ff and 85 C the pair draws 0.88 uA at a gate of 0.19 V, and the hold switch, its far side parked at vdd, charges Ch upward over seconds, so a standby bench that reads just after DONE passes while the part draws tens of uA.
+     - high
+     - With tx_en low the sequencer sits in RESET, the hold node and the pair gates at vss, and every wake recalibrates.
+     - The standby bench after 1 ms of standby at every corner point (standby, standby_vhold_mv), and the logic bench's standby checks.
+   * - DR32
+     - RESET has ring_en and vi_en high, so a host that holds cal_rst_n low through standby keeps about 290 uA flowing.
+     - medium
+     - tx_en gates ring_en and vi_en in the sequencer whatever cal_rst_n does. The datasheet states the wake's time and energy.
+     - The standby bench's second millisecond with cal_rst_n held low (standby_reset_low_ua), and the logic bench, which toggles cal_rst_n in standby.
+   * - DR33
+     - Turning the drivers on after a calibration steps their output's DC level by about 0.6 V behind the two 200 fF coupling capacitors and moves the 10 pF hold node by about 20 mV, nearly 1 dB.
+     - medium
+     - The operating sequence raises tx_en, waits for the drivers, then releases cal_rst_n. Every bench follows it.
+     - standby_cycle (calibrate, standby, wake, calibrate within 2 mV) at every corner point.
+   * - DR34
+     - The idle low range is overstressed by the high range.
+     - high
+     - Belongs to the high output range, not built yet.
+     - Listed in signoff/pending.
+   * - DR35
+     - One hold node cannot serve both ranges across a range change.
+     - high
+     - Belongs to the high output range, not built yet.
+     - Listed in signoff/pending.
+   * - DR36
+     - Charge-path headroom bought with width breaks the droop. At ss, 1.08 V, -20 C the held bias must reach about 0.5 V, and an NMOS charge switch 30 to 100 times wider leaks 0.5 nA to 1.8 nA at ff, 85 C against the 500 pA that the droop row allows.
+     - medium
+     - At most 1 % of any pulse's charge lost at every grid point, with the headroom from the switch's drive or a lower held bias (see Whole-grid law in the calibration page).
+     - The model bench's integrator deck at ss, and the droop row.
+   * - DR37
+     - The spectrum window reads a few hundredths of a dB low, because the output power still rises through it at ss.
+     - low
+     - See the tx bench in the datasheet.
+     - One long tx run at tt, ss and ff.
+   * - DR38
+     - New configurations double the tx runs in CI, past the 30 minute aim.
+     - medium
+     - A tx run at most half of its former CPU time, measured side by side, with no figure moving more than 0.02 dB.
+     - CI's own time, printed by .ci/run.

@@ -18,7 +18,7 @@ set_load 0.005 [all_outputs]
 # still low and the others within a period.
 set_output_delay 0 -clock clk [all_outputs]
 
-# The release of cal_rst_n meets the state, count and charge_en registers while the synchroniser still
-# holds zero, so their inputs equal their reset values and only the synchroniser's first stage can go
-# metastable.
-set_false_path -from [get_ports cal_rst_n]
+# The release of cal_rst_n or tx_en meets the state, count and charge_en registers while the synchroniser
+# still holds zero, so their inputs equal their reset values and only the synchroniser's first stage can go
+# metastable. tx_en also gates ring_en and vi_en, whose consumers are asynchronous to clk.
+set_false_path -from [get_ports {cal_rst_n tx_en}]

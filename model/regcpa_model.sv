@@ -261,14 +261,14 @@ endmodule
 module regcpa_model;
 
   real vddpa, temp_c, iref_ua, iref_charged, vhold, t1_ns, vbias, frozen, pout_dbm, drain_eff_pct;
-  logic clk, cal_rst_n, ring_en, vi_en, int_rst, charge_en, hold, cal_done;
+  logic clk, cal_rst_n, tx_en, ring_en, vi_en, int_rst, charge_en, hold, cal_done;
   bit freeze;
   int pulses;
   realtime last_rise, tring;
 
   regcpa_ring ring (.ring_en, .vddpa, .temp_c, .clk);
 
-  cal_sequencer sequencer (.clk, .cal_rst_n, .ring_en, .vi_en, .int_rst, .charge_en, .hold, .cal_done);
+  cal_sequencer sequencer (.clk, .cal_rst_n, .tx_en, .ring_en, .vi_en, .int_rst, .charge_en, .hold, .cal_done);
 
   regcpa_converter converter (.vi_en, .vddpa, .temp_c, .iref_ua);
 
@@ -292,7 +292,12 @@ module regcpa_model;
     temp_c = temperature;
     pulses = 0;
     last_rise = 0;
+
+    // standby, then the wake with the reset held, as the operating sequence asks
+    tx_en = 1'b0;
     cal_rst_n = 1'b0;
+    #100;
+    tx_en = 1'b1;
     #1000;
     cal_rst_n = 1'b1;
     fork : wait_done

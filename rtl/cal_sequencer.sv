@@ -3,6 +3,7 @@
 module cal_sequencer (
     input  logic clk,
     input  logic cal_rst_n,
+    input  logic tx_en,
     output logic ring_en,
     output logic vi_en,
     output logic int_rst,
@@ -23,14 +24,18 @@ module cal_sequencer (
   logic [1:0] release_sync;
   logic [4:0] count;
 
+  // standby holds the sequencer in RESET with the ring and the reference off, so the hold node sits at vss
+  logic clear_n;
+  assign clear_n = cal_rst_n & tx_en;
+
   // release synchroniser
-  always_ff @(posedge clk or negedge cal_rst_n)
-    if (!cal_rst_n) release_sync <= 2'b00;
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) release_sync <= 2'b00;
     else release_sync <= {release_sync[0], 1'b1};
 
   // state and period count
-  always_ff @(posedge clk or negedge cal_rst_n)
-    if (!cal_rst_n) begin
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
       state <= RESET;
       count <= 5'd0;
     end else begin
@@ -52,12 +57,12 @@ module cal_sequencer (
     end
 
   // charge_en moves on the falling edge, so every phi1 pulse is a whole high phase
-  always_ff @(negedge clk or negedge cal_rst_n)
-    if (!cal_rst_n) charge_en <= 1'b0;
+  always_ff @(negedge clk or negedge clear_n)
+    if (!clear_n) charge_en <= 1'b0;
     else charge_en <= (state == COUNT) && (count != 5'd16);
 
-  assign ring_en  = (state != DONE);
-  assign vi_en    = (state != DONE);
+  assign ring_en  = tx_en && (state != DONE);
+  assign vi_en    = tx_en && (state != DONE);
   assign int_rst  = (state == RESET);
   assign hold     = state[1];
   assign cal_done = (state == DONE);

@@ -2,7 +2,7 @@
 
 // d_cosim takes one input vector and one output vector, first node first
 module cal_sequencer_cosim (
-    input  logic [0:1] in,
+    input  logic [0:2] in,
     output logic [0:5] out
 );
 
@@ -10,15 +10,23 @@ module cal_sequencer_cosim (
   logic clk;
   assign clk = (in[0] === 1'b1);
 
-  // the silicon's reset is level-sensitive; here a pin held low from power-up needs a falling edge, so the
-  // internal copy starts high and first follows the pin 1 ns into the run
+  // The silicon's reset is level-sensitive, but here a pin held low from power-up needs a falling edge, so
+  // the internal copies start high and first follow the pins 1 ns into the run.
   logic cal_rst_n = 1'b1;
-  initial #1 cal_rst_n = (in[1] === 1'b1);
-  always @(in) cal_rst_n = (in[1] === 1'b1);
+  logic tx_en = 1'b1;
+  initial #1 begin
+    cal_rst_n = (in[1] === 1'b1);
+    tx_en = (in[2] === 1'b1);
+  end
+  always @(in) begin
+    cal_rst_n = (in[1] === 1'b1);
+    tx_en = (in[2] === 1'b1);
+  end
 
   cal_sequencer sequencer (
       .clk      (clk),
       .cal_rst_n(cal_rst_n),
+      .tx_en    (tx_en),
       .ring_en  (out[0]),
       .vi_en    (out[1]),
       .int_rst  (out[2]),

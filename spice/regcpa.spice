@@ -8,10 +8,10 @@
 .include cal_sequencer.spice
 .include sg13g2_stdcell.spice
 
-.subckt regcpa vdd vddpa vss rfinp rfinn vbg cal_rst_n cal_done ant
+.subckt regcpa vdd vddpa vss rfinp rfinn vbg cal_rst_n tx_en cal_done ant
 
 * output stage and network
-xcore rfinp rfinn vhold drainp drainn tapp tapn vdd vss pa_core
+xcore rfinp rfinn vhold drainp drainn tapp tapn tx_en vdd vss pa_core
 xnetwork drainp drainn tapp tapn ant vddpa vss pa_network
 
 * calibration
@@ -19,7 +19,7 @@ xring ring_en clk vddpa vss ring_osc
 xnoc clk charge_en phi1 phi1b phi2 phi2b vdd vss noc_gen
 xref vbg vi_en iref amp amp vdd vss vddpa vi_conv
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd vss integrator
-xseq clk cal_rst_n ring_en vi_en int_rst charge_en hold cal_done vdd vss cal_sequencer
+xseq clk cal_rst_n tx_en ring_en vi_en int_rst charge_en hold cal_done vdd vss cal_sequencer
 
 * estimated wire loads between the leaves
 * the drain and tap loads stand for the wiring out to the network, so they stay once pa_core is drawn

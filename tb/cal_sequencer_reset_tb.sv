@@ -5,15 +5,19 @@ module cal_sequencer_reset_tb;
   localparam realtime HALF_PERIOD = 12;
   localparam int CYCLES = 40;
 
-  // every net starts unknown; the idle copy never sees a clock edge
-  logic idle_clk, idle_rst_n, clk, cal_rst_n;
-  logic [5:0] idle_outputs, outputs;
+  // Every net starts unknown. The idle copy never sees a clock edge, and the standby copy sees only tx_en
+  // low, with its clock and reset left unknown.
+  logic idle_clk, idle_rst_n, clk, cal_rst_n, tx_en, standby_clk, standby_rst_n, standby_en;
+  logic [5:0] idle_outputs, outputs, standby_outputs;
   int unknowns = 0;
 
-  // ports in order: clk, cal_rst_n, then the outputs as in the vectors
-  cal_sequencer idle (idle_clk, idle_rst_n, idle_outputs[5], idle_outputs[4], idle_outputs[3],
+  // ports in order: clk, cal_rst_n, tx_en, then the outputs as in the vectors
+  cal_sequencer idle (idle_clk, idle_rst_n, 1'b1, idle_outputs[5], idle_outputs[4], idle_outputs[3],
                       idle_outputs[2], idle_outputs[1], idle_outputs[0]);
-  cal_sequencer clocked (clk, cal_rst_n, outputs[5], outputs[4], outputs[3], outputs[2], outputs[1], outputs[0]);
+  cal_sequencer clocked (clk, cal_rst_n, tx_en, outputs[5], outputs[4], outputs[3], outputs[2], outputs[1],
+                         outputs[0]);
+  cal_sequencer standby (standby_clk, standby_rst_n, standby_en, standby_outputs[5], standby_outputs[4],
+                         standby_outputs[3], standby_outputs[2], standby_outputs[1], standby_outputs[0]);
 
   task automatic look(input string when, input logic [5:0] value);
     int count;
@@ -34,9 +38,12 @@ module cal_sequencer_reset_tb;
     #(10 * HALF_PERIOD);
     idle_rst_n = 1'b0;
     cal_rst_n = 1'b0;
+    tx_en = 1'b1;
+    standby_en = 1'b0;
     #1;
     look("reset without a clock", idle_outputs);
     look("reset with a clock", outputs);
+    look("standby with the reset unknown", standby_outputs);
 
     repeat (CYCLES) begin
       @(posedge clk) #1;
@@ -49,6 +56,15 @@ module cal_sequencer_reset_tb;
       @(clk) #1;
       look("after the release", outputs);
     end
+
+    tx_en = 1'b0;
+    #1;
+    look("standby after a calibration", outputs);
+    repeat (CYCLES) begin
+      @(clk) #1;
+      look("standby with a clock", outputs);
+    end
+    look("standby held", standby_outputs);
 
     $display("reset_unknowns = %0d", unknowns);
     $finish;

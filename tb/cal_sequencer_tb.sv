@@ -16,9 +16,12 @@ module cal_sequencer_tb;
   localparam realtime STOPPED_TIME = 1000;
   localparam realtime TIMEOUT = 5000;
   localparam realtime SETTLE = 0.1;
+  localparam realtime STOP_TIME = 200;
+  localparam realtime STANDBY_TIME = 3000;
   localparam int SHOWN = 20;
 
   typedef enum {
+    STANDBY,
     RESET,
     COUNT,
     HOLD,
@@ -27,7 +30,7 @@ module cal_sequencer_tb;
 
   real vddpa = 1.2;
   real temp_c = 27;
-  logic cal_rst_n;
+  logic cal_rst_n, tx_en;
   logic clk, ring_en, vi_en, int_rst, charge_en, hold, cal_done;
 
   regcpa_ring ring (
@@ -40,6 +43,7 @@ module cal_sequencer_tb;
   cal_sequencer sequencer (
       .clk      (clk),
       .cal_rst_n(cal_rst_n),
+      .tx_en    (tx_en),
       .ring_en  (ring_en),
       .vi_en    (vi_en),
       .int_rst  (int_rst),
@@ -53,7 +57,7 @@ module cal_sequencer_tb;
   int edges = 0;
   int pulses = 0;
   logic charge_expected = 1'b0;
-  realtime release_time = 0, last_rise = 0, last_edge = 0, period = 0, hold_rise = 0;
+  realtime release_time = 0, last_rise = 0, last_edge = 0, period = 0, hold_rise = 0, standby_time = 0;
 
   task automatic fail(input string message);
     failures++;
@@ -63,6 +67,7 @@ module cal_sequencer_tb;
   // state table: ring_en, vi_en, int_rst, hold, cal_done
   function automatic logic [4:0] table_row(input state_t state);
     case (state)
+      STANDBY: return 5'b00100;
       RESET:   return 5'b11100;
       COUNT:   return 5'b11000;
       HOLD:    return 5'b11010;
@@ -70,7 +75,12 @@ module cal_sequencer_tb;
     endcase
   endfunction
 
+  function automatic logic released();
+    return cal_rst_n === 1'b1 && tx_en === 1'b1;
+  endfunction
+
   function automatic state_t expected_state();
+    if (tx_en !== 1'b1) return STANDBY;
     if (cal_rst_n !== 1'b1 || edges < COUNT_EDGE) return RESET;
     if (edges < HOLD_EDGE) return COUNT;
     if (edges < DONE_EDGE) return HOLD;
@@ -92,7 +102,7 @@ module cal_sequencer_tb;
   always @(posedge clk) begin
     if (last_rise > 0) period = $realtime - last_rise;
     last_rise = $realtime;
-    if (cal_rst_n === 1'b1) begin
+    if (released()) begin
       edges++;
       if (charge_en === 1'b1) pulses++;
     end
@@ -100,7 +110,7 @@ module cal_sequencer_tb;
   end
 
   always @(negedge clk)
-    if (cal_rst_n === 1'b1) begin
+    if (released()) begin
       charge_expected = edges >= COUNT_EDGE && edges < COUNT_EDGE + PULSES;
       #SETTLE check("after a falling edge");
     end
@@ -108,30 +118,37 @@ module cal_sequencer_tb;
   always @(clk) begin
     last_edge = $realtime;
     if (cal_done === 1'b1) fail("clk moved while cal_done was high");
+    if (tx_en === 1'b0 && ring_en === 1'b0 && $realtime - standby_time > STOP_TIME) fail("clk moved in standby");
   end
 
-  always @(negedge cal_rst_n) begin
+  always @(negedge cal_rst_n or negedge tx_en) begin
     edges = 0;
     pulses = 0;
     charge_expected = 1'b0;
-    #SETTLE check("after cal_rst_n fell");
+    #SETTLE check("after cal_rst_n or tx_en fell");
   end
 
-  always @(posedge cal_rst_n) release_time = $realtime;
+  always @(negedge tx_en) standby_time = $realtime;
+
+  // cal_rst_n toggled in standby must leave the ring and the reference off
+  always @(cal_rst_n) if (tx_en === 1'b0) #SETTLE check("after cal_rst_n moved in standby");
+
+  always @(posedge cal_rst_n or posedge tx_en) if (released()) release_time = $realtime;
 
   // charge pulses are whole high phases; a reset may cut one, since int_rst rises with it
-  always @(charge_en) if (cal_rst_n === 1'b1 && clk !== 1'b0) fail("charge_en moved while clk was high");
+  always @(charge_en) if (released() && clk !== 1'b0) fail("charge_en moved while clk was high");
 
   always @(posedge hold) begin
     hold_rise = $realtime;
     if (charge_en !== 1'b0) fail("hold rose while charge_en was high");
   end
 
+  // outside standby the reference and the ring stop only once the held node is isolated
   always @(negedge vi_en)
-    if (hold !== 1'b1 || hold_rise >= $realtime) fail("vi_en fell before hold rose");
+    if (tx_en === 1'b1 && (hold !== 1'b1 || hold_rise >= $realtime)) fail("vi_en fell before hold rose");
 
   always @(negedge ring_en)
-    if (hold !== 1'b1 || hold_rise >= $realtime) fail("ring_en fell before hold rose");
+    if (tx_en === 1'b1 && (hold !== 1'b1 || hold_rise >= $realtime)) fail("ring_en fell before hold rose");
 
   always @(posedge cal_done) begin
     calibrations++;
@@ -160,6 +177,21 @@ module cal_sequencer_tb;
   task automatic reset_for(input realtime length);
     cal_rst_n = 1'b0;
     #length;
+  endtask
+
+  // standby with the reset high and then held low, toggled once in between, and the wake with it held
+  task automatic standby_and_wake(input bit high_phase);
+    tx_en = 1'b0;
+    #(STANDBY_TIME / 2);
+    cal_rst_n = 1'b0;
+    #(STANDBY_TIME / 4);
+    cal_rst_n = 1'b1;
+    #(STANDBY_TIME / 8);
+    cal_rst_n = 1'b0;
+    #(STANDBY_TIME / 8);
+    tx_en = 1'b1;
+    #RESET_TIME;
+    release_reset(high_phase);
   endtask
 
   task automatic await_done();
@@ -191,7 +223,11 @@ module cal_sequencer_tb;
     void'($value$plusargs("vddpa=%f", vddpa));
     void'($value$plusargs("temp=%f", temp_c));
 
-    // power-up
+    // power-up: standby, then the wake with the reset held
+    tx_en = 1'b0;
+    cal_rst_n = 1'b1;
+    #STANDBY_TIME;
+    tx_en = 1'b1;
     reset_for(RESET_TIME);
     release_reset(1'b0);
     await_done();
@@ -216,7 +252,15 @@ module cal_sequencer_tb;
     await_done();
     #STOPPED_TIME;
 
-    if (calibrations != 3) fail($sformatf("%0d calibrations reached DONE, expected 3", calibrations));
+    // standby from DONE, and standby that cuts COUNT
+    standby_and_wake(1'b0);
+    await_pulses(9);
+    await_edge(1'b1);
+    #1 standby_and_wake(1'b1);
+    await_done();
+    #STOPPED_TIME;
+
+    if (calibrations != 4) fail($sformatf("%0d calibrations reached DONE, expected 4", calibrations));
     $display("vddpa %.2f V, %.0f C, ring period %.2f ns", vddpa, temp_c, period);
     $display("failures = %0d", failures);
     $finish;

@@ -56,6 +56,20 @@ def test_mean_power_takes_the_source_convention():
     assert measure.mean_power(time, volts, -amps, 0, 16 / F0) == pytest.approx(-120e-6, rel=1e-3)
 
 
+def test_mean_current_takes_the_source_convention():
+    time = np.linspace(0, 200e-6, 2001)
+    amps = np.where(time < 100e-6, -5e-6, -0.2e-6)
+    assert measure.mean_current(time, amps, 100e-6, 200e-6) == pytest.approx(0.2e-6, rel=1e-3)
+    assert measure.mean_current(time, -amps, 100e-6, 200e-6) == pytest.approx(-0.2e-6, rel=1e-3)
+    assert measure.mean_current(time, amps, 50e-6, 150e-6) == pytest.approx(2.6e-6, rel=1e-2)
+
+
+def test_mean_current_needs_its_window():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.mean_current(time, np.zeros_like(time), 50e-6, 150e-6)
+
+
 def test_drain_efficiency():
     assert measure.drain_efficiency_pct(63e-6, 180e-6) == pytest.approx(35.0)
     assert measure.drain_efficiency_pct(180e-6, 63e-6) == pytest.approx(285.71, rel=1e-4)

@@ -60,6 +60,14 @@ def mean_power(time, voltage, current, start, stop):
     return float(np.trapezoid(product, grid) / (stop - start))
 
 
+def mean_current(time, current, start, stop):
+    """Mean current delivered by a source over a window, positive when it supplies, in the source convention
+    of mean_power."""
+    time, current = _window(time, current, start, stop)
+    grid = np.linspace(start, stop, 20001)
+    return float(-np.trapezoid(np.interp(grid, time, current), grid) / (stop - start))
+
+
 def drain_efficiency_pct(load_power, supply_power):
     if supply_power <= 0:
         raise MeasureError(f"the output stage draws no power from its supply ({supply_power:g} W)")

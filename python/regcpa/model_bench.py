@@ -126,7 +126,7 @@ xnoc clk charge_en phi1 phi1b phi2 phi2b vdd 0 noc_gen
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd 0 integrator
 rinp rfinp 0 50
 rinn rfinn 0 50
-xcore rfinp rfinn vhold drainp drainn tapp tapn vdd 0 pa_core
+xcore rfinp rfinn vhold drainp drainn tapp tapn vdd vdd 0 pa_core
 rdrainp drainp vdd 100
 rdrainn drainn vdd 100
 rtapp tapp 0 1k
@@ -170,7 +170,7 @@ vcarrierp carrierp 0 sin(0 0.2 403.5meg 5n 0 0)
 vcarriern carriern 0 sin(0 0.2 403.5meg 5n 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
-xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 pa_core
+xcore rfinp rfinn vbias drainp drainn tapp tapn vdd vdd 0 pa_core
 xnetwork drainp drainn tapp tapn ant vddpa 0 pa_network
 rantenna ant 0 50
 xcwire_drainp drainp 0 cparasitic c=30f

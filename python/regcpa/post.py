@@ -1,4 +1,4 @@
-"""Post steps of the tx, hold, startup and core benches: read the waveforms a deck wrote and print its figures."""
+"""Post steps of the tx, hold, standby, startup and core benches: read the waveforms a deck wrote and print its figures."""
 
 import argparse
 import os
@@ -16,6 +16,7 @@ TX_CAL = ["phi1", "cal_done", "vdd"]
 TX_RF = ["ant", "vddpa", "i_vddpa", "vdd", "i_vdd", "drainp", "drainn", "midp", "midn", "gatep", "gaten"]
 HOLD = ["vhold", "cal_done", "vdd"]
 STARTUP = ["drvp", "drvn", "mirror"]
+STANDBY = ["vdd", "i_vdd", "vddpa", "i_vddpa", "vhold", "cal_done", "drvp", "drvn"]
 CORE = ["ant", "vddpa", "i_vddpa"]
 
 
@@ -87,6 +88,46 @@ def hold(folder, fit_start=8.4e-6, fit_stop=28.4e-6, second_at=33e-6):
     }
 
 
+def standby(folder, first_at=3.4e-6, standby_start=3.5e-6, reset_low=1003.5e-6, wake=2003.5e-6, release=2005.5e-6,
+            second_at=2007.9e-6, span=100e-6, tolerance=0.01):
+    waves = read(folder / "standby.dat", STANDBY)
+    vdd = float(waves["vdd"][1][-1])
+    time, done = waves["cal_done"]
+
+    if measure.low_during(time, done, vdd / 2, first_at - 0.1e-6, first_at) is not None:
+        raise MeasureError(f"the first calibration had not finished by {first_at * 1e6:g} us")
+    standing = (time > standby_start + 0.1e-6) & (time < release)
+    if np.any(done[standing] > vdd / 2):
+        raise MeasureError("cal_done stayed high in standby")
+    if measure.low_during(time, done, vdd / 2, second_at - 0.1e-6, second_at) is not None:
+        raise MeasureError(f"the calibration after the wake had not finished by {second_at * 1e6:g} us")
+
+    # both supplies, over the last span of each standby, clear of the next edge
+    currents = {}
+    for name, edge in (("reset_high", reset_low), ("reset_low", wake)):
+        stop = edge - 0.1e-6
+        currents[name] = sum(measure.mean_current(*waves[current], stop - span, stop) for current in ("i_vdd", "i_vddpa"))
+
+    # the drivers' self-bias, settled within tolerance of its level at the release
+    wake_times = []
+    for name in ("drvp", "drvn"):
+        wave_time, value = waves[name]
+        keep = wave_time < release
+        wake_times.append(measure.settle_time(wave_time[keep], value[keep], wake, tolerance))
+
+    time, vhold = waves["vhold"]
+    first, parked, again = np.interp([first_at, wake, second_at], time, vhold)
+    return {
+        "standby_ua": max(currents.values()) * 1e6,
+        "standby_reset_high_ua": currents["reset_high"] * 1e6,
+        "standby_reset_low_ua": currents["reset_low"] * 1e6,
+        "standby_vhold_mv": float(parked) * 1e3,
+        "wake_us": max(wake_times) * 1e6,
+        "vhold_v": float(first),
+        "cycle_diff_mv": abs(float(again - first)) * 1e3,
+    }
+
+
 def startup(folder, ramp_end=0.1e-6, tolerance=0.01):
     waves = read(folder / "startup.dat", STARTUP)
     figures = {name + "_settle_us": measure.settle_time(*waves[name], ramp_end, tolerance) * 1e6 for name in STARTUP}
@@ -111,11 +152,11 @@ def core_file(path, window_start, periods=16, load=50.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tx", "hold", "startup", "core"])
+    parser.add_argument("bench", choices=["tx", "hold", "standby", "startup", "core"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = {"tx": tx, "hold": hold, "startup": startup, "core": core}[args.bench](Path(args.folder))
+        figures = {"tx": tx, "hold": hold, "standby": standby, "startup": startup, "core": core}[args.bench](Path(args.folder))
     except MeasureError as error:
         print(f"{args.bench} post: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,52 @@
+regcpa standby: calibration, a long standby with the reset high and then low, the wake and a second calibration
+.include ../spice/regcpa.spice
+
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+vsupplypa vddpa 0 pwl(0 0 0.1u {vdd})
+
+vbandgap bandgap 0 pwl(0 0 0.1u 0.6)
+rbandgap bandgap vbg 1k
+
+* standby from 3.5 us, the reset held low from 1003.5 us, the wake at 2003.5 us with the reset held
+vtxen txen 0 pwl(0 0 0.1u {vdd} 3.5u {vdd} 3.501u 0 2003.5u 0 2003.501u {vdd})
+rtxen txen tx_en 1k
+vreset reset 0 pwl(0 0 1u 0 1.001u {vdd} 1003.5u {vdd} 1003.501u 0 2005.5u 0 2005.501u {vdd})
+rreset reset cal_rst_n 1k
+
+* carrier off, inputs terminated
+rcarrierp rfinp 0 50
+rcarriern rfinn 0 50
+
+xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
+rantenna ant 0 50
+cdone cal_done 0 100f
+
+.save v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(xdut.vhold) v(cal_done) v(xdut.xcore.drvp) v(xdut.xcore.drvn)
+
+.control
+
+* the calibrations step at 2 ns and the standby at up to tstop/50
+* a resume after the end would start the run again, so each one checks the last time point first
+
+* first calibration
+stop when time > 3.6u
+tran 2n 2008u
+
+* standby
+if time[length(time) - 1] < 2003.4u
+  set nostepsizelimit
+  delete all
+  stop when time > 2003.4u
+  resume
+end
+
+* wake and second calibration
+unset nostepsizelimit
+delete all
+if time[length(time) - 1] < 2008u
+  resume
+end
+
+wrdata standby.dat v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(xdut.vhold) v(cal_done) v(xdut.xcore.drvp) v(xdut.xcore.drvn)
+.endc
+.end

@@ -99,5 +99,6 @@ The project is signed off by `signoff` alone, which runs the benches at every co
 | rfinp, rfinn | input | carrier, 403.5 MHz differential, 200 mV peak each side from 50 ohm, AC-coupled inside |
 | vbg | input | bandgap voltage, 0.6 V from 1 kohm |
 | cal_rst_n | input | starts a calibration, active low, asynchronous, held low at least 1 us |
+| tx_en | input | transmit enable, vdd domain, active high; low is standby: drivers off, hold node and pair gates at vss, ring and reference off whatever cal_rst_n does |
 | cal_done | output | high once the bias is held and the ring has stopped |
 | ant | output | single-ended RF into the 50 ohm antenna |
