@@ -15,7 +15,8 @@ vcarriern carriern 0 sin(0 0.2 403.5meg 5n 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
 
-xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 pa_core
+* tx_en tied to vdd, so the drivers wake with the supply
+xcore rfinp rfinn vbias drainp drainn tapp tapn vdd vdd 0 pa_core
 xnetwork drainp drainn tapp tapn ant vddpa 0 pa_network
 rantenna ant 0 50
 

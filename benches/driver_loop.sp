@@ -13,7 +13,7 @@ rsrc rfin 0 50
 XCin rfin in cap_cmim w=25.77e-6 l=25.77e-6 m=1
 
 * loop broken between the feedback resistor (fb) and the inverter input (in)
-xdut in fb out vdd 0 pa_driver
+xdut in fb out vdd vdd 0 pa_driver
 vinj in fb dc 0 ac {vac}
 iinj 0 fb dc 0 ac {iac}
 

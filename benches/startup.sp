@@ -16,13 +16,16 @@ xphi1b phi1b tiehigh vdd 0 sg13g2_buf_2
 xphi2 phi2 tiehigh vdd 0 sg13g2_buf_2
 xphi2b phi2b tielow vdd 0 sg13g2_buf_2
 
+* transmit enabled from the supply ramp
+xtxen tx_en tiehigh vdd 0 sg13g2_buf_2
+
 * carrier sources idle, 50 ohm each side
 rcarrierp rfinp 0 50
 rcarriern rfinn 0 50
 
 xref vbg vi_en iref amp amp vdd 0 vdd vi_conv
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd 0 integrator
-xcore rfinp rfinn vhold drainp drainn tapp tapn vdd 0 pa_core
+xcore rfinp rfinn vhold drainp drainn tapp tapn tx_en vdd 0 pa_core
 
 xnetwork drainp drainn tapp tapn ant vdd 0 pa_network
 rantenna ant 0 50

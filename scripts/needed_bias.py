@@ -130,7 +130,7 @@ def write_report(path, rows):
         "=====================",
         "",
         "pa_core with pa_network into 50 ohm, schematic, 30 fF wire load at each drain and tap, "
-        "vdd tied to vddpa, carrier 403.5 MHz at 200 mV peak each side from 50 ohm, gate bias fed "
+        "vdd and tx_en tied to vddpa, carrier 403.5 MHz at 200 mV peak each side from 50 ohm, gate bias fed "
         "from 1 kohm. At each point a secant search on the bias, of at most six runs, brings the "
         f"output power within {TOLERANCE_DB} dB of -12 dBm. The slope is taken between that run and "
         f"the nearest run at least {MIN_SPACING * 1e3:.0f} mV away, and the other figures come from the "

@@ -64,7 +64,8 @@ def deck_text(corner, vddpa, biases, folder, stem, settle=SETTLE):
         "vbs vbsrc 0 {vbias}",
         "rbs vbsrc vbias 1k",
         "",
-        "xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 pa_core",
+        "* tx_en held high with the supply",
+        "xcore rfinp rfinn vbias drainp drainn tapp tapn vdd vdd 0 pa_core",
         "xnet drainp drainn tapp tapn ant vddpa 0 pa_network",
         f"rant ant 0 {LOAD_OHM:g}",
         "",
@@ -172,7 +173,7 @@ def write_report(path, results):
         "==============================",
         "",
         "pa_core with pa_network into 50 ohm, schematic, 30 fF wire load at each drain and tap, "
-        "vdd tied to vddpa, carrier 403.5 MHz at 200 mV peak each side from 50 ohm. "
+        "vdd and tx_en tied to vddpa, carrier 403.5 MHz at 200 mV peak each side from 50 ohm. "
         f"Figures are taken over {PERIODS} carrier periods after {SETTLE * 1e9:.0f} ns. "
         "Efficiency is the antenna power over the DC power drawn from vddpa. vmax is the "
         "largest gate-source, gate-drain or drain-source voltage of the four output devices, "

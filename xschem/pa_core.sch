@@ -11,8 +11,9 @@ C {iopin.sym} -300 -280 0 0 {name=p4 lab=drainp}
 C {iopin.sym} -300 -240 0 0 {name=p5 lab=drainn}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=tapp}
 C {iopin.sym} -300 -160 0 0 {name=p7 lab=tapn}
-C {iopin.sym} -300 -120 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -300 -80 0 0 {name=p9 lab=vss}
+C {ipin.sym} -300 -120 0 0 {name=p10 lab=tx_en}
+C {iopin.sym} -300 -80 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -300 -40 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cinp model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=rfinp}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -22,6 +23,7 @@ C {lab_pin.sym} 110 -340 0 0 {name=l4 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 210 -300 0 1 {name=l5 sig_type=std_logic lab=drvp}
 C {lab_pin.sym} 150 -340 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 150 -260 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 110 -260 0 0 {name=l47 sig_type=std_logic lab=tx_en}
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Ccp model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l8 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 300 -270 0 0 {name=l9 sig_type=std_logic lab=drvp}
@@ -53,6 +55,7 @@ C {lab_pin.sym} 1110 -340 0 0 {name=l27 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1210 -300 0 1 {name=l28 sig_type=std_logic lab=drvn}
 C {lab_pin.sym} 1150 -340 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1150 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1110 -260 0 0 {name=l48 sig_type=std_logic lab=tx_en}
 C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=Ccn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 0 {name=l31 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1300 -270 0 0 {name=l32 sig_type=std_logic lab=drvn}
@@ -80,3 +83,4 @@ T {90k: through cc it loads the driver output, and a lower value ties the gate s
 T {2 um pair reaches -12 dBm near 0.3 V of bias with the full driver swing} 560 -80 0 0 0.2 0.2 {}
 T {cascode splits the drain peak, gate at vdd} 560 -230 0 0 0.2 0.2 {}
 T {tapped capacitors, tuned with pa_network; C2 stays small because tap capacitance raises the match's loaded Q} 630 -380 0 0 0.2 0.2 {}
+T {each driver makes its own complement of tx_en; with tx_en low both draw no static current and park their output at vss, while the gates follow vbias through Rb} 60 -480 0 0 0.2 0.2 {}

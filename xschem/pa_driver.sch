@@ -4,24 +4,48 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=fb}
-C {opin.sym} -100 0 0 0 {name=p3 lab=out}
-C {iopin.sym} -200 80 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 120 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.4u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -300 -40 0 0 {name=p1 lab=in}
+C {iopin.sym} -300 0 0 0 {name=p2 lab=fb}
+C {opin.sym} -200 -40 0 0 {name=p3 lab=out}
+C {ipin.sym} -300 40 0 0 {name=p16 lab=en}
+C {iopin.sym} -300 80 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 120 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=M3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -180 0 0 {name=p17 sig_type=std_logic lab=off}
+C {lab_pin.sym} 20 -210 0 1 {name=p18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -180 0 1 {name=p19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -150 0 1 {name=p20 sig_type=std_logic lab=rail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=p6 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 -90 0 1 {name=p7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -90 0 1 {name=p7 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 20 -60 0 1 {name=p8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -30 0 1 {name=p9 sig_type=std_logic lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1 l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 0 {name=p10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=p11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 60 0 1 {name=p12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 90 0 1 {name=p13 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -30 0 0 {name=p14 sig_type=std_logic lab=out}
 C {lab_pin.sym} 140 30 0 0 {name=p15 sig_type=std_logic lab=fb}
-T {l = 0.4u keeps vthn + |vthp| low when cold} 40 -130 0 0 0.2 0.2 {}
-T {about 70 uA self-biased at tt} 40 110 0 0 0.2 0.2 {}
-T {about 62k; a lower value loads the output and ties the swing to the rppd corner} 170 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 60 0 0 {name=p21 sig_type=std_logic lab=off}
+C {lab_pin.sym} 320 30 0 1 {name=p22 sig_type=std_logic lab=out}
+C {lab_pin.sym} 320 60 0 1 {name=p23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 90 0 1 {name=p24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -60 0 0 {name=p25 sig_type=std_logic lab=en}
+C {lab_pin.sym} 520 -90 0 1 {name=p26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -60 0 1 {name=p27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -30 0 1 {name=p28 sig_type=std_logic lab=off}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 60 0 0 {name=p29 sig_type=std_logic lab=en}
+C {lab_pin.sym} 520 30 0 1 {name=p30 sig_type=std_logic lab=off}
+C {lab_pin.sym} 520 60 0 1 {name=p31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 90 0 1 {name=p32 sig_type=std_logic lab=vss}
+T {header, the only device in series, so the headroom at ss, -20 C, 1.08 V is kept; at 12 um it adds under 5 mV to the needed bias there} 40 -250 0 0 0.2 0.2 {}
+T {l = 0.3u: vthn + |vthp| still leaves 17 uA and the full gate swing at ss, -20 C, 1.08 V, and the smaller gates give the swing of 0.4u at less current} 40 -130 0 0 0.2 0.2 {}
+T {58 uA at tt with no carrier, 38 uA while transmitting; narrower lowers the gate swing and lifts the needed bias at ss, wcs, 1.08 V past 0.45 V} 40 110 0 0 0.2 0.2 {}
+T {about 104k: less loading of out than 62k gives more swing, and 156k gave less} 170 -10 0 0 0.2 0.2 {}
+T {parks out at vss when off, so in follows through R1 and M1 stays off} 340 100 0 0 0.2 0.2 {}
+T {local complement of en, so each half of pa_core is its own mirror image} 540 -120 0 0 0.2 0.2 {}
