@@ -1,4 +1,4 @@
-regcpa standby: calibration, a long standby with the reset high and then low, the wake and a second calibration
+regcpa standby: calibration, a long standby with the reset high and then held low, and the drivers' wake
 .include ../spice/regcpa.spice
 
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
@@ -10,7 +10,7 @@ rbandgap bandgap vbg 1k
 * standby from 3.5 us, the reset held low from 1003.5 us, the wake at 2003.5 us with the reset held
 vtxen txen 0 pwl(0 0 0.1u {vdd} 3.5u {vdd} 3.501u 0 2003.5u 0 2003.501u {vdd})
 rtxen txen tx_en 1k
-vreset reset 0 pwl(0 0 1u 0 1.001u {vdd} 1003.5u {vdd} 1003.501u 0 2005.5u 0 2005.501u {vdd})
+vreset reset 0 pwl(0 0 1u 0 1.001u {vdd} 1003.5u {vdd} 1003.501u 0 2004.5u 0 2004.501u {vdd})
 rreset reset cal_rst_n 1k
 
 * carrier off, inputs terminated
@@ -25,12 +25,12 @@ cdone cal_done 0 100f
 
 .control
 
-* the calibrations step at 2 ns and the standby at up to tstop/50
+* the calibration and the wake step at 2 ns, the standby at up to tstop/50
 * a resume after the end would start the run again, so each one checks the last time point first
 
 * first calibration
 stop when time > 3.6u
-tran 2n 2008u
+tran 2n 2005.7u
 
 * standby
 if time[length(time) - 1] < 2003.4u
@@ -40,10 +40,10 @@ if time[length(time) - 1] < 2003.4u
   resume
 end
 
-* wake and second calibration
+* wake, and the release after 1 us
 unset nostepsizelimit
 delete all
-if time[length(time) - 1] < 2008u
+if time[length(time) - 1] < 2005.7u
   resume
 end
 

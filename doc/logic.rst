@@ -3,6 +3,8 @@ Calibration sequencer
 
 cal_sequencer (rtl/cal_sequencer.sv) runs one calibration each time cal_rst_n is released. It is clocked by the ring oscillator's buffered output and stops that ring when it is done, so it has no clock while the carrier is on. cal_rst_n forces RESET asynchronously, which sets ring_en again, so a sequencer stopped in DONE restarts without a clock edge. The release of cal_rst_n passes a two-stage synchroniser before it takes effect.
 
+tx_en low is standby. It clears the registers as cal_rst_n does and also gates ring_en and vi_en, so the sequencer sits in RESET with the ring and the reference off, int_rst high and hold low, which holds the hold node at vss whatever cal_rst_n does. The operating sequence raises tx_en with cal_rst_n low and releases cal_rst_n once the drivers have woken, so a calibration always runs with the drivers in their transmitting state.
+
 Ports
 -----
 
@@ -11,6 +13,7 @@ Port       Direction  Description
 =========  =========  ==========================================================
 clk        input      buffered output of the ring oscillator
 cal_rst_n  input      starts a calibration, active low, asynchronous
+tx_en      input      transmit enable, active high, asynchronous; low is standby
 ring_en    output     runs the ring oscillator
 vi_en      output     enables the voltage-to-current converter
 int_rst    output     resets the integrator's hold capacitor
@@ -22,14 +25,17 @@ cal_done   output     high once the bias is held and the ring has stopped
 States
 ------
 
-=====  =======  =====  =======  =========  ====  ========  ===============================================
-State  ring_en  vi_en  int_rst  charge_en  hold  cal_done  Leaves after
-=====  =======  =====  =======  =========  ====  ========  ===============================================
-RESET  1        1      1        0          0     0         2 periods after the synchronised release
-COUNT  1        1      0        1          0     0         exactly 16 phi1 pulses
-HOLD   1        1      0        0          1     0         1 period
-DONE   0        0      0        0          1     1         cal_rst_n low
-=====  =======  =====  =======  =========  ====  ========  ===============================================
+=======  =======  =====  =======  =========  ====  ========  ===============================================
+State    ring_en  vi_en  int_rst  charge_en  hold  cal_done  Leaves after
+=======  =======  =====  =======  =========  ====  ========  ===============================================
+standby  0        0      1        0          0     0         tx_en high (to RESET)
+RESET    1        1      1        0          0     0         2 periods after the synchronised release
+COUNT    1        1      0        1          0     0         exactly 16 phi1 pulses
+HOLD     1        1      0        0          1     0         1 period
+DONE     0        0      0        0          1     1         cal_rst_n low
+=======  =======  =====  =======  =========  ====  ========  ===============================================
+
+Standby is RESET with tx_en low, not a state of its own. tx_en low in any state leads there at once.
 
 The state register is Gray coded, so every step changes one bit and the output decodes do not glitch. charge_en is a register on the falling edge of clk, so it is high from the first falling edge in COUNT to the falling edge that ends the sixteenth high phase. A phi1 pulse (clk high while charge_en is high) is therefore always a whole high phase, and no runt is counted. HOLD begins on the next rising edge, so hold rises after charge_en has fallen and one period before vi_en and ring_en fall.
 
@@ -56,11 +62,12 @@ tb/cal_sequencer_tb.sv runs the RTL in Icarus Verilog (-g2012) with the model's 
 - charge_en never moves while clk is high with cal_rst_n released,
 - charge_en is low when hold rises, and hold is high before vi_en and ring_en fall,
 - DONE comes at most 22 periods after the release, and clk does not move while cal_done is high,
-- RESET is reached from DONE before any clock edge.
+- RESET is reached from DONE before any clock edge,
+- with tx_en low the outputs match the standby row whatever cal_rst_n does, and clk stops within 200 ns.
 
-Each run goes through five calibrations. The first starts from power-up and completes. The second starts from DONE with the ring stopped and is reset in a low phase after its seventh pulse. The third is reset in a high phase during its twelfth pulse, which cuts that pulse while int_rst clears the integrator. The fourth completes with a fresh count of 16, and the fifth again starts from DONE without a clock and completes. cal_rst_n is held low for 1 us each time. Every wait has a 5 us time-out that counts as a failure, so a sequencer that never starts its ring still ends the run with a count.
+Each run goes through five calibrations. The first starts from power-up and completes. The second starts from DONE with the ring stopped and is reset in a low phase after its seventh pulse. The third is reset in a high phase during its twelfth pulse, which cuts that pulse while int_rst clears the integrator. The fourth completes with a fresh count of 16, and the fifth again starts from DONE without a clock and completes. The sixth starts from a standby entered from DONE, and the seventh from a standby that cuts COUNT after its ninth pulse. Each standby lasts 3 us, with cal_rst_n high for the first half, then low, high again and low, and each wake raises tx_en with cal_rst_n low. The run itself starts in standby. cal_rst_n is held low for 1 us after every wake and for every reset. Every wait has a 5 us time-out that counts as a failure, so a sequencer that never starts its ring still ends the run with a count.
 
-tb/cal_sequencer_reset_tb.sv powers up two copies of the sequencer with every net unknown. One gets cal_rst_n with its clock held unknown, and the other with a 24 ns clock running. Every output of both must be 0 or 1 at 1 ns after the assertion. The idle copy is looked at again at the end of the reset, and the clocked one 1 ns after each rising edge through 40 cycles of reset and after each edge through 40 cycles following the release, which takes it to DONE.
+tb/cal_sequencer_reset_tb.sv powers up three copies of the sequencer with every net unknown. One gets cal_rst_n with its clock held unknown and tx_en high, one a 24 ns clock running, and one only tx_en low, with its clock and cal_rst_n left unknown. Every output of both must be 0 or 1 at 1 ns after the assertion. The idle copy is looked at again at the end of the reset, and the clocked one 1 ns after each rising edge through 40 cycles of reset and after each edge through 40 cycles following the release, which takes it to DONE. The clocked copy then goes to standby and is looked at after 40 more cycles, and so is the standby copy.
 
 tb/run.sh compiles both, runs the testbench with the model's parameter files (model/params/tt.txt, ss.txt and ff.txt) at the points below, and runs the reset test. It prints ``failures`` (the sum over the points) and ``reset_unknowns``, and exits non-zero when a compilation or a run fails or a count is missing. It works in $SIGNOFF_DIR under signoff, and in build/logic from ``make logic``.
 
@@ -96,7 +103,7 @@ HOLD_SLACK_MARGIN         0.2 ns
 POST_GLOBAL_ROUTE_TCL     sources the SDC again                  see below
 ========================  =====================================  ==============================================
 
-flow/constraint.sdc sets a 16 ns clock, high for 10 ns and low for 6 ns, against a ring whose shortest period is 45 ns (doc/map/ring_map.rst, fast silicon with bcs passives at 1.32 V and -20 C). Both phases would stay shorter than the ring's for any high share from 42 % to 75 % of a period as short as 24 ns. The falling-edge paths through charge_en are thus timed against a low phase no longer than the ring's. Every output is captured at its port by the next rising edge (output delay 0), which is the condition that charge_en settles while clk is low. A 5 % derate applies at both corners (late 1.05, early 0.95), with 0.2 ns of clock uncertainty. The inputs are driven by sg13g2_buf_1 and each output carries 5 fF, as in the co-simulation wrapper. The path from cal_rst_n is false, because its release reaches the state, count and charge_en registers while the synchroniser still holds zero, so only the synchroniser's first stage can go metastable.
+flow/constraint.sdc sets a 16 ns clock, high for 10 ns and low for 6 ns, against a ring whose shortest period is 45 ns (doc/map/ring_map.rst, fast silicon with bcs passives at 1.32 V and -20 C). Both phases would stay shorter than the ring's for any high share from 42 % to 75 % of a period as short as 24 ns. The falling-edge paths through charge_en are thus timed against a low phase no longer than the ring's. Every output is captured at its port by the next rising edge (output delay 0), which is the condition that charge_en settles while clk is low. A 5 % derate applies at both corners (late 1.05, early 0.95), with 0.2 ns of clock uncertainty. The inputs are driven by sg13g2_buf_1 and each output carries 5 fF, as in the co-simulation wrapper. The paths from cal_rst_n and tx_en are false, because their release reaches the state, count and charge_en registers while the synchroniser still holds zero, so only the synchroniser's first stage can go metastable. tx_en also gates ring_en and vi_en, whose loads are not clocked.
 
 The flow redefines the clock after global routing and drops its waveform, so the later stages and the flow's own final report would time the falling-edge paths against half the period. flow/post_grt.tcl sources the SDC again at that point. The flow's make lvs fails as installed and is not used.
 
@@ -105,14 +112,14 @@ flow/run.sh then prints ``route_violations``, the detailed router's rule violati
 Results
 -------
 
-``signoff sim -j 1 signoff/regcpa.toml flow`` at commit 9712111 gave:
+``flow/run.sh`` (``make flow``) on the sequencer with tx_en, at commit 30d57d4, gave:
 
 =======================  ==========  ==========
 Figure                   Slow        Fast
 =======================  ==========  ==========
 route violations         0
-setup slack              3.352 ns    4.789 ns
-hold slack               0.780 ns    0.189 ns
+setup slack              3.390 ns    4.804 ns
+hold slack               0.832 ns    0.212 ns
 =======================  ==========  ==========
 
-so route_violations is 0, setup_slack_ns 3.352 and hold_slack_ns 0.189. The worst setup path runs from charge_en, launched on the falling edge, to the count register within the 6 ns low phase. The worst hold paths run from the state register to ring_en and vi_en at their ports at the fast corner. The block has 77 cells besides fill: 10 registers, 34 logic gates, 28 buffers added by repair and 5 cells in the clock tree, in a 120 um by 120 um die. The flow took 89 s of user and 19 s of system CPU time (103 s elapsed) on one thread.
+so route_violations is 0, setup_slack_ns 3.390 and hold_slack_ns 0.212. The worst setup path runs from charge_en, launched on the falling edge, to the count register within the 6 ns low phase. Synthesis gives 47 cells, 10 of them registers, and placement and clock-tree repair add 2 input buffers, 6 output buffers and 22 buffers for hold, in a 120 um by 120 um die.

@@ -71,12 +71,21 @@ def test_tx_main_exits_nonzero_on_a_garbled_file(tmp_path, capsys):
     assert "tx post" in capsys.readouterr().err
 
 
-def write_hold(folder, slope=-10.0, second=0.40):
-    time = np.arange(0, 36e-6, 10e-9)
+def write_hold(folder, slope=-10.0, second=0.40, third=0.3984, third_done=46.6e-6, done_in_standby=False):
+    time = np.arange(0, 47.5e-6, 10e-9)
     vhold = np.where(time < 3e-6, 0.0, 0.40 + slope * (time - 3e-6))
     vhold = np.where(time > 30e-6, second, vhold)
-    done = np.where(((time > 3e-6) & (time < 28.5e-6)) | (time > 32e-6), VDD, 0.0)
-    write_wrdata(folder / "hold.dat", time, vhold, done, np.full_like(time, VDD))
+    vhold = np.where(time > 33.5e-6, 0.0, vhold)
+    vhold = np.where(time > third_done - 0.2e-6, third, vhold)
+    done = ((time > 3e-6) & (time < 28.5e-6)) | ((time > 32e-6) & (time < 33.5e-6)) | (time > third_done)
+    if done_in_standby:
+        done |= (time > 38e-6) & (time < 39e-6)
+    done = np.where(done, VDD, 0.0)
+    # 200 uA from vdd and 100 uA from vddpa after the wake, nothing before it
+    supply = np.full_like(time, VDD)
+    i_vdd = np.where(time > 43.5e-6, -200e-6, 0.0)
+    i_vddpa = np.where(time > 43.5e-6, -100e-6, 0.0)
+    write_wrdata(folder / "hold.dat", time, vhold, done, supply, i_vdd, supply, i_vddpa)
 
 
 def test_hold_droop_and_recalibration(tmp_path):
@@ -86,15 +95,38 @@ def test_hold_droop_and_recalibration(tmp_path):
     assert figures["recal_diff_mv"] == pytest.approx(10 + 10.0 * 5.4e-6 * 1e3, rel=1e-3)
 
 
+def test_hold_cycle_through_standby_and_the_wake(tmp_path):
+    write_hold(tmp_path, slope=0.0, third=0.4016)
+    figures = post.hold(tmp_path)
+    assert figures["cycle_diff_mv"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["wake_to_done_us"] == pytest.approx(3.1, abs=0.02)
+    # 0.36 mW for 3.1 us
+    assert figures["wake_energy_nj"] == pytest.approx(1.116, rel=0.01)
+
+
 def test_hold_droop_upward_is_a_magnitude(tmp_path):
     write_hold(tmp_path, slope=+10.0)
     assert post.hold(tmp_path)["droop_mv"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_hold_fails_without_second_calibration(tmp_path):
-    time = np.arange(0, 36e-6, 10e-9)
-    write_wrdata(tmp_path / "hold.dat", time, np.full_like(time, 0.4), np.where(time > 3e-6, VDD, 0.0), np.full_like(time, VDD))
+    time = np.arange(0, 47.5e-6, 10e-9)
+    flat = np.full_like(time, VDD)
+    write_wrdata(tmp_path / "hold.dat", time, np.full_like(time, 0.4), np.where(time > 3e-6, VDD, 0.0), flat,
+                 0 * time, flat, 0 * time)
     with pytest.raises(MeasureError, match="second calibration"):
+        post.hold(tmp_path)
+
+
+def test_hold_fails_when_cal_done_rises_in_standby(tmp_path):
+    write_hold(tmp_path, done_in_standby=True)
+    with pytest.raises(MeasureError, match="standby"):
+        post.hold(tmp_path)
+
+
+def test_hold_fails_without_the_calibration_after_the_wake(tmp_path):
+    write_hold(tmp_path, third_done=47.45e-6)
+    with pytest.raises(MeasureError, match="after the wake"):
         post.hold(tmp_path)
 
 

@@ -8,17 +8,16 @@ from regcpa.wrdata import MeasureError
 VDD = 1.2
 
 
-def write_standby(folder, high_ua=0.3, low_ua=0.8, vdd_share=0.25, wake_tau=0.1e-6, second=0.3005, done_again=2007e-6,
+def write_standby(folder, high_ua=0.3, low_ua=0.8, vdd_share=0.25, wake_tau=0.1e-6, done_first=3.0e-6,
                   done_in_standby=False):
     time = np.concatenate([np.linspace(0, 3.6e-6, 400), np.linspace(3.7e-6, 2003.4e-6, 4000),
-                           np.linspace(2003.5e-6, 2008e-6, 4000)])
+                           np.linspace(2003.5e-6, 2005.7e-6, 2000)])
     total = np.where(time < 3.5e-6, 200e-6, np.where(time < 1003.5e-6, high_ua * 1e-6, low_ua * 1e-6))
     total = np.where(time >= 2003.5e-6, 150e-6, total)
-    done = np.where(((time > 3.0e-6) & (time < 3.5e-6)) | (time > done_again), VDD, 0.0)
+    done = np.where((time > done_first) & (time < 3.5e-6), VDD, 0.0)
     if done_in_standby:
         done = np.where((time > 500e-6) & (time < 600e-6), VDD, done)
     vhold = np.where(time < 3.0e-6, 0.0, np.where(time < 3.5e-6, 0.3, 0.0))
-    vhold = np.where(time > done_again, second, vhold)
     since = np.clip(time - 2003.5e-6, 0, None)
     drive = np.where(time < 3.5e-6, 0.6, np.where(time < 2003.5e-6, 0.0, 0.6 * (1 - np.exp(-since / wake_tau))))
     drive_slow = np.where(time < 2003.5e-6, drive, 0.55 * (1 - np.exp(-since / (2 * wake_tau))))
@@ -36,7 +35,6 @@ def test_standby_current_wake_and_cycle(tmp_path):
     # the slower driver, 2 tau ln(100 / 1) to within 1 %
     assert figures["wake_us"] == pytest.approx(2 * 0.1 * np.log(100), rel=0.02)
     assert figures["vhold_v"] == pytest.approx(0.3)
-    assert figures["cycle_diff_mv"] == pytest.approx(0.5, rel=1e-3)
     assert figures["standby_vhold_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -45,20 +43,15 @@ def test_standby_takes_the_larger_current_in_both_orders(tmp_path):
     assert post.standby(tmp_path)["standby_ua"] == pytest.approx(2.0, rel=1e-3)
 
 
-def test_standby_cycle_difference_is_a_magnitude(tmp_path):
-    write_standby(tmp_path, second=0.2990)
-    assert post.standby(tmp_path)["cycle_diff_mv"] == pytest.approx(1.0, rel=1e-3)
-
-
 def test_standby_fails_when_cal_done_rises_in_standby(tmp_path):
     write_standby(tmp_path, done_in_standby=True)
     with pytest.raises(MeasureError, match="standby"):
         post.standby(tmp_path)
 
 
-def test_standby_fails_when_the_second_calibration_is_late(tmp_path):
-    write_standby(tmp_path, done_again=2007.95e-6)
-    with pytest.raises(MeasureError, match="after the wake"):
+def test_standby_fails_when_the_calibration_is_late(tmp_path):
+    write_standby(tmp_path, done_first=3.45e-6)
+    with pytest.raises(MeasureError, match="had not finished"):
         post.standby(tmp_path)
 
 

@@ -14,7 +14,7 @@ CARRIER_HZ = 403.5e6
 
 TX_CAL = ["phi1", "cal_done", "vdd"]
 TX_RF = ["ant", "vddpa", "i_vddpa", "vdd", "i_vdd", "drainp", "drainn", "midp", "midn", "gatep", "gaten"]
-HOLD = ["vhold", "cal_done", "vdd"]
+HOLD = ["vhold", "cal_done", "vdd", "i_vdd", "vddpa", "i_vddpa"]
 STARTUP = ["drvp", "drvn", "mirror"]
 STANDBY = ["vdd", "i_vdd", "vddpa", "i_vddpa", "vhold", "cal_done", "drvp", "drvn"]
 CORE = ["ant", "vddpa", "i_vddpa"]
@@ -66,41 +66,53 @@ def tx(folder, carrier_start=3.4e-6, window_start=3.5e-6, periods=16, load=50.0)
     return figures
 
 
-def hold(folder, fit_start=8.4e-6, fit_stop=28.4e-6, second_at=33e-6):
+def hold(folder, fit_start=8.4e-6, fit_stop=28.4e-6, second_at=33e-6, standby_start=33.5e-6, wake=43.5e-6,
+         release=44.5e-6, third_at=47.4e-6):
     waves = read(folder / "hold.dat", HOLD)
     vdd = float(waves["vdd"][1][-1])
     time, vhold = waves["vhold"]
+    done_time, done = waves["cal_done"]
 
-    late = measure.low_during(*waves["cal_done"], vdd / 2, fit_start, fit_stop)
+    late = measure.low_during(done_time, done, vdd / 2, fit_start, fit_stop)
     if late is not None:
         raise MeasureError(f"cal_done is low at {late * 1e6:.4f} us, inside the droop window")
-    if measure.low_during(*waves["cal_done"], vdd / 2, fit_stop, second_at) is None:
+    if measure.low_during(done_time, done, vdd / 2, fit_stop, second_at) is None:
         raise MeasureError("the second calibration never started: cal_done stayed high")
-    if measure.low_during(*waves["cal_done"], vdd / 2, second_at, time[-1]) is not None:
+    if measure.low_during(done_time, done, vdd / 2, second_at, standby_start - 0.1e-6) is not None:
         raise MeasureError(f"the second calibration had not finished by {second_at * 1e6:g} us")
+    standing = (done_time > standby_start + 0.1e-6) & (done_time < release)
+    if np.any(done[standing] > vdd / 2):
+        raise MeasureError("cal_done stayed high in standby")
+    finished = [edge for edge in measure.rising_edges(done_time, done, vdd / 2) if release < edge <= third_at]
+    if not finished:
+        raise MeasureError(f"the calibration after the wake had not finished by {third_at * 1e6:g} us")
 
-    first = float(np.interp(fit_start, time, vhold))
-    again = float(np.interp(second_at, time, vhold))
+    # the wake with its calibration, from tx_en to cal_done
+    energy = sum(measure.mean_power(*waves[supply], waves["i_" + supply][1], wake, finished[0])
+                 for supply in ("vdd", "vddpa")) * (finished[0] - wake)
+
+    first, again, third = np.interp([fit_start, second_at, third_at], time, vhold)
     return {
         "droop_mv": measure.droop_mv(time, vhold, fit_start, fit_stop),
-        "vhold_v": first,
-        "recal_diff_mv": abs(again - first) * 1e3,
+        "vhold_v": float(first),
+        "recal_diff_mv": abs(float(again - first)) * 1e3,
+        "cycle_diff_mv": abs(float(third - first)) * 1e3,
+        "wake_to_done_us": (finished[0] - wake) * 1e6,
+        "wake_energy_nj": energy * 1e9,
     }
 
 
-def standby(folder, first_at=3.4e-6, standby_start=3.5e-6, reset_low=1003.5e-6, wake=2003.5e-6, release=2005.5e-6,
-            second_at=2007.9e-6, span=100e-6, tolerance=0.01):
+def standby(folder, first_at=3.4e-6, standby_start=3.5e-6, reset_low=1003.5e-6, wake=2003.5e-6, release=2004.5e-6,
+            span=100e-6, tolerance=0.01):
     waves = read(folder / "standby.dat", STANDBY)
     vdd = float(waves["vdd"][1][-1])
     time, done = waves["cal_done"]
 
     if measure.low_during(time, done, vdd / 2, first_at - 0.1e-6, first_at) is not None:
-        raise MeasureError(f"the first calibration had not finished by {first_at * 1e6:g} us")
+        raise MeasureError(f"the calibration had not finished by {first_at * 1e6:g} us")
     standing = (time > standby_start + 0.1e-6) & (time < release)
     if np.any(done[standing] > vdd / 2):
         raise MeasureError("cal_done stayed high in standby")
-    if measure.low_during(time, done, vdd / 2, second_at - 0.1e-6, second_at) is not None:
-        raise MeasureError(f"the calibration after the wake had not finished by {second_at * 1e6:g} us")
 
     # both supplies, over the last span of each standby, clear of the next edge
     currents = {}
@@ -108,15 +120,11 @@ def standby(folder, first_at=3.4e-6, standby_start=3.5e-6, reset_low=1003.5e-6, 
         stop = edge - 0.1e-6
         currents[name] = sum(measure.mean_current(*waves[current], stop - span, stop) for current in ("i_vdd", "i_vddpa"))
 
-    # the drivers' self-bias, settled within tolerance of its level at the release
-    wake_times = []
-    for name in ("drvp", "drvn"):
-        wave_time, value = waves[name]
-        keep = wave_time < release
-        wake_times.append(measure.settle_time(wave_time[keep], value[keep], wake, tolerance))
+    # the drivers' self-bias, settled within tolerance of its level at the end of the run
+    wake_times = [measure.settle_time(*waves[name], wake, tolerance) for name in ("drvp", "drvn")]
 
     time, vhold = waves["vhold"]
-    first, parked, again = np.interp([first_at, wake, second_at], time, vhold)
+    first, parked = np.interp([first_at, wake], time, vhold)
     return {
         "standby_ua": max(currents.values()) * 1e6,
         "standby_reset_high_ua": currents["reset_high"] * 1e6,
@@ -124,7 +132,6 @@ def standby(folder, first_at=3.4e-6, standby_start=3.5e-6, reset_low=1003.5e-6, 
         "standby_vhold_mv": float(parked) * 1e3,
         "wake_us": max(wake_times) * 1e6,
         "vhold_v": float(first),
-        "cycle_diff_mv": abs(float(again - first)) * 1e3,
     }
 
 
