@@ -30,7 +30,7 @@ cdone cal_done 0 100f
 
 * first calibration
 stop when time > 3.6u
-tran 2n 2005.7u
+tran 2n 2004.7u
 
 * standby
 if time[length(time) - 1] < 2003.4u
@@ -43,7 +43,7 @@ end
 * wake, and the release after 1 us
 unset nostepsizelimit
 delete all
-if time[length(time) - 1] < 2005.7u
+if time[length(time) - 1] < 2004.7u
   resume
 end
 

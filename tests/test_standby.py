@@ -8,10 +8,10 @@ from regcpa.wrdata import MeasureError
 VDD = 1.2
 
 
-def write_standby(folder, high_ua=0.3, low_ua=0.8, vdd_share=0.25, wake_tau=0.1e-6, done_first=3.0e-6,
+def write_standby(folder, high_ua=0.3, low_ua=0.8, vdd_share=0.25, wake_tau=0.05e-6, done_first=3.0e-6,
                   done_in_standby=False):
     time = np.concatenate([np.linspace(0, 3.6e-6, 400), np.linspace(3.7e-6, 2003.4e-6, 4000),
-                           np.linspace(2003.5e-6, 2005.7e-6, 2000)])
+                           np.linspace(2003.5e-6, 2004.7e-6, 2000)])
     total = np.where(time < 3.5e-6, 200e-6, np.where(time < 1003.5e-6, high_ua * 1e-6, low_ua * 1e-6))
     total = np.where(time >= 2003.5e-6, 150e-6, total)
     done = np.where((time > done_first) & (time < 3.5e-6), VDD, 0.0)
@@ -33,7 +33,7 @@ def test_standby_current_wake_and_cycle(tmp_path):
     assert figures["standby_reset_low_ua"] == pytest.approx(0.8, rel=1e-3)
     assert figures["standby_ua"] == pytest.approx(0.8, rel=1e-3)
     # the slower driver, 2 tau ln(100 / 1) to within 1 %
-    assert figures["wake_us"] == pytest.approx(2 * 0.1 * np.log(100), rel=0.02)
+    assert figures["wake_us"] == pytest.approx(2 * 0.05 * np.log(100), rel=0.02)
     assert figures["vhold_v"] == pytest.approx(0.3)
     assert figures["standby_vhold_mv"] == pytest.approx(0.0, abs=1e-9)
 
