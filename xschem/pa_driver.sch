@@ -25,7 +25,7 @@ C {lab_pin.sym} -20 60 0 0 {name=p10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=p11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 60 0 1 {name=p12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 90 0 1 {name=p13 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 0 0 0 {name=R1 w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -30 0 0 {name=p14 sig_type=std_logic lab=out}
 C {lab_pin.sym} 140 30 0 0 {name=p15 sig_type=std_logic lab=fb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -46,6 +46,6 @@ C {lab_pin.sym} 520 90 0 1 {name=p32 sig_type=std_logic lab=vss}
 T {header, the only device in series, so the headroom at ss, -20 C, 1.08 V is kept; at 12 um it adds under 5 mV to the needed bias there} 40 -250 0 0 0.2 0.2 {}
 T {l = 0.3u: vthn + |vthp| still leaves 17 uA and the full gate swing at ss, -20 C, 1.08 V, and the smaller gates give the swing of 0.4u at less current} 40 -130 0 0 0.2 0.2 {}
 T {58 uA at tt with no carrier, 38 uA while transmitting; narrower lowers the gate swing and lifts the needed bias at ss, wcs, 1.08 V past 0.45 V} 40 110 0 0 0.2 0.2 {}
-T {about 104k: less loading of out than 62k gives more swing, and 156k gave less} 170 -10 0 0 0.2 0.2 {}
+T {about 62k; lower loads out, and higher slows the self-bias after power-up or a wake (104k was still settling 110 ns after the supply ramp at ss)} 170 -10 0 0 0.2 0.2 {}
 T {parks out at vss when off, so in follows through R1 and M1 stays off} 340 100 0 0 0.2 0.2 {}
 T {local complement of en, so each half of pa_core is its own mirror image} 540 -120 0 0 0.2 0.2 {}
