@@ -16,10 +16,18 @@ set pair_ng 2
 set casc_w 6               ;# Mp2 Mn2
 set casc_l 0.13
 set casc_ng 2
-set drvp_w 7.5             ;# xdrvp/M2 xdrvn/M2
-set drvp_l 0.4
-set drvn_w 3               ;# xdrvp/M1 xdrvn/M1
-set drvn_l 0.4
+set drvp_w 6               ;# xdrvp/M2 xdrvn/M2
+set drvp_l 0.3
+set drvn_w 2.4             ;# xdrvp/M1 xdrvn/M1
+set drvn_l 0.3
+set hdr_w 12               ;# xdrvp/M3 xdrvn/M3
+set hdr_l 0.13
+set hdr_ng 2
+set park_w 0.5             ;# xdrvp/M4 xdrvn/M4
+set park_l 0.13
+set invp_w 0.5             ;# xdrvp/M5 xdrvn/M5
+set invn_w 0.3             ;# xdrvp/M6 xdrvn/M6
+set inv_l 0.13
 set drvr_w 0.5             ;# xdrvp/R1 xdrvn/R1
 set drvr_l 120
 set drvr_n 3               ;# segments
@@ -183,6 +191,10 @@ lassign [mos sg13_lv_nmos [expr {double($pair_w) / $pair_ng}] $pair_l 1] \
     cell_dummy dummy_xs dummy_y1 dummy_y2 dummy_g1 dummy_g2 w_dummy
 lassign [mos sg13_lv_pmos $drvp_w $drvp_l 1 {botc 0}] cell_drvp drvp_xs drvp_y1 drvp_y2 drvp_g1 drvp_g2 w_drvp
 lassign [mos sg13_lv_nmos $drvn_w $drvn_l 1 {botc 0}] cell_drvn drvn_xs drvn_y1 drvn_y2 drvn_g1 drvn_g2 w_drvn
+lassign [mos sg13_lv_pmos $hdr_w $hdr_l $hdr_ng {botc 0}] cell_hdr hdr_xs hdr_y1 hdr_y2 hdr_g1 hdr_g2 w_hdr
+lassign [mos sg13_lv_nmos $park_w $park_l 1 {botc 0}] cell_park park_xs park_y1 park_y2 park_g1 park_g2 w_park
+lassign [mos sg13_lv_pmos $invp_w $inv_l 1 {botc 0}] cell_invp invp_xs invp_y1 invp_y2 invp_g1 invp_g2 w_invp
+lassign [mos sg13_lv_nmos $invn_w $inv_l 1 {botc 0}] cell_invn invn_xs invn_y1 invn_y2 invn_g1 invn_g2 w_invn
 lassign [mim $cin_w $cin_l] cell_cin cin_x cin_y cin_cx cin_cy
 lassign [mim $cc_w $cc_l] cell_cc cc_x cc_y cc_cx cc_cy
 lassign [mim $c1_w $c1_l] cell_c1 c1_x c1_y c1_cx c1_cy
@@ -214,12 +226,19 @@ set x_tie_out $x_dummy_out
 if {$x_cc - $cc_x - 0.6 < $x_dummy_out} {
     set x_tie_out [expr {min($x_cc - $cc_x - 0.6, $x_dummy_out - $w_dummy / 2.0 - 0.4)}]
 }
-set x_drvp [expr {$x_drv_cc - 1.0 - $w_drvp / 2.0}]
-set x_drvn [expr {$x_drvp - $w_drvp / 2.0 - 2.0 - $w_drvn / 2.0}]
+# driver row, from Cc outward: header, inverter pmos, the enable inverter's pmos in the same well, then
+# the inverter nmos, the enable inverter's nmos and the parking nmos
+set gap_drv 0.6
+set x_hdr [expr {$x_drv_cc - 1.0 - $w_hdr / 2.0}]
+set x_drvp [expr {$x_hdr - $w_hdr / 2.0 - $gap_drv - $w_drvp / 2.0}]
+set x_invp [expr {$x_drvp - $w_drvp / 2.0 - $gap_drv - $w_invp / 2.0}]
+set x_drvn [expr {$x_invp - $w_invp / 2.0 - 2.0 - $w_drvn / 2.0}]
+set x_invn [expr {$x_drvn - $w_drvn / 2.0 - $gap_drv - $w_invn / 2.0}]
+set x_park [expr {$x_invn - $w_invn / 2.0 - $gap_drv - $w_park / 2.0}]
 set x_cin [expr {$x_in - $cin_x}]
 set x_c1 [expr {$x_in - $c1_x}]
 set x_c2 [expr {$x_in - 2 * $c1_x - $gap_tap - $c2_x}]
-set x_out [expr {min($x_drvn - $w_drvn / 2.0 - 1.0, $x_cin - $cin_x, $x_c2 - $c2_x)}]
+set x_out [expr {min($x_park - $w_park / 2.0 - 1.0, $x_cin - $cin_x, $x_c2 - $c2_x)}]
 set x_stack [expr {$x_out - 0.9}]
 set x_trunk [expr {$x_stack - 1.2}]
 set x_drvr [expr {$x_trunk - 1.6}]
@@ -244,7 +263,13 @@ proc rows {y0} {
         set y_gate [expr {$y_drvp + ($drvp_g1 + $drvp_g2) / 2.0}]
         set y_drvn [expr {$y_gate - ($drvn_g1 + $drvn_g2) / 2.0}]
         set y_drvline [expr {$y_drvn + ($drvn_y1 + $drvn_y2) / 2.0}]
+        set y_hdr [expr {$y_gate - ($hdr_g1 + $hdr_g2) / 2.0}]
+        set y_invp [expr {$y_gate - ($invp_g1 + $invp_g2) / 2.0}]
+        set y_invn [expr {$y_gate - ($invn_g1 + $invn_g2) / 2.0}]
+        set y_park [expr {$y_drvline - ($park_y1 + $park_y2) / 2.0}]
         set y_inp [expr {$y_gate + 0.6}]
+        set y_en [expr {$y_inp + 0.7}]
+        set y_off [expr {$y_en + 0.8}]
         set y_rb_foot [expr {$y_gatel - 2 * $rb_end}]
         set y_fb [expr {$y_drvline - 2 * $drvr_end}]
     }
@@ -254,7 +279,7 @@ rows [expr {max($ring + 1.6, $ring + 1.2 - min($y_rb_foot, $y_fb))}]
 if {abs($x_casc - $x_c1) > $c1_cx - 1.5} {
     error "C1 is too narrow to take the cascode drains on its top plate"
 }
-set y_top [expr {max($y_cc + $cc_y + 1.0, $y_inp + 1.0)}]
+set y_top [expr {max($y_cc + $cc_y + 1.0, $y_off + 1.0)}]
 
 # via rows on the output devices
 # the 1 um pair fingers hold only the source and midpoint buses, so the cascode drains are taken below
@@ -282,6 +307,10 @@ place C2 $cell_c2 $x_c2 $y_c2
 place Cin $cell_cin $x_cin $y_cin
 place xdrv_M2 $cell_drvp $x_drvp $y_drvp
 place xdrv_M1 $cell_drvn $x_drvn $y_drvn
+place xdrv_M3 $cell_hdr $x_hdr $y_hdr
+place xdrv_M4 $cell_park $x_park $y_park
+place xdrv_M5 $cell_invp $x_invp $y_invp
+place xdrv_M6 $cell_invn $x_invn $y_invn
 fold xdrv_R1 $cell_drvr $drvr_n $x_drvr -$pitch_res $y_drvline $drvr_end
 
 # substrate ring
@@ -384,7 +413,7 @@ stack 2 3 $x_fb $y_fb
 hwire metal3 0.5 $y_fb $x_fb $x_trunk
 vwire metal3 0.5 $x_trunk [expr {min($y_fb, $y_tab)}] $y_inp
 
-# driver output: both drains, the feedback resistor and the bottom plate of Cc
+# driver output: the inverter drains, the feedback resistor and the bottom plate of Cc
 set x_drvp_d [expr {$x_drvp + [lindex $drvp_xs 0]}]
 set x_drvp_s [expr {$x_drvp + [lindex $drvp_xs 1]}]
 set x_drvn_d [expr {$x_drvn + [lindex $drvn_xs 0]}]
@@ -397,17 +426,68 @@ vwire metal3 0.5 $x_drv_cc $y_drvline $y_cc
 stack 3 5 $x_drv_cc $y_cc
 hwire metal5 0.5 $y_cc $x_drv_cc [expr {$x_cc - $cc_x + 0.2}]
 
-# driver supplies: nmos source to the ring, pmos source and well on vdd
+# driver supplies: nmos sources to the ring, the header and the enable pmos on vdd, the well on vdd
 set y_tie [expr {$y_c_top + 0.45}]
-vwire metal1 0.26 $x_drvn_s $y_tie [expr {$y_drvn + $drvn_y1 + 0.1}]
+set x_invn_s [expr {$x_invn + [lindex $invn_xs 1]}]
+set x_park_s [expr {$x_park + [lindex $park_xs 1]}]
+foreach {x y} [list $x_drvn_s [expr {$y_drvn + $drvn_y1}] $x_invn_s [expr {$y_invn + $invn_y1}] \
+        $x_park_s [expr {$y_park + $park_y1}]] {
+    vwire metal1 0.26 $x $y_tie [expr {$y + 0.1}]
+}
 hwire metal1 0.5 $y_tie $x_drvn_s [expr {$x_ring + $ring / 2.0}]
-set x_well [expr {$w_drvp / 2.0 + 0.6}]
-both nwell [expr {$x_drvp - $x_well}] [expr {$y_vddl - 0.65}] [expr {$x_drvp + $x_well}] [expr {$y_gate + 0.6}]
-both nsd [expr {$x_drvp - $x_well + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_drvp + $x_well - 0.3}] [expr {$y_vddl + 0.25}]
-both nsc [expr {$x_drvp - $x_well + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_drvp + $x_well - 0.45}] [expr {$y_vddl + 0.1}]
-both metal1 [expr {$x_drvp - $x_well + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_drvp + $x_well - 0.3}] [expr {$y_vddl + 0.25}]
-vwire metal1 0.26 $x_drvp_s $y_vddl [expr {$y_drvp + $drvp_y1 + 0.1}]
+set x_well1 [expr {$x_invp - $w_invp / 2.0 - 0.6}]
+set x_well2 [expr {$x_hdr + $w_hdr / 2.0 + 0.6}]
+both nwell $x_well1 [expr {$y_vddl - 0.65}] $x_well2 [expr {$y_gate + 0.6}]
+both nsd [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
+both nsc [expr {$x_well1 + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_well2 - 0.45}] [expr {$y_vddl + 0.1}]
+both metal1 [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
+set x_hdr_s [expr {$x_hdr + [lindex $hdr_xs 1]}]
+set x_invp_s [expr {$x_invp + [lindex $invp_xs 1]}]
+vwire metal1 0.26 $x_hdr_s $y_vddl [expr {$y_hdr + $hdr_y1 + 0.1}]
+vwire metal1 0.26 $x_invp_s $y_vddl [expr {$y_invp + $invp_y1 + 0.1}]
 cut $x_drvp $y_vddl
+
+# rail: header drains to the inverter pmos source, low on the stripes
+set y_rail [expr {$y_drvp + $drvp_y1 + 0.4}]
+if {abs(($y_hdr + $hdr_y1) - ($y_drvp + $drvp_y1)) > 0.2} {
+    error "the header and the inverter pmos do not start level"
+}
+set xs [concat $x_drvp_s [lmap x [even $hdr_xs] {expr {$x_hdr + $x}}]]
+foreach x $xs {
+    cut $x $y_rail
+}
+hwire metal2 0.3 $y_rail [expr {$x_drvp_s - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+
+# parking nmos drain on the driver output
+set x_park_d [expr {$x_park + [lindex $park_xs 0]}]
+cut $x_park_d $y_drvline
+
+# enable: the inverter gates, up to a metal2 line that runs to the centre
+foreach {x g2} [list $x_invp [expr {$y_invp + $invp_g2}] $x_invn [expr {$y_invn + $invn_g2}]] {
+    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_en + 0.15}]
+    cut $x $y_en
+}
+hwire metal2 0.3 $y_en [expr {$x_invn - 0.15}] 0
+pin tx_en metal2 -0.5 [expr {$y_en - 0.15}] 0.5 [expr {$y_en + 0.15}]
+
+# off: the inverter drains rise in metal3 to a bus that takes the header and parking gates
+# the nmos drain has a single contact, too small to hold a via, so the via sits on a metal1 drop below it
+set x_invp_d [expr {$x_invp + [lindex $invp_xs 0]}]
+set x_invn_d [expr {$x_invn + [lindex $invn_xs 0]}]
+set y_invn_d [expr {$y_invn + ($invn_y1 + $invn_y2) / 2.0}]
+vwire metal1 0.26 $x_invn_d [expr {$y_invn_d - 0.5}] $y_invn_d
+foreach {x y} [list $x_invp_d [expr {$y_invp + ($invp_y1 + $invp_y2) / 2.0}] $x_invn_d [expr {$y_invn_d - 0.35}]] {
+    cut3 $x $y
+    vwire metal3 0.3 $x [expr {$y - 0.15}] [expr {$y_off + 0.15}]
+}
+if {$y_invn_d - 0.6 < $y_drvline + 0.15 + 0.21} {
+    error "the enable nmos drain via is too close to the driver output"
+}
+foreach {x g2} [list $x_hdr [expr {$y_hdr + $hdr_g2}] $x_park [expr {$y_park + $park_g2}]] {
+    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_off + 0.15}]
+    cut3 $x $y_off
+}
+hwire metal3 0.3 $y_off [expr {$x_park - 0.15}] [expr {$x_hdr + 0.15}]
 
 save pa_core
 catch {cellname delete (UNNAMED)}
