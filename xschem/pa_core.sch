@@ -83,4 +83,4 @@ T {90k: through cc it loads the driver output, and a lower value ties the gate s
 T {2 um pair reaches -12 dBm near 0.3 V of bias with the full driver swing} 560 -80 0 0 0.2 0.2 {}
 T {cascode splits the drain peak, gate at vdd} 560 -230 0 0 0.2 0.2 {}
 T {tapped capacitors, tuned with pa_network; C2 stays small because tap capacitance raises the match's loaded Q} 630 -380 0 0 0.2 0.2 {}
-T {each driver makes its own complement of tx_en; with tx_en low both draw no static current and park their output at vss, while the gates follow vbias through Rb} 60 -480 0 0 0.2 0.2 {}
+T {each driver makes its own complement of tx_en. with tx_en low both drivers draw no static current and park their output at vss, and the gates follow vbias through Rb} 60 -480 0 0 0.2 0.2 {}

@@ -43,9 +43,9 @@ C {lab_pin.sym} 480 60 0 0 {name=p29 sig_type=std_logic lab=en}
 C {lab_pin.sym} 520 30 0 1 {name=p30 sig_type=std_logic lab=off}
 C {lab_pin.sym} 520 60 0 1 {name=p31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 90 0 1 {name=p32 sig_type=std_logic lab=vss}
-T {header, the only device in series, so the headroom at ss, -20 C, 1.08 V is kept; at 12 um it adds under 5 mV to the needed bias there} 40 -250 0 0 0.2 0.2 {}
+T {header, the only device in series, to keep the headroom at ss, -20 C, 1.08 V; 12 um adds about 5 mV to the needed bias there} 40 -250 0 0 0.2 0.2 {}
 T {l = 0.3u: vthn + |vthp| is 0.85 V at ss, -20 C (0.81 V at 0.4u), which still leaves 17 uA and the full gate swing at 1.08 V, and the smaller gates give the swing of 0.4u at less current} 40 -130 0 0 0.2 0.2 {}
-T {58 uA at tt with no carrier, 38 uA while transmitting; narrower lowers the gate swing and lifts the needed bias at ss, wcs, 1.08 V past 0.45 V} 40 110 0 0 0.2 0.2 {}
+T {58 uA at tt with no carrier, 38 uA while transmitting; the width is set by the needed bias at ss, wcs, 1.08 V, which reaches 0.45 V here and rises as narrower devices lose gate swing} 40 110 0 0 0.2 0.2 {}
 T {about 62k; lower loads out, and higher slows the self-bias after power-up or a wake (104k was still settling 110 ns after the supply ramp at ss)} 170 -10 0 0 0.2 0.2 {}
-T {parks out at vss when off, so in follows through R1 and M1 stays off} 340 100 0 0 0.2 0.2 {}
-T {local complement of en, so each half of pa_core is its own mirror image} 540 -120 0 0 0.2 0.2 {}
+T {parks out at vss when off, so in follows through R1 and M1 stays off; small, because it carries no current} 340 100 0 0 0.2 0.2 {}
+T {local complement of en, so each half of pa_core is its own mirror image; small, because it drives only the M3 and M4 gates} 540 -120 0 0 0.2 0.2 {}
