@@ -187,3 +187,18 @@ Temperature lost on reset in ngspice
 ------------------------------------
 
 An ``option temp`` set before ``reset`` in an ngspice control block is lost, because reset reads .temp again. The model bench's decks set the temperature after each reset.
+
+Driver feedback resistor that slowed the self-bias
+--------------------------------------------------
+
+A 104 kohm feedback resistor in pa_driver gained about 2 mV of needed bias at ss, but the drivers' self-bias was still settling through the core bench's 110 ns to 150 ns window, and core_pout at ss read -27.47 dBm on the extracted core, below its -27 dBm floor (the schematic gave -25.93 dBm against -21.29 dBm with 62 kohm). The resistor stays at 62 kohm. The needed-bias map made with 104 kohm was run again on the drivers as built.
+
+Via on the enable NMOS drain
+----------------------------
+
+The 0.3 um wide enable NMOS of pa_driver has one small drain contact, and a via placed on it broke the Metal1 minimum area and the Via1 enclosure rules in each half of pa_core. A short Metal1 extension below the contact now carries the via.
+
+Standby bench with two calibrations
+-----------------------------------
+
+The first standby bench ran a calibration, 2 ms of standby, the wake and a second calibration, and took 5.4 CPU minutes a corner point, because the co-simulated sequencer keeps the time steps short while the ring runs. The standby bench now ends 0.2 us after the release that follows the wake, and the calibrate, standby, wake and calibrate cycle runs in the hold bench at ff alone.
