@@ -57,7 +57,7 @@ C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=254e-6 model=rppd body=vss 
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=tap}
 T {rv near 33 kohm in series with the tap's 20.6 kohm} 710 290 0 0 0.2 0.2 {}
-T {carries 1.4 ua at 1.2 v, so iout is 5.7 ua} 710 315 0 0 0.2 0.2 {}
+T {carries 1.55 ua at 1.2 v, so iout is 6.2 ua} 710 315 0 0 0.2 0.2 {}
 T {output mirror} 1100 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l35 sig_type=std_logic lab=vdd}
