@@ -171,7 +171,7 @@ def errors(terms, level, tap, share, into):
         built = term["vref"] - term["tap_open"]
         reset = share * term["replica"] if into == "reset" else 0
         held = reset + level * term["t1"] * term["iref"] * drive / built / term["ch"]
-        out[point] = (held, (held - term["needed"]) * term["slope"])
+        out[point] = (held, (held - term["needed"]) * term["slope"] - term["loss"])
     return out
 
 
@@ -213,6 +213,8 @@ def main():
     parser.add_argument("--share", default="0", help="replica share b, or start:stop:step to fit")
     parser.add_argument("--into", choices=("reset", "reference"), default="reset",
                         help="where the replica's gate voltage enters: the reset level or the converter's reference")
+    parser.add_argument("--loss", default="",
+                        help="extracted core's loss in dB by MOS corner, for example ss=0.6,ff=0.05")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--csv", type=Path, help="held bias and error at every point")
     args = parser.parse_args()
@@ -244,8 +246,10 @@ def main():
             runs = list(pool.map(lambda point: run_point(args.scratch, netlist, args, point), points))
         cache.write_text(json.dumps(runs))
 
+    loss = dict(item.split("=") for item in args.loss.split(",") if item)
     terms = {}
     for point, values in zip(points, runs):
+        values["loss"] = float(loss.get(point[0], 0))
         values["t1"], values["tring"] = charge[point]
         values["needed"], values["slope"] = needed[point]
         terms[point] = values
