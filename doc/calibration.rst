@@ -231,4 +231,4 @@ ring pull-downs 8 um / 1 um, replica in the reference          1.25         temp
 
 A reset level from the replica was rejected. It comes within 0.2 dB of the chosen law only at b = 0.40, which sets Ch to about 170 mV through a divider that must settle 10 pF during reset, and it leaves 0.98 dB at two corners. Pull-downs at 0.13 um were rejected from a probe of the ring map's deck at nine points: with 4 um / 0.13 um, t1 moved by 1.132, 0.878, 1.054 and 0.948 at ss, ff, sf and fs (1.2 V, 27 C), hardly more than the 1 um ring, and fell 12 % from -20 C to 85 C where the 1 um ring rises 5 %. The ring's trip point sits inside a logarithm, so it carries only a fraction of any threshold shift, and the process gain has to come from the converter.
 
-What is left for sizing: the chosen law is within ±0.78 dB at every point before extraction and mismatch. Shifted by the extracted core's loss at ss (up to 0.6 dB), the ss points with wcs passives would reach about -1.4 dB, so the final fit must aim the slow corners high by the measured extraction offsets. The calculator's ``--loss`` option subtracts such an offset per MOS corner before the fit. With 0.6 dB at ss as measured at the slow crossing and 0.3 dB at tt and sf, 0.15 dB at fs and none at ff, which are assumed and not measured, the same law refits to k = 0.31 and b = 0.25 with a worst error of 0.86 dB after the loss (ss, wcs, 1.32 V, -20 C and ss, bcs, 1.08 V, -20 C). The held bias then reaches 494 mV at ss, bcs, 1.08 V, -20 C, within the 0.5 V that the charge path was checked for. Those offsets and the drivers' new needed-bias map are inputs to that fit, and neither was available here. None of this has been run in the whole circuit, in the tx bench or with extraction. The bootstrap switch, the replica's mirror feed, the resized tap and the reference summing have no schematic yet.
+What is left for sizing: the chosen law is within ±0.78 dB at every point before extraction and mismatch. Shifted by the extracted core's loss at ss (up to 0.6 dB), the ss points with wcs passives would reach about -1.4 dB, so the final fit must aim the slow corners high by the measured extraction offsets. The calculator's ``--loss`` option subtracts such an offset per MOS corner before the fit. With 0.6 dB at ss as measured at the slow crossing and 0.3 dB at tt and sf, 0.15 dB at fs and none at ff, which are assumed and not measured, the same law refits (commit 8ab589f) to k = 0.31 and b = 0.25 with a worst error of 0.86 dB after the loss (ss, wcs, 1.32 V, -20 C and ss, bcs, 1.08 V, -20 C). The held bias then reaches 494 mV at ss, bcs, 1.08 V, -20 C, within the 0.5 V that the charge path was checked for. Those offsets and the drivers' new needed-bias map are inputs to that fit, and neither was available here. None of this has been run in the whole circuit, in the tx bench or with extraction. The bootstrap switch, the replica's mirror feed, the resized tap and the reference summing have no schematic yet.

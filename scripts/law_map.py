@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """First-order calibration law over the needed-bias map.
 
-Vhold = G t1 Iref / Ch, with Iref proportional to Vref + b Vrep - k (vddpa - Vgs,d), or with b Vrep
-as the reset level instead (--into reset). t1 comes from the ring map or from runs of a resized ring,
+Vhold = G t1 Iref / Ch, with Iref proportional to Vref + b Vrep - k (vddpa - Vgs,d), where Vrep is
+the gate voltage of a replica at the output pair's length (or b Vrep as the reset level, --into reset). t1 comes from the ring map or from runs of a resized ring,
 Iref, the tap and the replica's gate voltage from DC runs of vi_conv at every map point. The level G,
 the tap ratio k and the replica share b are fitted for the smallest worst error in dB."""
 
 import argparse
 import csv
 import json
-import math
 import os
 import re
 import subprocess
@@ -211,7 +210,7 @@ def main():
                         help="length in um of the 1 um rppd that sets the replica current from vbg")
     parser.add_argument("--tap", default="0.17", help="tap ratio, or start:stop:step to fit")
     parser.add_argument("--share", default="0", help="replica share b, or start:stop:step to fit")
-    parser.add_argument("--into", choices=("reset", "reference"), default="reset",
+    parser.add_argument("--into", choices=("reset", "reference"), default="reference",
                         help="where the replica's gate voltage enters: the reset level or the converter's reference")
     parser.add_argument("--loss", default="",
                         help="extracted core's loss in dB by MOS corner, for example ss=0.6,ff=0.05")
@@ -264,7 +263,7 @@ def main():
     drive = tt["vref"] + (share * tt["replica"] if args.into == "reference" else 0) - tap * tt["tap_open"] / BUILT_TAP
     fitted = level / 16 * tt["iref"] * drive / (tt["vref"] - tt["tap_open"])
     print(f"diode {diode[0]}/{diode[1]} um, k = {tap:.3f}, b = {share:.3f}, worst {worst:.2f} dB, "
-          f"at tt: Iref {tt['iref'] * 1e6:.3f} uA as built, {fitted * 1e6:.2f} uA fitted, "
+          f"at tt: Iref {tt['iref'] * 1e6:.3f} uA at k = {BUILT_TAP}, {fitted * 1e6:.2f} uA fitted, "
           f"drive {drive * 1e3:.1f} mV, replica {tt['replica'] * 1e3:.1f} mV")
     ranked = sorted(result.items(), key=lambda item: item[1][1])
     for point, (held, error) in ranked[:4] + ranked[-4:]:
