@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """First-order calibration law over the needed-bias map.
 
-Vhold = G t1 Iref / Ch, with Iref proportional to Vref + b Vrep - k (vddpa - Vgs,d), where Vrep is
-the gate voltage of a replica at the output pair's length (or b Vrep as the reset level, --into reset). t1 comes from the ring map or from runs of a resized ring,
-Iref, the tap and the replica's gate voltage from DC runs of vi_conv at every map point. The level G,
-the tap ratio k and the replica share b are fitted for the smallest worst error in dB."""
+Vhold = G t1 Iref / Ch, with Iref proportional to vbg / 3 + b Vrep - k (vddpa - Vgs,d), where Vrep is
+the gate voltage of the converter's replica at the output pair's length. t1 comes from the ring map or from runs
+of a resized ring, and Iref, the tap and the replica's gate voltage from DC runs of vi_conv as built at every
+map point. The level G, the tap ratio k and the replica share b are fitted for the smallest worst error in dB,
+and the resistor lengths that give them are printed."""
 
 import argparse
 import csv
@@ -21,11 +22,10 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 OSDI = PDK / "libs.tech/ngspice/osdi"
 
-BUILT_TAP = 0.17
 HOLD_LEVEL = 0.3
+SHEET = 260.0
+VBG_SHARE = 1 / 3
 
-# the replica copies vbg across an rppd into a diode at the pair's length; the F source stands in
-# for the mirror, which is not drawn yet
 DECK = """law point, {process} res_{res} cap_{cap} {supply} V {temp} C
 .lib {models}/cornerMOSlv.lib mos_{process}
 .lib {models}/cornerRES.lib res_{res}
@@ -43,10 +43,6 @@ vjoin gate amp 0
 vhold iout 0 {hold}
 xdut vbg vi_en iout amp gate vdd 0 vddpa vi_conv
 
-vcopy bandgap sense 0
-xrr sense 0 0 rppd w=1e-6 l={replica_r}e-6 m=1 b=0
-frep 0 replica vcopy 1
-xrep replica replica 0 0 sg13_lv_nmos w={replica_w}u l=0.13u ng=1 m=1
 
 vcap top 0 dc 0 ac 1
 xch top 0 cap_cmim w=81.65e-6 l=81.65e-6 m=1
@@ -55,7 +51,7 @@ xch top 0 cap_cmim w=81.65e-6 l=81.65e-6 m=1
 op
 echo "iref = $&i(vhold)"
 echo "vref = $&v(xdut.vref)"
-echo "replica = $&v(replica)"
+echo "replica = $&v(xdut.replica)"
 echo "vgsd = $&v(xdut.switched)"
 echo "tap_top = $&v(xdut.tap_top)"
 alter vjoin dc=-1.5
@@ -134,8 +130,40 @@ def ring_charge(scratch, pulldown, points, jobs):
     return {point: value for point, value in zip(points, results)}
 
 
+def resistors(text):
+    """rppd resistance in ohm by instance name, from the sheet resistance and the drawn squares."""
+    found = {name: SHEET * float(length) / float(width) for name, width, length in
+             re.findall(r"^X(R\d) \S+ \S+ \S+ rppd w=(\S+) l=(\S+)", text, flags=re.MULTILINE)}
+    if not {"R1", "R2", "R3", "R4", "R5", "R6"} <= set(found):
+        sys.exit("rppd R1 to R6 not all found in build/xschem/vi_conv.spice")
+    return found
+
+
+def built_law(text):
+    """Tap ratio k, replica share b and the resistors of vi_conv as drawn."""
+    r = resistors(text)
+    total = 1 / r["R1"] + 1 / r["R2"] + 1 / r["R3"]
+    return r["R6"] / (r["R5"] + r["R6"]), (1 / r["R2"]) / total, r
+
+
+def lengths(r, level, tap, share):
+    """Resistor values (kohm) for the fitted k and b, with R5 + R6, R1 and the reference's conductance kept,
+    and Rv for the fitted level."""
+    k0 = r["R6"] / (r["R5"] + r["R6"])
+    total = r["R5"] + r["R6"]
+    conductance = 1 / r["R1"] + 1 / r["R2"] + 1 / r["R3"]
+    r5, r6 = total * (1 - tap), total * tap
+    rv = (r["R4"] + total * k0 * (1 - k0)) * 16 / level - total * tap * (1 - tap)
+    return {"R5": r5, "R6": r6, "R2": 1 / (share * conductance),
+            "R3": 1 / ((1 - VBG_SHARE - share) * conductance), "R4": rv}
+
+
 def converter(scratch, diode):
     text = (ROOT / "build/xschem/vi_conv.spice").read_text()
+    if diode is None:
+        path = scratch / "vi_conv_built.spice"
+        path.write_text(text)
+        return path
     width, length = diode
     text, count = re.subn(r"^(XM11 switched switched tap_top vss sg13_lv_nmos) w=\S+ l=\S+",
                           rf"\1 w={width}u l={length}u", text, flags=re.MULTILINE)
@@ -151,8 +179,7 @@ def run_point(scratch, netlist, args, point):
     name = f"law_{process}_{res}_{cap}_{supply:.2f}_{temp}".replace("-", "m")
     deck = scratch / f"{name}.sp"
     deck.write_text(DECK.format(process=process, res=res, cap=cap, supply=supply, temp=temp,
-                                hold=HOLD_LEVEL, models=MODELS, netlist=netlist,
-                                replica_r=args.replica_r, replica_w=args.replica_w))
+                                hold=HOLD_LEVEL, models=MODELS, netlist=netlist))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=scratch, capture_output=True, text=True)
     (scratch / f"{name}.log").write_text(result.stdout + result.stderr)
     values = {key: float(value) for key, value in MEASURE.findall(result.stdout)}
@@ -161,35 +188,37 @@ def run_point(scratch, netlist, args, point):
     return values
 
 
-def errors(terms, level, tap, share, into):
+def drive(term, built, tap, share):
+    reference = term["vref"] + (share - built[1]) * term["replica"]
+    return reference - tap * term["tap_open"] / built[0]
+
+
+def errors(terms, built, level, tap, share):
     """Held bias (V) and first-order error (dB) at every point."""
     out = {}
     for point, term in terms.items():
-        reference = term["vref"] + (share * term["replica"] if into == "reference" else 0)
-        drive = reference - tap * term["tap_open"] / BUILT_TAP
-        built = term["vref"] - term["tap_open"]
-        reset = share * term["replica"] if into == "reset" else 0
-        held = reset + level * term["t1"] * term["iref"] * drive / built / term["ch"]
+        ratio = drive(term, built, tap, share) / (term["vref"] - term["tap_open"])
+        held = level * term["t1"] * term["iref"] * ratio / term["ch"]
         out[point] = (held, (held - term["needed"]) * term["slope"] - term["loss"])
     return out
 
 
-def fit_level(terms, tap, share, into):
+def fit_level(terms, built, tap, share):
     low, high = 0.0, 100.0
     for _ in range(60):
         a, b = low + (high - low) / 3, high - (high - low) / 3
-        worst_a = max(abs(e) for _, e in errors(terms, a, tap, share, into).values())
-        worst_b = max(abs(e) for _, e in errors(terms, b, tap, share, into).values())
+        worst_a = max(abs(e) for _, e in errors(terms, built, a, tap, share).values())
+        worst_b = max(abs(e) for _, e in errors(terms, built, b, tap, share).values())
         low, high = (low, b) if worst_a < worst_b else (a, high)
     return (low + high) / 2
 
 
-def fit(terms, taps, shares, into):
+def fit(terms, built, taps, shares):
     best = None
     for tap in taps:
         for share in shares:
-            level = fit_level(terms, tap, share, into)
-            worst = max(abs(e) for _, e in errors(terms, level, tap, share, into).values())
+            level = fit_level(terms, built, tap, share)
+            worst = max(abs(e) for _, e in errors(terms, built, level, tap, share).values())
             if best is None or worst < best[0]:
                 best = (worst, level, tap, share)
     return best
@@ -204,14 +233,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("scratch", type=Path, help="folder for decks and logs")
     parser.add_argument("--ring", help="ring pull-down width,length in um (default: the ring map as built)")
-    parser.add_argument("--diode", default="2,4", help="tap diode width,length in um")
-    parser.add_argument("--replica-w", type=float, default=4.0, help="replica width in um (L = 0.13 um)")
-    parser.add_argument("--replica-r", type=float, default=400.0,
-                        help="length in um of the 1 um rppd that sets the replica current from vbg")
-    parser.add_argument("--tap", default="0.17", help="tap ratio, or start:stop:step to fit")
-    parser.add_argument("--share", default="0", help="replica share b, or start:stop:step to fit")
-    parser.add_argument("--into", choices=("reset", "reference"), default="reference",
-                        help="where the replica's gate voltage enters: the reset level or the converter's reference")
+    parser.add_argument("--diode", help="tap diode width,length in um (default: as drawn)")
+    parser.add_argument("--tap", help="tap ratio, or start:stop:step to fit (default: as drawn)")
+    parser.add_argument("--share", help="replica share b, or start:stop:step to fit (default: as drawn)")
     parser.add_argument("--loss", default="",
                         help="extracted core's loss in dB by MOS corner, for example ss=0.6,ff=0.05")
     parser.add_argument("--jobs", type=int, default=3)
@@ -233,11 +257,12 @@ def main():
     missing = [point for point in needed if point not in charge]
     if missing:
         sys.exit(f"ring map lacks {missing}")
-    diode = tuple(float(value) for value in args.diode.split(","))
+    diode = tuple(float(value) for value in args.diode.split(",")) if args.diode else None
     netlist = converter(args.scratch, diode)
+    built = built_law(netlist.read_text())
     points = list(needed)
     # the cache is keyed by the converter variant only: clear the scratch folder after make netlists
-    cache = args.scratch / f"{netlist.stem}_{args.replica_w}_{args.replica_r}.json"
+    cache = args.scratch / f"{netlist.stem}.json"
     if cache.exists():
         runs = json.loads(cache.read_text())
     else:
@@ -257,14 +282,18 @@ def main():
         parts = [float(value) for value in text.split(":")]
         return parts if len(parts) == 1 else frange(*parts)
 
-    worst, level, tap, share = fit(terms, span(args.tap), span(args.share), args.into)
-    result = errors(terms, level, tap, share, args.into)
+    taps = span(args.tap) if args.tap else [built[0]]
+    shares = span(args.share) if args.share else [built[1]]
+    worst, level, tap, share = fit(terms, built, taps, shares)
+    result = errors(terms, built, level, tap, share)
     tt = terms[("tt", "typ", "typ", 1.2, 27)]
-    drive = tt["vref"] + (share * tt["replica"] if args.into == "reference" else 0) - tap * tt["tap_open"] / BUILT_TAP
-    fitted = level / 16 * tt["iref"] * drive / (tt["vref"] - tt["tap_open"])
-    print(f"diode {diode[0]}/{diode[1]} um, k = {tap:.3f}, b = {share:.3f}, worst {worst:.2f} dB, "
-          f"at tt: Iref {tt['iref'] * 1e6:.3f} uA at k = {BUILT_TAP}, {fitted * 1e6:.2f} uA fitted, "
-          f"drive {drive * 1e3:.1f} mV, replica {tt['replica'] * 1e3:.1f} mV")
+    ratio = drive(tt, built, tap, share) / (tt["vref"] - tt["tap_open"])
+    print(f"drawn k = {built[0]:.4f}, b = {built[1]:.4f}, Iref {tt['iref'] * 1e6:.3f} uA at tt")
+    print(f"fitted k = {tap:.4f}, b = {share:.4f}, level {level / 16:.4f} of the drawn Iref, worst {worst:.2f} dB, "
+          f"at tt: Iref {level / 16 * tt['iref'] * ratio * 1e6:.3f} uA, drive {drive(tt, built, tap, share) * 1e3:.1f} mV, "
+          f"replica {tt['replica'] * 1e3:.1f} mV")
+    print("  " + ", ".join(f"{name} {value / 1e3:.2f} kohm" for name, value in
+                           lengths(built[2], level, tap, share).items()))
     ranked = sorted(result.items(), key=lambda item: item[1][1])
     for point, (held, error) in ranked[:4] + ranked[-4:]:
         print(f"  {point}: needed {terms[point]['needed'] * 1e3:.1f} mV, held {held * 1e3:.1f} mV, "

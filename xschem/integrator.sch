@@ -16,13 +16,13 @@ C {iopin.sym} 0 400 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 0 450 0 0 {name=p10 lab=vss}
 T {in HOLD and DONE the far side is parked at vdd, so the hold switch sees vgs = -vhold} 0 -190 0 0 0.2 0.2 {}
 T {its leakage at ff, 85 C passes 100 pA once vhold falls below about 0.11 V} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l11 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 420 30 0 1 {name=l12 sig_type=std_logic lab=far}
 C {lab_pin.sym} 420 0 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=phi1}
-T {charge switch, wide for headroom at ss} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {charge gate 8 um / 4 um drops 30 mV at 8 ua, ss, 1.08 v, -20 c} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l15 sig_type=std_logic lab=far}
 C {lab_pin.sym} 700 30 0 1 {name=l16 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 700 0 0 1 {name=l17 sig_type=std_logic lab=vdd}
@@ -53,8 +53,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 680 260 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model
 C {lab_pin.sym} 700 230 0 1 {name=l33 sig_type=std_logic lab=far}
 C {lab_pin.sym} 700 290 0 1 {name=l34 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 700 260 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 260 0 0 {name=l36 sig_type=std_logic lab=hold_n}
-T {minimum length leaks least in this kit} 620 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 260 0 0 {name=l36 sig_type=std_logic lab=boost}
+T {minimum length leaks least in this kit, gate bootstrapped while charging} 620 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MP4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 290 0 1 {name=l38 sig_type=std_logic lab=far}
@@ -96,3 +96,51 @@ C {lab_pin.sym} 1820 490 0 1 {name=l63 sig_type=std_logic lab=park_n}
 C {lab_pin.sym} 1820 550 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 520 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 520 0 0 {name=l66 sig_type=std_logic lab=hold_late}
+T {hold switch bootstrap} 0 760 0 0 0.2 0.2 {}
+T {the gate rides one vdd above far in RESET and COUNT, so the switch still passes 8 ua into 0.5 v at ss, 1.08 v, -20 c} 0 790 0 0 0.2 0.2 {}
+T {RESET keeps the capacitor charged at every wake, so no charge has to survive a standby} 0 815 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 960 0 0 {name=C2 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 930 0 0 {name=l101 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 400 990 0 0 {name=l102 sig_type=std_logic lab=far}
+T {40 fF across the switch's gate and far} 340 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 960 0 0 {name=C3 model=cap_cmim w=4.08e-6 l=4.08e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 930 0 0 {name=l103 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 680 990 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {25 fF load, so the gate follows far by about 0.6} 620 1010 0 0 0.2 0.2 {}
+T {and stays under 1.55 v at 1.32 v} 620 1035 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MP8 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 930 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 960 0 0 {name=l106 sig_type=std_logic lab=charge_n}
+C {lab_pin.sym} 980 990 0 1 {name=l107 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 980 960 0 1 {name=l108 sig_type=std_logic lab=well}
+T {charges the capacitor to vdd in RESET} 900 1010 0 0 0.2 0.2 {}
+T {its well follows the higher of vdd and boost} 900 1035 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 960 0 0 {name=MN8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 930 0 1 {name=l109 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 1220 960 0 0 {name=l110 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1260 990 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 960 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {gate to vss in HOLD and DONE} 1180 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MP9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1200 0 0 {name=l114 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 420 1230 0 1 {name=l115 sig_type=std_logic lab=well}
+C {lab_pin.sym} 420 1200 0 1 {name=l116 sig_type=std_logic lab=well}
+T {well to vdd while boost is low} 340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1200 0 0 {name=MP10 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1170 0 1 {name=l117 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 660 1200 0 0 {name=l118 sig_type=std_logic lab=far}
+C {lab_pin.sym} 700 1230 0 1 {name=l119 sig_type=std_logic lab=well}
+C {lab_pin.sym} 700 1200 0 1 {name=l120 sig_type=std_logic lab=well}
+T {well to boost while far is low} 620 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MP11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1170 0 1 {name=l121 sig_type=std_logic lab=well}
+C {lab_pin.sym} 940 1200 0 0 {name=l122 sig_type=std_logic lab=int_rst}
+C {lab_pin.sym} 980 1230 0 1 {name=l123 sig_type=std_logic lab=charge_n}
+C {lab_pin.sym} 980 1200 0 1 {name=l124 sig_type=std_logic lab=well}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1200 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1170 0 1 {name=l125 sig_type=std_logic lab=charge_n}
+C {lab_pin.sym} 1220 1200 0 0 {name=l126 sig_type=std_logic lab=int_rst}
+C {lab_pin.sym} 1260 1230 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1200 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {inverter on the well rail, so the off precharge gate sits at boost} 900 1250 0 0 0.2 0.2 {}
