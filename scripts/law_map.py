@@ -132,8 +132,9 @@ def ring_charge(scratch, pulldown, points, jobs):
 
 def resistors(text):
     """rppd resistance in ohm by instance name, from the sheet resistance and the drawn squares."""
+    body = text.split(".subckt vi_conv", 1)[-1].split(".ends", 1)[0]
     found = {name: SHEET * float(length) / float(width) for name, width, length in
-             re.findall(r"^X(R\d) \S+ \S+ \S+ rppd w=(\S+) l=(\S+)", text, flags=re.MULTILINE)}
+             re.findall(r"^X(R\d) \S+ \S+ \S+ rppd w=(\S+) l=(\S+)", body, flags=re.MULTILINE)}
     if not {"R1", "R2", "R3", "R4", "R5", "R6"} <= set(found):
         sys.exit("rppd R1 to R6 not all found in build/xschem/vi_conv.spice")
     return found

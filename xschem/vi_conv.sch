@@ -40,7 +40,7 @@ C {lab_pin.sym} 580 100 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 130 0 1 {name=l31 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {wide so the gate stays low at ss} 660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=661.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=588.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=tap}
 T {rv near 86 kohm in series with the tap's 29.7 kohm sets the level} 710 290 0 0 0.2 0.2 {}
@@ -93,11 +93,11 @@ C {lab_pin.sym} 2520 -300 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {diode above its zero-temperature-coefficient current, about 3 ua at tt, so its rising gate voltage offsets the replica's fall} 2560 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l62 sig_type=std_logic lab=vddpa}
 T {on-resistance under 1 % of ra} 2160 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=200.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=196.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -150 0 0 {name=l63 sig_type=std_logic lab=tap_top}
 C {lab_pin.sym} 2120 -90 0 0 {name=l64 sig_type=std_logic lab=tap}
 T {ra near 104 kohm} 2210 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=336.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 30 0 0 {name=l65 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2120 90 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {rb near 41.6 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
@@ -106,11 +106,11 @@ C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=1e-6 l=792.7e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 70 0 0 {name=l201 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 0 130 0 0 {name=l202 sig_type=std_logic lab=vref}
 T {vbg share 1/3, about 206 kohm} 90 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=1e-6 l=1201e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=1e-6 l=1056.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 190 0 0 {name=l203 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 0 250 0 0 {name=l204 sig_type=std_logic lab=vref}
 T {replica share b = 0.22, about 312 kohm} 90 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R3 w=1e-6 l=591e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R3 w=1e-6 l=633.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 310 0 0 {name=l205 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 0 370 0 0 {name=l206 sig_type=std_logic lab=ground}
 T {vss share 0.447, about 154 kohm} 90 330 0 0 0.2 0.2 {}
