@@ -101,7 +101,7 @@ module regcpa_ring (
 
 endmodule
 
-// Iref = M (vref - k (vddpa - Vgs,d)) / (Rv + Rth)
+// Iref = M (vref - k (vddpa - Vgs,d)) / (Rv + Rth), with vref = vbg / 3 + b Vgs,r moving with supply and temperature
 module regcpa_converter (
     input  logic vi_en,
     input  real  vddpa,
@@ -109,15 +109,17 @@ module regcpa_converter (
     output real  iref_ua
 );
 
-  real mirror, vref_v, k, r_kohm, r_tc, vgs_v, vgs_dv, vgs_dv2, vgs_tc, vgs_dvtc;
+  real mirror, vref_v, vref_dv, vref_tc, k, r_kohm, r_tc, vgs_v, vgs_dv, vgs_dv2, vgs_tc, vgs_dvtc;
 
   initial begin
-    mirror = regcpa_params::get("conv_mirror");
-    vref_v = regcpa_params::get("conv_vref_v");
-    k      = regcpa_params::get("conv_k");
-    r_kohm = regcpa_params::get("conv_r_kohm");
-    r_tc   = regcpa_params::get("conv_r_tc");
-    vgs_v  = regcpa_params::get("conv_vgs_v");
+    mirror   = regcpa_params::get("conv_mirror");
+    vref_v   = regcpa_params::get("conv_vref_v");
+    vref_dv  = regcpa_params::get("conv_vref_dv");
+    vref_tc  = regcpa_params::get("conv_vref_tc");
+    k        = regcpa_params::get("conv_k");
+    r_kohm   = regcpa_params::get("conv_r_kohm");
+    r_tc     = regcpa_params::get("conv_r_tc");
+    vgs_v    = regcpa_params::get("conv_vgs_v");
     vgs_dv   = regcpa_params::get("conv_vgs_dv");
     vgs_dv2  = regcpa_params::get("conv_vgs_dv2");
     vgs_tc   = regcpa_params::get("conv_vgs_tc");
@@ -125,11 +127,12 @@ module regcpa_converter (
   end
 
   function automatic real law();
-    real dv, dt, vgs;
-    dv  = vddpa - 1.2;
-    dt  = temp_c - 27;
-    vgs = vgs_v + vgs_dv * dv + vgs_dv2 * dv * dv + vgs_tc * dt + vgs_dvtc * dv * dt;
-    return 1e3 * mirror * (vref_v - k * (vddpa - vgs)) / (r_kohm * (1 + r_tc * dt));
+    real dv, dt, vref, vgs;
+    dv   = vddpa - 1.2;
+    dt   = temp_c - 27;
+    vref = vref_v + vref_dv * dv + vref_tc * dt;
+    vgs  = vgs_v + vgs_dv * dv + vgs_dv2 * dv * dv + vgs_tc * dt + vgs_dvtc * dv * dt;
+    return 1e3 * mirror * (vref - k * (vddpa - vgs)) / (r_kohm * (1 + r_tc * dt));
   endfunction
 
   always @(vi_en, vddpa, temp_c) iref_ua = vi_en ? law() : 0.0;

@@ -1,9 +1,12 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from regcpa import model_bench
 from regcpa.model_bench import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_lines_reads_the_points_of_a_deck():
@@ -30,3 +33,17 @@ def test_tx_deck_takes_every_cell_from_the_netlist(tmp_path):
     assert deck.index(".include " + str(tmp_path / "cells.spice")) < deck.index(".subckt regcpa")
     assert 'sim_args=["./cal_sequencer.vvp"]' in deck
     assert (tmp_path / "cal_sequencer.vvp").is_symlink()
+
+
+def test_converter_deck_probes_nodes_that_the_converter_draws():
+    drawn = set(re.findall(r"\blab=(\w+)", (ROOT / "xschem/vi_conv.sch").read_text()))
+    probed = set(re.findall(r"\bxconv\.(\w+)", model_bench.CONVERTER))
+    assert probed == {"feedback", "tap_top"}
+    assert probed <= drawn
+
+
+def test_converter_deck_ramps_the_held_voltage_after_the_reset():
+    deck = model_bench.CONVERTER.format(header="h", netlist="n", vdd=1.2, supplies="1.2", temperatures="27",
+                                        low=0.2, reset=200, reset_end=200.1, ramp=300, ramp_end=4300)
+    assert "pwl(0 0.2 300n 0.2 4300n {supply})" in deck
+    assert "tran 1n 4300n" in deck

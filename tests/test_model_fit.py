@@ -12,8 +12,9 @@ TEMPERATURES = (-20, 27, 85)
 RING = {"ring_rc_ns": 17.2, "ring_rc_tc": 1.5e-3, "ring_vtrip_v": 0.556, "ring_vtrip_dv": 0.059, "ring_vtrip_tc": -5.7e-4,
         "ring_vtrip_tc2": 1.9e-6, "ring_fall_ns": 10.5, "ring_fall_dv": 0.2, "ring_fall_dv2": -0.55, "ring_fall_tc": 1.6e-3,
         "ring_fall_dvtc": 9e-4, "noc_gap_ns": 0.57, "noc_gap_dv": -1.3, "noc_gap_tc": 1.7e-3}
-CONVERTER = {"conv_mirror": 4, "conv_vref_v": 0.1994, "conv_k": 0.172, "conv_r_kohm": 53.25, "conv_r_tc": 1.9e-4,
-             "conv_vgs_v": 0.522, "conv_vgs_dv": 0.232, "conv_vgs_dv2": -0.05, "conv_vgs_tc": 6.5e-6, "conv_vgs_dvtc": 3.8e-4}
+CONVERTER = {"conv_mirror": 4, "conv_vref_v": 0.2931, "conv_vref_dv": -0.0116, "conv_vref_tc": -1.9e-4, "conv_k": 0.301,
+             "conv_r_kohm": 106.3, "conv_r_tc": 1.8e-4, "conv_vgs_v": 0.759, "conv_vgs_dv": 0.466, "conv_vgs_dv2": -0.082,
+             "conv_vgs_tc": 4.2e-4, "conv_vgs_dvtc": 7.5e-4}
 OUTPUT = {"out_ref_vddpa_v": 1.2, "out_ref_temp_c": 27, "out_vth_v": 0.27, "out_soft_v": 0.11, "out_gain": 1.08,
           "out_vsat_v": 0.129, "out_knee": 2.2, "out_vth_dv": -0.1, "out_gain_dv": 1.5, "out_vsat_dv": 0.9,
           "out_vth_tc": -6e-4, "out_gain_tc": -1e-3, "out_vsat_tc": 2e-4,
@@ -75,26 +76,33 @@ def converter_points(params=CONVERTER):
     for supply in SUPPLIES:
         for temp in TEMPERATURES:
             delta_v, delta_t = supply - 1.2, temp - 27
-            drop = sum(params[name] * term for name, term in zip(model_fit.CONVERTER[5:], model_fit._drop_terms(delta_v, delta_t)))
-            points.append((supply, temp, model_fit.iref_ua(params, supply, temp), params["conv_vref_v"], drop))
+            drop = sum(params[name] * term for name, term in zip(model_fit.DROP, model_fit._drop_terms(delta_v, delta_t)))
+            points.append((supply, temp, model_fit.iref_ua(params, supply, temp), model_fit.reference(params, supply, temp), drop))
     return points
 
 
 def test_converter_current_of_a_known_law():
-    drop = 0.522
-    expected = 1e3 * 4 * (0.1994 - 0.172 * (1.2 - drop)) / 53.25
+    expected = 1e3 * 4 * (0.2931 - 0.301 * (1.2 - 0.759)) / 106.3
     assert model_fit.iref_ua(CONVERTER, 1.2, 27) == pytest.approx(expected)
     assert model_fit.iref_ua(CONVERTER, 1.32, 27) < model_fit.iref_ua(CONVERTER, 1.08, 27)
+    # the reference follows the replica's gate voltage, about -0.19 mV/K
+    reference = 0.2931 - 0.0116 * 0.12 - 1.9e-4 * 58
+    delta_t, drop = 58, 0.759 + 0.466 * 0.12 - 0.082 * 0.12**2 + 4.2e-4 * 58 + 7.5e-4 * 0.12 * 58
+    expected = 1e3 * 4 * (reference - 0.301 * (1.32 - drop)) / (106.3 * (1 + 1.8e-4 * delta_t))
+    assert model_fit.iref_ua(CONVERTER, 1.32, 85) == pytest.approx(expected)
 
 
 def test_converter_fit_recovers_a_known_law_in_either_order():
     points = converter_points()
     for order in (points, points[::-1]):
         fitted = model_fit.fit_converter(order)
-        assert fitted["conv_k"] == pytest.approx(0.172, rel=1e-4)
-        assert fitted["conv_r_kohm"] == pytest.approx(53.25, rel=1e-4)
-        assert fitted["conv_r_tc"] == pytest.approx(1.9e-4, rel=1e-3)
-        assert fitted["conv_vgs_tc"] == pytest.approx(6.5e-6, rel=1e-3)
+        assert fitted["conv_vref_v"] == pytest.approx(0.2931, rel=1e-6)
+        assert fitted["conv_vref_dv"] == pytest.approx(-0.0116, rel=1e-6)
+        assert fitted["conv_vref_tc"] == pytest.approx(-1.9e-4, rel=1e-6)
+        assert fitted["conv_k"] == pytest.approx(0.301, rel=1e-4)
+        assert fitted["conv_r_kohm"] == pytest.approx(106.3, rel=1e-4)
+        assert fitted["conv_r_tc"] == pytest.approx(1.8e-4, rel=1e-3)
+        assert fitted["conv_vgs_tc"] == pytest.approx(4.2e-4, rel=1e-4)
 
 
 def test_converter_fit_rejects_garbled_points():
@@ -105,6 +113,10 @@ def test_converter_fit_rejects_garbled_points():
         model_fit.fit_converter([*points[:-1], (1.32, 85, -5.0, 0.2, 0.55)])
     with pytest.raises(FitError):
         model_fit.fit_converter([*points[:-1], (1.32, 85, 5.0, 0.2)])
+    # a reference off its linear law by 5 mV at one point
+    supply, temp, current, reference, drop = points[4]
+    with pytest.raises(FitError):
+        model_fit.fit_converter([*points[:4], (supply, temp, current, reference + 0.005, drop), *points[5:]])
 
 
 INTEGRATOR = {"int_ref_vddpa_v": 1.08, "int_ref_temp_c": -20, "int_ch_pf": 10.8, "int_extra_ns": 2.1, "int_cin_ff": 50.0,

@@ -45,14 +45,15 @@ def test_frozen_bias_sets_the_output_alone(model, cases):
     assert figures["pout_dbm"] == pytest.approx(model_fit.output(params, 0.25, 1.08, 85)[0], abs=1e-3)
 
 
+@pytest.mark.parametrize("name", ["int_ch_pf", "conv_vref_tc"])
 @pytest.mark.parametrize("change", ["drop", "garble", "repeat"])
-def test_model_stops_on_a_bad_parameter_file(model, cases, tmp_path, change):
+def test_model_stops_on_a_bad_parameter_file(model, cases, tmp_path, change, name):
     lines = (cases / "model_params.txt").read_text().splitlines()
-    index = next(number for number, line in enumerate(lines) if line.startswith("int_ch_pf "))
+    index = next(number for number, line in enumerate(lines) if line.startswith(name + " "))
     if change == "drop":
         del lines[index]
     elif change == "garble":
-        lines[index] = "int_ch_pf ten"
+        lines[index] = f"{name} ten"
     else:
         lines.append(lines[index])
     path = tmp_path / "params.txt"

@@ -75,7 +75,9 @@ end
 .end
 """
 
-CONVERTER = """model bench: converter output current into a fixed voltage, and through the phi1 switch into the hold node
+# the hold switch's gate is bootstrapped only after a reset, so the charge path's headroom is taken from a transient:
+# reset, then the held voltage ramped slowly with phi1 on
+CONVERTER = """model bench: converter output current into a fixed voltage, and through the charge path into a held voltage
 .include {header}
 .include {netlist}
 .param supply={vdd}
@@ -87,8 +89,11 @@ vout iref 0 0.2
 vbandgap2 bandgap2 0 0.6
 rbandgap2 bandgap2 vbg2 1k
 xsource vbg2 vdd charge charge_amp charge_amp vdd 0 vdd vi_conv
-xswitch charge vdd 0 0 vdd 0 0 held vdd 0 integrator
-vheld held 0 0
+vcharge charge path 0
+vrst int_rst 0 pwl(0 {{supply}} {reset}n {{supply}} {reset_end}n 0)
+xswitch path vdd 0 0 vdd int_rst 0 held vdd 0 integrator
+vheld held 0 pwl(0 {low} {ramp}n {low} {ramp_end}n {{supply}})
+.save v(held) i(vcharge) i(vout) v(xconv.feedback) v(xconv.tap_top)
 .control
 foreach tempc {temperatures}
   foreach volts {supplies}
@@ -100,14 +105,16 @@ foreach tempc {temperatures}
     let reference = v(xconv.feedback)
     let drop = $volts - v(xconv.tap_top)
     echo "converter point $volts $tempc $&current $&reference $&drop"
-    dc vheld 0.2 $volts 0.01
-    let charge = 1e6 * i(vheld)
-    wrdata charge_{{$volts}}_{{$tempc}}.dat charge
+    tran 1n {ramp_end}n 0 5n
+    let charge = 1e6 * i(vcharge)
+    wrdata charge_{{$volts}}_{{$tempc}}.dat v(held) charge
   end
 end
 .endc
 .end
 """
+CHARGE_LOW = 0.2
+CHARGE_RAMP_NS = (300.0, 4300.0)
 
 # the sequencer's timeline with an ideal clock: reset for two periods, sixteen charge pulses, hold one period later
 INTEGRATOR = """model bench: sixteen charge pulses into the hold capacitor, pa_core as its load
@@ -240,7 +247,9 @@ def ring_points(folder, files, corner, log):
 
 
 def converter_points(folder, files, corner, log):
-    deck = CONVERTER.format(vdd=corner["vdd"], supplies=spice_list(SUPPLIES), temperatures=spice_list(TEMPERATURES), **files)
+    deck = CONVERTER.format(vdd=corner["vdd"], supplies=spice_list(SUPPLIES), temperatures=spice_list(TEMPERATURES),
+                            low=CHARGE_LOW, reset=CHARGE_RAMP_NS[0] - 100, reset_end=CHARGE_RAMP_NS[0] - 99.9,
+                            ramp=CHARGE_RAMP_NS[0], ramp_end=CHARGE_RAMP_NS[1], **files)
     for old in folder.glob("charge_*.dat"):
         old.unlink()
     rows = lines(ngspice(folder, "converter", deck, log), "converter point", len(SUPPLIES) * len(TEMPERATURES), 5)
@@ -248,10 +257,12 @@ def converter_points(folder, files, corner, log):
     for supply, temp, *_ in rows:
         path = folder / f"charge_{supply:g}_{temp:g}.dat"
         try:
-            curve = read(path, ["charge"])["charge"]
+            waves = read(path, ["held", "charge"])
         except MeasureError as error:
             raise BenchError(str(error)) from None
-        voltage = model_fit.cliff(*curve)
+        time, held = waves["held"]
+        ramp = time > CHARGE_RAMP_NS[0] * 1e-9
+        voltage = model_fit.cliff(held[ramp], waves["charge"][1][ramp])
         if voltage is not None:
             cliffs.append((supply, temp, voltage))
     return rows, cliffs

@@ -137,26 +137,39 @@ def fit_ring(points):
 
 # voltage-to-current converter
 
-CONVERTER = ("conv_mirror", "conv_vref_v", "conv_k", "conv_r_kohm", "conv_r_tc",
+CONVERTER = ("conv_mirror", "conv_vref_v", "conv_vref_dv", "conv_vref_tc", "conv_k", "conv_r_kohm", "conv_r_tc",
              "conv_vgs_v", "conv_vgs_dv", "conv_vgs_dv2", "conv_vgs_tc", "conv_vgs_dvtc")
+REFERENCE = CONVERTER[1:4]
+DROP = CONVERTER[7:]
+
+
+def _reference_terms(delta_v, delta_t):
+    return [np.ones_like(delta_v), delta_v, delta_t]
 
 
 def _drop_terms(delta_v, delta_t):
     return [np.ones_like(delta_v), delta_v, delta_v**2, delta_t, delta_v * delta_t]
 
 
+def reference(params, vddpa, temp):
+    """The regulated node, vbg / 3 + b Vgs,r, in V."""
+    delta_v, delta_t = vddpa - SUPPLY_REF, temp - TEMP_REF
+    return sum(params[name] * term for name, term in zip(REFERENCE, _reference_terms(delta_v, delta_t)))
+
+
 def iref_ua(params, vddpa, temp):
     delta_v, delta_t = vddpa - SUPPLY_REF, temp - TEMP_REF
-    vgs = sum(params[name] * term for name, term in zip(CONVERTER[5:], _drop_terms(delta_v, delta_t)))
+    vgs = sum(params[name] * term for name, term in zip(DROP, _drop_terms(delta_v, delta_t)))
     tap = params["conv_k"] * (vddpa - vgs)
     resistance = params["conv_r_kohm"] * (1 + params["conv_r_tc"] * delta_t)
-    return float(1e3 * params["conv_mirror"] * (params["conv_vref_v"] - tap) / resistance)
+    return float(1e3 * params["conv_mirror"] * (reference(params, vddpa, temp) - tap) / resistance)
 
 
 def fit_converter(points):
-    """points: (vddpa, temp, output current uA, voltage at Rv's top V, drop from vddpa to the tap divider's top V).
+    """points: (vddpa, temp, output current uA, regulated node at Rv's top V, drop from vddpa to the tap divider's top V).
 
-    The drop is the diode's Vgs,d and its enable switch."""
+    The regulated node follows the replica's gate voltage, so it moves with the supply and the temperature. The drop
+    is the diode's Vgs,d and its enable switch."""
     table = _table(points, 5, "converter")
     _need(table, "converter", 7, supply=0, temperature=1)
     vddpa, temp, current, vref, drop = table.T
@@ -165,18 +178,21 @@ def fit_converter(points):
     if np.any(current <= 0):
         raise FitError("converter: a point gives no output current")
     delta_v, delta_t = vddpa - SUPPLY_REF, temp - TEMP_REF
-    reference = float(np.mean(vref))
+    reference_params, reference_error = _linear(np.column_stack(_reference_terms(delta_v, delta_t)), vref)
+    if np.max(np.abs(reference_error)) > 1e-3:
+        raise FitError(f"converter: the reference law misses a point by {1e3 * np.max(np.abs(reference_error)):.2f} mV")
     drop_params, drop_error = _linear(np.column_stack(_drop_terms(delta_v, delta_t)), drop)
     if np.max(np.abs(drop_error)) > 2e-3:
         raise FitError(f"converter: the Vgs,d law misses a point by {1e3 * np.max(np.abs(drop_error)):.1f} mV")
+    level = np.column_stack(_reference_terms(delta_v, delta_t)) @ reference_params
 
     def current_error(p):
-        return 1e3 * MIRROR * (reference - p[0] * (vddpa - drop)) / (p[1] * (1 + p[2] * delta_t)) / current - 1
+        return 1e3 * MIRROR * (level - p[0] * (vddpa - drop)) / (p[1] * (1 + p[2] * delta_t)) / current - 1
 
-    (k, resistance, r_tc), error = least_squares(current_error, [0.17, 100.0, 0.0])
+    (k, resistance, r_tc), error = least_squares(current_error, [0.2, 100.0, 0.0])
     if np.max(np.abs(error)) > 0.01:
         raise FitError(f"converter: the current law misses a point by {100 * np.max(np.abs(error)):.2f} %")
-    return dict(zip(CONVERTER, map(float, [MIRROR, reference, k, resistance, r_tc, *drop_params])))
+    return dict(zip(CONVERTER, map(float, [MIRROR, *reference_params, k, resistance, r_tc, *drop_params])))
 
 
 # integrator
