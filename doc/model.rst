@@ -41,17 +41,18 @@ with ΔV = vddpa - 1.2 V and ΔT = T - 27 C. The non-overlap gap is t_gap = t_g0
 
 .. math::
 
-   I_{ref} = M \, \frac{V_{ref} - k \, (v_{ddpa} - V_{gs,d})}{R \, (1 + \alpha_R \Delta T)}
+   I_{ref} = M \, \frac{V_{ref} - k \, (v_{ddpa} - V_{gs,d})}{R \, (1 + \alpha_R \Delta T)}, \qquad
+   V_{ref} = V_{r0} + r_V \Delta V + r_T \Delta T
 
-where Vgs,d (the diode and its enable switch) is a quadratic in ΔV with ΔT and ΔV ΔT terms, and R is Rv + Rth as the mirror sees it. Each phi1 pulse raises the held bias by
+where V_ref is the regulated node at Rv's top. In the circuit it is vbg/3 + b V_gs,r, with V_gs,r the gate voltage of the replica diodes at the output pair's length, so it carries the corner in its level and falls with temperature (about -0.19 mV/K at tt) and slightly with the supply, since the replica is fed from the output mirror. Vgs,d (the tap diode and its enable switch) is a quadratic in ΔV with ΔT and ΔV ΔT terms, and R is Rv + Rth as the mirror sees it. Each phi1 pulse raises the held bias by
 
 .. math::
 
    \Delta V_{hold} = \frac{I_{ref} \, (t_1 + t_x) \, \left(1 - e^{(V_{hold} - V_c)/w}\right) - C_{in} V_{hold}}{C_h}
 
-from zero at reset, and hold takes off the hold switch's step. t_x is the charge that the gap and the switches add to each pulse, counted as time. C_in is the charge shared with the current node, which sits at the dump resistor's voltage between pulses. V_c is the held voltage near which the phi1 switch and the mirror run out of headroom. It is taken where the DC current through the phi1 switch halves, and it follows the supply (about 1 V/V) and the temperature (about 0.5 mV/K) as that point does. w is fixed at 25 mV. Far from V_c and with C_in small this is the design law, V_hold = 16 I_ref (t_1 + t_x) / C_h.
+from zero at reset, and hold takes off the hold switch's step. t_x is the charge that the gap and the switches add to each pulse, counted as time. C_in is the charge shared with the current node, which sits at the dump resistor's voltage between pulses. V_c is the held voltage near which the charge path runs out of headroom, and w is fixed at 25 mV. Far from V_c and with C_in small this is the design law, V_hold = 16 I_ref (t_1 + t_x) / C_h.
 
-At ss, 1.08 V, -20 C the held bias of about 0.44 V lies within 30 mV of V_c, and the charge of the last pulses falls off by up to about 9 %. A law linear in t_1 fitted there left the model's held bias 5 mV low.
+The hold switch's gate is bootstrapped one supply above the far node in RESET and COUNT, so the switch no longer limits the path, and V_c is where the output mirror leaves saturation (HEADROOM_FIGURES). The bootstrap capacitor is charged only during the reset, so V_c is taken from a transient (reset, then the held voltage ramped from 0.2 V to vddpa in 4 us with phi1 on) as the held voltage where the current through the path has fallen to half. A DC sweep of the same path leaves the gate at an undefined level and put the cliff at 0.45 V at tt, 1.08 V, -20 C, where the transient puts it at 0.97 V.
 
 The output stage's antenna amplitude has a soft threshold and a supply limit:
 
@@ -74,11 +75,11 @@ ring_vtrip_v, _dv, _tc, _tc2             V       ring deck, with the above
 ring_fall_ns, _dv, _dv2, _tc, _dvtc      ns      ring deck: fall times
 noc_gap_ns, _dv, _tc                     ns      ring deck: clk high time less the phi1 width
 conv_mirror                                      design value, 4
-conv_vref_v                              V       converter deck: voltage at Rv's top
+conv_vref_v, _dv, _tc                    V       converter deck: regulated node at Rv's top
 conv_vgs_v, _dv, _dv2, _tc, _dvtc        V       converter deck: drop from vddpa to the tap divider
 conv_k, conv_r_kohm, conv_r_tc           kohm    converter deck: output current at 0.2 V
-int_vc_v, int_vc_dv, int_vc_tc           V       converter deck: where the DC current through the phi1
-                                                 switch halves, at the corner and its slopes
+int_vc_v, int_vc_dv, int_vc_tc           V       converter deck: where the current through the charge
+                                                 path halves on the ramp, at the corner and its slopes
 int_ch_pf, int_extra_ns, int_cin_ff      pF, ns  integrator deck: held bias before every pulse
                                          fF      (int_vc_v too where the runs reach within 100 mV of it)
 int_hold_mv                              mV      integrator deck: step as hold rises
@@ -98,7 +99,7 @@ Model bench
 The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The block decks run one after another:
 
 - ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
-- converter deck: vi_conv into 0.2 V at the same nine points, and a DC sweep of the current through the phi1 switch into a held voltage from 0.2 V to vddpa.
+- converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 4 us with phi1 on.
 - integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
 - core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 105 ns, as the tx bench takes it 100 ns after the carrier starts. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
@@ -128,7 +129,7 @@ What the model leaves out
 -------------------------
 
 - Mismatch. The model has no random terms.
-- The integrator deck runs at the corner's own supply and temperature only. Away from it, C_h, t_x and C_in are held, and V_c moves with the DC cliff's slopes.
+- The integrator deck runs at the corner's own supply and temperature only. Away from it, C_h, t_x and C_in are held, and V_c moves with the ramp's slopes.
 - The output stage's supply and temperature terms rest on four biases at each of four points. In the fits of an earlier make sweep (commit 1ebbc28, before the ring's clock buffer was resized) they missed those points by up to 0.13 dB at tt, 0.24 dB at ss and 0.06 dB at ff, while the bias law missed its eight points at the corner by up to 0.02 dB at tt and ff and 0.09 dB at ss (at 0.2 V, far below the held bias).
 - The ring's first periods after it starts. The model's clk runs at its steady period from the first edge.
 - The converter's start-up and the loop's settling, the carrier's effect on the held bias, droop, harmonics, device stress, and the drivers' supply current.
