@@ -28,35 +28,49 @@ cdone cal_done 0 100f
 
 .control
 
-* 25 ps steps through the count and the carrier, up to 71 ns elsewhere
+* trtol is 100 through the power-up and the held bias, where only the end state matters
+* the count keeps the trtol of 1 that XSPICE sets, at steps of up to 400 ps, because the ring's period sets the held bias
+* the carrier runs with trtol 7 while the gate bias settles, and with trtol 1 from 20 ns before the window, which h2 and h3 need
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 
 * power-up and reset
+set xtrtol=100
 set nostepsizelimit
 stop when v(xdut.charge_en) > 0.7
-tran 25p 3.55u
+tran 400p 3.6u
 
-* count and hold
+* count
+unset xtrtol
 unset nostepsizelimit
 delete all
 stop when v(cal_done) > 0.5
-if time[length(time) - 1] < 3.5u
+if time[length(time) - 1] < 3.59u
   resume
 end
 
 * held bias, carrier off
+set xtrtol=100
+set nostepsizelimit
+delete all
+stop when time > 3.38u
 if time[length(time) - 1] < 3.38u
-  set nostepsizelimit
-  delete all
-  stop when time > 3.38u
   resume
 end
 
-* carrier
+* carrier while the gate bias settles
+set xtrtol=7
+delete all
+stop when time > 3.54u
+if time[length(time) - 1] < 3.54u
+  resume
+end
+
+* window
+unset xtrtol
 unset nostepsizelimit
 delete all
-if time[length(time) - 1] < 3.5u
+if time[length(time) - 1] < 3.59u
   resume
 end
 
@@ -64,7 +78,7 @@ meas tran vhold_v find v(xdut.vhold) at=3.4u
 wrdata tx_cal.dat v(xdut.phi1) v(cal_done) v(vdd)
 
 * only the last 100 ns go to the spectrum file
-let first = length(time) - mean(time ge 3.45e-6) * length(time)
+let first = length(time) - mean(time ge 3.5e-6) * length(time)
 let last = length(time) - 1
 let w_ant = v(ant)[first, last]
 let w_vddpa = v(vddpa)[first, last]

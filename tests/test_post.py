@@ -9,25 +9,25 @@ F0 = post.CARRIER_HZ
 VDD = 1.2
 
 
-def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8):
-    time = np.arange(0, 3.55e-6, 1e-9)
+def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8, core_supply=VDD, core_current=-200e-6):
+    time = np.linspace(0, 3.6e-6, 3601)
     period = 40e-9
     phase = ((time - 1.2e-6) / period) % 1
     phi1 = np.where((time > 1.2e-6) & (time < 1.2e-6 + pulses * period) & (phase < 0.45), VDD, 0.0)
     done = np.where(time > done_at, VDD, 0.0)
     write_wrdata(folder / "tx_cal.dat", time, phi1, done, np.full_like(time, VDD))
 
-    time = np.arange(3.45e-6, 3.55e-6, 10e-12)
+    time = np.linspace(3.5e-6, 3.6e-6, 10001)
     carrier = np.sin(2 * np.pi * F0 * time)
     ant = amplitude * carrier + amplitude / 100 * np.sin(4 * np.pi * F0 * time)
     pair_current = -150e-6 * np.ones_like(time)
-    core_current = -200e-6 * np.ones_like(time)
+    core_current = np.full_like(time, core_current)
     drainp = VDD + swing * carrier
     drainn = VDD - swing * carrier
     midp, midn = 0.5 + 0.4 * carrier, 0.5 - 0.4 * carrier
     gatep, gaten = 0.3 + 0.5 * carrier, 0.3 - 0.5 * carrier
     supply = np.full_like(time, VDD)
-    write_wrdata(folder / "tx_rf.dat", time, ant, supply, pair_current, supply, core_current,
+    write_wrdata(folder / "tx_rf.dat", time, ant, supply, pair_current, np.full_like(time, core_supply), core_current,
                  drainp, drainn, midp, midn, gatep, gaten)
 
 
@@ -46,6 +46,22 @@ def test_tx_figures_of_a_known_waveform(tmp_path):
     assert figures["upper_gs_v"] == pytest.approx(1.1, abs=0.01)
     assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
     assert figures["drain_bulk_p_v"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_tx_global_efficiency_counts_both_supplies(tmp_path):
+    write_tx(tmp_path, core_supply=1.0, core_current=-400e-6)
+    figures = post.tx(tmp_path)
+    assert figures["supply_mw"] == pytest.approx(0.58, rel=1e-3)
+    assert figures["global_eff_pct"] == pytest.approx(63.04e-6 / 580e-6 * 100, rel=5e-3)
+    assert figures["drain_eff_pct"] == pytest.approx(63.04e-6 / 180e-6 * 100, rel=5e-3)
+
+
+def test_tx_fails_without_the_core_supply(tmp_path):
+    write_tx(tmp_path)
+    rows = [line.split() for line in (tmp_path / "tx_rf.dat").read_text().splitlines()]
+    (tmp_path / "tx_rf.dat").write_text("".join(" ".join(row[:8] + row[10:]) + "\n" for row in rows))
+    with pytest.raises(MeasureError, match="columns"):
+        post.tx(tmp_path)
 
 
 def test_tx_counts_fifteen_pulses(tmp_path):

@@ -19,7 +19,7 @@ STARTUP = ["drvp", "drvn", "mirror"]
 CORE = ["ant", "vddpa", "i_vddpa"]
 
 
-def tx(folder, carrier_start=3.4e-6, window_start=3.5e-6, periods=16, load=50.0):
+def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0):
     cal = read(folder / "tx_cal.dat", TX_CAL)
     rf = read(folder / "tx_rf.dat", TX_RF)
     window_stop = window_start + periods / CARRIER_HZ
@@ -40,6 +40,7 @@ def tx(folder, carrier_start=3.4e-6, window_start=3.5e-6, periods=16, load=50.0)
         "h2_dbc": measure.dbc(second, fundamental),
         "h3_dbc": measure.dbc(third, fundamental),
         "drain_eff_pct": measure.drain_efficiency_pct(load_power, pair_power),
+        "global_eff_pct": measure.drain_efficiency_pct(load_power, pair_power + core_power),
         "supply_mw": (pair_power + core_power) * 1e3,
         "pair_uw": pair_power * 1e6,
     }
