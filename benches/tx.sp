@@ -28,14 +28,16 @@ cdone cal_done 0 100f
 
 .control
 
-* trtol is 100 through the power-up and the held bias, where only the end state matters
+* trtol is 30 through the power-up, the held bias and the carrier's first 90 ns, where only the end state matters
+* without the stop at 3.38 us a long step crossed the carrier's start, and vhold_v read 0.1 mV high
+* at 100 the ring stayed at its balance point at ff, since gear damps its growth over long steps
 * the count keeps the trtol of 1 that XSPICE sets, at steps of up to 400 ps, because the ring's period sets the held bias
-* the carrier runs with trtol 7 while the gate bias settles, and with trtol 1 from 20 ns before the window, which h2 and h3 need
+* trtol 7 from 3.49 us clears the coarse steps from the gate bias, and trtol 1 from 20 ns before the window holds h2 and h3
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 
 * power-up and reset
-set xtrtol=100
+set xtrtol=30
 set nostepsizelimit
 stop when v(xdut.charge_en) > 0.7
 tran 400p 3.6u
@@ -50,11 +52,18 @@ if time[length(time) - 1] < 3.59u
 end
 
 * held bias, carrier off
-set xtrtol=100
+set xtrtol=30
 set nostepsizelimit
 delete all
 stop when time > 3.38u
 if time[length(time) - 1] < 3.38u
+  resume
+end
+
+* carrier start
+delete all
+stop when time > 3.49u
+if time[length(time) - 1] < 3.49u
   resume
 end
 
