@@ -25,22 +25,37 @@ cdone cal_done 0 100f
 
 .control
 
-* the calibration and the wake step at 2 ns, the standby at up to tstop/50
+* trtol is 30 through the power-up and the standby, where only the end state matters, and the count keeps
+* the trtol of 1 that XSPICE sets, at steps of up to 2 ns
+* no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 
-* first calibration
-stop when time > 3.6u
+* power-up and reset
+set xtrtol=30
+set nostepsizelimit
+stop when v(xdut.charge_en) > 0.7
 tran 2n 2004.7u
 
+* count and hold
+unset xtrtol
+unset nostepsizelimit
+delete all
+stop when time > 3.6u
+if time[length(time) - 1] < 3.6u
+  resume
+end
+
 * standby
+set xtrtol=30
+set nostepsizelimit
+delete all
+stop when time > 2003.4u
 if time[length(time) - 1] < 2003.4u
-  set nostepsizelimit
-  delete all
-  stop when time > 2003.4u
   resume
 end
 
 * wake, and the release after 1 us
+unset xtrtol
 unset nostepsizelimit
 delete all
 if time[length(time) - 1] < 2004.7u

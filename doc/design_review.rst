@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - DR1
      - The calibration takes up to 22 ring periods, so at ss and 85 C the last charge pulse falls inside the spectrum window or after the run.
      - high
-     - Tring at most 100 ns at ss, 1.08 V, 85 C. Carrier at 3.4 us, window 3.5 us to 3.54 us. The tx post step fails when cal_done is low at the carrier start or in the window.
+     - Tring at most 100 ns at ss, 1.08 V, 85 C. Carrier at 3.4 us, window 3.56 us to 3.60 us. The tx post step fails when cal_done is low at the carrier start or in the window.
      - cal_pulses at every corner point (tx bench). Unit test ``test_tx_fails_when_cal_done_rises_late``.
    * - DR2
      - The rppd corner and the ring's supply slope move Vhold by 30 mV to 40 mV, which a current-limited pair at 0.05 dB/mV to 0.1 dB/mV turns into 2 dB to 4 dB.
@@ -115,7 +115,7 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR16
      - The tx bench held a 25 ps step over all 3.55 us, which pushed CI past its aim.
      - medium
-     - The bench keeps 25 ps only through the count and the carrier and steps up to 71 ns elsewhere (stop and resume). One run at tt moved no figure by more than 3e-5 and took 46 % of the CPU time.
+     - The bench keeps 25 ps only through the count and the carrier and steps up to 71 ns elsewhere (stop and resume). One run at tt moved no figure by more than 3e-5 and took 46 % of the CPU time. DR38 halved it again.
      - CI's own time, printed by .ci/run.
    * - DR17
      - The droop figure lies near the simulator's tolerance.
@@ -220,10 +220,10 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR37
      - The spectrum window reads a few hundredths of a dB low, because the output power still rises through it at ss.
      - low
-     - See the tx bench in the datasheet.
-     - One long tx run at tt, ss and ff.
+     - The window moves to 3.56 us to 3.60 us, 160 ns after the carrier starts. Runs with 600 ns of carrier (branch runs at commit 47ef2eb, schematic blocks, extracted core, old law) read 0.0011 dB, 0.0022 dB and 0.0002 dB below the settled power at tt, ss and ff, where the old window read 0.017 dB, 0.0195 dB and 0.0056 dB low.
+     - One long tx run at tt, ss and ff (recorded in the datasheet's tx bench section).
    * - DR38
      - New configurations double the tx runs in CI, past the 30 minute aim.
      - medium
-     - A tx run at most half of its former CPU time, measured side by side, with no figure moving more than 0.02 dB.
+     - The count steps at up to 400 ps with the trtol of 1 that XSPICE sets, and the power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. Side by side at commit 47ef2eb, one run took 0.465, 0.346 and 0.456 of the old deck's CPU time at tt, ss and ff. Output power, efficiency, supply power, pulses, stress and held bias moved by at most 0.003 dB (or its equivalent) from the stepping, but h2 and h3 moved by 0.1 dB to 0.2 dB, more than the 0.02 dB aimed for. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window, and no row is near them.
      - CI's own time, printed by .ci/run.

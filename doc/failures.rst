@@ -121,7 +121,7 @@ Ring pull-downs of 1 um x 0.13 um gave a 2.4 % sigma on the charge time in 10 sa
 Coarse steps during the count moved the held bias
 -------------------------------------------------
 
-A 71 ns maximum step during the count moved the held bias by 0.22 mV, since the summed phi1 time grew by 0.08 %. The tx bench keeps 25 ps through the count and the carrier.
+A 71 ns maximum step during the count moved the held bias by 0.22 mV, since the summed phi1 time grew by 0.08 %. The tx bench then kept 25 ps through the count and the carrier. It now steps the count at up to 400 ps (see below).
 
 A resume after the end reran the whole transient
 ------------------------------------------------
@@ -202,3 +202,28 @@ Standby bench with two calibrations
 -----------------------------------
 
 The first standby bench ran a calibration, 2 ms of standby, the wake and a second calibration, and took 5.4 CPU minutes a corner point, because the co-simulated sequencer keeps the time steps short while the ring runs. The standby bench now ends 0.2 us after the release that follows the wake, and the calibrate, standby, wake and calibrate cycle runs in the hold bench at ff alone.
+
+Count on truncation error alone
+-------------------------------
+
+With the count left to truncation error at trtol 1 the summed phi1 time grew 0.12 % and the held bias rose 0.36 mV, and at trtol 7 it grew 0.47 % (+1.36 mV, +0.043 dB). The count keeps trtol 1 with steps of at most 400 ps, which leaves 0.02 mV to 0.1 mV.
+
+Harmonics and coarse carrier steps
+----------------------------------
+
+With the carrier at trtol 7 up to the window, h3 moved 2.1 dB and h2 0.45 dB, and with trtol 30 up to the window h2 moved 0.7 dB and the stress 5 mV. The tx bench runs trtol 30 only through the carrier's first 90 ns, then 7, and 1 from 20 ns before the window.
+
+Ring held at its balance point by long steps
+--------------------------------------------
+
+At trtol 100 through the power-up the ring stayed at its balance point at ff, because gear damps the ring's growth over long steps, and cal_done never rose (the post step failed). The power-up runs at trtol 30.
+
+Long step across the carrier's start
+------------------------------------
+
+Without a stop at 3.38 us a long step of the held-bias phase crossed 3.4 us, and vhold_v read 0.125 mV high. The held-bias phase stops at 3.38 us.
+
+trtol given as a fraction
+-------------------------
+
+ngspice takes xtrtol as an integer, so 0.5 became 0 and the run made no progress. Only whole values are used.
