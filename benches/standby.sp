@@ -21,12 +21,12 @@ xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 
-.save v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(xdut.vhold) v(cal_done) v(xdut.xcore.drvp) v(xdut.xcore.drvn)
+.save v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(xdut.vhold) v(cal_done) v(xdut.charge_en) v(xdut.xcore.drvp) v(xdut.xcore.drvn)
 
 .control
 
-* trtol is 30 through the power-up and the standby, where only the end state matters, and the count keeps
-* the trtol of 1 that XSPICE sets, at steps of up to 2 ns
+* trtol is 30 outside the count, where only the end state and the drivers' slow settling matter, and the
+* count keeps the trtol of 1 that XSPICE sets, at steps of up to 2 ns
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 
@@ -55,7 +55,6 @@ if time[length(time) - 1] < 2003.4u
 end
 
 * wake, and the release after 1 us
-unset xtrtol
 unset nostepsizelimit
 delete all
 if time[length(time) - 1] < 2004.7u
