@@ -47,3 +47,7 @@ def test_converter_deck_ramps_the_held_voltage_after_the_reset():
                                         low=0.2, reset=200, reset_end=200.1, ramp=300, ramp_end=4300)
     assert "pwl(0 0.2 300n 0.2 4300n {supply})" in deck
     assert "tran 1n 4300n" in deck
+
+
+def test_core_window_follows_the_tx_post_step():
+    assert model_bench.core_window() == pytest.approx(model_bench.CORE_CARRIER + 160e-9)

@@ -2,6 +2,7 @@
 whole circuit's tx run for comparison."""
 
 import argparse
+import inspect
 import os
 import re
 import resource
@@ -173,8 +174,8 @@ vsupplypa vddpa 0 {{supply}}
 vbias bias 0 {{bias}}
 rbias bias vbias 1k
 chold vbias 0 10p
-vcarrierp carrierp 0 sin(0 0.2 403.5meg 5n 0 0)
-vcarriern carriern 0 sin(0 0.2 403.5meg 5n 0 180)
+vcarrierp carrierp 0 sin(0 0.2 403.5meg {carrier}n 0 0)
+vcarriern carriern 0 sin(0 0.2 403.5meg {carrier}n 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
 xcore rfinp rfinn vbias drainp drainn tapp tapn vdd vdd 0 pa_core
@@ -195,12 +196,25 @@ CORE_POINT = """alterparam supply={vddpa}
 alterparam bias={bias}
 reset
 option temp={temp}
-tran 10p 145n 0 25p
+tran 10p {stop}n 0 25p
 wrdata core_{index}.dat v(ant) v(vddpa) i(vsupplypa)
 echo "core point {index}"
 """
 
-CORE_WINDOW = 105e-9
+CORE_CARRIER = 5e-9
+CORE_PERIODS = 16
+
+
+def core_window():
+    """Start of the core deck's spectrum window, as long after its carrier starts as in the tx bench's post step."""
+    defaults = inspect.signature(post.tx).parameters
+    try:
+        delay = defaults["window_start"].default - defaults["carrier_start"].default
+    except (KeyError, TypeError):
+        raise BenchError("post.tx no longer gives its carrier start and window start as defaults") from None
+    if not 0 < delay < 1e-6:
+        raise BenchError(f"post.tx puts its window {delay * 1e9:g} ns after the carrier starts")
+    return CORE_CARRIER + delay
 
 
 def ngspice(folder, name, deck, log):
@@ -298,15 +312,17 @@ def core_points(folder, files, corner, log):
     points = [(bias, vdd, temp) for bias in BIASES]
     points += [(bias, supply, temp) for supply in SUPPLIES if supply != vdd for bias in SIDE_BIASES]
     points += [(bias, vdd, other) for other in TEMPERATURES if other != temp for bias in SIDE_BIASES]
-    text = "".join(CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at) for index, (bias, supply, at) in enumerate(points))
-    deck = CORE.format(vdd=vdd, points=text, root=ROOT, **files)
+    window = core_window()
+    stop = f"{1e9 * (window + CORE_PERIODS / post.CARRIER_HZ) + 0.5:.1f}"
+    text = "".join(CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop) for index, (bias, supply, at) in enumerate(points))
+    deck = CORE.format(vdd=vdd, points=text, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **files)
     for old in folder.glob("core_*.dat"):
         old.unlink()
     lines(ngspice(folder, "core", deck, log), "core point", len(points), 1)
     rows = []
     for index, (bias, supply, at) in enumerate(points):
         try:
-            figures = post.core_file(folder / f"core_{index}.dat", CORE_WINDOW)
+            figures = post.core_file(folder / f"core_{index}.dat", window, CORE_PERIODS)
         except MeasureError as error:
             raise BenchError(f"core point {index} ({bias} V bias, {supply} V, {at} C): {error}") from None
         rows.append((bias, supply, at, figures["pout_dbm"], figures["drain_eff_pct"]))
