@@ -49,6 +49,7 @@ def model_bench(scratch, reuse, jobs):
         text, returncode = (scratch / "signoff.log").read_text(), 0
     else:
         (scratch / "revision.txt").write_text(revision() + "\n")
+        (scratch / "command.txt").write_text("``" + " ".join(bench_command(jobs, "OUT")).replace(" --out OUT", "") + "``\n")
         result = subprocess.run(bench_command(jobs, out), cwd=ROOT, capture_output=True, text=True)
         text, returncode = result.stdout + result.stderr, result.returncode
         (scratch / "signoff.log").write_text(text)
@@ -157,7 +158,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("scratch", type=Path, help="folder for signoff's runs and the model")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc/sweep")
-    parser.add_argument("--reuse", action="store_true", help="take the model bench's runs already in the scratch folder")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the model bench's runs already in the scratch folder, named by its revision.txt and command.txt")
     parser.add_argument("--jobs", type=int, default=3, help="model bench runs at once; each runs two ngspice processes")
     args = parser.parse_args(argv)
     args.scratch.mkdir(parents=True, exist_ok=True)
@@ -165,11 +167,11 @@ def main(argv=None):
 
     figures, found = model_bench(args.scratch.resolve(), args.reuse, args.jobs)
     params = keep(found)
-    recorded = args.scratch.resolve() / "revision.txt"
-    if not recorded.is_file():
-        sys.exit(f"{recorded} is missing, so the runs can't be named")
-    command = " ".join(bench_command(args.jobs, "OUT")).replace(" --out OUT", "")
-    run = f"Runs of ``{command}`` at commit {recorded.read_text().strip()}, schematic cells with the extracted pa_core."
+    recorded = [args.scratch.resolve() / name for name in ("revision.txt", "command.txt")]
+    if not all(path.is_file() for path in recorded):
+        sys.exit(f"{' or '.join(map(str, recorded))} is missing, so the runs can't be named")
+    revision_text, command = (path.read_text().strip() for path in recorded)
+    run = f"Runs of {command} at commit {revision_text}, schematic cells with the extracted pa_core."
 
     binary = args.scratch.resolve() / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "regcpa_model", "-o", str(binary),
