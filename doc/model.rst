@@ -105,7 +105,7 @@ The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs a
 - integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
 - core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The window's delay after the carrier's start is read from the tx bench's post step (160 ns), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
-It then writes the parameter file and runs one calibration of the model at the corner's vddpa and temperature. The tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) and its post step need nothing from the block decks, so they run beside them in a second ngspice process from the start. This brings a model run at tt from about 10 to 6 minutes of wall time for the same 10 CPU minutes (``signoff sim -j 1`` at tt, with the same figures to the last digit). It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+It then writes the parameter file and runs one calibration of the model at the corner's vddpa and temperature. The tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) and its post step need nothing from the block decks, so they run beside them in a second ngspice process from the start. A run at tt (``signoff sim -j 1`` at commit 49885f5) took 11 CPU minutes and 8 minutes of wall time, which the block decks set (ring 107 s, converter 25 s, integrator 53 s, core 291 s), while the tx deck took 197 s beside them. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------
