@@ -18,7 +18,7 @@ Module                 Ports                                            Block
 ``regcpa_model``       plusargs                                         the top, with ``cal_sequencer``
 =====================  ===============================================  ==========================================
 
-vddpa, temp_c and the analog outputs are ``real``. clk rests high while ring_en is low, as the transistor ring does once its nodes have charged to vddpa. The top runs one calibration at ``+vddpa=V +temp=C`` and prints ``model NAME = VALUE`` lines (held bias, Iref, t1, ring period, charge pulses, output power, efficiency). With ``+sweep_vddpa=first:last:step`` and ``+sweep_temp=first:last:step`` it calibrates at every point and prints one ``point`` line each, and ``+vbias=V`` holds the output stage's bias at V while the calibration still runs.
+vddpa, temp_c and the analog outputs are ``real``. clk rests high while ring_en is low, as the transistor ring does once its nodes have charged to vddpa. Each calibration follows the operating sequence: tx_en rises after 100 ns of standby with cal_rst_n low, and the reset is released 1 us later. The top runs one calibration at ``+vddpa=V +temp=C`` and prints ``model NAME = VALUE`` lines (held bias, Iref, t1, ring period, charge pulses, output power, efficiency). With ``+sweep_vddpa=first:last:step`` and ``+sweep_temp=first:last:step`` it calibrates at every point and prints one ``point`` line each, and ``+vbias=V`` holds the output stage's bias at V while the calibration still runs.
 
 The parameters come from a text file given as ``+params=FILE``, one ``name value`` a line, with ``#`` starting a comment line. Every block reads its own, and a missing, repeated or unparsed parameter stops the model with a fatal error.
 
