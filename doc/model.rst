@@ -110,7 +110,7 @@ It then writes the parameter file and runs one calibration of the model at the c
 Agreement
 ---------
 
-The table is from ``make sweep`` at commit 234e490, whose first step is ``signoff sim -j 3 --samples 0 signoff/regcpa.toml model --corner tt,ss,ff``. The CPU time is the model bench's own, with three runs at once on a shared machine, and the tx deck takes about 5 minutes of it. The model_agree row allows 0.5 dB.
+The table is from the model bench runs that the sweep below reads, named above the table. The CPU time is each run's own on a shared machine, and the tx deck takes about 3 minutes of it. The model_agree row allows 0.5 dB.
 
 .. include:: sweep/agreement.rst
 
@@ -121,7 +121,7 @@ Sweep
 
 .. include:: sweep/spread.rst
 
-The lowest calibrated point is slow silicon at high supply and cold, where the converter's supply share over-corrects, as in the transistor runs at the crossings of the ranges. The model's parameters at ss were fitted with the ss corner's wcs passives, so its points at 1.32 V stand for the crossing ss_high_supply of signoff/crossings.toml.
+The lowest calibrated point is slow silicon at low supply and hot, where the held bias ends short of the need, as the first-order error of the whole-grid law in the calibration notes shows for the same point. The model's parameters at ss were fitted with the ss corner's wcs passives and those at ff with bcs, so the ss points at 1.32 V and the ff points at 1.08 V stand for the crossings of signoff/crossings.toml.
 
 .. image:: sweep/pout_supply.png
 
@@ -132,7 +132,7 @@ What the model leaves out
 
 - Mismatch. The model has no random terms.
 - The integrator deck runs at the corner's own supply and temperature only. Away from it, C_h, t_x and C_in are held, and V_c moves with the ramp's slopes.
-- The output stage's supply and temperature terms rest on four biases at each of four points. In the fits of an earlier make sweep (commit 1ebbc28, before the ring's clock buffer was resized) they missed those points by up to 0.13 dB at tt, 0.24 dB at ss and 0.06 dB at ff, while the bias law missed its eight points at the corner by up to 0.02 dB at tt and ff and 0.09 dB at ss (at 0.2 V, far below the held bias).
+- The output stage's supply and temperature terms rest on four biases at each of four points. In the fits of the runs in the agreement table they missed those points by up to 0.14 dB at tt, 0.29 dB at ss and 0.06 dB at ff, while the bias law missed its eight points at the corner by up to 0.02 dB at tt and ff and 0.13 dB at ss (at 0.2 V, far below the held bias).
 - The ring's first periods after it starts. The model's clk runs at its steady period from the first edge.
 - The converter's start-up and the loop's settling, the carrier's effect on the held bias, droop, harmonics, device stress, and the drivers' supply current.
 - Process and passive corners other than the one the parameters were fitted at. A parameter file serves one corner.
