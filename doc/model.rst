@@ -121,7 +121,7 @@ Sweep
 
 .. include:: sweep/spread.rst
 
-The lowest calibrated point is slow silicon at low supply and hot, where the held bias ends short of the need, as the first-order error of the whole-grid law in the calibration notes shows for the same point. The model's parameters at ss were fitted with the ss corner's wcs passives and those at ff with bcs, so the ss points at 1.32 V and the ff points at 1.08 V stand for the crossings of signoff/crossings.toml.
+The lowest calibrated point is slow silicon at low supply and hot, where the held bias ends short of the need, as the first-order error in Calibration law, section Whole-grid law, shows for the same point. The model's parameters at ss were fitted with the ss corner's wcs passives and those at ff with bcs, so the ss points at 1.32 V and the ff points at 1.08 V stand for the crossings of signoff/crossings.toml.
 
 .. image:: sweep/pout_supply.png
 
