@@ -15,7 +15,6 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 OSDI = PDK / "libs.tech/ngspice/osdi"
 
-SEEDS = range(1, 11)
 SUPPLY = 1.2
 HOLD_LEVEL = 0.3
 
@@ -41,7 +40,7 @@ vhold iout 0 {hold}
 xdut vbg vi_en iout amp gate vdd 0 vddpa vi_conv
 
 .control
-save v(xdut.vref) v(xdut.feedback) v(xdut.tap) i(vhold)
+save v(xdut.vref) v(xdut.feedback) v(xdut.tap) v(xdut.replica) i(vhold)
 op
 let iref_ua = i(vhold) * 1e6
 let vref_mv = v(xdut.vref) * 1000
@@ -49,6 +48,8 @@ let offset_mv = (v(xdut.feedback) - v(xdut.vref)) * 1000
 echo "iref_ua = $&iref_ua"
 echo "vref_mv = $&vref_mv"
 echo "offset_mv = $&offset_mv"
+let replica_mv = v(xdut.replica) * 1000
+echo "replica_mv = $&replica_mv"
 
 alter vjoin dc=-1.5
 op
@@ -61,7 +62,7 @@ echo "tap_mv = $&tap_mv"
 SPICEINIT = "set num_threads=1\n" + "".join(
     f"osdi '{OSDI}/{name}.osdi'\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
 
-FIGURES = ("iref_ua", "vref_mv", "tap_mv", "offset_mv")
+FIGURES = ("iref_ua", "vref_mv", "tap_mv", "offset_mv", "replica_mv")
 MEASURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
@@ -78,9 +79,10 @@ def run_sample(scratch, seed):
 
 
 def table(samples):
-    header = ("Seed", "Iref (uA)", "Vref (mV)", "k vddpa (mV)", "Vref - k vddpa (mV)", "Offset (mV)")
-    columns = ("iref_ua", "vref_mv", "tap_mv", "drive_mv", "offset_mv")
-    formats = ("{:.4f}", "{:.3f}", "{:.3f}", "{:.3f}", "{:.3f}")
+    seeds = list(samples)
+    header = ("Seed", "Iref (uA)", "Vref (mV)", "Tap (mV)", "Drive (mV)", "Vgs,r (mV)", "Offset (mV)")
+    columns = ("iref_ua", "vref_mv", "tap_mv", "drive_mv", "replica_mv", "offset_mv")
+    formats = ("{:.4f}", "{:.3f}", "{:.3f}", "{:.3f}", "{:.3f}", "{:.3f}")
     rows = [(seed, *(form.format(values[name]) for name, form in zip(columns, formats)))
             for seed, values in samples.items()]
 
@@ -90,18 +92,22 @@ def table(samples):
     rows.append(("sigma", *(form.format(value) for value, form in zip(sigma, formats))))
     rows.append(("sigma (%)", *(f"{100 * s / abs(m):.3f}" for s, m in zip(sigma[:-1], mean[:-1])), ""))
 
-    title = f"vi_conv mismatch at tt, {SUPPLY} V, 27 C, schematic, seeds {SEEDS[0]} to {SEEDS[-1]}"
-    note = f"Iref flows into {HOLD_LEVEL} V. The offset is the opamp's, from feedback to vref in the loop."
+    title = f"vi_conv mismatch at tt, {SUPPLY} V, 27 C, schematic, seeds {seeds[0]} to {seeds[-1]}"
+    note = (f"Iref flows into {HOLD_LEVEL} V. The tap is the open tap divider's voltage, the drive is Vref less the tap, "
+            "and the offset is the opamp's, from feedback to vref in the loop.")
     return "\n".join([title, "", *simple_table(header, rows), "", note]) + "\n"
 
 
 def main():
-    parser = argparse.ArgumentParser(description="vi_conv output current over ten mismatch samples at tt")
+    parser = argparse.ArgumentParser(description="vi_conv output current over fixed-seed mismatch samples at tt")
     parser.add_argument("scratch", type=Path, nargs="?", default=ROOT / "build/converter_mismatch",
                         help="folder for decks and logs")
     parser.add_argument("output", type=Path, nargs="?", default=ROOT / "build/converter_mismatch.rst",
                         help="reStructuredText table to write")
+    parser.add_argument("--samples", type=int, default=10, help="seeds 1 to N")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
+    seeds = range(1, args.samples + 1)
 
     netlist = ROOT / "build/xschem/vi_conv.spice"
     if not netlist.exists():
@@ -110,8 +116,8 @@ def main():
     scratch.mkdir(parents=True, exist_ok=True)
     (scratch / ".spiceinit").write_text(SPICEINIT)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        samples = dict(zip(SEEDS, pool.map(lambda seed: run_sample(scratch, seed), SEEDS)))
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        samples = dict(zip(seeds, pool.map(lambda seed: run_sample(scratch, seed), seeds)))
 
     failed = [seed for seed, values in samples.items() if values is None]
     for seed in failed:
