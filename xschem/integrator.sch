@@ -108,12 +108,12 @@ C {lab_pin.sym} 680 930 0 0 {name=l103 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 680 990 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {25 fF load, so the gate follows far by about 0.6} 620 1010 0 0 0.2 0.2 {}
 T {and stays under 1.55 v at 1.32 v} 620 1035 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MP8 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MP8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 930 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 960 0 0 {name=l106 sig_type=std_logic lab=charge_n}
 C {lab_pin.sym} 980 990 0 1 {name=l107 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 980 960 0 1 {name=l108 sig_type=std_logic lab=well}
-T {charges the capacitor to vdd in RESET} 900 1010 0 0 0.2 0.2 {}
+T {charges the capacitor to vdd in RESET, strong enough to hold boost near vdd while MN3 pulls far down} 900 1010 0 0 0.2 0.2 {}
 T {its well follows the higher of vdd and boost} 900 1035 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 960 0 0 {name=MN8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 930 0 1 {name=l109 sig_type=std_logic lab=boost}
@@ -144,3 +144,7 @@ C {lab_pin.sym} 1220 1200 0 0 {name=l126 sig_type=std_logic lab=int_rst}
 C {lab_pin.sym} 1260 1230 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 1200 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {inverter on the well rail, so the off precharge gate sits at boost} 900 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 960 0 0 {name=C4 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 0 {name=l190 sig_type=std_logic lab=far}
+C {lab_pin.sym} 1520 990 0 0 {name=l191 sig_type=std_logic lab=vss}
+T {80 fF keeps far within 0.3 v of vss when boost falls after MN4 has opened} 1460 1010 0 0 0.2 0.2 {}
