@@ -9,25 +9,25 @@ F0 = post.CARRIER_HZ
 VDD = 1.2
 
 
-def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8):
-    time = np.arange(0, 3.55e-6, 1e-9)
+def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8, core_supply=VDD, core_current=-200e-6):
+    time = np.linspace(0, 3.6e-6, 3601)
     period = 40e-9
     phase = ((time - 1.2e-6) / period) % 1
     phi1 = np.where((time > 1.2e-6) & (time < 1.2e-6 + pulses * period) & (phase < 0.45), VDD, 0.0)
     done = np.where(time > done_at, VDD, 0.0)
     write_wrdata(folder / "tx_cal.dat", time, phi1, done, np.full_like(time, VDD))
 
-    time = np.arange(3.45e-6, 3.55e-6, 10e-12)
+    time = np.linspace(3.5e-6, 3.6e-6, 10001)
     carrier = np.sin(2 * np.pi * F0 * time)
     ant = amplitude * carrier + amplitude / 100 * np.sin(4 * np.pi * F0 * time)
     pair_current = -150e-6 * np.ones_like(time)
-    core_current = -200e-6 * np.ones_like(time)
+    core_current = np.full_like(time, core_current)
     drainp = VDD + swing * carrier
     drainn = VDD - swing * carrier
     midp, midn = 0.5 + 0.4 * carrier, 0.5 - 0.4 * carrier
     gatep, gaten = 0.3 + 0.5 * carrier, 0.3 - 0.5 * carrier
     supply = np.full_like(time, VDD)
-    write_wrdata(folder / "tx_rf.dat", time, ant, supply, pair_current, supply, core_current,
+    write_wrdata(folder / "tx_rf.dat", time, ant, supply, pair_current, np.full_like(time, core_supply), core_current,
                  drainp, drainn, midp, midn, gatep, gaten)
 
 
@@ -46,6 +46,22 @@ def test_tx_figures_of_a_known_waveform(tmp_path):
     assert figures["upper_gs_v"] == pytest.approx(1.1, abs=0.01)
     assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
     assert figures["drain_bulk_p_v"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_tx_global_efficiency_counts_both_supplies(tmp_path):
+    write_tx(tmp_path, core_supply=1.0, core_current=-400e-6)
+    figures = post.tx(tmp_path)
+    assert figures["supply_mw"] == pytest.approx(0.58, rel=1e-3)
+    assert figures["global_eff_pct"] == pytest.approx(63.04e-6 / 580e-6 * 100, rel=5e-3)
+    assert figures["drain_eff_pct"] == pytest.approx(63.04e-6 / 180e-6 * 100, rel=5e-3)
+
+
+def test_tx_fails_without_the_core_supply(tmp_path):
+    write_tx(tmp_path)
+    rows = [line.split() for line in (tmp_path / "tx_rf.dat").read_text().splitlines()]
+    (tmp_path / "tx_rf.dat").write_text("".join(" ".join(row[:8] + row[10:]) + "\n" for row in rows))
+    with pytest.raises(MeasureError, match="columns"):
+        post.tx(tmp_path)
 
 
 def test_tx_counts_fifteen_pulses(tmp_path):
@@ -71,12 +87,21 @@ def test_tx_main_exits_nonzero_on_a_garbled_file(tmp_path, capsys):
     assert "tx post" in capsys.readouterr().err
 
 
-def write_hold(folder, slope=-10.0, second=0.40):
-    time = np.arange(0, 36e-6, 10e-9)
+def write_hold(folder, slope=-10.0, second=0.40, third=0.3984, third_done=46.6e-6, done_in_standby=False):
+    time = np.arange(0, 47.5e-6, 10e-9)
     vhold = np.where(time < 3e-6, 0.0, 0.40 + slope * (time - 3e-6))
     vhold = np.where(time > 30e-6, second, vhold)
-    done = np.where(((time > 3e-6) & (time < 28.5e-6)) | (time > 32e-6), VDD, 0.0)
-    write_wrdata(folder / "hold.dat", time, vhold, done, np.full_like(time, VDD))
+    vhold = np.where(time > 33.5e-6, 0.0, vhold)
+    vhold = np.where(time > third_done - 0.2e-6, third, vhold)
+    done = ((time > 3e-6) & (time < 28.5e-6)) | ((time > 32e-6) & (time < 33.5e-6)) | (time > third_done)
+    if done_in_standby:
+        done |= (time > 38e-6) & (time < 39e-6)
+    done = np.where(done, VDD, 0.0)
+    # 200 uA from vdd and 100 uA from vddpa after the wake, nothing before it
+    supply = np.full_like(time, VDD)
+    i_vdd = np.where(time > 43.5e-6, -200e-6, 0.0)
+    i_vddpa = np.where(time > 43.5e-6, -100e-6, 0.0)
+    write_wrdata(folder / "hold.dat", time, vhold, done, supply, i_vdd, supply, i_vddpa)
 
 
 def test_hold_droop_and_recalibration(tmp_path):
@@ -86,15 +111,38 @@ def test_hold_droop_and_recalibration(tmp_path):
     assert figures["recal_diff_mv"] == pytest.approx(10 + 10.0 * 5.4e-6 * 1e3, rel=1e-3)
 
 
+def test_hold_cycle_through_standby_and_the_wake(tmp_path):
+    write_hold(tmp_path, slope=0.0, third=0.4016)
+    figures = post.hold(tmp_path)
+    assert figures["cycle_diff_mv"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["wake_to_done_us"] == pytest.approx(3.1, abs=0.02)
+    # 0.36 mW for 3.1 us
+    assert figures["wake_energy_nj"] == pytest.approx(1.116, rel=0.01)
+
+
 def test_hold_droop_upward_is_a_magnitude(tmp_path):
     write_hold(tmp_path, slope=+10.0)
     assert post.hold(tmp_path)["droop_mv"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_hold_fails_without_second_calibration(tmp_path):
-    time = np.arange(0, 36e-6, 10e-9)
-    write_wrdata(tmp_path / "hold.dat", time, np.full_like(time, 0.4), np.where(time > 3e-6, VDD, 0.0), np.full_like(time, VDD))
+    time = np.arange(0, 47.5e-6, 10e-9)
+    flat = np.full_like(time, VDD)
+    write_wrdata(tmp_path / "hold.dat", time, np.full_like(time, 0.4), np.where(time > 3e-6, VDD, 0.0), flat,
+                 0 * time, flat, 0 * time)
     with pytest.raises(MeasureError, match="second calibration"):
+        post.hold(tmp_path)
+
+
+def test_hold_fails_when_cal_done_rises_in_standby(tmp_path):
+    write_hold(tmp_path, done_in_standby=True)
+    with pytest.raises(MeasureError, match="standby"):
+        post.hold(tmp_path)
+
+
+def test_hold_fails_without_the_calibration_after_the_wake(tmp_path):
+    write_hold(tmp_path, third_done=47.45e-6)
+    with pytest.raises(MeasureError, match="after the wake"):
         post.hold(tmp_path)
 
 
