@@ -40,11 +40,11 @@ C {lab_pin.sym} 580 100 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 130 0 1 {name=l31 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {wide so the gate stays low at ss} 660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=573.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 300 0 0 {name=R4 w=2e-6 l=552.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 330 0 0 {name=l34 sig_type=std_logic lab=tap}
-T {rv near 75 kohm in series with the tap's 30.7 kohm sets the level} 710 290 0 0 0.2 0.2 {}
-T {carries 1.5 ua at 1.2 v, so iout is 6.1 ua} 710 315 0 0 0.2 0.2 {}
+T {rv near 72 kohm in series with the tap's 31.5 kohm sets the level} 710 290 0 0 0.2 0.2 {}
+T {carries 1.55 ua at 1.2 v, so iout is 6.2 ua} 710 315 0 0 0.2 0.2 {}
 T {output mirror} 1100 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l35 sig_type=std_logic lab=vdd}
@@ -93,27 +93,27 @@ C {lab_pin.sym} 2520 -300 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {diode above its zero-temperature-coefficient current, about 3 ua at tt, so its rising gate voltage offsets the replica's fall} 2560 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l62 sig_type=std_logic lab=vddpa}
 T {on-resistance under 1 % of ra} 2160 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=196.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2120 -120 0 0 {name=R5 w=0.5e-6 l=192.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -150 0 0 {name=l63 sig_type=std_logic lab=tap_top}
 C {lab_pin.sym} 2120 -90 0 0 {name=l64 sig_type=std_logic lab=tap}
-T {ra near 102 kohm} 2210 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=336.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ra near 100 kohm} 2210 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 60 0 0 {name=R6 w=2e-6 l=353.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 30 0 0 {name=l65 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 2120 90 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {rb near 43.8 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
-T {rb / (ra + rb) is the supply share k = 0.300, and the divider draws 3.4 ua at 1.2 v} 2000 150 0 0 0.2 0.2 {}
+T {rb near 46 kohm, wide because the tap follows its mismatch} 2210 50 0 0 0.2 0.2 {}
+T {rb / (ra + rb) is the supply share k = 0.315, and the divider draws 3.4 ua at 1.2 v} 2000 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=1e-6 l=792.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l201 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 0 130 0 0 {name=l202 sig_type=std_logic lab=vref}
 T {vbg share 1/3, about 206 kohm} 90 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=1e-6 l=1078.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=1e-6 l=1026.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 190 0 0 {name=l203 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 0 250 0 0 {name=l204 sig_type=std_logic lab=vref}
-T {replica share b = 0.245, about 280 kohm} 90 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R3 w=1e-6 l=626.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {replica share b = 0.2575, about 267 kohm} 90 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 340 0 0 {name=R3 w=1e-6 l=645.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 310 0 0 {name=l205 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 0 370 0 0 {name=l206 sig_type=std_logic lab=ground}
-T {vss share 0.422, about 163 kohm} 90 330 0 0 0.2 0.2 {}
+T {vss share 0.409, about 168 kohm} 90 330 0 0 0.2 0.2 {}
 T {all 1 um wide, since an error in vref counts twice in iref} 90 355 0 0 0.2 0.2 {}
 T {vref = vbg / 3 + b vgs,r, 68.7 kohm into the opamp's gate} -100 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M16 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
