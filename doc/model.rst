@@ -52,7 +52,7 @@ where V_ref is the regulated node at Rv's top. In the circuit it is vbg/3 + b V_
 
 from zero at reset, and hold takes off the hold switch's step. t_x is the charge that the gap and the switches add to each pulse, counted as time. C_in is the charge shared with the current node, which sits at the dump resistor's voltage between pulses. V_c is the held voltage near which the charge path runs out of headroom, and w is fixed at 25 mV. Far from V_c and with C_in small this is the design law, V_hold = 16 I_ref (t_1 + t_x) / C_h.
 
-The hold switch's gate is bootstrapped above the far node in RESET and COUNT, so the switch no longer limits the path, and V_c lies where the output mirror runs out of drain voltage, about 0.1 V below vddpa. The bootstrap capacitor is charged only during the reset, so V_c is taken from a transient (a reset, then the held voltage ramped from 0.2 V to vddpa in 4 us with phi1 on) as the held voltage where the current through the path has fallen to half. A DC sweep of the same path leaves the gate at no defined level, and at tt, 1.08 V, -20 C it put the cliff at 0.45 V, where the transient puts it at 0.97 V. At ss, 1.08 V, -20 C, where the held bias peaks at about 0.45 V, V_c is 0.95 V, so the share in the law above stays at 1 at every point of the sweep. The current through the path still falls about 0.5 % from 0.2 V to 0.5 V held, which C_in takes up.
+The hold switch's gate is bootstrapped above the far node in RESET and COUNT, so the switch no longer limits the path, and V_c lies where the output mirror runs out of drain voltage, about 0.1 V below vddpa. The bootstrap capacitor is charged only during the reset, so V_c is taken from a transient (a reset, then the held voltage ramped from 0.2 V to vddpa in 2 us with phi1 on) as the held voltage where the current through the path has fallen to half. A DC sweep of the same path leaves the gate at no defined level, and at tt, 1.08 V, -20 C it put the cliff at 0.45 V, where the transient puts it at 0.97 V. At ss, 1.08 V, -20 C, where the held bias peaks at about 0.45 V, V_c is 0.95 V, so the share in the law above stays at 1 at every point of the sweep. The current through the path still falls about 0.5 % from 0.2 V to 0.5 V held, which C_in takes up.
 
 As hold rises, the bootstrapped gate falls from above vdd to vss, and its step on the held bias is 0.9 mV to 2.5 mV over the three corners.
 
@@ -101,7 +101,7 @@ Model bench
 The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The block decks run one after another:
 
 - ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
-- converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 4 us with phi1 on.
+- converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 2 us with phi1 on. The ramp lasts about as long as the slowest count (22 periods at ss, 1.9 us), because at 85 C the bootstrapped gate leaks back toward vdd: over a 4 us ramp the cliff at ff, 1.08 V, 85 C fell to 0.86 V, 0.11 V below its place at 27 C, and left the linear law 31 mV off.
 - integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
 - core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The window's delay after the carrier's start is read from the tx bench's post step (160 ns), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 

@@ -77,7 +77,8 @@ end
 """
 
 # the hold switch's gate is bootstrapped only after a reset, so the charge path's headroom is taken from a transient:
-# reset, then the held voltage ramped slowly with phi1 on
+# reset, then the held voltage ramped with phi1 on. The ramp lasts about as long as the slowest count (1.9 us at ss),
+# because the bootstrapped gate leaks back toward vdd at 85 C and a 4 us ramp put the cliff at ff 100 mV lower.
 CONVERTER = """model bench: converter output current into a fixed voltage, and through the charge path into a held voltage
 .include {header}
 .include {netlist}
@@ -115,7 +116,7 @@ end
 .end
 """
 CHARGE_LOW = 0.2
-CHARGE_RAMP_NS = (300.0, 4300.0)
+CHARGE_RAMP_NS = (300.0, 2300.0)
 
 # the sequencer's timeline with an ideal clock: reset for two periods, sixteen charge pulses, hold one period later
 INTEGRATOR = """model bench: sixteen charge pulses into the hold capacitor, pa_core as its load
