@@ -52,9 +52,9 @@ where V_ref is the regulated node at Rv's top. In the circuit it is vbg/3 + b V_
 
 from zero at reset, and hold takes off the hold switch's step. t_x is the charge that the gap and the switches add to each pulse, counted as time. C_in is the charge shared with the current node, which sits at the dump resistor's voltage between pulses. V_c is the held voltage near which the charge path runs out of headroom, and w is fixed at 25 mV. Far from V_c and with C_in small this is the design law, V_hold = 16 I_ref (t_1 + t_x) / C_h.
 
-The hold switch's gate is bootstrapped above the far node in RESET and COUNT, so the switch no longer limits the path, and V_c lies where the output mirror runs out of drain voltage, about 0.1 V below vddpa. The bootstrap capacitor is charged only during the reset, so V_c is taken from a transient (a reset, then the held voltage ramped from 0.2 V to vddpa in 2 us with phi1 on) as the held voltage where the current through the path has fallen to half. A DC sweep of the same path leaves the gate at no defined level, and at tt, 1.08 V, -20 C it put the cliff at 0.45 V, where the transient puts it at 0.97 V. At ss, 1.08 V, -20 C, where the held bias peaks at about 0.45 V, V_c is 0.95 V, so the share in the law above stays at 1 at every point of the sweep. The current through the path still falls about 0.5 % from 0.2 V to 0.5 V held, which C_in takes up.
+The hold switch's gate is bootstrapped above the far node in RESET and COUNT, so the switch no longer limits the path, and V_c lies where the output mirror runs out of drain voltage, about 0.1 V below vddpa. The bootstrap capacitor is charged only during the reset, so V_c is taken from a transient (a reset, then the held voltage ramped from 0.2 V to vddpa in 2 us with phi1 on) as the held voltage where the current through the path has fallen to half. A DC sweep of the same path leaves the gate at no defined level, and at tt, 1.08 V, -20 C it put the cliff at 0.45 V (commit 96061d1), where a ramp on the same circuit put it at 0.97 V. At ss, 1.08 V, -20 C, where the held bias peaks at about 0.46 V, V_c is 0.92 V, so the share in the law above stays at 1 at every point of the sweep. The current through the path still falls 0.6 % to 0.7 % from 0.2 V to 0.5 V held at tt, which C_in takes up.
 
-As hold rises, the bootstrapped gate falls from above vdd to vss, and its step on the held bias is 0.9 mV to 2.5 mV over the three corners.
+As hold rises, the bootstrapped gate falls from above vdd to vss, and its step on the held bias is 0.3 mV to 1.1 mV over the three corners.
 
 The output stage's antenna amplitude has a soft threshold and a supply limit:
 
@@ -105,12 +105,12 @@ The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs a
 - integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
 - core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The window's delay after the carrier's start is read from the tx bench's post step (160 ns), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
-It then writes the parameter file and runs one calibration of the model at the corner's vddpa and temperature. The tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) and its post step need nothing from the block decks, so they run beside them in a second ngspice process from the start. A run at tt (``signoff sim -j 1`` at commit 49885f5) took 11 CPU minutes and 8 minutes of wall time, which the block decks set (ring 107 s, converter 25 s, integrator 53 s, core 291 s), while the tx deck took 197 s beside them. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+It then writes the parameter file and runs one calibration of the model at the corner's vddpa and temperature. The tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) and its post step need nothing from the block decks, so they run beside them in a second ngspice process from the start. The run at tt in the agreement table took 8.7 CPU minutes and 6.5 minutes of wall time, which the block decks set (ring 79 s, converter 15 s, integrator 43 s, core 254 s), while the tx deck took 131 s beside them. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------
 
-The table is from the model bench runs that the sweep below reads, named above the table. The CPU time is each run's own on a shared machine, and the tx deck takes about 3 minutes of it. The model_agree row allows 0.5 dB.
+The table is from the model bench runs that the sweep below reads, named above the table. The CPU time is each run's own on a shared machine, and the tx deck takes 2 to 3 minutes of it. The model_agree row allows 0.5 dB.
 
 .. include:: sweep/agreement.rst
 
@@ -121,7 +121,7 @@ Sweep
 
 .. include:: sweep/spread.rst
 
-The lowest calibrated point is slow silicon at low supply and hot, where the held bias ends short of the need, as the first-order error in Calibration law, section Whole-grid law, shows for the same point. The model's parameters at ss were fitted with the ss corner's wcs passives and those at ff with bcs, so the ss points at 1.32 V and the ff points at 1.08 V stand for the crossings of signoff/crossings.toml.
+Slow silicon stays lowest over the whole range, 0.34 dB to 1.24 dB below -12 dBm, and reaches its lowest hot and at low supply. The plots are from the same runs. The model's parameters at ss were fitted with the ss corner's wcs passives and those at ff with bcs, so the ss points at 1.32 V and the ff points at 1.08 V stand for the crossings of signoff/crossings.toml.
 
 .. image:: sweep/pout_supply.png
 
