@@ -101,7 +101,7 @@ Model bench
 The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The block decks run one after another:
 
 - ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
-- converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 2 us with phi1 on. The ramp lasts about as long as the slowest count (22 periods at ss, 1.9 us), because at 85 C the bootstrapped gate leaks back toward vdd: over a 4 us ramp the cliff at ff, 1.08 V, 85 C fell to 0.86 V, 0.11 V below its place at 27 C, and left the linear law 31 mV off.
+- converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 2 us with phi1 on. The ramp lasts about as long as the slowest count (22 periods at ss, 1.9 us), because at 85 C the headroom shrinks with the time since the reset, as the bootstrapped gate leaks. At ff, 1.08 V, 85 C the cliff lay at 0.86 V after a 4 us ramp and at 0.92 V after a 2 us one, against 0.97 V at 27 C for both (commit f1e5d30), and the 4 us ramp left the linear law 31 mV off.
 - integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
 - core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The window's delay after the carrier's start is read from the tx bench's post step (160 ns), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
