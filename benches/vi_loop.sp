@@ -19,7 +19,7 @@ vsense iout load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 .control
-save v(vdd) v(amp) v(gate) v(xdut.mirror) v(xdut.feedback) i(vsense) i(vprobe)
+save v(vdd) v(amp) v(gate) v(xdut.mirror) v(xdut.feedback) v(xdut.vref) i(vsense) i(vprobe)
 
 op
 let gate_v = v(gate)
@@ -27,11 +27,15 @@ let amp_headroom_v = v(vdd) - v(amp)
 let follower_headroom_v = v(xdut.mirror) - v(xdut.feedback)
 let iout_ua = i(vsense) * 1e6
 let rv_v = v(xdut.feedback)
+let reference_v = v(xdut.vref)
+let rv_error_mv = 1e3 * (rv_v - reference_v)
 echo "gate_v = $&gate_v"
 echo "amp_headroom_v = $&amp_headroom_v"
 echo "follower_headroom_v = $&follower_headroom_v"
 echo "iout_ua = $&iout_ua"
 echo "rv_v = $&rv_v"
+echo "reference_v = $&reference_v"
+echo "rv_error_mv = $&rv_error_mv"
 
 ac dec 20 10 1g
 alter vprobe acmag=0
