@@ -16,14 +16,13 @@ The tap carries the supply gain, the replica carries the NMOS process gain at th
 ================  ==============  ==========================================================
 Constant          Value           Set by
 ================  ==============  ==========================================================
-k                 0.300           R6 / (R5 + R6)
-b                 0.250           R2 against the reference's total conductance
+k                 0.315           R6 / (R5 + R6)
+b                 0.2575          R2 against the reference's total conductance
 vbg share         1/3             R1 against the reference's total conductance
-Rv + Rth          107 kohm        the level
-Iref              6.04 uA         tt, 1.2 V, 27 C, DC into 0.3 V
+Rv + Rth          103.4 kohm      the level
 ================  ==============  ==========================================================
 
-The constants were fitted with ``scripts/law_map.py`` over the needed-bias map (see Fit). At tt, 1.2 V, 27 C the reference sits at 0.293 V, the drive Vref - k (vddpa - Vgs,d) is 167 mV and the replica's gate voltage is 375 mV.
+The constants were fitted with ``scripts/law_map.py`` over the needed-bias map (see Fit). At tt, 1.2 V, 27 C the replica's gate voltage is 375.8 mV and Iref is 6.09 uA into 0.3 V (law_map.py, DC, the converter as drawn).
 
 Converter
 ---------
@@ -34,14 +33,14 @@ vi_conv is the two-stage Miller opamp, an NMOS follower (5 um / 1 um) and Rv, wi
 Device             Size                                     Reason
 =================  =======================================  ===================================================================
 R1                 rppd 1 um x 792.7 um (206 kohm)          vbg share 1/3, 1 um wide since an error in Vref counts about twice
-R2                 rppd 1 um x 1056.5 um (275 kohm)         replica share b
-R3                 rppd 1 um x 633.9 um (165 kohm)          vss share, 68.7 kohm into the opamp's gate in all
+R2                 rppd 1 um x 1026.0 um (267 kohm)         replica share b
+R3                 rppd 1 um x 645.7 um (168 kohm)          vss share, 68.7 kohm into the opamp's gate in all
 M16                sg13_lv_nmos 10 um / 0.13 um             cuts R3 and the replica from vss with vi_en low
 M17 to M20         four sg13_lv_nmos 1 um / 0.13 um         replica, separate instances, the pair's length
 M12                one mirror unit (6 um / 6 um)            feeds the replica with about Iref / 4
 M11                sg13_lv_nmos 0.5 um / 8 um               tap diode above its zero-temperature-coefficient current
-R5, R6             rppd 0.5 um x 196.6 um, 2 um x 336.9 um  102.2 kohm and 43.8 kohm, k = 0.300, Rth 30.7 kohm
-R4 (Rv)            rppd 2 um x 588.3 um (76.5 kohm)         sets the level
+R5, R6             rppd 0.5 um x 192.4 um, 2 um x 353.8 um  100.0 kohm and 46.0 kohm, k = 0.315, Rth 31.5 kohm
+R4 (Rv)            rppd 2 um x 552.8 um (71.9 kohm)         sets the level
 M10                sg13_lv_pmos 2 um / 0.13 um              tap switch from vddpa
 =================  =======================================  ===================================================================
 
@@ -49,7 +48,7 @@ The replica runs at about 0.37 uA/um, in weak inversion, where its gate voltage 
 
 With vi_en low, M9 parks the mirror's gate at vdd, the opamp's bias is cut, M10 opens the tap divider, and M16 opens the low side of R3 and of the replica. No DC path is then left from vbg, vdd or vddpa through the converter. M16 drops about 1 mV at the 8 uA that it carries, which lifts Vref by under 1 mV and goes into the fit.
 
-The converter's loop was run in the vi_loop bench (schematic, commit of this section): phase margin 72.9 degrees at tt, 81.2 at ss and 62.1 at ff, unity gain near 2.8 MHz. The voltage at the top of Rv is now Vref (0.293 V at tt, 0.318 V at ss, 0.267 V at ff) and no longer vbg/3.
+The converter's loop was run in the vi_loop bench at tt, ss and ff (schematic, with k = 0.300 and b = 0.250 before the last refit): phase margin 72.9 degrees at tt, 81.2 at ss and 62.1 at ff, unity gain near 2.8 MHz. The voltage at the top of Rv is now Vref (0.293 V at tt, 0.318 V at ss, 0.267 V at ff) and no longer vbg/3. With vi_en low at ff, bcs, 1.32 V, 85 C a DC run of vi_conv draws 21 nA from vbg (the divider drew 1.9 uA before M16), 85 nA from vdd and 7 nA from vddpa.
 
 Charge path
 -----------
@@ -70,28 +69,38 @@ MP11, MN9     0.3 um / 0.13 um                         inverter on the well rail
 
 In RESET, int_rst holds far at vss through MN3 and MP8 holds the gate (boost) at vdd, so C2 charges to vdd. The far node sits at vss for the whole reset, so the charge is renewed at every reset and nothing has to survive a standby: a standby holds the sequencer in RESET with MP8 on. When COUNT starts, MP8's gate rises to the well rail and boost floats at vdd plus about 0.6 times the far node's voltage. In HOLD, MN8 pulls boost to vss at once, and the far node is parked at vdd two inverter delays later, so MN4 sees Vgs = -Vhold as before.
 
-The per-pulse charge was taken from scratch decks of the integrator with its converter, noc_gen and pa_core as the load (ideal clock of the sequencer's timeline, release at 1 us, the 20 fF and 10 fF wire loads, schematic, phi1 high 50 ns at 1.08 V and 40 ns or 25 ns at 1.32 V to reach the highest held bias of the grid and beyond). The charge into Ch is integrated through a 0 V probe in series with MN4, the mirror's charge through a probe at iin, and the reference is the mirror's DC current into a fixed voltage at the pulse's starting level times the phi1 width.
+The per-pulse charge was taken from scratch decks (not kept) of the integrator as drawn with its converter (k = 0.300, b = 0.250, Rv 76.5 kohm, a few percent from the final Iref), noc_gen and pa_core as the load (ideal clock of the sequencer's timeline, release at 1 us, the 20 fF and 10 fF wire loads, schematic, phi1 high 50 ns at 1.08 V and 40 ns or 25 ns at 1.32 V to reach the highest held bias of the grid and beyond). The charge into Ch is integrated through a 0 V probe in series with MN4, the mirror's charge through a probe at iin, and the reference is the mirror's DC current into a fixed voltage at the pulse's starting level times the phi1 width.
 
 Two terms move the charge of a pulse with the held level. The first is linear. The iin node (mirror drains, both gates and the wire) swings between the dump level (about Iref x 39 kohm) and the held level at every pulse, so a pulse gains charge at a low held level and loses it at a high one. The slope is about 6 % of a pulse's charge over 0.4 V, the same as with the 2 um / 1 um gate, and it is a level term that the law's fit and the model's cin term absorb. The second is the headroom loss, the departure from that straight line, which the charge path must hold under 1 % of a pulse's charge.
 
-======================================  ===========  ==================  =====================  ================
-Point                                   Last pulse   Headroom loss       Charge into Ch against  Hold step
-                                        starts at    (from the line)     the mirror's, last
-======================================  ===========  ==================  =====================  ================
-ss, 1.08 V, -20 C                       455 mV       0.61 %              0.7 %                  -0.18 mV
-ss, 1.08 V, -20 C                       491 mV       1.50 %              1.3 %
-ss, wcs, 1.08 V, 85 C                   431 mV       0.24 %              0.4 %                  -0.34 mV
-ss, 1.32 V, -20 C                       365 mV       0.08 %              0.2 %                  -0.69 mV
-ff, 1.32 V, 85 C                        156 mV       1.30 %              -2.6 % (gain)          -1.26 mV
-======================================  ===========  ==================  =====================  ================
+=====================  ====================  =============================  ===================================  =========
+Point                  Last pulse starts at  Headroom loss (from the line)  Charge into Ch against the mirror's  Hold step
+=====================  ====================  =============================  ===================================  =========
+ss, 1.08 V, -20 C      455 mV                0.61 %                         0.7 %                                -0.18 mV
+ss, 1.08 V, -20 C      491 mV                1.50 %                         1.3 %
+ss, wcs, 1.08 V, 85 C  431 mV                0.24 %                         0.4 %                                -0.34 mV
+ss, 1.32 V, -20 C      365 mV                0.08 %                         0.2 %                                -0.69 mV
+ff, 1.32 V, 85 C       156 mV                1.30 %                         -2.6 % (gain)                        -1.26 mV
+=====================  ====================  =============================  ===================================  =========
 
 The highest held bias of the grid is about 0.50 V (ss with bcs passives, 1.08 V, -20 C, with the slow corners aimed 0.6 dB high), where the last pulse starts near 0.47 V and the headroom loss is about 1 %. At 85 C and at 1.32 V the loss stays well under 1 %. At ff, 1.32 V, 85 C the charge curve bends by about 1 % over the calibration with no headroom limit in sight (the boost is at 1.35 V over 0.16 V held), so that figure is curvature of the exchange term rather than a loss.
 
 Every device of the bootstrap stays under 1.55 V across any two terminals in the same runs, through RESET, COUNT, HOLD and a second RESET. The largest figures are the boost node against vss (MN4's gate to its bulk, C3, MN8) with 1.54 V at ss, 1.32 V, -20 C at 0.39 V held, beyond the 0.33 V that the grid needs at 1.32 V, and 1.39 V at ff, 1.32 V, 85 C. The far node dips to no lower than about -0.13 V when the gate falls in HOLD (MP4 sees 1.45 V at ff).
 
-The hold bench at ff, bcs, 1.32 V, 85 C (``signoff sim hold --corner ff --at temp=85``, schematic pa_core, this commit) gives:
+The hold bench at ff, bcs, 1.32 V, 85 C (``signoff sim hold --corner ff --at temp=85``, schematic pa_core, a scratch configuration without pa_core's layout, the law as built) gives:
 
-HOLD_TABLE
+===================================================  ==========  ===========
+Figure                                               Value       Limit
+===================================================  ==========  ===========
+held bias, first calibration                         202.81 mV
+droop over 100 us                                    0.155 mV    5 mV
+second calibration against the first (recal)         0.734 mV    5 mV
+after standby and wake against the first (cycle)     0.605 mV    2 mV
+wake to cal_done                                     2.1 us
+wake energy                                          1.70 nJ
+===================================================  ==========  ===========
+
+The second calibration reads higher than the first because the converter has 1.5 us to start before it, where the first has 0.9 us (see Timeline).
 
 Timeline
 --------
@@ -100,7 +109,7 @@ The sequence is unchanged. A wake raises tx_en with cal_rst_n low for at least 1
 
 The converter starts from zero current at vi_en, and its mirror's gate must slew down from vdd. In the scratch decks above, with vi_en at 0.1 us, the mirror's current at ss, wcs, 1.08 V, 85 C was 3 % short of its DC value at 1.0 us, 1.3 % short at 1.1 us and within 0.2 % by 1.3 us, and at ss, 1.08 V, -20 C 0.4 % short at 1.0 us. COUNT starts four ring periods after the release, at 1.2 us or later in the benches.
 
-LONG_RESET
+A release after 10 us in place of 1 us (a scratch copy of the cal bench, schematic, the law as built) moved the held bias by 0.74 mV at ff, bcs, 1.32 V, 85 C (203.55 mV against 202.81 mV in the cal map) and by 0.02 mV at ss, wcs, 1.08 V, 85 C (438.47 mV against 438.45 mV). The converter's start therefore costs at most 0.74 mV, 0.03 dB, at the fast corner.
 
 Needed bias
 -----------
@@ -112,14 +121,27 @@ Fit
 
 ``scripts/law_map.py`` is the first-order calculator. It takes t1 from the ring map, runs vi_conv as drawn at every map point (DC, iout held at 0.3 V), and scales Iref by the drive for other values of k and b, with vbg's share held at 1/3 and the tap divider's total held. It fits the level, k and b for the smallest worst error, and prints the resistor values that give them. The extracted core reads about 0.6 dB below the schematic at ss, so the fit subtracts 0.6 dB at every ss point (``--loss ss=0.6``). The other corners' extraction offsets are not known and are taken as zero.
 
-FIT_TEXT
+The fit ran in two steps on the final needed-bias map. The calculator alone gave k = 0.300, b = 0.245 with a worst error of 0.91 dB after the ss offset. Six whole-circuit points (cal bench) then read 0.6 % to 1.5 % below the calculator, more at a high held bias, because of the iin exchange and the far node's 80 fF. That ratio was fitted as 1.018 - 0.079 Vhold, and the refit with it gave k = 0.315 and b = 0.2575, the values drawn, with a predicted worst of 0.90 dB after the ss offset.
 
 Held bias against the needed bias
 ---------------------------------
 
 ``scripts/cal_map.py`` runs the whole circuit with the carrier off (the cal bench, schematic, the tx bench's timeline) through signoff sim at every map point, and sets the held bias beside the needed bias. The error column is the difference times the slope, the first-order distance of the output power from -12 dBm on the schematic. At ss it includes the 0.6 dB that the fit aims high for the extracted core.
 
-CAL_TEXT
+The table is from ``python3 scripts/cal_map.py`` at the commit that added it, over all 59 points of the final needed-bias map, run in two halves at two jobs each. On the schematic the error runs from -0.93 dB (ff, wcs, 1.32 V, 85 C) to +1.53 dB (ss, bcs, 1.08 V, -20 C). Less the 0.6 dB aimed at ss, every point lies within 1.0 dB, the worst at -0.995 dB:
+
+==========================================  ===========  =========  ==========  ================
+Point                                       Needed (mV)  Held (mV)  Error (dB)  Less ss aim (dB)
+==========================================  ===========  =========  ==========  ================
+ss, wcs, 1.32 V, -20 C (crossing)           303.2        293.5      -0.40       -0.995
+ss, wcs, 1.08 V, 85 C (locked)              450.2        438.5      -0.33       -0.93
+ff, wcs, 1.32 V, 85 C (crossing)            188.3        162.2      -0.93       -0.93
+sf, 1.32 V, 85 C                            289.5        271.2      -0.66       -0.66
+tt, rppd bcs, 1.20 V, 27 C                  302.2        325.7      +0.86       +0.86
+ss, bcs, 1.08 V, -20 C (crossing)           454.0        505.2      +1.53       +0.93
+==========================================  ===========  =========  ==========  ================
+
+The remaining spread is the rppd residue of the ring (tt with bcs and wcs rppd reads +0.86 dB and -0.49 dB) and the PMOS, which nothing in the law follows (sf at 1.32 V). The extraction offsets of tt, ff, sf and fs are not known and were taken as zero, so the figures after extraction are a prediction that the tx bench on the extracted core has not checked.
 
 .. include:: map/cal_map.rst
 

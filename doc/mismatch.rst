@@ -1,15 +1,18 @@
-The held bias is the product of three factors, so its mismatch splits by sample. A copy of the cal bench with a 0 V probe between vi_conv and the integrator measures, in one run, the sixteen phi1 widths, the mean converter current during COUNT and the held bias. The table gives the sigma over 20 fixed-seed samples at tt, 1.2 V, 27 C (schematic, ``signoff sim --samples 20``, scratch bench not kept), before and after the clock buffer of the ring was resized.
+The held bias is the product of Iref and the sum of the sixteen phi1 widths, so its mismatch splits between the converter and the ring. The converter's share comes from ``scripts/converter_mismatch.py`` (vi_conv alone, DC, iout held at 0.3 V, kit mismatch sections for MOS and rppd, fixed seeds from 1), and the ring's from ``scripts/ring_map.py --samples 10`` (ring_osc and noc_gen, fixed seeds 1 to 10). Both are at tt, 1.2 V, 27 C on the schematic, with the law as built.
 
-==========================================  ===================  ===================
-Figure                                      Small clock buffer   Long, wide buffer
-==========================================  ===================  ===================
-sum of the phi1 widths (t1)                 0.87 %               0.63 %
-converter current during COUNT (Iref)       0.65 %               0.65 %
-held bias over 16 Iref t1 / Ch              0.06 %               0.04 %
-correlation of t1 with Iref                 0.24                 0.13
-held bias                                   1.16 % (3.57 mV)     0.93 % (2.86 mV)
-==========================================  ===================  ===================
+=============================================  ================  ================
+Figure                                         10 samples        100 samples
+=============================================  ================  ================
+Iref (converter, DC into 0.3 V)                0.743 %           0.859 %
+drive, Vref less the open tap                  0.750 %           0.825 %
+Vref                                           0.327 %           0.399 %
+Vgs,r (replica)                                3.96 mV           4.53 mV
+opamp offset                                   0.348 mV          0.328 mV
+t1 (ring_osc and noc_gen)                      0.36 %            not run
+held bias, root sum of squares of Iref and t1  0.83 % (2.5 mV)   0.93 % (2.83 mV)
+held bias, whole calibration (cal bench)       1.06 % (3.21 mV)  not run
+=============================================  ================  ================
 
-The integrator adds almost nothing. The ring's share was traced with the kit's per-device mismatch switch (mm_ok) in ring_osc and noc_gen alone, 20 samples each (scratch decks of the ring map, not kept). The charge time's sigma was 0.68 % with every device drawing, 0.70 % with only the pull-downs, 0.25 % with only the resistors, 0.64 % with only the clock buffer and the enable delay, and under 0.1 % for noc_gen, the enable switches or the capacitors. Twenty samples fix a sigma only to about 16 %, so these shares do not add exactly. The buffer reads the fourth stage's node xb, which falls as slowly as the third node rises, so the trip mismatch of its first inverter (1 um / 0.13 um and 0.5 um / 0.13 um) moved the clock's falling edge. It is now 16 um / 1 um and 2 um / 1 um, with the same trip point within 0.2 % of t1 at tt, and the ring's sigma fell to 0.49 % in the same 20 samples.
+The two shares are independent draws, so the held bias's sigma is their root sum of squares. The whole calibration was also run over the same ten seeds in the cal bench (``signoff sim --samples 10``, all cells drawing their mismatch, schematic), which gives 3.21 mV at a mean held bias of 0.303 V, against the 3.6 mV target. It is higher than the block figures because those leave out the mismatch between the converter's operating point in the cal bench and at the fixed 0.3 V, and because ten samples fix a sigma only to within about 0.7 to 1.6 times at 90 % confidence. The mismatch was not run at ss, where every share scales with the held bias over the drive.
 
-The converter's 0.65 % comes from the opamp's offset (0.27 mV, scripts/converter_mismatch.py), Rv, the tap divider and the mirror's 6 um squares, each a separate instance.
+The replica's four 1 um / 0.13 um devices give sigma(Vgs,r) of about 4.5 mV, which b scales into the drive. The tap diode and both dividers are in the converter runs. The integrator adds almost nothing (0.04 % in the earlier probe runs of the cal bench).

@@ -1,16 +1,14 @@
-=====================================================  =========  ==========================  =====================================
-Contribution, full range                               Allowance  Predicted (cal map)         Measured
-=====================================================  =========  ==========================  =====================================
-supply, 1.08 V to 1.32 V (tt, 27 C)                    0.4 dB     1.49 dB                     not run apart
-NMOS process with skew (1.2 V, 27 C)                   0.4 dB     1.59 dB (fs to sf)          not run apart
-temperature, -20 C to 85 C (tt, 1.2 V)                 0.3 dB     0.35 dB                     0.19 dB (tx, tt)
-rppd, +-10 % alone (tt, 1.2 V, 27 C)                   0.3 dB     1.02 dB                     not run apart
-cap_cmim, +-10 % alone (tt, 1.2 V, 27 C)               0.3 dB     0.13 dB, 0.11 dB in the     not run apart
-                                                                  stage at a fixed bias
-mismatch, 10 samples                                   0.5 dB                                 0.45 dB (tx, tt)
-extraction of pa_core                                  0.4 dB                                 0.36 dB at tt, 0.85 dB at ss,
-                                                                                              0.08 dB at ff (core bench, 0.295 V)
-locked corners and samples together                    2.6 dB     1.01 dB (locked corners)    0.88 dB (pout_spread_db)
-=====================================================  =========  ==========================  =====================================
+=====================================================  =========  ==================================  ================
+Contribution, full range                               Allowance  Predicted (cal map)                 Measured
+=====================================================  =========  ==================================  ================
+supply, 1.08 V to 1.32 V (tt, 27 C)                    0.4 dB     0.32 dB                             not run
+NMOS process with skew (1.2 V, 27 C)                   0.4 dB     0.74 dB, 0.59 dB less the ss aim    not run
+temperature, -20 C to 85 C (tt, 1.2 V)                 0.3 dB     0.18 dB                             not run
+rppd, +-10 % alone (tt, 1.2 V, 27 C)                   0.3 dB     1.35 dB                             not run
+cap_cmim, +-10 % alone (tt, 1.2 V, 27 C)               0.3 dB     0.19 dB                             not run
+mismatch, 10 samples                                   0.5 dB     see Mismatch                        not run
+extraction of pa_core                                  0.4 dB     0.6 dB at ss, aimed for             not run
+locked corners and samples together                    2.6 dB     0.96 dB, 1.56 dB less the ss aim    not run
+=====================================================  =========  ==================================  ================
 
-The measured figures are from the sign-off run at commit 234e490, and the predicted ones from the cal map before the ring's clock buffer was resized. The predicted figures are the span of the first-order error (held bias less needed bias, times the slope) over the points of each term, on the schematic. The locked corners pair the slow process with low supply and wcs passives, and the fast process with high supply and bcs passives, so the supply, process and rppd terms partly cancel there: the law was fitted to those corners, and the sum of the allowances does not describe them. Away from them the terms add, and the crossing at ss, 1.32 V, -20 C with wcs passives reads -14.39 dBm in the tx bench (out of reach, see Crossings and the tap ratio). The supply and process terms are each larger than their allowance because the one supply share that the locked corners need is too large for the slow process at high supply and too small for the fast process at low supply, and the rppd term is the residual of DR24.
+The predicted figures are the span of the first-order error (held bias less needed bias, times the slope) over the points of each term, from the cal map of the law as built on the schematic. The fit aims every ss point 0.6 dB high for the extracted core's loss there, so the spans are given with and without that aim where ss is among the points. The rppd term is the ring's residue, because t1 goes as about Rd to the power 0.65 while Rv + Rth cancels Rd to first order. It is the largest term, and it is the one that sets the worst points of the map. The measured column awaits a sign-off run of the tx bench on the extracted core with this law, and none has been made.
