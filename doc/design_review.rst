@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below is a case that fails on the plan as first written, with its fix and the test or run that covers it now. Entries marked with a later step name the part that is not built yet. The rows that stand open are listed in signoff/pending.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR28 to DR38 come from a review of the signed-off circuit and of the steps beyond it, and DR39 to DR43 from a review of the whole-grid law's derivation before it was sized, by a reviewer who saw only the specification and the change. Each finding below is a case that fails on the plan as first written, with its fix and the test or run that covers it now. Entries marked with a later step name the part that is not built yet. The rows that stand open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR15
      - The planted opamp fault was caught only by a measure that found nothing.
      - medium
-     - vi_loop prints rv_v, the regulated voltage at the top of Rv, which the loop holds at vbg/3. The measures that a latched loop cannot make are listed in may_fail.
-     - The project's row vi_rv (0.196 V to 0.204 V); the fault swap_opamp_inputs now fails spec:vi_rv.
+     - vi_loop prints the regulated voltage at the top of Rv and, since the whole-grid law, its error against the summed reference (rv_error_mv). The measures that a latched loop cannot make are listed in may_fail.
+     - The project's row vi_rv (within 4 mV of the reference; 0.196 V to 0.204 V while the reference was vbg/3); the fault swap_opamp_inputs fails spec:vi_rv.
    * - DR16
      - The tx bench held a 25 ps step over all 3.55 us, which pushed CI past its aim.
      - medium
@@ -227,3 +227,28 @@ The first whole circuit was read again as netlists and waveforms and run at cros
      - medium
      - The count steps at up to 400 ps with the trtol of 1 that XSPICE sets, and the power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. Side by side at commit 47ef2eb, one run took 0.465, 0.346 and 0.456 of the old deck's CPU time at tt, ss and ff. Output power, efficiency, supply power, pulses, stress and held bias moved by at most 0.003 dB (or its equivalent) from the stepping, but h2 and h3 moved by 0.1 dB to 0.2 dB, more than the 0.02 dB aimed for. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window, and no row is near them.
      - CI's own time, printed by .ci/run.
+   * - DR39
+     - The whole-grid law as derived fed its replica from four more mirror units, so nine 6 um / 6 um units sat on the mirror's gate. At the release 1 us after vi_en the converter gave 82 % to 87 % of its final current (tt and the locked and crossing corners), so the sixteen pulses ran 1.5 % to 5.6 % short, 12 mV at ff, bcs, 1.32 V, 85 C, and the held bias depended on how long the reset was held.
+     - high
+     - The replica is fed from one mirror unit. vi_en follows tx_en in RESET, so the converter starts at the wake. A release after 10 us in place of 1 us moved the held bias by 0.74 mV at ff, bcs, 1.32 V, 85 C and 0.02 mV at ss, wcs, 1.08 V, 85 C (scratch cal runs). No preset of the replica node was built.
+     - The hold bench's recalibration and cycle at ff (recal, standby_cycle), and startup at every corner point.
+   * - DR40
+     - The bootstrapped hold-switch gate was undefined in the derivation. A top plate charged through a PMOS with its gate returned to vdd leaks from 1.51 V to 1.28 V within 500 ns at ss, 1.08 V, 85 C and draws about 23 fC (8 % of a pulse) from Ch, and a bottom plate left on the far node while it is parked at vdd lifts the top plate to about 2.6 V at 1.32 V.
+     - high
+     - A drawn bootstrap cell in the integrator. MP8 charges the boost capacitor to vdd in RESET (every reset, so no charge has to survive a standby), its gate and well ride the boost node through MP9, MP10 and an inverter on the well rail, hold pulls boost to vss before park_n lifts the far node, and 80 fF on the far node limits its undershoot.
+     - Scratch integrator decks through RESET, COUNT, HOLD and a second RESET at ff, 1.32 V, 85 C, ss, 1.32 V, -20 C, ss, 1.08 V, -20 C and ss, wcs, 1.08 V, 85 C (doc/calibration.rst, Charge path); the droop, recal and standby_cycle rows at ff.
+   * - DR41
+     - The held-bias mismatch budget met its 3.6 mV target only near 0.3 V of held bias. At ss, wcs, 1.08 V, -20 C the same relative sigma gives about 4.0 mV, the tap diode adds about 0.5 mV, and ten samples cannot tell the replica's 4.7 mV sigma from 5.5 mV.
+     - medium
+     - Measured at tt with 100 converter samples and ten whole-calibration samples (3.21 mV). Not run at ss, and the replica was not doubled.
+     - pout_mc_hi and pout_mc_lo; the sigma table in doc/calibration.rst. held_bias_sigma in signoff/pending until ss is run.
+   * - DR42
+     - The iin node (32.5 fF with the wider phi1 gate) swings between the dump level and the held level at every pulse, so late pulses at ss, wcs, 1.08 V, 85 C lose 2.2 % to 2.6 % of their charge and early ones gain about as much.
+     - low
+     - None in the circuit. The exchange is linear in the held level (about 6 % of a pulse over 0.4 V), and the whole-circuit cal map, the law's fit and the model's charge-sharing term carry it.
+     - The cal map (whole circuit) and the model bench's integrator deck.
+   * - DR43
+     - The bootstrapped gate reached about 1.65 V above vss at ss, 1.32 V, 85 C with the boost of a full vdd.
+     - medium
+     - A 25 fF capacitor from the boost node to vss sets the boost to about 0.6 of the far node's rise. The highest voltage across two terminals of any bootstrap device is 1.54 V (ss, 1.32 V, -20 C at 0.39 V held), and MN4 drops 17 mV at 8 uA into 0.5 V at ss, 1.08 V, -20 C.
+     - The scratch integrator decks of DR40 (doc/calibration.rst, Charge path).

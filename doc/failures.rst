@@ -227,3 +227,28 @@ trtol given as a fraction
 -------------------------
 
 ngspice takes xtrtol as an integer, so 0.5 became 0 and the run made no progress. Only whole values are used.
+
+Slow converter start with the replica
+-------------------------------------
+
+The whole-grid law first fed its replica from four more mirror units, which put nine 6 um / 6 um units on the mirror's gate, and the larger Rv cut the current that slews it. The first charge pulses carried 12 % to 70 % of their charge when COUNT began 0.36 us after vi_en. The replica is fed from one mirror unit.
+
+Bootstrap overstress
+--------------------
+
+In the first bootstrap cell the boost node fell to -0.70 V at a second reset and the far node to -0.40 V on entering HOLD, which put 2.02 V across MP8 and MP9 and 1.72 V across MP4. MP8 is now 2 um / 0.13 um and 80 fF hold the far node.
+
+Law calculator that read the opamp's resistors
+----------------------------------------------
+
+scripts/law_map.py parsed the opamp's R1 and R2 as the converter's, because the netlist holds both subcircuits, and reported b = 0.37. It now reads the vi_conv subcircuit alone.
+
+Law calculator above the whole circuit
+--------------------------------------
+
+The first fit of the law predicted held biases 0.6 % to 1.5 % above the whole circuit's, because the calculator leaves out the iin node's exchange and the far node's 80 fF. The constants were refitted with the measured ratio, and the cal map of the whole circuit confirms it.
+
+Converter reference no longer vbg/3
+-----------------------------------
+
+With the replica summed into the reference, the voltage at the top of Rv is 0.27 V to 0.32 V over the corners, and the vi_rv row, which held it at vbg/3 within 2 %, failed by design. The vi_loop bench now prints the loop's error against the summed reference, and vi_rv holds that within the same 4 mV.
