@@ -2,28 +2,28 @@
 
 regcpa is a 403.5 MHz class-C power amplifier for MedRadio body-worn transmitters on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). It delivers -12 dBm into a 50 ohm antenna from a supply of 1.08 V to 1.32 V between -20 C and 85 C.
 
-Class-C output power normally follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply serves as the process, supply and temperature detector. Its stages are NMOS pull-downs with rppd pull-ups into cap_cmim loads, so its charge phase follows the NMOS threshold and the supply while the resistor and capacitor corners cancel. For exactly sixteen of its periods it gates a current derived from the bandgap voltage into a 10 pF hold capacitor, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on.
+Class-C output power normally follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply serves as the process, supply and temperature detector. Its stages are NMOS pull-downs with rppd pull-ups into cap_cmim loads, so its charge phase follows the NMOS threshold and the supply while the resistor and capacitor corners cancel. For exactly sixteen of its periods it gates a current derived from the bandgap voltage into a 10 pF hold capacitor, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on. With tx_en low the IP is in standby: the drivers draw no static current, the ring and the reference are off, and the hold node and the pair gates sit at vss, so every wake recalibrates.
 
 ```
  rfinp, rfinn --> pa_core -------------------------------> pa_network --> ant (50 ohm)
                   2 x pa_driver, coupling C, bias R,          tank, harmonic-trap and
                   cascoded output pair, match capacitors      balun inductors (Q = 30)
-                      ^ vbias = vhold                              | vddpa
+                      ^ vbias = vhold   ^ tx_en                    | vddpa
                       |
  vbg --> vi_conv --iref--> integrator --vhold--+
            ^ vi_en           ^ phi1, phi2      ^ int_rst, hold
            |                 |
            |              noc_gen <-- charge_en --+
            |                 ^ clk                |
- cal_rst_n --> cal_sequencer <---- clk -- ring_osc (vddpa) <-- ring_en
+ cal_rst_n, tx_en --> cal_sequencer <---- clk -- ring_osc (vddpa) <-- ring_en
                   | cal_done
 ```
 
 The held bias follows
 
-    Vhold = 16 * Iref * t1 / Ch,    Iref = 4 * (vbg/3 - k * (vddpa - Vgs,d)) / (Rv + Rth)
+    Vhold = 16 * Iref * t1 / Ch,    Iref = 4 * (Vref - k * (vddpa - Vgs,d)) / (Rv + Rth),    Vref = vbg/3 + b * Vgs,r
 
-t1 is the ring's charge phase, two rises of Rd C ln(vddpa / (vddpa - Vtrip)) and one fall. Rv returns to a tap of vddpa (k = 0.17) below a diode-connected NMOS, which adds the supply gain and part of the NMOS process gain that the ring alone lacks. doc/calibration.rst gives the derivation, the fit against the needed-bias map and the mismatch figures.
+t1 is the ring's charge phase, two rises of Rd C ln(vddpa / (vddpa - Vtrip)) and one fall. Rv returns to a tap of vddpa (k = 0.315) below a diode-connected NMOS, which carries the supply gain. Vgs,r is a diode-connected replica at the output pair's own length, summed into the converter's reference (b = 0.2575), which carries the NMOS process gain apart from the supply. The hold switch's gate is bootstrapped above its far node while the charge flows, so the charge path keeps its headroom up to the highest held bias. doc/calibration.rst gives the derivation, the fit against the needed-bias map, the charge path and the mismatch figures.
 
 ## Results
 
