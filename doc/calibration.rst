@@ -48,7 +48,7 @@ The replica runs at about 0.37 uA/um, in weak inversion, where its gate voltage 
 
 With vi_en low, M9 parks the mirror's gate at vdd, the opamp's bias is cut, M10 opens the tap divider, and M16 opens the low side of R3 and of the replica. No DC path is then left from vbg, vdd or vddpa through the converter. M16 drops about 1 mV at the 8 uA that it carries, which lifts Vref by under 1 mV and goes into the fit.
 
-The converter's loop was run in the vi_loop bench at tt, ss and ff (schematic, the law as built): phase margin 73.2 degrees at tt, 81.5 at ss and 62.3 at ff, unity gain near 2.8 MHz. The voltage at the top of Rv is now Vref (0.296 V at tt, 0.322 V at ss, 0.269 V at ff) and no longer vbg/3, so the vi_rv row's window of 0.196 V to 0.204 V no longer describes the converter. With vi_en low at ff, bcs, 1.32 V, 85 C a DC run of vi_conv draws 21 nA from vbg (the divider drew 1.9 uA before M16), 85 nA from vdd and 7 nA from vddpa.
+The converter's loop was run in the vi_loop bench at tt, ss and ff (schematic, the law as built): phase margin 73.2 degrees at tt, 81.5 at ss and 62.3 at ff, unity gain near 2.8 MHz. The voltage at the top of Rv is now Vref (0.296 V at tt, 0.322 V at ss, 0.269 V at ff) and no longer vbg/3, so the vi_rv row holds the voltage at the top of Rv to the summed reference within 4 mV. The loop's error is -0.05 mV to +0.14 mV at tt, ss and ff (vi_loop bench, commit 21af79a with the bench's error print). With vi_en low at ff, bcs, 1.32 V, 85 C a DC run of vi_conv draws 21 nA from vbg (the divider drew 1.9 uA before M16), 85 nA from vdd and 7 nA from vddpa.
 
 Charge path
 -----------
