@@ -51,9 +51,26 @@ vdd, vddpa          1.08 V to 1.32 V       tied on the board
 Temperature         -20 C to 85 C
 vbg                 0.6 V                  from 1 kohm
 Antenna             50 ohm                 single-ended
+tx_en to release    at least 1 us          cal_rst_n held low, the drivers' wake
 cal_rst_n low       at least 1 us          before the release that starts a calibration
 Carrier start       after cal_done rises   the calibration takes at most 22 ring periods
 ==================  =====================  ==========================================
+
+Operating sequence
+------------------
+
+tx_en low is standby. The drivers then draw no static current, the ring and the converter are off whatever cal_rst_n does, and the hold node and both pair gates sit at vss. No held bias survives standby, because the output pair's leakage and the hold switch's would move it over seconds, so every wake recalibrates. A transmission takes these steps:
+
+1. Raise tx_en with cal_rst_n low. The drivers' self-bias settles and the converter starts.
+2. Hold cal_rst_n low for at least 1 us after tx_en rises.
+3. Release cal_rst_n. cal_done rises at most 22 ring periods later.
+4. Start the carrier once cal_done is high.
+5. Lower tx_en when the transmission ends.
+
+The calibration must run with the drivers in their transmitting state. Their output's DC level steps by about 0.6 V at the wake, behind the two 200 fF gate coupling capacitors, and moves the 10 pF hold node by about 20 mV, nearly 1 dB, so a release before the drivers have settled leaves that step in the held bias. Every bench follows this sequence: tx_en rises with the supply ramp and cal_rst_n is released at 1.0 us.
+
+WAKE_TABLE
+
 
 The locked corners pair the process with the supply, the temperature and the passives:
 
@@ -75,11 +92,12 @@ The held bias is
 .. math::
 
    V_{hold} = \frac{16 \, I_{ref} \, t_1}{C_h}, \qquad
-   I_{ref} = 4 \, \frac{v_{bg}/3 - k \, (v_{ddpa} - V_{gs,d})}{R_v + R_{th}}
+   I_{ref} = 4 \, \frac{V_{ref} - k \, (v_{ddpa} - V_{gs,d})}{R_v + R_{th}}, \qquad
+   V_{ref} = \frac{v_{bg}}{3} + b \, V_{gs,r}
 
-where t1 is the charge phase of the ring, Ch is 10 pF, Rv is about 33 kohm and k = 0.17 is the ratio of an rppd divider that hangs from vddpa through a diode-connected NMOS (Thevenin resistance Rth of 20.6 kohm). The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch, while the trip point and the diode follow the NMOS threshold and the supply. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, and the mismatch split.
+where t1 is the charge phase of the ring and Ch is 10 pF. Rv returns to a tap of an rppd divider (k = 0.315) that hangs from vddpa below a diode-connected NMOS, which carries the supply gain. Vgs,r is the gate voltage of a diode-connected replica at the output pair's own length, summed into the converter's reference with the share b = 0.2575, which carries the NMOS process gain apart from the supply. Rv + Rth is 103.4 kohm and Iref is 6.09 uA at tt, 1.2 V and 27 C. The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, the charge path and the mismatch split.
 
-At ss, 1.08 V and -20 C the held bias (0.44 V) lies within about 30 mV of the level where the phi1 switch and the mirror run out of headroom, and the last pulses lose up to 9 % of their charge (the model bench's integrator deck at ss, doc/model.rst). The row figures include this, and the margin is thin.
+The hold switch's gate is bootstrapped above its far node while the charge flows, so at ss, 1.08 V and -20 C a pulse loses at most about 1 % of its charge up to the highest held bias of the grid (0.50 V with bcs passives), and the hold switch drops 17 mV at 8 uA into 0.5 V (doc/calibration.rst, Charge path).
 
 cal_sequencer counts rising clock edges from the release of cal_rst_n. Two edges pass the synchroniser, COUNT begins on the fourth, the sixteen phi1 pulses begin on edges 5 to 20, HOLD comes on the 21st and DONE on the 22nd, where the ring stops with clk high. charge_en moves on the falling edge, so every phi1 pulse is a whole high phase of the ring. doc/logic.rst has the state table and the sequencer's checks.
 
@@ -253,7 +271,9 @@ Blocks
 ==========  =====================================================================
 Block       Content
 ==========  =====================================================================
-pa_driver   CMOS inverter 3 um / 7.5 um at L = 0.4 um, 62 kohm rppd feedback
+pa_driver   CMOS inverter 2.4 um / 6 um at L = 0.3 um, 62 kohm rppd feedback,
+            12 um PMOS header and an NMOS that parks the output at vss in
+            standby, own enable inverter
 pa_core     1 pF input coupling, 200 fF gate coupling (top plate on the gate),
             90 kohm bias resistors, cascoded pair 2 um (lower) and 6 um (upper)
             at 0.13 um in 2 fingers, C1 126 fF, C2 15 fF; drawn, 4,965 um2
@@ -263,14 +283,17 @@ ring_osc    three stages of 9.4 kohm rppd, 2 x 1.2 pF cap_cmim and a 4 um / 1 um
             NMOS with an enable switch; a fourth stage copies the trip for clk,
             whose first buffer is 16 um / 1 um over 2 um / 1 um for matching
 noc_gen     NAND of clk and charge_en into cross-coupled NORs, L = 0.7 um delays
-integrator  transmission-gate steering, 39 kohm dump, NMOS hold switch,
-            far side pulled to vdd in HOLD and DONE, Ch 10 pF
+integrator  transmission-gate steering (8 um and 4 um at 0.13 um), 39 kohm dump,
+            NMOS hold switch with its gate bootstrapped in RESET and COUNT, far
+            side pulled to vdd in HOLD and DONE, Ch 10 pF
 opamp       two-stage Miller, PMOS input pair 64 um / 4 um, rppd-biased tail
-vi_conv     vbg/3 divider, 5 um / 1 um follower, Rv 33 kohm to a tap of vddpa
-            (k = 0.17, through an NMOS diode), mirror ratio 4 of 6 um squares
+vi_conv     reference vbg/3 plus 0.2575 of a replica (four 1 um / 0.13 um NMOS),
+            5 um / 1 um follower, Rv to a tap of vddpa (k = 0.315, through a
+            0.5 um / 8 um NMOS diode), mirror ratio 4 of 6 um squares, every
+            path cut with vi_en low
 ==========  =====================================================================
 
-The driver's length of 0.4 um keeps Vthn + abs(Vthp) at 0.78 V at ss and -20 C, so the self-biased inverter stays in strong inversion at 1.08 V. The hold switch's far side is pulled to vdd once the switch is off, so the held node is the switch's source with Vgs = -Vhold, and the leakage into Ch is 18 pA at ff, 85 C with Vhold = 0.17 V (a block deck while designing, not kept).
+The driver's length of 0.3 um keeps Vthn + abs(Vthp) at 0.85 V at ss and -20 C at its operating point, so the self-biased inverter keeps its gain at 1.08 V. The hold switch's far side is pulled to vdd once the switch is off, so the held node is the switch's source with Vgs = -Vhold.
 
 Layout
 ------
