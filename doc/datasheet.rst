@@ -69,7 +69,19 @@ tx_en low is standby. The drivers then draw no static current, the ring and the 
 
 The calibration must run with the drivers in their transmitting state. Their output's DC level steps by about 0.6 V at the wake, behind the two 200 fF gate coupling capacitors, and moves the 10 pF hold node by about 20 mV, nearly 1 dB, so a release before the drivers have settled leaves that step in the held bias. Every bench follows this sequence: tx_en rises with the supply ramp and cal_rst_n is released at 1.0 us.
 
-WAKE_TABLE
+A wake with its calibration, from tx_en to cal_done with cal_rst_n released 1 us after tx_en, takes (hold bench, extracted core, ``signoff sim signoff/regcpa.toml hold`` at commit c56e48b with the law as built, each at one temperature):
+
+===========================================  ===========  ==========  =============================
+Point                                        Wake to      Energy      Held bias after the cycle
+                                             cal_done     (vdd and    against the first
+                                                          vddpa)      calibration
+===========================================  ===========  ==========  =============================
+tt, 1.2 V, 27 C                              2.38 us      1.18 nJ     0.06 mV
+ss, wcs, 1.08 V, 85 C (the slowest ring)     2.88 us      0.84 nJ     0.008 mV
+ff, bcs, 1.32 V, 85 C                        2.10 us      1.70 nJ     0.61 mV
+===========================================  ===========  ==========  =============================
+
+The last column is the standby_cycle row (at most 2 mV, at ff in the sign-off run): a calibration, a second one from the charged hold capacitor, 10 us of standby with cal_rst_n taken low halfway, the wake and a third calibration. The standby current and the drivers' wake at every corner point are in Results.
 
 
 The locked corners pair the process with the supply, the temperature and the passives:
