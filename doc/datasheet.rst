@@ -81,7 +81,7 @@ ss, wcs, 1.08 V, 85 C (the slowest ring)     2.88 us      0.84 nJ     0.008 mV
 ff, bcs, 1.32 V, 85 C                        2.10 us      1.70 nJ     0.61 mV
 ===========================================  ===========  ==========  =============================
 
-The last column is the standby_cycle row (at most 2 mV, at ff in the sign-off run): a calibration, a second one from the charged hold capacitor, 10 us of standby with cal_rst_n taken low halfway, the wake and a third calibration. The standby current and the drivers' wake at every corner point are in Results.
+The last column is the standby_cycle row (at most 2 mV, at ff in the sign-off run): a calibration, a second one from the charged hold capacitor, 10 us of standby with cal_rst_n taken low for its last 3.5 us, the wake and a third calibration. The standby current and the drivers' wake at every corner point are in Results.
 
 
 The locked corners pair the process with the supply, the temperature and the passives:
