@@ -200,11 +200,11 @@ The real-number model (model/regcpa_model.sv, doc/model.rst) is fitted at each c
 
 .. include:: sweep/agreement.rst
 
-``make sweep`` ran the model from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, once calibrated and once with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C (commit 234e490, model):
+``make sweep`` ran the model from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, once calibrated and once with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C (model bench runs at commit 03aa2af, model):
 
 .. include:: sweep/spread.rst
 
-The calibration cuts the spread over the whole range from 9.7 dB to 3.4 dB. With the bias frozen, the output power follows the process and the supply (6.4 dB at slow silicon alone) and moves little with temperature, because the bias that the pair needs is nearly flat with temperature. Calibrated, it stays within 0.2 dB over temperature at 1.2 V and falls by about 1.4 dB from 1.08 V to 1.32 V at slow silicon, where the converter's supply share over-corrects. That slope is what leaves the crossing at ss, 1.32 V and -20 C low. Over the locked corners and the mismatch samples alone, the transistors give the 0.88 dB of the results table.
+The calibration cuts the spread over the whole range from 10.7 dB to 1.57 dB, within the 3 dB that the specification sets for the calibrated spread and 0.07 dB above its 1.5 dB stretch. With the bias frozen, the output power follows the process and the supply (7.3 dB at slow silicon alone) and moves little with temperature, because the bias that the pair needs is nearly flat with temperature. Calibrated, it stays within 0.9 dB at every corner, and the whole-grid law holds the supply slope at slow silicon that the earlier law over-corrected (1.4 dB from 1.08 V to 1.32 V at commit 234e490). The lowest point is slow silicon near 1.1 V and 85 C.
 
 .. image:: sweep/pout_supply.png
 

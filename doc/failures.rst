@@ -252,3 +252,23 @@ Converter reference no longer vbg/3
 -----------------------------------
 
 With the replica summed into the reference, the voltage at the top of Rv is 0.27 V to 0.32 V over the corners, and the vi_rv row, which held it at vbg/3 within 2 %, failed by design. The vi_loop bench now prints the loop's error against the summed reference, and vi_rv holds that within the same 4 mV.
+
+Model converter with a fixed reference
+--------------------------------------
+
+After the whole-grid law the model's converter law, with a fixed mean reference, missed the current by 1.23 % at tt, because the reference now follows the replica (about -0.19 mV/K). The model carries the reference as a linear law of supply and temperature, fitted from the converter deck's regulated node.
+
+Charge-path headroom from a DC sweep
+------------------------------------
+
+With the bootstrapped hold switch, the model bench's DC sweep of the charge path put the headroom limit at 0.45 V (tt, 1.08 V, -20 C), because the switch's gate sits at no defined level in DC. A transient ramp of the held voltage after a reset puts it at 0.97 V, and the bench takes it from there.
+
+Headroom that shrinks with the time since the reset
+---------------------------------------------------
+
+With a 4 us ramp the headroom limit at ff, 1.08 V, 85 C fell to 0.86 V (0.92 V after 2 us, 0.97 V at 27 C), and the fit missed a point by 31 mV. The bootstrapped gate most likely leaks back when hot, which was not probed directly. The ramp lasts 2 us, about the slowest count.
+
+Core deck window behind the tx bench
+------------------------------------
+
+The tx bench's window moved to 160 ns after the carrier's start while the model bench's core deck still read it at 100 ns. The deck now takes the delay from the tx post step, and a test pins it.

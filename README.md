@@ -54,7 +54,7 @@ Figures from `signoff run signoff/regcpa.toml` at commit 234e490, with pa_core d
 
 The output power's mismatch sigma over the 10 samples is 0.15 dB, and the held bias's is 3.66 mV. The planted faults (a swapped opamp input pair, a ring load capacitor of the wrong value, a sequencer that counts fifteen, and a broken connection in pa_core's layout) are each caught.
 
-The real-number model (model/regcpa_model.sv), swept with `make sweep` over the whole supply and temperature range at each corner, spreads the output power over 9.69 dB with the bias frozen at its tt value and over 3.36 dB calibrated (commit 234e490). doc/datasheet.rst sets the two side by side with their curves.
+The real-number model (model/regcpa_model.sv), swept with `make sweep` over the whole supply and temperature range at each corner, spreads the output power over 10.71 dB with the bias frozen at its tt value and over 1.57 dB calibrated (model bench runs at commit 03aa2af). doc/datasheet.rst sets the two side by side with their curves.
 
 The crossings of the ranges (signoff/crossings.toml, extracted core, commit 234e490) give -11.79 dBm (ss, 1.08 V, -20 C, bcs passives), -12.58 dBm (ff, 1.32 V, 85 C, wcs), -10.93 dBm (ff, 1.08 V, 85 C, bcs) and -14.39 dBm (ss, 1.32 V, -20 C, wcs). The last misses the -12 dBm plus or minus 1.5 dB window, and after three recorded attempts it stands as out of reach of the present law, with its best figure of -14.35 dBm (doc/calibration.rst, Crossings and the tap ratio). Efficiency there is at least 24.9 %, and both harmonics are at most -37.1 dBc.
 
@@ -82,7 +82,7 @@ The project is signed off by `signoff` alone, which runs the benches at every co
 | tb/ | the sequencer's self-checking testbench around the model's ring, the reset test, and their script |
 | model/ | real-number SystemVerilog model of the calibration and the output stage, with the parameter files of make sweep |
 | flow/ | stock OpenROAD flow of the sequencer on ihp-sg13g2: settings, SDC, static timing |
-| benches/ | ngspice decks: tx, hold, vi_loop, driver_loop, startup, core (pa_core alone), cal (calibration alone, for the map) |
+| benches/ | ngspice decks: tx, hold, standby, vi_loop, driver_loop, startup, core (pa_core alone), cal (calibration alone, for the map) |
 | python/regcpa/ | measurement code read by the decks' post steps, the model bench and its fits |
 | scripts/ | sensitivity, needed-bias, ring and calibration maps, mismatch runs, the model sweep, set-up |
 | signoff/ | configuration, locked limits, pending list |
