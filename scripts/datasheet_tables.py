@@ -12,6 +12,7 @@ from regcpa.rst import simple_table
 TX_FIGURES = [
     ("pout_dbm", "Pout (dBm)", "{:.2f}"),
     ("drain_eff_pct", "Drain eff. (%)", "{:.1f}"),
+    ("global_eff_pct", "Global eff. (%)", "{:.1f}"),
     ("h2_dbc", "H2 (dBc)", "{:.1f}"),
     ("h3_dbc", "H3 (dBc)", "{:.1f}"),
     ("supply_mw", "Supply (mW)", "{:.3f}"),
