@@ -20,7 +20,7 @@ Class-C output power follows the threshold voltage, because the gate bias relati
     cal_rst_n --> cal_sequencer <---- clk -- ring_osc (vddpa) <-- ring_en
                      | cal_done
 
-Every figure below names the run that made it and says whether it comes from the real-number model, the schematic or the extracted layout. "Extracted" means pa_core drawn in Magic and extracted with capacitance only, with every other block on its schematic and estimated wire loads. The main run is ``signoff run signoff/regcpa.toml`` at commit 234e490, called the sign-off run below.
+Every figure below names the run that made it and says whether it comes from the real-number model, the schematic or the extracted layout. "Extracted" means pa_core drawn in Magic and extracted with capacitance only, with every other block on its schematic and estimated wire loads. The main run is ``signoff run signoff/regcpa.toml`` in a clean clone of commit dbe1ad6 (``.ci/run``), called the sign-off run below.
 
 Ports
 -----
@@ -132,29 +132,29 @@ The sign-off run holds every locked row at the three corners, each at -20 C, 27 
 =================================  =======================  ===========  ==============================  ==============  ===========
 Figure                             Specification            tt, 27 C     Worst over corners, mismatch    Netlist         Bench
 =================================  =======================  ===========  ==============================  ==============  ===========
-output power                       -12 dBm within 1.5 dB    -11.92 dBm   -12.33 dBm (ss, 85 C) to        extracted       tx
-                                   at tt                                 -11.44 dBm (ff, 27 C)
-calibrated spread                  at most 3 dB             0.88 dB                                      extracted       tx
+output power                       -12 dBm within 1.5 dB    -12.22 dBm   -12.83 dBm (ss, 85 C) to        extracted       tx
+                                   at tt                                 -11.61 dBm (ff, 27 C)
+calibrated spread                  at most 3 dB             1.22 dB                                      extracted       tx
                                    (stretch 1.5 dB)
-drain efficiency                   at least 25 % at tt      37.0 %       36.3 % (tt, -20 C)              extracted       tx
+drain efficiency                   at least 25 % at tt      35.8 %       34.2 % (tt, sample 8)           extracted       tx
                                    (stretch 35 %), 18 %
                                    at every corner
-second harmonic                    at most -25 dBc          -57.8 dBc    -37.9 dBc (ss, -20 C)           extracted       tx
-third harmonic                     at most -25 dBc          -71.1 dBc    -56.5 dBc (ss, -20 C)           extracted       tx
-supply power while transmitting    under 1.2 mW at tt       0.282 mW                                     extracted       tx
-held-bias droop over 100 us        under 5 mV                            0.107 mV (ff, 85 C)             extracted       hold
+second harmonic                    at most -25 dBc          -57.4 dBc    -37.6 dBc (ss, -20 C)           extracted       tx
+third harmonic                     at most -25 dBc          -70.8 dBc    -54.8 dBc (ss, -20 C)           extracted       tx
+supply power while transmitting    under 1.2 mW at tt       0.263 mW                                     extracted       tx
+held-bias droop over 100 us        under 5 mV                            0.133 mV (ff, 85 C)             extracted       hold
 charge pulses                      exactly 16               16           16 at every point               extracted       tx
-model against transistors          within 0.5 dB            0.004 dB     0.034 dB (ss)                   model,          model
+model against transistors          within 0.5 dB            0.007 dB     0.050 dB (ss)                   model,          model
                                                                                                          extracted
-converter loop phase margin        at least 45 deg          73.0 deg     63.2 deg (ff)                   schematic       vi_loop
-driver loop phase margin           at least 45 deg          81.7 deg     79.2 deg (ss)                   schematic       driver_loop
-start-up after the supply ramp     at most 1 us             0.45 us      0.49 us (ff)                    extracted       startup
+converter loop phase margin        at least 45 deg          73.2 deg     62.3 deg (ff)                   schematic       vi_loop
+driver loop phase margin           at least 45 deg          82.7 deg     80.1 deg (ss)                   schematic       driver_loop
+start-up after the supply ramp     at most 1 us             0.79 us      0.94 us (ff)                    extracted       startup
 sequencer bench failures           0                        0                                            RTL, model      logic
                                                                                                          ring
 outputs unknown after reset        0                        0                                            RTL             logic
 routing violations                 0                        0                                            routed          flow
-setup slack, 5 % derate            not negative             3.352 ns     (slow corner)                   routed          flow
-hold slack, 5 % derate             not negative             0.189 ns     (fast corner)                   routed          flow
+setup slack, 5 % derate            not negative             3.390 ns     (slow corner)                   routed          flow
+hold slack, 5 % derate             not negative             0.212 ns     (fast corner)                   routed          flow
 =================================  =======================  ===========  ==============================  ==============  ===========
 
 The project adds rows of its own to the same run:
@@ -162,15 +162,28 @@ The project adds rows of its own to the same run:
 =================================  =======================  ===========  ==============================  ==============  ===========
 Figure                             Own limit                tt, 27 C     Worst over corners              Netlist         Bench
 =================================  =======================  ===========  ==============================  ==============  ===========
-peak device voltage                at most 1.65 V           1.12 V       1.39 V (ff, 85 C)               extracted       tx
-recalibration difference           at most 5 mV                          0.003 mV (ff, 85 C)             extracted       hold
-voltage held across Rv             0.196 V to 0.204 V       0.1994 V     0.1993 V (ff)                   schematic       vi_loop
-model output power                 -12 dBm within 1.5 dB    -11.92 dBm                                   model           model
+peak device voltage                at most 1.65 V           1.09 V       1.41 V (ff, 85 C)               extracted       tx
+recalibration difference           at most 5 mV                          0.74 mV (ff, 85 C)              extracted       hold
+standby supply current             at most 1 uA at tt,      0.008 uA     0.35 uA (ff, 85 C)              extracted       standby
+                                   10 uA at every point
+drivers' wake after tx_en          at most 1 us             0.053 us     0.089 us (ss, -20 C)            extracted       standby
+calibrate, standby, wake,          within 2 mV                           0.61 mV (ff, 85 C)              extracted       hold
+calibrate
+loop error against the converter   within 4 mV              -0.008 mV    0.140 mV (ss)                   schematic       vi_loop
+reference
+model output power                 -12 dBm within 1.5 dB    -12.21 dBm                                   model           model
 =================================  =======================  ===========  ==============================  ==============  ===========
 
-The output power spans -12.07 dBm to -11.62 dBm over the ten mismatch samples, with a sigma of 0.15 dB. The held bias runs from 0.197 V (ff, -20 C) to 0.447 V (ss, 85 C), and its mismatch sigma over the same ten samples is 3.66 mV (1.19 %). Twenty samples of the calibration alone (doc/calibration.rst, Mismatch) gave 2.86 mV.
+The output power spans -12.66 dBm to -11.80 dBm over the ten mismatch samples, with a sigma of 0.26 dB. The held bias runs from 0.195 V (ff, -20 C) to 0.456 V (ss, -20 C), and its mismatch sigma over the same ten samples is 2.22 mV (0.74 %). Ten samples of the calibration alone at tt gave 3.21 mV (doc/calibration.rst, Mismatch). Global efficiency, the antenna power over the power from both supplies over the window, is 22.8 % at tt and runs from 16.2 % (ff, 85 C) to 30.3 % (ss, -20 C).
 
-At commit 0f3d509 the whole circuit at tt and 27 C read -11.61 dBm and 38.6 % with the schematic core (``signoff sim --schematic``) against -11.90 dBm and 37.0 % extracted, and pa_core alone at a fixed bias of 0.295 V (benches/core.sp) lost 0.36 dB at tt, 0.85 dB at ss and 0.08 dB at ff to extraction. Neither was run again after the ring's clock buffer was resized, which leaves pa_core as it was.
+The standby current is the mean from vdd and vddpa over the last 100 us of each of two milliseconds of standby, the first with cal_rst_n high and the second with it held low, after a calibration (the larger of the two is the row's figure). In the sign-off run it is at most 0.072 uA at tt (85 C) and 0.014 uA at ss (85 C), and the hold node sits within a microvolt of vss at the end of standby. The drivers' wake is the time from tx_en to the last excursion of both driver outputs beyond 1 % of their settled level.
+
+At commit 0f3d509 the whole circuit at tt and 27 C read -11.61 dBm and 38.6 % with the schematic core (``signoff sim --schematic``) against -11.90 dBm and 37.0 % extracted, and pa_core alone at a fixed bias of 0.295 V (benches/core.sp) lost 0.36 dB at tt, 0.85 dB at ss and 0.08 dB at ff to extraction. The schematic against extracted comparison was not run again on the present drivers and law.
+
+tx bench
+~~~~~~~~
+
+The tx bench calibrates from power-up, with tx_en rising with the supplies and cal_rst_n released at 1.0 us, and starts the carrier at 3.4 us. Its spectrum window runs from 3.56 us to 3.60 us, 160 ns after the carrier starts, where runs with 600 ns of carrier read within 0.0022 dB of the settled output power at tt, ss and ff (the old window at 100 ns read up to 0.0195 dB low). The count steps at up to 400 ps with the trtol of 1 that the co-simulation sets, and the power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. Side by side with the former deck (25 ps through the count and the carrier) one run took 0.465, 0.346 and 0.456 of its CPU time at tt, ss and ff (124 s against 267 s at tt, branch runs at commit 47ef2eb, the earlier law). Output power, efficiency, supply power, pulses, stress and held bias moved by at most 0.003 dB or its equivalent from the stepping, while h2 and h3 moved by 0.1 dB to 0.2 dB. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window, and the former deck's own h3 moved 0.3 dB between the two windows.
 
 Corner tables
 -------------
@@ -180,18 +193,19 @@ Corner tables
 Crossings
 ---------
 
-The specification's ranges also allow slow silicon at high supply, fast silicon at low supply, and each MOS corner with the opposite passives. signoff/crossings.toml runs the tx bench there (extracted core, ``signoff run signoff/crossings.toml`` at commit 234e490), and its rows hold the output power within -12 dBm plus or minus 1.5 dB, the efficiency at 18 %, both harmonics at -25 dBc, and the sixteen pulses.
+The specification's ranges also allow slow silicon at high supply, fast silicon at low supply, and each MOS corner with the opposite passives. signoff/crossings.toml runs the tx and standby benches there (extracted core, ``signoff run signoff/crossings.toml`` in the clean clone of commit dbe1ad6), and its rows hold the output power within -12 dBm plus or minus 1.5 dB, the efficiency at 18 %, both harmonics at -25 dBc, the sixteen pulses, the standby current at 10 uA and the wake at 1 us. The run ends SIGNOFF PASS.
 
-=================  =======  ========  ====  ==========  =======  ========  ========  ======  ===========
-Crossing           Supply   Temp      R, C  Pout (dBm)  Eff (%)  H2 (dBc)  H3 (dBc)  Pulses  Held (V)
-=================  =======  ========  ====  ==========  =======  ========  ========  ======  ===========
-ss, high supply    1.32 V   -20 C     wcs   -14.39      24.9     -37.1     -49.1     16      0.255
-ff, low supply     1.08 V   85 C      bcs   -10.93      45.0     -42.4     -58.8     16      0.374
-ss, bcs passives   1.08 V   -20 C     bcs   -11.79      43.3     -43.5     -65.2     16      0.458
-ff, wcs passives   1.32 V   85 C      wcs   -12.58      30.1     -37.8     -50.8     16      0.184
-=================  =======  ========  ====  ==========  =======  ========  ========  ======  ===========
+=================  =======  ========  ====  ==========  =======  ========  ========  ======  ========  ==========  =======
+Crossing           Supply   Temp      R, C  Pout (dBm)  Eff (%)  H2 (dBc)  H3 (dBc)  Pulses  Held (V)  Standby     Wake
+                                                                                                       (uA)        (us)
+=================  =======  ========  ====  ==========  =======  ========  ========  ======  ========  ==========  =======
+ss, high supply    1.32 V   -20 C     wcs   -12.92      29.4     -37.1     -50.5     16      0.293     0.001       0.063
+ff, low supply     1.08 V   85 C      bcs   -11.86      41.6     -43.6     -63.1     16      0.321     0.29        0.046
+ss, bcs passives   1.08 V   -20 C     bcs   -11.15      45.9     -42.4     -71.6     16      0.504     0.0003      0.065
+ff, wcs passives   1.32 V   85 C      wcs   -13.33      27.8     -37.3     -49.7     16      0.162     0.34        0.067
+=================  =======  ========  ====  ==========  =======  ========  ========  ======  ========  ==========  =======
 
-The first crossing misses the output-power window. It needs about 0.30 V of bias and holds 0.255 V, because the converter's supply share, which the locked corners need, over-corrects slow silicon at high supply. Three attempts are recorded (-14.46 dBm with the first law, -14.35 dBm with the present law at commit 0f3d509, and a scan of the tap ratio in doc/calibration.rst), and no tap ratio holds both this crossing and the locked spread, so the row stands as out of reach with its best figure of -14.35 dBm. The short benches at the same four points (a scratch copy of that configuration with the vi_loop, driver_loop and startup benches, ``signoff sim`` at commit 1ee38f2, schematic) all worked: the converter's phase margin was 64 deg to 76 deg and its follower kept at least 0.26 V (ss with bcs passives), the driver's phase margin was 78 deg to 85 deg with 22 uA to 130 uA a driver, and start-up took 0.41 us to 0.50 us.
+With the earlier law the first crossing held 0.255 V against 0.298 V needed and gave -14.39 dBm, and three recorded attempts (doc/attempts/) found no tap ratio that held both it and the locked spread. The whole-grid law carries the NMOS process gain in the replica apart from the supply gain in the tap, and holds 0.293 V there. The fast corner with wcs passives is now the lowest point, 0.17 dB inside the window, and the slow corner with bcs passives the highest, which holds 0.504 V, the highest held bias of the grid. The peak device voltage at the crossings is at most 1.45 V (ff, wcs passives). The vi_loop, driver_loop, startup and hold benches were not run at the crossings on the present design.
 
 Uncalibrated against calibrated spread
 --------------------------------------
@@ -219,42 +233,27 @@ Each side is a cascode of two sg13_lv NMOS with the upper gate at vdd. The tx be
 Voltage            Peak        Point
 =================  ==========  ============
 lower Vds          1.11 V      ff, 85 C
-lower Vgd          1.39 V      ff, 85 C
+lower Vgd          1.41 V      ff, 85 C
 lower Vgs          0.97 V      ss, -20 C
 upper Vds          1.22 V      ff, -20 C
-upper Vgd          0.95 V      ff, 85 C
-upper Vgs          0.98 V      ff, 27 C
-upper drain-bulk   2.27 V      ff, 85 C
+upper Vgd          0.93 V      ff, 27 C
+upper Vgs          0.96 V      ff, 27 C
+upper drain-bulk   2.25 V      ff, 27 C
 =================  ==========  ============
 
-The project's stress row holds the first six at 1.65 V. The drain-bulk junction of the upper device sees the whole drain swing, since sg13_lv devices sit in the substrate, and no row holds it.
+The project's stress row holds the first six at 1.65 V. The drain-bulk junction of the upper device sees the whole drain swing, since sg13_lv devices sit in the substrate, and no row holds it. In the calibration, the bootstrapped gate of the hold switch stays at or under 1.54 V against vss (doc/calibration.rst, Charge path).
 
 Supply power by block
 ---------------------
 
-While the carrier is on, only the output pair and the drivers draw current. In the sign-off run (tx bench, extracted) at tt and 27 C, the pair takes 174 uW from vddpa and the drivers with the stopped calibration take 108 uW from vdd, 0.282 mW in all. Over the locked corners the total runs from 0.199 mW (ss, -20 C) to 0.438 mW (ff, 85 C).
+While the carrier is on, only the output pair and the drivers draw current. In the sign-off run (tx bench, extracted) at tt and 27 C, the pair takes 168 uW from vddpa and the drivers with the stopped calibration take 96 uW from vdd, 0.263 mW in all. Over the locked corners the total runs from 0.195 mW (ss, -20 C) to 0.412 mW (ff, 85 C). The drivers draw 116 uA together at tt with no carrier and 76 uA while transmitting, against 134 uA and 87 uA before their enable and resizing (pa_core with pa_network, schematic, scratch runs on the branch that added the enable).
 
-During COUNT the ring takes most of the current. A copy of the cal bench with a 0 V source in each block's supply (tt, 1.2 V, 27 C, carrier off, schematic, scratch run at commit 234e490, not kept) gave, as means over COUNT and after DONE:
-
-==============================  =============  ==============  ==================
-Block                           Supply         During COUNT    After DONE
-==============================  =============  ==============  ==================
-ring_osc                        vddpa          278 uA          2.5 nA
-vi_conv (divider and diode)     vddpa          4.5 uA          0.1 nA
-vi_conv (opamp, Rv, mirror)     vdd            12.2 uA         6 nA
-noc_gen                         vdd            2.3 uA          0.9 nA
-integrator                      vdd            under 1 nA      0.2 nA
-cal_sequencer's buffers         vdd            0.15 uA         1.1 nA
-pa_core's drivers               vdd            134 uA          134 uA
-all, from vdd and vddpa                        0.52 mW         0.16 mW
-==============================  =============  ==============  ==================
-
-The drivers are self-biased inverters and draw their current whenever vdd is up, with or without the carrier.
+During COUNT the ring takes most of the current. A copy of the cal bench with a 0 V source in each block's supply (tt, 1.2 V, 27 C, carrier off, schematic, scratch run at commit 234e490 with the earlier converter and drivers, not kept) gave 278 uA for ring_osc from vddpa, 4.5 uA for the converter's divider and diode from vddpa, 12.2 uA for the opamp, Rv and mirror from vdd, 2.3 uA for noc_gen and 0.15 uA for the sequencer's buffers, as means over COUNT. It was not run again on the present blocks. The wake's energy in Operating sequence covers all of them. In standby every block is off, and the standby row's figures are leakage alone.
 
 Sequencer logic and flow
 ------------------------
 
-cal_sequencer (rtl/cal_sequencer.sv) is checked in Icarus around the model's ring, whose clock runs only while ring_en is high. The testbench goes through five calibrations at each of five ring settings (tt at 1.2 V and 27 C, ss at 1.08 V and ff at 1.32 V, each at -20 C and 85 C, from the model's parameter files), with cal_rst_n asserted in the middle of COUNT, in a low and in a high phase, and after DONE with the clock stopped. A reset test starts from every net unknown. The stock OpenROAD flow places and routes it on ihp-sg13g2 at the slow and fast corners with a 5 % derate and a 16 ns clock, well inside the ring's shortest period of 45 ns. doc/logic.rst gives the checks and the flow's settings.
+cal_sequencer (rtl/cal_sequencer.sv) is checked in Icarus around the model's ring, whose clock runs only while ring_en is high. The testbench goes through seven calibrations at each of five ring settings (tt at 1.2 V and 27 C, ss at 1.08 V and ff at 1.32 V, each at -20 C and 85 C, from the model's parameter files), with cal_rst_n asserted in the middle of COUNT, in a low and in a high phase, and after DONE with the clock stopped, and with standby entered from DONE and in the middle of COUNT, cal_rst_n toggled in standby, and the wake with cal_rst_n held low. A reset test starts from every net unknown, and one copy sees only tx_en low. The stock OpenROAD flow places and routes it on ihp-sg13g2 at the slow and fast corners with a 5 % derate and a 16 ns clock, well inside the ring's shortest period of 45 ns. doc/logic.rst gives the checks and the flow's settings.
 
 ============================  ==========  =========================================
 Figure                        Value       Run
@@ -262,8 +261,8 @@ Figure                        Value       Run
 testbench failures            0           logic bench, sign-off run
 outputs unknown after reset   0           logic bench, sign-off run
 routing violations            0           flow bench, sign-off run
-setup slack                   3.352 ns    flow bench, slow corner, sign-off run
-hold slack                    0.189 ns    flow bench, fast corner, sign-off run
+setup slack                   3.390 ns    flow bench, slow corner, sign-off run
+hold slack                    0.212 ns    flow bench, fast corner, sign-off run
 ============================  ==========  =========================================
 
 Four faults are planted in copies of the project, each a patch whose first lines say it is a deliberate test bug, and each must turn a passing row into a failing one:
@@ -271,7 +270,7 @@ Four faults are planted in copies of the project, each a patch whose first lines
 ===============================================  ======================================================
 Fault                                            Caught by
 ===============================================  ======================================================
-opamp inputs swapped in vi_conv                  vi_rv, the voltage held across Rv (vi_loop bench)
+opamp inputs swapped in vi_conv                  vi_rv, the loop error against the reference (vi_loop)
 ring load capacitors drawn 20 um square          model_pout, the model's output power at tt
 sequencer that ends COUNT after fifteen pulses   logic_failures
 open connection in pa_core's layout              LVS of signoff/pa_core.toml
@@ -312,7 +311,7 @@ Layout
 
 .. image:: layout/pa_core.png
 
-pa_core measures 4,965 um2 (layout/pa_core.tcl, ``make layout``). The halves mirror about the centre line, each cascode sits between dummies, and a substrate tie ring surrounds the cell. The bias and feedback resistors are drawn as series segments. ``signoff run signoff/pa_core.toml`` at commit 234e490 gives zero DRC errors, an LVS match, and the planted open caught by LVS. The other blocks are not drawn.
+pa_core measures 4,965 um2 (layout/pa_core.tcl, ``make layout``). The halves mirror about the centre line, each cascode sits between dummies, and a substrate tie ring surrounds the cell. The bias and feedback resistors are drawn as series segments. Each driver's enable devices sit in its own mirrored row, and tx_en runs on a metal2 line across the centre. ``signoff run signoff/pa_core.toml`` in the clean clone of commit dbe1ad6 gives zero DRC errors, an LVS match, and the planted open caught by LVS. The other blocks are not drawn.
 
 Not run
 -------
@@ -321,8 +320,10 @@ Not run
 - The sf and fs corners in the tx bench. They appear only in the cal map on the schematic (doc/map/cal_map.rst).
 - Noise. ngspice has no periodic noise analysis, and no .noise estimate of the calibration was made.
 - Supply rejection, and a supply that moves during a calibration.
-- Mismatch away from tt, and more than ten samples in the sign-off run.
-- The hold, vi_loop, driver_loop and startup benches at the crossings on the present design (they were run at commit 1ee38f2).
+- Mismatch away from tt, and more than ten samples in the sign-off run. The held-bias sigma at ss was not run.
+- The hold, vi_loop, driver_loop and startup benches at the crossings on the present design (they were run at commit 1ee38f2 with the earlier law).
+- ``make map`` as one command on the present design. The needed-bias map was run on the drivers as built and the cal map on the law as built; pa_map and ring_map were not run again (the ring is unchanged).
 - The model away from its own corner's process and passives, and mismatch in the model.
 - A rating for the upper device's drain-bulk junction.
+- A tx_en or cal_rst_n that violates the operating sequence, beyond the logic bench's checks.
 - The later release's -2 dBm range.

@@ -16,3 +16,5 @@ held bias, whole calibration (cal bench)       1.06 % (3.21 mV)  not run
 The two shares are independent draws, so the held bias's sigma is their root sum of squares. The whole calibration was also run over the same ten seeds in the cal bench (``signoff sim --samples 10``, all cells drawing their mismatch, schematic), which gives 3.21 mV at a mean held bias of 0.303 V, against the 3.6 mV target. It is higher than the block figures because those leave out the mismatch between the converter's operating point in the cal bench and at the fixed 0.3 V, and because ten samples fix a sigma only to within about 0.7 to 1.6 times at 90 % confidence. The mismatch was not run at ss, where every share scales with the held bias over the drive.
 
 The replica's four 1 um / 0.13 um devices give sigma(Vgs,r) of about 4.5 mV, which b scales into the drive. The tap diode and both dividers are in the converter runs. The integrator adds almost nothing (0.04 % in the earlier probe runs of the cal bench).
+
+The sign-off run's ten tx samples at tt (``signoff run signoff/regcpa.toml`` in a clean clone of commit dbe1ad6, extracted pa_core) held 296.4 mV to 303.3 mV, a sigma of 2.22 mV (0.74 %), and their output power spans -12.66 dBm to -11.80 dBm with a sigma of 0.26 dB. The earlier law gave 4.09 mV and then 3.66 mV in the same run, so the held-bias sigma meets its 3.6 mV target at the third attempt. The output power's sigma rose from 0.15 dB, although the held bias's fell, which points at the output pair and the drivers, whose mismatch no calibration of the bias can follow. It was not split by block.

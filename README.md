@@ -27,38 +27,41 @@ t1 is the ring's charge phase, two rises of Rd C ln(vddpa / (vddpa - Vtrip)) and
 
 ## Results
 
-Figures from `signoff run signoff/regcpa.toml` at commit 234e490, with pa_core drawn and extracted (capacitance only, layout/pa_core.tcl) and the other blocks on their schematics with estimated wire loads. tt is 1.2 V and 27 C. The corners are the locked ones (ss at 1.08 V with wcs passives, ff at 1.32 V with bcs), each at -20 C, 27 C and 85 C, and the mismatch run is 10 fixed-seed samples at tt. The run ends SIGNOFF PASS.
+Figures from `signoff run signoff/regcpa.toml` in a clean clone of commit dbe1ad6 (`.ci/run`, 1554 s on 8 cores), with pa_core drawn and extracted (capacitance only, layout/pa_core.tcl) and the other blocks on their schematics with estimated wire loads. tt is 1.2 V and 27 C. The corners are the locked ones (ss at 1.08 V with wcs passives, ff at 1.32 V with bcs), each at -20 C, 27 C and 85 C, and the mismatch run is 10 fixed-seed samples at tt. The run ends SIGNOFF PASS, and so do pa_core's configuration and the crossings.
 
 | Figure | Specification | tt, 27 C | Worst over corners and mismatch | Netlist | Status |
 |---|---|---|---|---|---|
-| output power | -12 dBm within 1.5 dB at tt | -11.92 dBm | -12.33 dBm (ss, 85 C) to -11.44 dBm (ff, 27 C) | extracted core | met |
-| calibrated spread | at most 3 dB (stretch 1.5 dB) | | 0.88 dB | extracted core | met, stretch met |
-| drain efficiency | at least 25 % at tt (stretch 35 %), 18 % at every corner | 37.0 % | 36.3 % (tt, -20 C) | extracted core | met, stretch met |
-| second harmonic | at most -25 dBc | -57.8 dBc | -37.9 dBc (ss, -20 C) | extracted core | met |
-| third harmonic | at most -25 dBc | -71.1 dBc | -56.5 dBc (ss, -20 C) | extracted core | met |
-| supply power while transmitting | under 1.2 mW at tt | 0.282 mW | | extracted core | met |
-| held-bias droop, ff, 85 C | under 5 mV over 100 us | | 0.107 mV | extracted core | met |
-| model against transistors | within 0.5 dB at each corner | 0.004 dB | 0.034 dB (ss) | model, extracted core | met |
+| output power | -12 dBm within 1.5 dB at tt | -12.22 dBm | -12.83 dBm (ss, 85 C) to -11.61 dBm (ff, 27 C) | extracted core | met |
+| calibrated spread | at most 3 dB (stretch 1.5 dB) | | 1.22 dB | extracted core | met, stretch met |
+| drain efficiency | at least 25 % at tt (stretch 35 %), 18 % at every corner | 35.8 % | 34.2 % (tt, sample 8) | extracted core | met, stretch met |
+| second harmonic | at most -25 dBc | -57.4 dBc | -37.6 dBc (ss, -20 C) | extracted core | met |
+| third harmonic | at most -25 dBc | -70.8 dBc | -54.8 dBc (ss, -20 C) | extracted core | met |
+| supply power while transmitting | under 1.2 mW at tt | 0.263 mW | | extracted core | met |
+| held-bias droop, ff, 85 C | under 5 mV over 100 us | | 0.133 mV | extracted core | met |
+| model against transistors | within 0.5 dB at each corner | 0.007 dB | 0.050 dB (ss) | model, extracted core | met |
 | charge pulses | exactly 16 | 16 | 16 at every point | extracted core | met |
-| converter loop phase margin | at least 45 deg | 73.0 deg | 63.2 deg (ff) | schematic | met |
-| driver loop phase margin | at least 45 deg | 81.7 deg | 79.2 deg (ss) | schematic | met |
-| start-up after the supply ramp | at most 1 us | 0.45 us | 0.49 us (ff) | extracted core | met |
+| converter loop phase margin | at least 45 deg | 73.2 deg | 62.3 deg (ff) | schematic | met |
+| driver loop phase margin | at least 45 deg | 82.7 deg | 80.1 deg (ss) | schematic | met |
+| start-up after the supply ramp | at most 1 us | 0.79 us | 0.94 us (ff) | extracted core | met |
 | sequencer bench failures | 0 | 0 | | RTL around the model's ring | met |
 | outputs unknown after reset | 0 | 0 | | RTL | met |
 | routing violations of the sequencer | 0 | 0 | | stock OpenROAD flow | met |
-| setup and hold slack, slow and fast, 5 % derate | not negative | 3.352 ns, 0.189 ns | | stock OpenROAD flow | met |
-| peak device voltage (own row) | at most 1.65 V | 1.12 V | 1.39 V (ff, 85 C) | extracted core | met |
-| recalibration difference (own row) | at most 5 mV | | 0.003 mV (ff, 85 C) | extracted core | met |
-| converter's regulated voltage (own row) | 0.196 V to 0.204 V | 0.1994 V | 0.1993 V (ff) | schematic | met |
-| model output power (own row) | -12 dBm within 1.5 dB at tt | -11.92 dBm | | model | met |
+| setup and hold slack, slow and fast, 5 % derate | not negative | 3.390 ns, 0.212 ns | | stock OpenROAD flow | met |
+| peak device voltage (own row) | at most 1.65 V | 1.09 V | 1.41 V (ff, 85 C) | extracted core | met |
+| recalibration difference (own row) | at most 5 mV | | 0.74 mV (ff, 85 C) | extracted core | met |
+| standby supply current (own row) | at most 1 uA at tt, 10 uA at every corner point | 0.008 uA | 0.35 uA (ff, 85 C) | extracted core | met |
+| drivers' wake after tx_en (own row) | at most 1 us | 0.053 us | 0.089 us (ss, -20 C) | extracted core | met |
+| calibrate, standby, wake, calibrate (own row) | within 2 mV of the first held bias | | 0.61 mV (ff, 85 C) | extracted core | met |
+| converter loop error against its reference (own row) | within 4 mV | -0.008 mV | 0.140 mV (ss) | schematic | met |
+| model output power (own row) | -12 dBm within 1.5 dB at tt | -12.21 dBm | | model | met |
 
-The output power's mismatch sigma over the 10 samples is 0.15 dB, and the held bias's is 3.66 mV. The planted faults (a swapped opamp input pair, a ring load capacitor of the wrong value, a sequencer that counts fifteen, and a broken connection in pa_core's layout) are each caught.
+Global efficiency, the antenna power over the power from both supplies, is 22.8 % at tt and 16.2 % to 30.3 % over the corners. The output power's mismatch sigma over the 10 samples is 0.26 dB, and the held bias's is 2.22 mV (0.74 %). The planted faults (a swapped opamp input pair, a ring load capacitor of the wrong value, a sequencer that counts fifteen, and a broken connection in pa_core's layout) are each caught.
 
 The real-number model (model/regcpa_model.sv), swept with `make sweep` over the whole supply and temperature range at each corner, spreads the output power over 10.71 dB with the bias frozen at its tt value and over 1.57 dB calibrated (model bench runs at commit 03aa2af). doc/datasheet.rst sets the two side by side with their curves.
 
-The crossings of the ranges (signoff/crossings.toml, extracted core, commit 234e490) give -11.79 dBm (ss, 1.08 V, -20 C, bcs passives), -12.58 dBm (ff, 1.32 V, 85 C, wcs), -10.93 dBm (ff, 1.08 V, 85 C, bcs) and -14.39 dBm (ss, 1.32 V, -20 C, wcs). The last misses the -12 dBm plus or minus 1.5 dB window, and after three recorded attempts it stands as out of reach of the present law, with its best figure of -14.35 dBm (doc/calibration.rst, Crossings and the tap ratio). Efficiency there is at least 24.9 %, and both harmonics are at most -37.1 dBc.
+The crossings of the ranges (`signoff run signoff/crossings.toml` in the same clean clone, extracted core) give -11.15 dBm (ss, 1.08 V, -20 C, bcs passives), -13.33 dBm (ff, 1.32 V, 85 C, wcs), -11.86 dBm (ff, 1.08 V, 85 C, bcs) and -12.92 dBm (ss, 1.32 V, -20 C, wcs), all within -12 dBm plus or minus 1.5 dB. The whole-grid law lifted the last from -14.39 dBm, where three recorded attempts with the earlier law had left it (doc/attempts/). Efficiency there is at least 27.8 %, both harmonics are at most -37.1 dBc, the standby current is at most 0.34 uA and the wake at most 0.067 us.
 
-The rows that are not met yet are listed in signoff/pending with their reasons. doc/datasheet.rst has the figures at every corner, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
+Two open items are listed in signoff/pending with their reasons: the cal map's first-order error on the schematic, which the slow corners' aim for the extracted core takes past 1.0 dB at two points, and the later release's -2 dBm range, which is not built yet. doc/datasheet.rst has the figures at every corner, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
 
 ## Set-up and use
 
