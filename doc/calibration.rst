@@ -141,7 +141,7 @@ tt, rppd bcs, 1.20 V, 27 C                  302.2        325.7      +0.86       
 ss, bcs, 1.08 V, -20 C (crossing)           454.0        505.2      +1.53       +0.93
 ==========================================  ===========  =========  ==========  ================
 
-The remaining spread is the rppd residue of the ring (tt with bcs and wcs rppd reads +0.86 dB and -0.49 dB) and the PMOS, which nothing in the law follows (sf at 1.32 V). The extraction offsets of tt, ff, sf and fs are not known and were taken as zero, so the figures after extraction are a prediction that the tx bench on the extracted core has not checked.
+The remaining spread is the rppd residue of the ring (tt with bcs and wcs rppd reads +0.86 dB and -0.49 dB) and the PMOS, which nothing in the law follows (sf at 1.32 V). The extraction offsets of tt, ff, sf and fs are not known and were taken as zero, so the figures after extraction are a prediction. The tx bench on the extracted core (the sign-off run in a clean clone of commit dbe1ad6) reads -12.83 dBm to -11.61 dBm over the locked corners at three temperatures and -13.33 dBm to -11.15 dBm over the crossings, so the fast corner with wcs passives is 0.17 dB inside the window and the slow corner with bcs passives lands 0.85 dB high.
 
 .. include:: map/cal_map.rst
 
