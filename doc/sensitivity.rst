@@ -11,7 +11,7 @@ Sensitivity map and operating point
 Output pair
 -----------
 
-With the present output stage (600 nH tank, 200 fF gate coupling, 2 um lower pair devices) the slope at -12 dBm is 0.023 dB/mV to 0.042 dB/mV, lower than the first stage's 0.044 dB/mV to 0.058 dB/mV because the gate now swings with almost the whole driver output. The needed bias is 0.296 V at tt, 1.2 V, 27 C, and spans 0.182 V (ff, 1.32 V) to 0.445 V (ss with wcs passives, 1.08 V, 85 C). It moves about 1.23 and 0.81 from 1.08 V and 1.32 V against 1.2 V, and stays within about 4 mV over -20 C to 85 C at each corner and supply. Drain-voltage saturation lies 2 dB or more above -12 dBm at ss, 1.08 V, -20 C (-9.73 dBm at 0.6 V of bias with wcs passives), so the pair is current-limited at -12 dBm everywhere.
+With the present output stage (600 nH tank, 200 fF gate coupling, 2 um lower pair devices) the slope at -12 dBm is 0.023 dB/mV to 0.042 dB/mV, lower than the first stage's 0.044 dB/mV to 0.058 dB/mV because the gate now swings with almost the whole driver output. With the enabled drivers as built the needed bias is 0.299 V at tt, 1.2 V, 27 C, and spans 0.181 V (ff, 1.32 V, 27 C) to 0.454 V (ss with bcs passives, 1.08 V, -20 C). It moves about 1.23 and 0.81 from 1.08 V and 1.32 V against 1.2 V, and stays within about 9 mV over -20 C to 85 C at each corner and supply. Drain-voltage saturation lies 2 dB or more above -12 dBm at ss, 1.08 V, -20 C (-9.80 dBm at 0.6 V of bias with wcs passives), so the pair is current-limited at -12 dBm everywhere. Both maps were run again on the drivers as built (needed-bias map at commit a8bc2b1, pa_map at commit ec99c23).
 
 Calibration
 -----------
