@@ -322,7 +322,7 @@ Not run
 - Supply rejection, and a supply that moves during a calibration.
 - Mismatch away from tt, and more than ten samples in the sign-off run. The held-bias sigma at ss was not run.
 - The hold, vi_loop, driver_loop and startup benches at the crossings on the present design (they were run at commit 1ee38f2 with the earlier law).
-- ``make map`` as one command on the present design. The needed-bias map was run on the drivers as built and the cal map on the law as built; pa_map and ring_map were not run again (the ring is unchanged).
+- ``make map`` as one command on the present design. Its steps were run apart: the needed-bias map and pa_map on the drivers as built and the cal map on the law as built. The ring map was not run again, since the ring is unchanged.
 - The model away from its own corner's process and passives, and mismatch in the model.
 - A rating for the upper device's drain-bulk junction.
 - A tx_en or cal_rst_n that violates the operating sequence, beyond the logic bench's checks.
