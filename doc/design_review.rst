@@ -175,7 +175,7 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR28
      - The law over-corrects the supply and under-corrects the process, and the locked corners hide both. Its supply slope relative to the held bias is about -2.3 /V against the pair's -1.7 /V, and from tt to ss, ff, sf and fs at 1.2 V and 27 C it moves +54, -45, +19 and -17 mV against +65, -62, +41 and -41 mV needed. The cal map at commit 0f3d509 spans -1.72 dB to +1.83 dB, and the crossing at ss, 1.32 V, -20 C gives -14.39 dBm.
      - high
-     - A law that carries the NMOS process gain apart from the supply gain, sized on the whole grid (see Whole-grid law in the calibration page).
+     - A replica at the pair's length summed into the converter's reference carries the NMOS process gain apart from the tap's supply gain (k = 0.315, b = 0.2575), sized on the whole grid (calibration page). The crossing at ss, 1.32 V, -20 C now gives -12.92 dBm.
      - ``make map`` (cal map at every grid point), signoff/crossings.toml, ``make sweep``.
    * - DR29
      - The detector's devices see less of the corner than the pair. A diode-connected sg13_lv_nmos at the same current per square moves +57, -54, +29, -27 mV at ss, ff, sf, fs at L = 0.13 um, but +46, -43, +23, -22 mV at 1 um (the ring's pull-downs) and +38, -36, +19, -18 mV at 4 um (the converter's diode).
@@ -215,7 +215,7 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR36
      - Charge-path headroom bought with width breaks the droop. At ss, 1.08 V, -20 C the held bias must reach about 0.5 V, and an NMOS charge switch 30 to 100 times wider leaks 0.5 nA to 1.8 nA at ff, 85 C against the 500 pA that the droop row allows.
      - medium
-     - At most 1 % of any pulse's charge lost at every grid point, with the headroom from the switch's drive or a lower held bias (see Whole-grid law in the calibration page).
+     - The hold switch keeps its width and its gate is bootstrapped above the far node in RESET and COUNT (calibration page, Charge path). At the grid's highest held bias (0.50 V, ss, bcs, 1.08 V, -20 C) the last pulse loses about 1 %, and the droop at ff, 85 C is 0.13 mV.
      - The model bench's integrator deck at ss, and the droop row.
    * - DR37
      - The spectrum window reads a few hundredths of a dB low, because the output power still rises through it at ss.
