@@ -18,6 +18,19 @@ OSDI = PDK / "libs.tech/ngspice/osdi"
 SUPPLY = 1.2
 HOLD_LEVEL = 0.3
 
+# vi_conv from the bench bandgap with the follower's gate joined to the opamp, its output held at {hold}
+BENCH = """
+vsupply vdd 0 {supply}
+vsupplypa vddpa 0 {supply}
+vbandgap bandgap 0 0.6
+rbandgap bandgap vbg 1k
+renable vdd vi_en 10k
+vjoin gate amp 0
+vhold iout 0 {hold}
+
+xdut vbg vi_en iout amp gate vdd 0 vddpa vi_conv
+"""
+
 # the second operating point pulls the follower's gate 1.5 V below the opamp output,
 # so no current reaches the tap and it rests at the open divider's voltage
 DECK = """converter mismatch, tt {supply} V 27 C, seed {seed}
@@ -28,17 +41,7 @@ DECK = """converter mismatch, tt {supply} V 27 C, seed {seed}
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-15
 .include {root}/build/xschem/vi_conv.spice
 .temp 27
-
-vsupply vdd 0 {supply}
-vsupplypa vddpa 0 {supply}
-vbandgap bandgap 0 0.6
-rbandgap bandgap vbg 1k
-renable vdd vi_en 10k
-vjoin gate amp 0
-vhold iout 0 {hold}
-
-xdut vbg vi_en iout amp gate vdd 0 vddpa vi_conv
-
+""" + BENCH + """
 .control
 save v(xdut.vref) v(xdut.feedback) v(xdut.tap) v(xdut.replica) i(vhold)
 op

@@ -10,7 +10,6 @@ and the resistor lengths that give them are printed."""
 import argparse
 import csv
 import json
-import os
 import re
 import subprocess
 import sys
@@ -18,9 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-OSDI = PDK / "libs.tech/ngspice/osdi"
+sys.path.insert(0, str(ROOT / "scripts"))
+from converter_mismatch import BENCH, MEASURE, MODELS, SPICEINIT  # noqa: E402
 
 HOLD_LEVEL = 0.3
 SHEET = 260.0
@@ -33,17 +31,7 @@ DECK = """law point, {process} res_{res} cap_{cap} {supply} V {temp} C
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 gmin=1e-15
 .include {netlist}
 .temp {temp}
-
-vsupply vdd 0 {supply}
-vsupplypa vddpa 0 {supply}
-vbandgap bandgap 0 0.6
-rbandgap bandgap vbg 1k
-renable vdd vi_en 10k
-vjoin gate amp 0
-vhold iout 0 {hold}
-xdut vbg vi_en iout amp gate vdd 0 vddpa vi_conv
-
-
+""" + BENCH + """
 vcap top 0 dc 0 ac 1
 xch top 0 cap_cmim w=81.65e-6 l=81.65e-6 m=1
 
@@ -64,10 +52,6 @@ echo "ch = $&cap"
 .end
 """
 
-SPICEINIT = "set num_threads=1\n" + "".join(
-    f"osdi '{OSDI}/{name}.osdi'\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
-
-MEASURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 FIGURES = ("iref", "vref", "replica", "tap_top", "tap_open", "ch")
 
 
