@@ -107,7 +107,7 @@ The held bias is
    I_{ref} = 4 \, \frac{V_{ref} - k \, (v_{ddpa} - V_{gs,d})}{R_v + R_{th}}, \qquad
    V_{ref} = \frac{v_{bg}}{3} + b \, V_{gs,r}
 
-where t1 is the charge phase of the ring and Ch is 10 pF. Rv returns to a tap of an rppd divider (k = 0.315) that hangs from vddpa below a diode-connected NMOS, which carries the supply gain. Vgs,r is the gate voltage of a diode-connected replica at the output pair's own length, summed into the converter's reference with the share b = 0.2575, which carries the NMOS process gain apart from the supply. Rv + Rth is 103.4 kohm and Iref is 6.09 uA at tt, 1.2 V and 27 C. The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, the charge path and the mismatch split.
+where t1 is the charge phase of the ring and Ch is 10 pF. Rv returns to a tap of an rppd divider (k = 0.315) that hangs from vddpa below a diode-connected NMOS, which carries the supply gain. Vgs,r is the gate voltage of a diode-connected replica at the output pair's own length, summed into the converter's reference with the share b = 0.2575, which carries the NMOS process gain apart from the supply. Rv + Rth is 103.4 kohm and Iref is 6.09 uA into 0.3 V at tt, 1.2 V and 27 C (scripts/law_map.py, a DC run of the converter as drawn, schematic). The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, the charge path and the mismatch split.
 
 The hold switch's gate is bootstrapped above its far node while the charge flows, so at ss, 1.08 V and -20 C a pulse loses at most about 1 % of its charge up to the highest held bias of the grid (0.50 V with bcs passives), and the hold switch drops 17 mV at 8 uA into 0.5 V (doc/calibration.rst, Charge path).
 
@@ -183,7 +183,7 @@ At commit 0f3d509 the whole circuit at tt and 27 C read -11.61 dBm and 38.6 % wi
 tx bench
 ~~~~~~~~
 
-The tx bench calibrates from power-up, with tx_en rising with the supplies and cal_rst_n released at 1.0 us, and starts the carrier at 3.4 us. Its spectrum window runs from 3.56 us to 3.60 us, 160 ns after the carrier starts, where runs with 600 ns of carrier read within 0.0022 dB of the settled output power at tt, ss and ff (the old window at 100 ns read up to 0.0195 dB low). The count steps at up to 400 ps with the trtol of 1 that the co-simulation sets, and the power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. Side by side with the former deck (25 ps through the count and the carrier) one run took 0.465, 0.346 and 0.456 of its CPU time at tt, ss and ff (124 s against 267 s at tt, branch runs at commit 47ef2eb, the earlier law). Output power, efficiency, supply power, pulses, stress and held bias moved by at most 0.003 dB or its equivalent from the stepping, while h2 and h3 moved by 0.1 dB to 0.2 dB. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window, and the former deck's own h3 moved 0.3 dB between the two windows.
+The tx bench calibrates from power-up, with tx_en rising with the supplies and cal_rst_n released at 1.0 us, and starts the carrier at 3.4 us. Its spectrum window runs from 3.56 us to 3.60 us, 160 ns after the carrier starts, where runs with 600 ns of carrier read within 0.0022 dB of the settled output power at tt, ss and ff (the old window at 100 ns read up to 0.0195 dB low). The count steps at up to 400 ps with the trtol of 1 that the co-simulation sets, and the power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. Side by side with the former deck (25 ps through the count and the carrier) one run took 0.465, 0.346 and 0.456 of its CPU time at tt, ss and ff (124 s against 267 s at tt, branch runs at commit 47ef2eb, extracted core, the earlier law). Output power, efficiency, supply power, pulses, stress and held bias moved by at most 0.003 dB or its equivalent from the stepping, while h2 and h3 moved by 0.1 dB to 0.2 dB. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window, and the former deck's own h3 moved 0.3 dB between the two windows.
 
 Corner tables
 -------------

@@ -225,12 +225,12 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR38
      - New configurations double the tx runs in CI, past the 30 minute aim.
      - medium
-     - The count steps at up to 400 ps with the trtol of 1 that XSPICE sets, and the power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. Side by side at commit 47ef2eb, one run took 0.465, 0.346 and 0.456 of the old deck's CPU time at tt, ss and ff. Output power, efficiency, supply power, pulses, stress and held bias moved by at most 0.003 dB (or its equivalent) from the stepping, but h2 and h3 moved by 0.1 dB to 0.2 dB, more than the 0.02 dB aimed for. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window, and no row is near them.
+     - The count steps at up to 400 ps with the trtol of 1 that XSPICE sets, and the power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. Side by side at commit 47ef2eb (extracted core, the earlier law), one run took 0.465, 0.346 and 0.456 of the old deck's CPU time at tt, ss and ff. Output power, efficiency, supply power, pulses, stress and held bias moved by at most 0.003 dB (or its equivalent) from the stepping, but h2 and h3 moved by 0.1 dB to 0.2 dB, more than the 0.02 dB aimed for. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window, and no row is near them.
      - CI's own time, printed by .ci/run.
    * - DR39
      - The whole-grid law as derived fed its replica from four more mirror units, so nine 6 um / 6 um units sat on the mirror's gate. At the release 1 us after vi_en the converter gave 82 % to 87 % of its final current (tt and the locked and crossing corners), so the sixteen pulses ran 1.5 % to 5.6 % short, 12 mV at ff, bcs, 1.32 V, 85 C, and the held bias depended on how long the reset was held.
      - high
-     - The replica is fed from one mirror unit. vi_en follows tx_en in RESET, so the converter starts at the wake. A release after 10 us in place of 1 us moved the held bias by 0.74 mV at ff, bcs, 1.32 V, 85 C and 0.02 mV at ss, wcs, 1.08 V, 85 C (scratch cal runs). No preset of the replica node was built.
+     - The replica is fed from one mirror unit. vi_en follows tx_en in RESET, so the converter starts at the wake. A release after 10 us in place of 1 us moved the held bias by 0.74 mV at ff, bcs, 1.32 V, 85 C and 0.02 mV at ss, wcs, 1.08 V, 85 C (scratch cal runs, schematic, the law as built). No preset of the replica node was built.
      - The hold bench's recalibration and cycle at ff (recal, standby_cycle), and startup at every corner point.
    * - DR40
      - The bootstrapped hold-switch gate was undefined in the derivation. A top plate charged through a PMOS with its gate returned to vdd leaks from 1.51 V to 1.28 V within 500 ns at ss, 1.08 V, 85 C and draws about 23 fC (8 % of a pulse) from Ch, and a bottom plate left on the far node while it is parked at vdd lifts the top plate to about 2.6 V at 1.32 V.
@@ -241,7 +241,7 @@ The first whole circuit was read again as netlists and waveforms and run at cros
      - The held-bias mismatch budget met its 3.6 mV target only near 0.3 V of held bias. At ss, wcs, 1.08 V, -20 C the same relative sigma gives about 4.0 mV, the tap diode adds about 0.5 mV, and ten samples cannot tell the replica's 4.7 mV sigma from 5.5 mV.
      - medium
      - Measured at tt with 100 converter samples and ten whole-calibration samples (3.21 mV). Not run at ss, and the replica was not doubled.
-     - pout_mc_hi and pout_mc_lo; the sigma table in doc/calibration.rst. held_bias_sigma in signoff/pending until ss is run.
+     - pout_mc_hi and pout_mc_lo, whose ten tx samples in the sign-off run (clean clone of commit dbe1ad6, extracted core) hold a sigma of 2.22 mV; the sigma table in doc/calibration.rst (schematic). The sigma at ss is not run and is listed as not run in the datasheet.
    * - DR42
      - The iin node (32.5 fF with the wider phi1 gate) swings between the dump level and the held level at every pulse, so late pulses at ss, wcs, 1.08 V, 85 C lose 2.2 % to 2.6 % of their charge and early ones gain about as much.
      - low
@@ -250,5 +250,5 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR43
      - The bootstrapped gate reached about 1.65 V above vss at ss, 1.32 V, 85 C with the boost of a full vdd.
      - medium
-     - A 25 fF capacitor from the boost node to vss sets the boost to about 0.6 of the far node's rise. The highest voltage across two terminals of any bootstrap device is 1.54 V (ss, 1.32 V, -20 C at 0.39 V held), and MN4 drops 17 mV at 8 uA into 0.5 V at ss, 1.08 V, -20 C.
+     - A 25 fF capacitor from the boost node to vss sets the boost to about 0.6 of the far node's rise. The highest voltage across two terminals of any bootstrap device is 1.54 V (ss, 1.32 V, -20 C at 0.39 V held, scratch integrator decks, schematic), and MN4 drops 17 mV at 8 uA into 0.5 V at ss, 1.08 V, -20 C.
      - The scratch integrator decks of DR40 (doc/calibration.rst, Charge path).

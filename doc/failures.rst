@@ -272,3 +272,8 @@ Core deck window behind the tx bench
 ------------------------------------
 
 The tx bench's window moved to 160 ns after the carrier's start while the model bench's core deck still read it at 100 ns. The deck now takes the delay from the tx post step, and a test pins it.
+
+Stop on a vector that was not saved
+-----------------------------------
+
+The standby bench's first phase stopped on v(xdut.charge_en), which its .save line left out, so ngspice reported no such node at every step and the run gave no figure. The deck now saves charge_en.
