@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-LEAVES := pa_driver pa_core ring_osc noc_gen integrator opamp vi_conv
+LEAVES := pa_driver pa_core pa_core_hi ring_osc noc_gen integrator opamp vi_conv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists cosim layout layout-png test tx map sweep datasheet clean
@@ -44,19 +44,21 @@ doc/layout/pa_core.png: build/layout/pa_core.gds layout/png.py
 
 # every configuration but the locked limits it includes
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ORDERED := signoff/pa_core.toml signoff/crossings.toml signoff/regcpa.toml
+ORDERED := signoff/pa_core.toml signoff/crossings.toml signoff/high_range.toml signoff/regcpa.toml
 
-# pa_core is short and plants its fault first. crossings then runs beside regcpa, whose faults at the end
-# leave most cores idle, and prints its log once both have finished.
+# pa_core is short and plants its fault first. crossings and high_range then run beside regcpa, whose faults at
+# the end leave most cores idle, and each prints its log once all have finished.
 test: all
 	@[ "$(sort $(CONFIGS))" = "$(sort $(ORDERED))" ] || { echo "make test runs $(ORDERED), not $(CONFIGS)"; exit 1; }
 	python3 -m pytest -q
 	signoff run signoff/pa_core.toml
 	@mkdir -p build/test
 	@signoff run signoff/crossings.toml > build/test/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/high_range.toml > build/test/high_range.log 2>&1 & high=$$!; \
 	signoff run signoff/regcpa.toml; status=$$?; \
 	wait $$crossings || status=1; \
-	echo; echo "signoff run signoff/crossings.toml"; cat build/test/crossings.log; \
+	wait $$high || status=1; \
+	for name in crossings high_range; do echo; echo "signoff run signoff/$$name.toml"; cat build/test/$$name.log; done; \
 	exit $$status
 
 # one run, tt at 27 C, on one core

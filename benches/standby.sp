@@ -17,7 +17,10 @@ rreset reset cal_rst_n 1k
 rcarrierp rfinp 0 50
 rcarriern rfinn 0 50
 
-xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
+* low range
+rrange 0 range_hi 1k
+
+xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en range_hi cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 

@@ -25,7 +25,7 @@ rcarriern rfinn 0 50
 
 xref vbg vi_en iref amp amp vdd 0 vdd vi_conv
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd 0 integrator
-xcore rfinp rfinn vhold drainp drainn tapp tapn tx_en vdd 0 pa_core
+xcore rfinp rfinn vhold drainp drainn tapp tapn tx_en tielow vdd 0 pa_core
 
 xnetwork drainp drainn tapp tapn ant vdd 0 pa_network
 rantenna ant 0 50

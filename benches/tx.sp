@@ -23,12 +23,16 @@ vcarriern carriern 0 sin(0 0.2 403.5meg 3.4u 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
 
-xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
+* low range
+rrange 0 range_hi 1k
+
+xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en range_hi cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 
 .save v(ant) v(vdd) v(vddpa) i(vsupply) i(vsupplypa) v(cal_done) v(xdut.phi1) v(xdut.vhold) v(xdut.charge_en)
 .save v(xdut.drainp) v(xdut.drainn) v(xdut.xcore.midp) v(xdut.xcore.midn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
+.save v(xdut.drainp_hi) v(xdut.drainn_hi) v(xdut.xcore_hi.midp) v(xdut.xcore_hi.midn) v(xdut.xcore_hi.gatep) v(xdut.xcore_hi.gaten)
 
 .control
 
@@ -90,7 +94,7 @@ end
 meas tran vhold_v find v(xdut.vhold) at=3.4u
 wrdata tx_cal.dat v(xdut.phi1) v(cal_done) v(vdd)
 
-* only the last 100 ns go to the spectrum file
+* only the last 100 ns go to the spectrum file, the high range as the idle pair
 let first = length(time) - mean(time ge 3.5e-6) * length(time)
 let last = length(time) - 1
 let w_ant = v(ant)[first, last]
@@ -104,8 +108,14 @@ let w_midp = v(xdut.xcore.midp)[first, last]
 let w_midn = v(xdut.xcore.midn)[first, last]
 let w_gatep = v(xdut.xcore.gatep)[first, last]
 let w_gaten = v(xdut.xcore.gaten)[first, last]
+let w_idle_drainp = v(xdut.drainp_hi)[first, last]
+let w_idle_drainn = v(xdut.drainn_hi)[first, last]
+let w_idle_midp = v(xdut.xcore_hi.midp)[first, last]
+let w_idle_midn = v(xdut.xcore_hi.midn)[first, last]
+let w_idle_gatep = v(xdut.xcore_hi.gatep)[first, last]
+let w_idle_gaten = v(xdut.xcore_hi.gaten)[first, last]
 let w_time = time[first, last]
 setscale w_time
-wrdata tx_rf.dat w_ant w_vddpa w_i_vddpa w_vdd w_i_vdd w_drainp w_drainn w_midp w_midn w_gatep w_gaten
+wrdata tx_rf.dat w_ant w_vddpa w_i_vddpa w_vdd w_i_vdd w_drainp w_drainn w_midp w_midn w_gatep w_gaten w_idle_drainp w_idle_drainn w_idle_midp w_idle_midn w_idle_gatep w_idle_gaten
 .endc
 .end

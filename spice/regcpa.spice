@@ -1,18 +1,22 @@
 * regcpa: 403.5 MHz class-C PA with open-loop ring-oscillator bias calibration
 .include ../build/xschem/pa_core.spice
+.include ../build/xschem/pa_core_hi.spice
 .include ../build/xschem/ring_osc.spice
 .include ../build/xschem/noc_gen.spice
 .include ../build/xschem/integrator.spice
 .include ../build/xschem/vi_conv.spice
 .include pa_network.spice
+.include pa_network_hi.spice
 .include cal_sequencer.spice
 .include sg13g2_stdcell.spice
 
-.subckt regcpa vdd vddpa vss rfinp rfinn vbg cal_rst_n tx_en cal_done ant
+.subckt regcpa vdd vddpa vss rfinp rfinn vbg cal_rst_n tx_en range_hi cal_done ant
 
-* output stage and network
-xcore rfinp rfinn vhold drainp drainn tapp tapn tx_en vdd vss pa_core
+* output stages and networks, one range driving ant while the other's taps are shorted
+xcore rfinp rfinn vhold drainp drainn tapp tapn tx_en range_hi vdd vss pa_core
 xnetwork drainp drainn tapp tapn ant vddpa vss pa_network
+xcore_hi rfinp rfinn vhold drainp_hi drainn_hi tapp_hi tapn_hi tx_en range_hi vdd vss pa_core_hi
+xnetwork_hi drainp_hi drainn_hi tapp_hi tapn_hi ant vddpa vss pa_network_hi
 
 * calibration
 xring ring_en clk vddpa vss ring_osc
@@ -27,7 +31,11 @@ xcwire_drainp drainp vss cparasitic c=30f
 xcwire_drainn drainn vss cparasitic c=30f
 xcwire_tapp tapp vss cparasitic c=30f
 xcwire_tapn tapn vss cparasitic c=30f
-xcwire_vhold vhold vss cparasitic c=20f
+xcwire_drainp_hi drainp_hi vss cparasitic c=60f
+xcwire_drainn_hi drainn_hi vss cparasitic c=60f
+xcwire_tapp_hi tapp_hi vss cparasitic c=60f
+xcwire_tapn_hi tapn_hi vss cparasitic c=60f
+xcwire_vhold vhold vss cparasitic c=30f
 xcwire_iref iref vss cparasitic c=10f
 xcwire_clk clk vss cparasitic c=10f
 xcwire_phi1 phi1 vss cparasitic c=10f

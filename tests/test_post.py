@@ -9,15 +9,21 @@ F0 = post.CARRIER_HZ
 VDD = 1.2
 
 
-def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8, core_supply=VDD, core_current=-200e-6):
+def pulse_train(time, start, count, period=40e-9):
+    phase = ((time - start) / period) % 1
+    return (time > start) & (time < start + count * period) & (phase < 0.45)
+
+
+def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8, core_supply=VDD, core_current=-200e-6,
+             idle_swing=0.1):
     time = np.linspace(0, 3.6e-6, 3601)
-    period = 40e-9
-    phase = ((time - 1.2e-6) / period) % 1
-    phi1 = np.where((time > 1.2e-6) & (time < 1.2e-6 + pulses * period) & (phase < 0.45), VDD, 0.0)
+    phi1 = np.where(pulse_train(time, 1.2e-6, pulses), VDD, 0.0)
     done = np.where(time > done_at, VDD, 0.0)
     write_wrdata(folder / "tx_cal.dat", time, phi1, done, np.full_like(time, VDD))
+    write_rf(folder, np.linspace(3.5e-6, 3.6e-6, 10001), amplitude, swing, core_supply, core_current, idle_swing)
 
-    time = np.linspace(3.5e-6, 3.6e-6, 10001)
+
+def write_rf(folder, time, amplitude, swing, core_supply=VDD, core_current=-200e-6, idle_swing=0.1):
     carrier = np.sin(2 * np.pi * F0 * time)
     ant = amplitude * carrier + amplitude / 100 * np.sin(4 * np.pi * F0 * time)
     pair_current = -150e-6 * np.ones_like(time)
@@ -26,9 +32,20 @@ def write_tx(folder, pulses=16, done_at=3.2e-6, amplitude=0.0794, swing=0.8, cor
     drainn = VDD - swing * carrier
     midp, midn = 0.5 + 0.4 * carrier, 0.5 - 0.4 * carrier
     gatep, gaten = 0.3 + 0.5 * carrier, 0.3 - 0.5 * carrier
+    # the idle pair: gates parked at vss, drains moved only by what reaches them from ant
+    idle_drainp, idle_drainn = VDD + idle_swing * carrier, VDD - idle_swing * carrier
+    idle_mid, idle_gate = np.full_like(time, 0.6), np.zeros_like(time)
     supply = np.full_like(time, VDD)
     write_wrdata(folder / "tx_rf.dat", time, ant, supply, pair_current, np.full_like(time, core_supply), core_current,
-                 drainp, drainn, midp, midn, gatep, gaten)
+                 drainp, drainn, midp, midn, gatep, gaten, idle_drainp, idle_drainn, idle_mid, idle_mid, idle_gate, idle_gate)
+
+
+def write_tx_hi(folder, first=16, second=16, first_done=2.2e-6, second_done=5.6e-6, amplitude=0.251):
+    time = np.linspace(0, 7.1e-6, 7101)
+    phi1 = np.where(pulse_train(time, 1.2e-6, first) | pulse_train(time, 4.7e-6, second), VDD, 0.0)
+    done = np.where(((time > first_done) & (time < 3.3e-6)) | (time > second_done), VDD, 0.0)
+    write_wrdata(folder / "tx_cal.dat", time, phi1, done, np.full_like(time, VDD))
+    write_rf(folder, np.linspace(7.0e-6, 7.1e-6, 10001), amplitude, 0.8)
 
 
 def test_tx_figures_of_a_known_waveform(tmp_path):
@@ -62,6 +79,39 @@ def test_tx_fails_without_the_core_supply(tmp_path):
     (tmp_path / "tx_rf.dat").write_text("".join(" ".join(row[:8] + row[10:]) + "\n" for row in rows))
     with pytest.raises(MeasureError, match="columns"):
         post.tx(tmp_path)
+
+
+def test_tx_idle_pair_stress_apart_from_the_active_one(tmp_path):
+    write_tx(tmp_path, idle_swing=0.1)
+    figures = post.tx(tmp_path)
+    assert figures["idle_stress_v"] == pytest.approx(0.7, abs=0.01)
+    assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
+    write_tx(tmp_path, idle_swing=1.0)
+    figures = post.tx(tmp_path)
+    assert figures["idle_stress_v"] == pytest.approx(1.6, abs=0.01)
+    assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_tx_hi_counts_each_calibration(tmp_path):
+    write_tx_hi(tmp_path, first=16, second=15)
+    figures = post.tx_hi(tmp_path)
+    assert (figures["charge_pulses_first"], figures["charge_pulses"]) == (16, 15)
+    write_tx_hi(tmp_path, first=15, second=16)
+    figures = post.tx_hi(tmp_path)
+    assert (figures["charge_pulses_first"], figures["charge_pulses"]) == (15, 16)
+    assert figures["pout_dbm"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_tx_hi_fails_when_the_first_calibration_is_unfinished(tmp_path):
+    write_tx_hi(tmp_path, first_done=3.4e-6)
+    with pytest.raises(MeasureError, match="first calibration"):
+        post.tx_hi(tmp_path)
+
+
+def test_tx_hi_fails_when_the_second_calibration_ends_late(tmp_path):
+    write_tx_hi(tmp_path, second_done=6.95e-6)
+    with pytest.raises(MeasureError, match="cal_done is low"):
+        post.tx_hi(tmp_path)
 
 
 def test_tx_counts_fifteen_pulses(tmp_path):

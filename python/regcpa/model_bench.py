@@ -135,7 +135,7 @@ xnoc clk charge_en phi1 phi1b phi2 phi2b vdd 0 noc_gen
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd 0 integrator
 rinp rfinp 0 50
 rinn rfinn 0 50
-xcore rfinp rfinn vhold drainp drainn tapp tapn vdd vdd 0 pa_core
+xcore rfinp rfinn vhold drainp drainn tapp tapn vdd 0 vdd 0 pa_core
 rdrainp drainp vdd 100
 rdrainn drainn vdd 100
 rtapp tapp 0 1k
@@ -179,7 +179,7 @@ vcarrierp carrierp 0 sin(0 0.2 403.5meg {carrier}n 0 0)
 vcarriern carriern 0 sin(0 0.2 403.5meg {carrier}n 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
-xcore rfinp rfinn vbias drainp drainn tapp tapn vdd vdd 0 pa_core
+xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 vdd 0 pa_core
 xnetwork drainp drainn tapp tapn ant vddpa 0 pa_network
 rantenna ant 0 50
 xcwire_drainp drainp 0 cparasitic c=30f
@@ -361,7 +361,7 @@ def tx_deck(header, netlist, folder):
         match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         if not match:
             levels.append(line)
-        elif match[1] in ("pa_network.spice", "cal_sequencer.spice"):
+        elif match[1] in ("pa_network.spice", "pa_network_hi.spice", "cal_sequencer.spice"):
             text = (ROOT / "spice" / match[1]).read_text()
             levels.append(text.replace("$ROOT/build/rtl/cal_sequencer.vvp", "./cal_sequencer.vvp"))
         elif not (match[1].startswith("../build/xschem/") or match[1] == "sg13g2_stdcell.spice"):
@@ -370,7 +370,7 @@ def tx_deck(header, netlist, folder):
     if bench[1].strip() != ".include ../spice/regcpa.spice":
         raise BenchError("benches/tx.sp no longer includes spice/regcpa.spice on its second line")
     deck = "\n".join([bench[0], f".include {header}", f".include {netlist}", *levels, *bench[2:]]) + "\n"
-    shadows = re.findall(r"(?im)^\.subckt\s+(pa_core|pa_driver|ring_osc|noc_gen|integrator|opamp|vi_conv)\b", deck)
+    shadows = re.findall(r"(?im)^\.subckt\s+(pa_core|pa_core_hi|pa_driver|ring_osc|noc_gen|integrator|opamp|vi_conv)\b", deck)
     if shadows or "build/xschem" in deck:
         raise BenchError(f"the tx deck would define {', '.join(shadows) or 'cells from build/xschem'} beside the netlist")
     return deck

@@ -1,4 +1,4 @@
-"""Post steps of the tx, hold, standby, startup and core benches: read the waveforms a deck wrote and print its figures."""
+"""Post steps of the tx, tx_hi, hold, standby, startup and core benches: read the waveforms a deck wrote and print its figures."""
 
 import argparse
 import os
@@ -13,14 +13,16 @@ from .wrdata import MeasureError, read
 CARRIER_HZ = 403.5e6
 
 TX_CAL = ["phi1", "cal_done", "vdd"]
-TX_RF = ["ant", "vddpa", "i_vddpa", "vdd", "i_vdd", "drainp", "drainn", "midp", "midn", "gatep", "gaten"]
+PAIR = ["drainp", "drainn", "midp", "midn", "gatep", "gaten"]
+TX_RF = ["ant", "vddpa", "i_vddpa", "vdd", "i_vdd", *PAIR, *("idle_" + name for name in PAIR)]
 HOLD = ["vhold", "cal_done", "vdd", "i_vdd", "vddpa", "i_vddpa"]
 STARTUP = ["drvp", "drvn", "mirror"]
 STANDBY = ["vdd", "i_vdd", "vddpa", "i_vddpa", "vhold", "cal_done", "drvp", "drvn"]
 CORE = ["ant", "vddpa", "i_vddpa"]
 
 
-def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0):
+def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0, range_change=None):
+    """range_change is the time between two calibrations when the run changes range, whose pulses count apart."""
     cal = read(folder / "tx_cal.dat", TX_CAL)
     rf = read(folder / "tx_rf.dat", TX_RF)
     window_stop = window_start + periods / CARRIER_HZ
@@ -30,7 +32,15 @@ def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0
     if late is not None:
         raise MeasureError(f"cal_done is low at {late * 1e6:.4f} us, after the carrier started at {carrier_start * 1e6:g} us")
 
-    figures = {"charge_pulses": measure.count_pulses(*cal["phi1"], high=0.7 * vdd, low=0.3 * vdd)}
+    time, phi1 = cal["phi1"]
+    figures = {}
+    if range_change is not None:
+        if measure.low_during(*cal["cal_done"], vdd / 2, range_change - 0.1e-6, range_change - 0.01e-6) is not None:
+            raise MeasureError(f"the first calibration had not finished by {range_change * 1e6:g} us")
+        before = time < range_change
+        figures["charge_pulses_first"] = measure.count_pulses(time[before], phi1[before], high=0.7 * vdd, low=0.3 * vdd)
+        time, phi1 = time[~before], phi1[~before]
+    figures["charge_pulses"] = measure.count_pulses(time, phi1, high=0.7 * vdd, low=0.3 * vdd)
 
     fundamental, second, third = measure.harmonics(*rf["ant"], CARRIER_HZ, window_start, periods)
     load_power = fundamental**2 / (2 * load)
@@ -46,9 +56,26 @@ def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0
         "pair_uw": pair_power * 1e6,
     }
 
+    active = pair_stress(rf, "", window_start, window_stop)
+    for kind in ("lower_ds", "lower_gd", "lower_gs", "upper_ds", "upper_gd", "upper_gs"):
+        figures[kind + "_v"] = max(active[kind + "_p"], active[kind + "_n"])
+    for side in "pn":
+        figures[f"drain_bulk_{side}_v"] = active[f"drain_bulk_{side}"]
+    figures["stress_v"] = measure.worst({name: value for name, value in active.items() if not name.startswith("drain_bulk")})[1]
+    idle = pair_stress(rf, "idle_", window_start, window_stop)
+    figures["idle_stress_v"] = measure.worst({name: value for name, value in idle.items() if not name.startswith("drain_bulk")})[1]
+    return figures
+
+
+def tx_hi(folder):
+    return tx(folder, carrier_start=6.9e-6, window_start=7.06e-6, range_change=3.3e-6)
+
+
+def pair_stress(rf, prefix, start, stop):
+    """Peak voltage across each pair of terminals of one cascode pair's four devices, and each drain to bulk."""
     stress = {}
     for side in "pn":
-        drain, middle, gate = rf["drain" + side], rf["mid" + side], rf["gate" + side]
+        drain, middle, gate = (rf[prefix + name + side] for name in ("drain", "mid", "gate"))
         zero = (drain[0], 0 * drain[1])
         pairs = {
             f"lower_ds_{side}": (middle, zero),
@@ -57,14 +84,11 @@ def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0
             f"upper_ds_{side}": (drain, middle),
             f"upper_gd_{side}": (drain, rf["vdd"]),
             f"upper_gs_{side}": (rf["vdd"], middle),
+            f"drain_bulk_{side}": (drain, zero),
         }
         for name, (a, b) in pairs.items():
-            stress[name] = measure.peak_difference(*a, *b, window_start, window_stop)
-        figures[f"drain_bulk_{side}_v"] = measure.peak_difference(*drain, *zero, window_start, window_stop)
-    for kind in ("lower_ds", "lower_gd", "lower_gs", "upper_ds", "upper_gd", "upper_gs"):
-        figures[kind + "_v"] = max(stress[kind + "_p"], stress[kind + "_n"])
-    figures["stress_v"] = measure.worst(stress)[1]
-    return figures
+            stress[name] = measure.peak_difference(*a, *b, start, stop)
+    return stress
 
 
 def hold(folder, fit_start=8.4e-6, fit_stop=28.4e-6, second_at=33e-6, standby_start=33.5e-6, wake=43.5e-6,
@@ -160,11 +184,11 @@ def core_file(path, window_start, periods=16, load=50.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tx", "hold", "standby", "startup", "core"])
+    parser.add_argument("bench", choices=["tx", "tx_hi", "hold", "standby", "startup", "core"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = {"tx": tx, "hold": hold, "standby": standby, "startup": startup, "core": core}[args.bench](Path(args.folder))
+        figures = {"tx": tx, "tx_hi": tx_hi, "hold": hold, "standby": standby, "startup": startup, "core": core}[args.bench](Path(args.folder))
     except MeasureError as error:
         print(f"{args.bench} post: {error}", file=sys.stderr)
         return 1
