@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output power of pa_core and pa_network against gate bias and supply at three corners."""
+"""Output power of pa_core and pa_network, or of pa_core_hi and pa_network_hi, against gate bias and supply at three corners."""
 
 import argparse
 import concurrent.futures
@@ -24,6 +24,7 @@ SETTLE = 120e-9
 SAMPLES_PER_PERIOD = 64
 LOAD_OHM = 50.0
 TARGET_DBM = -12.0
+TARGET_HI_DBM = -2.0
 
 CORNERS = {
     "tt": {"mos": "tt", "res": "typ", "cap": "typ", "temp": 27},
@@ -35,17 +36,30 @@ PROBES = [
     "ant", "drainp", "drainn", "xcore.midp", "xcore.midn",
     "xcore.gatep", "xcore.gaten", "vdd",
 ]
+PROBES_HI = [
+    "ant", "drainp_hi", "drainn_hi", "xcore_hi.midp", "xcore_hi.midn",
+    "xcore_hi.gatep", "xcore_hi.gaten", "vdd",
+]
 
 
-def deck_text(corner, vddpa, biases, folder, stem, settle=SETTLE):
+def target_dbm(high):
+    return TARGET_HI_DBM if high else TARGET_DBM
+
+
+def deck_text(corner, vddpa, biases, folder, stem, settle=SETTLE, high=False):
+    """Both ranges hang on the bias and the antenna, as in the top level; range_hi picks the active one."""
     tstop = settle + PERIODS * PERIOD
+    probes = PROBES_HI if high else PROBES
+    range_hi = "vdd" if high else "0"
     lines = [
         f"pa_map {stem}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{corner['mos']}",
         f".lib {MODELS}/cornerRES.lib res_{corner['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}",
         f".include {ROOT}/build/xschem/pa_core.spice",
+        f".include {ROOT}/build/xschem/pa_core_hi.spice",
         f".include {ROOT}/spice/pa_network.spice",
+        f".include {ROOT}/spice/pa_network_hi.spice",
         f".temp {corner['temp']}",
         f".param vbias={biases[0]}",
         ".option method=gear reltol=1e-4",
@@ -65,8 +79,10 @@ def deck_text(corner, vddpa, biases, folder, stem, settle=SETTLE):
         "rbs vbsrc vbias 1k",
         "",
         "* tx_en held high with the supply",
-        "xcore rfinp rfinn vbias drainp drainn tapp tapn vdd vdd 0 pa_core",
+        f"xcore rfinp rfinn vbias drainp drainn tapp tapn vdd {range_hi} vdd 0 pa_core",
         "xnet drainp drainn tapp tapn ant vddpa 0 pa_network",
+        f"xcore_hi rfinp rfinn vbias drainp_hi drainn_hi tapp_hi tapn_hi vdd {range_hi} vdd 0 pa_core_hi",
+        "xnet_hi drainp_hi drainn_hi tapp_hi tapn_hi ant vddpa 0 pa_network_hi",
         f"rant ant 0 {LOAD_OHM:g}",
         "",
         "* top-level wire loads",
@@ -74,8 +90,12 @@ def deck_text(corner, vddpa, biases, folder, stem, settle=SETTLE):
         "Xcwire_dn drainn 0 cparasitic c=30f",
         "Xcwire_tp tapp 0 cparasitic c=30f",
         "Xcwire_tn tapn 0 cparasitic c=30f",
+        "Xcwire_dp_hi drainp_hi 0 cparasitic c=60f",
+        "Xcwire_dn_hi drainn_hi 0 cparasitic c=60f",
+        "Xcwire_tp_hi tapp_hi 0 cparasitic c=60f",
+        "Xcwire_tn_hi tapn_hi 0 cparasitic c=60f",
         "",
-        ".save " + " ".join(f"v({name})" for name in PROBES) + " i(vpa) i(vdd)",
+        ".save " + " ".join(f"v({name})" for name in probes) + " i(vpa) i(vdd)",
         "",
         ".control",
     ]
@@ -85,7 +105,7 @@ def deck_text(corner, vddpa, biases, folder, stem, settle=SETTLE):
             f"alterparam vbias={bias}",
             "reset",
             f"tran {PERIOD / SAMPLES_PER_PERIOD:.4e} {tstop:.6e} 0 {PERIOD / 100:.4e}",
-            "wrdata " + str(out) + " " + " ".join(f"v({name})" for name in PROBES) + " i(vpa) i(vdd)",
+            "wrdata " + str(out) + " " + " ".join(f"v({name})" for name in probes) + " i(vpa) i(vdd)",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -132,10 +152,10 @@ def measure_point(path, vddpa, settle=SETTLE):
     }
 
 
-def run_deck(corner, vddpa, biases, folder, stem, settle=SETTLE):
+def run_deck(corner, vddpa, biases, folder, stem, settle=SETTLE, high=False):
     """Simulate one corner and supply at each bias, and return the figures of each run."""
     deck = folder / f"{stem}.sp"
-    deck.write_text(deck_text(corner, vddpa, biases, folder, stem, settle))
+    deck.write_text(deck_text(corner, vddpa, biases, folder, stem, settle, high))
     log = folder / f"{stem}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
@@ -145,17 +165,17 @@ def run_deck(corner, vddpa, biases, folder, stem, settle=SETTLE):
     return [measure_point(folder / f"{stem}_{index}.txt", vddpa, settle) for index in range(len(biases))]
 
 
-def run_point(name, vddpa, biases, folder):
-    figures = run_deck(CORNERS[name], vddpa, biases, folder, f"{name}_{vddpa:.2f}")
+def run_point(name, vddpa, biases, folder, high=False):
+    figures = run_deck(CORNERS[name], vddpa, biases, folder, f"{name}_{vddpa:.2f}", high=high)
     return [(name, vddpa, bias, m) for bias, m in zip(biases, figures)]
 
 
-def slope_near_target(points):
+def slope_near_target(points, target=TARGET_DBM):
     """Bias and slope (dB/mV) where the power crosses the target, from the bracketing pair."""
     points = sorted(points)
     for (v0, p0), (v1, p1) in zip(points, points[1:]):
-        if (p0 - TARGET_DBM) * (p1 - TARGET_DBM) <= 0 and p1 != p0:
-            bias = v0 + (TARGET_DBM - p0) * (v1 - v0) / (p1 - p0)
+        if (p0 - target) * (p1 - target) <= 0 and p1 != p0:
+            bias = v0 + (target - p0) * (v1 - v0) / (p1 - p0)
             return bias, (p1 - p0) / ((v1 - v0) * 1e3)
     return None, None
 
@@ -167,13 +187,15 @@ def write_csv(path, results):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_report(path, results):
+def write_report(path, results, high=False):
+    target = target_dbm(high)
+    active = "pa_core_hi with pa_network_hi, the low range idle" if high else "pa_core with pa_network, the high range idle"
     lines = [
         "Output power against gate bias",
         "==============================",
         "",
-        "pa_core with pa_network into 50 ohm, schematic, 30 fF wire load at each drain and tap, "
-        "vdd and tx_en tied to vddpa, carrier 403.5 MHz at 200 mV peak each side from 50 ohm. "
+        f"{active}, into 50 ohm, schematic, 30 fF wire load at each low-range drain and tap and 60 fF at each "
+        "high-range one, vdd and tx_en tied to vddpa, carrier 403.5 MHz at 200 mV peak each side from 50 ohm. "
         f"Figures are taken over {PERIODS} carrier periods after {SETTLE * 1e9:.0f} ns. "
         "Efficiency is the antenna power over the DC power drawn from vddpa. vmax is the "
         "largest gate-source, gate-drain or drain-source voltage of the four output devices, "
@@ -187,13 +209,14 @@ def write_report(path, results):
                      f"{m['drive_ua']:.0f}", f"{m['drain_peak']:.2f}", f"{m['vmax']:.2f}"))
     lines += simple_table(["corner", "vddpa (V)", "vbias (V)", "pout (dBm)", "eff (%)", "h2 (dBc)", "h3 (dBc)",
                     "vddpa (uA)", "vdd (uA)", "drain peak (V)", "vmax (V)"], rows)
-    lines += ["", "Bias for -12 dBm", "----------------", "",
-              "The slope is taken between the two bias points that bracket -12 dBm.", ""]
+    heading = f"Bias for {target:g} dBm"
+    lines += ["", heading, "-" * len(heading), "",
+              f"The slope is taken between the two bias points that bracket {target:g} dBm.", ""]
     rows = []
     for corner in dict.fromkeys(r[0] for r in results):
         for vddpa in dict.fromkeys(r[1] for r in results if r[0] == corner):
             points = [(r[2], r[3]["pout_dbm"]) for r in results if r[0] == corner and r[1] == vddpa]
-            bias, slope = slope_near_target(points)
+            bias, slope = slope_near_target(points, target)
             if bias is None:
                 rows.append((corner, f"{vddpa:.2f}", "not reached", "", f"{max(p for _, p in points):.2f}"))
             else:
@@ -219,7 +242,9 @@ def main(argv=None):
     parser.add_argument("--vddpa", default="1.08,1.2,1.32")
     parser.add_argument("--vbias", default="0.15:0.6:0.05", help="start:stop:step or a list")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--range", choices=["lo", "hi"], default="lo", help="the active range, the other idle")
     args = parser.parse_args(argv)
+    high = args.range == "hi"
 
     folder = pathlib.Path(args.workdir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -236,10 +261,10 @@ def main(argv=None):
     jobs = [(corner, vddpa) for corner in corners for vddpa in supplies]
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
-        futures = [pool.submit(run_point, corner, vddpa, biases, folder) for corner, vddpa in jobs]
+        futures = [pool.submit(run_point, corner, vddpa, biases, folder, high) for corner, vddpa in jobs]
         for future in futures:
             results += future.result()
-    write_report(args.output, results)
+    write_report(args.output, results, high)
     write_csv(pathlib.Path(args.output).with_suffix(".csv"), results)
     return 0
 

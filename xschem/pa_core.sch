@@ -4,16 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -400 0 0 {name=p1 lab=rfinp}
-C {ipin.sym} -300 -360 0 0 {name=p2 lab=rfinn}
-C {ipin.sym} -300 -320 0 0 {name=p3 lab=vbias}
-C {iopin.sym} -300 -280 0 0 {name=p4 lab=drainp}
-C {iopin.sym} -300 -240 0 0 {name=p5 lab=drainn}
-C {iopin.sym} -300 -200 0 0 {name=p6 lab=tapp}
-C {iopin.sym} -300 -160 0 0 {name=p7 lab=tapn}
-C {ipin.sym} -300 -120 0 0 {name=p10 lab=tx_en}
-C {iopin.sym} -300 -80 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -300 -40 0 0 {name=p9 lab=vss}
+C {ipin.sym} -300 -440 0 0 {name=p1 lab=rfinp}
+C {ipin.sym} -300 -400 0 0 {name=p2 lab=rfinn}
+C {ipin.sym} -300 -360 0 0 {name=p3 lab=vbias}
+C {iopin.sym} -300 -320 0 0 {name=p4 lab=drainp}
+C {iopin.sym} -300 -280 0 0 {name=p5 lab=drainn}
+C {iopin.sym} -300 -240 0 0 {name=p6 lab=tapp}
+C {iopin.sym} -300 -200 0 0 {name=p7 lab=tapn}
+C {ipin.sym} -300 -160 0 0 {name=p8 lab=tx_en}
+C {ipin.sym} -300 -120 0 0 {name=p9 lab=range_hi}
+C {iopin.sym} -300 -80 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 -40 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Cinp model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=rfinp}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -23,64 +24,131 @@ C {lab_pin.sym} 110 -340 0 0 {name=l4 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 210 -300 0 1 {name=l5 sig_type=std_logic lab=drvp}
 C {lab_pin.sym} 150 -340 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 150 -260 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 110 -260 0 0 {name=l47 sig_type=std_logic lab=tx_en}
+C {lab_pin.sym} 110 -260 0 0 {name=l8 sig_type=std_logic lab=en}
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Ccp model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -330 0 0 {name=l8 sig_type=std_logic lab=gatep}
-C {lab_pin.sym} 300 -270 0 0 {name=l9 sig_type=std_logic lab=drvp}
+C {lab_pin.sym} 300 -330 0 0 {name=l9 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 300 -270 0 0 {name=l10 sig_type=std_logic lab=drvp}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=Rbp w=0.5e-6 l=174e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -330 0 0 {name=l10 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 400 -270 0 0 {name=l11 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 400 -330 0 0 {name=l11 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 400 -270 0 0 {name=l12 sig_type=std_logic lab=gatep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mp1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 1 {name=l12 sig_type=std_logic lab=midp}
-C {lab_pin.sym} 480 -100 0 0 {name=l13 sig_type=std_logic lab=gatep}
-C {lab_pin.sym} 520 -70 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -100 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -130 0 1 {name=l13 sig_type=std_logic lab=midp}
+C {lab_pin.sym} 480 -100 0 0 {name=l14 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 520 -70 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=Mp2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -280 0 1 {name=l16 sig_type=std_logic lab=drainp}
-C {lab_pin.sym} 480 -250 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 -220 0 1 {name=l18 sig_type=std_logic lab=midp}
-C {lab_pin.sym} 520 -250 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -280 0 1 {name=l17 sig_type=std_logic lab=drainp}
+C {lab_pin.sym} 480 -250 0 0 {name=l18 sig_type=std_logic lab=casc}
+C {lab_pin.sym} 520 -220 0 1 {name=l19 sig_type=std_logic lab=midp}
+C {lab_pin.sym} 520 -250 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 650 -300 0 0 {name=C1p model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 650 -330 0 0 {name=l20 sig_type=std_logic lab=drainp}
-C {lab_pin.sym} 650 -270 0 0 {name=l21 sig_type=std_logic lab=tapp}
-C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C2p model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 750 -330 0 0 {name=l22 sig_type=std_logic lab=tapp}
-C {lab_pin.sym} 750 -270 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=Cinn model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -330 0 0 {name=l24 sig_type=std_logic lab=rfinn}
-C {lab_pin.sym} 1000 -270 0 0 {name=l25 sig_type=std_logic lab=inn}
-C {pa_driver.sym} 1150 -300 0 0 {name=xdrvn}
-C {lab_pin.sym} 1110 -300 0 0 {name=l26 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1110 -340 0 0 {name=l27 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1210 -300 0 1 {name=l28 sig_type=std_logic lab=drvn}
-C {lab_pin.sym} 1150 -340 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1150 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1110 -260 0 0 {name=l48 sig_type=std_logic lab=tx_en}
-C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=Ccn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -330 0 0 {name=l31 sig_type=std_logic lab=gaten}
-C {lab_pin.sym} 1300 -270 0 0 {name=l32 sig_type=std_logic lab=drvn}
-C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=Rbn w=0.5e-6 l=174e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -330 0 0 {name=l33 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 1400 -270 0 0 {name=l34 sig_type=std_logic lab=gaten}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=Mn1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -130 0 1 {name=l35 sig_type=std_logic lab=midn}
-C {lab_pin.sym} 1480 -100 0 0 {name=l36 sig_type=std_logic lab=gaten}
-C {lab_pin.sym} 1520 -70 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 -100 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=Mn2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -280 0 1 {name=l39 sig_type=std_logic lab=drainn}
-C {lab_pin.sym} 1480 -250 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 -220 0 1 {name=l41 sig_type=std_logic lab=midn}
-C {lab_pin.sym} 1520 -250 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 -300 0 0 {name=C1n model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1650 -330 0 0 {name=l43 sig_type=std_logic lab=drainn}
-C {lab_pin.sym} 1650 -270 0 0 {name=l44 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/cap_cmim.sym} 1750 -300 0 0 {name=C2n model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1750 -330 0 0 {name=l45 sig_type=std_logic lab=tapn}
-C {lab_pin.sym} 1750 -270 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {cc about twenty times the pair gate, so the capacitor corner hardly moves the gate swing; top plate on the gate, so the bottom plate's capacitance to the substrate loads the driver output instead} 280 -420 0 0 0.2 0.2 {}
-T {90k: through cc it loads the driver output, and a lower value ties the gate swing to the rppd corner} 380 -220 0 0 0.2 0.2 {}
-T {2 um pair reaches -12 dBm near 0.3 V of bias with the full driver swing} 560 -80 0 0 0.2 0.2 {}
-T {cascode splits the drain peak, gate at vdd} 560 -230 0 0 0.2 0.2 {}
-T {tapped capacitors, tuned with pa_network; C2 stays small because tap capacitance raises the match's loaded Q} 630 -380 0 0 0.2 0.2 {}
-T {each driver makes its own complement of tx_en. with tx_en low both drivers draw no static current and park their output at vss, and the gates follow vbias through Rb} 60 -480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 650 -330 0 0 {name=l21 sig_type=std_logic lab=drainp}
+C {lab_pin.sym} 650 -270 0 0 {name=l22 sig_type=std_logic lab=tapp}
+C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C2p model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 -330 0 0 {name=l23 sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 750 -270 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -300 0 0 {name=Mptap l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -330 0 1 {name=l25 sig_type=std_logic lab=tapp}
+C {lab_pin.sym} 830 -300 0 0 {name=l26 sig_type=std_logic lab=range_hi}
+C {lab_pin.sym} 870 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 870 -300 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=Cinn model=cap_cmim w=25.77e-6 l=25.77e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -330 0 0 {name=l29 sig_type=std_logic lab=rfinn}
+C {lab_pin.sym} 2400 -270 0 0 {name=l30 sig_type=std_logic lab=inn}
+C {pa_driver.sym} 2550 -300 0 0 {name=xdrvn}
+C {lab_pin.sym} 2510 -300 0 0 {name=l31 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 2510 -340 0 0 {name=l32 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 2610 -300 0 1 {name=l33 sig_type=std_logic lab=drvn}
+C {lab_pin.sym} 2550 -340 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2550 -260 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2510 -260 0 0 {name=l36 sig_type=std_logic lab=en}
+C {sg13g2_pr/cap_cmim.sym} 2700 -300 0 0 {name=Ccn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -330 0 0 {name=l37 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 2700 -270 0 0 {name=l38 sig_type=std_logic lab=drvn}
+C {sg13g2_pr/rppd.sym} 2800 -300 0 0 {name=Rbn w=0.5e-6 l=174e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -330 0 0 {name=l39 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2800 -270 0 0 {name=l40 sig_type=std_logic lab=gaten}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=Mn1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 -130 0 1 {name=l41 sig_type=std_logic lab=midn}
+C {lab_pin.sym} 2880 -100 0 0 {name=l42 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 2920 -70 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 -100 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=Mn2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 -280 0 1 {name=l45 sig_type=std_logic lab=drainn}
+C {lab_pin.sym} 2880 -250 0 0 {name=l46 sig_type=std_logic lab=casc}
+C {lab_pin.sym} 2920 -220 0 1 {name=l47 sig_type=std_logic lab=midn}
+C {lab_pin.sym} 2920 -250 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3050 -300 0 0 {name=C1n model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3050 -330 0 0 {name=l49 sig_type=std_logic lab=drainn}
+C {lab_pin.sym} 3050 -270 0 0 {name=l50 sig_type=std_logic lab=tapn}
+C {sg13g2_pr/cap_cmim.sym} 3150 -300 0 0 {name=C2n model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3150 -330 0 0 {name=l51 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 3150 -270 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -300 0 0 {name=Mntap l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3270 -330 0 1 {name=l53 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} 3230 -300 0 0 {name=l54 sig_type=std_logic lab=range_hi}
+C {lab_pin.sym} 3270 -270 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3270 -300 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Msel_p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l58 sig_type=std_logic lab=range_hi}
+C {lab_pin.sym} 20 630 0 1 {name=l59 sig_type=std_logic lab=select}
+C {lab_pin.sym} 20 600 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Msel_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l61 sig_type=std_logic lab=select}
+C {lab_pin.sym} -20 720 0 0 {name=l62 sig_type=std_logic lab=range_hi}
+C {lab_pin.sym} 20 750 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 720 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 600 0 0 {name=Mnand_pa l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 600 0 0 {name=l66 sig_type=std_logic lab=tx_en}
+C {lab_pin.sym} 300 630 0 1 {name=l67 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 300 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 600 0 0 {name=Mnand_pb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 570 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 600 0 0 {name=l70 sig_type=std_logic lab=select}
+C {lab_pin.sym} 580 630 0 1 {name=l71 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 580 600 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 720 0 0 {name=Mnand_na l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 690 0 1 {name=l73 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 260 720 0 0 {name=l74 sig_type=std_logic lab=tx_en}
+C {lab_pin.sym} 300 750 0 1 {name=l75 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 300 720 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 720 0 0 {name=Mnand_nb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 690 0 1 {name=l77 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 540 720 0 0 {name=l78 sig_type=std_logic lab=select}
+C {lab_pin.sym} 580 750 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 720 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=Men_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 570 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 600 0 0 {name=l82 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 860 630 0 1 {name=l83 sig_type=std_logic lab=en}
+C {lab_pin.sym} 860 600 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 720 0 0 {name=Men_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 690 0 1 {name=l85 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 720 0 0 {name=l86 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 860 750 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 720 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 600 0 0 {name=Mcasc_np l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 570 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 600 0 0 {name=l90 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1140 630 0 1 {name=l91 sig_type=std_logic lab=casc_n}
+C {lab_pin.sym} 1140 600 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 720 0 0 {name=Mcasc_nn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 690 0 1 {name=l93 sig_type=std_logic lab=casc_n}
+C {lab_pin.sym} 1100 720 0 0 {name=l94 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1140 750 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 720 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=Mcasc_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 600 0 0 {name=l98 sig_type=std_logic lab=casc_n}
+C {lab_pin.sym} 1420 630 0 1 {name=l99 sig_type=std_logic lab=casc}
+C {lab_pin.sym} 1420 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 720 0 0 {name=Mcasc_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 1 {name=l101 sig_type=std_logic lab=casc}
+C {lab_pin.sym} 1380 720 0 0 {name=l102 sig_type=std_logic lab=casc_n}
+C {lab_pin.sym} 1420 750 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 720 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1680 660 0 0 {name=Ccasc model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 630 0 0 {name=l105 sig_type=std_logic lab=casc}
+C {lab_pin.sym} 1680 690 0 0 {name=l106 sig_type=std_logic lab=vss}

@@ -19,6 +19,7 @@ HOLD = ["vhold", "cal_done", "vdd", "i_vdd", "vddpa", "i_vddpa"]
 STARTUP = ["drvp", "drvn", "mirror"]
 STANDBY = ["vdd", "i_vdd", "vddpa", "i_vddpa", "vhold", "cal_done", "drvp", "drvn"]
 CORE = ["ant", "vddpa", "i_vddpa"]
+CORE_PAIR = ["vdd", "i_vdd", *PAIR, "casc", *("idle_" + name for name in PAIR), "idle_casc"]
 
 
 def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0, range_change=None):
@@ -72,8 +73,12 @@ def tx_hi(folder):
 
 
 def pair_stress(rf, prefix, start, stop):
-    """Peak voltage across each pair of terminals of one cascode pair's four devices, and each drain to bulk."""
+    """Peak voltage across each pair of terminals of one cascode pair's four devices, and each drain to bulk.
+
+    The cascode gate is read from the pair's casc waveform where the file has one, and is vdd otherwise.
+    """
     stress = {}
+    cascode = rf.get(prefix + "casc", rf["vdd"])
     for side in "pn":
         drain, middle, gate = (rf[prefix + name + side] for name in ("drain", "mid", "gate"))
         zero = (drain[0], 0 * drain[1])
@@ -82,8 +87,8 @@ def pair_stress(rf, prefix, start, stop):
             f"lower_gd_{side}": (middle, gate),
             f"lower_gs_{side}": (gate, zero),
             f"upper_ds_{side}": (drain, middle),
-            f"upper_gd_{side}": (drain, rf["vdd"]),
-            f"upper_gs_{side}": (rf["vdd"], middle),
+            f"upper_gd_{side}": (drain, cascode),
+            f"upper_gs_{side}": (cascode, middle),
             f"drain_bulk_{side}": (drain, zero),
         }
         for name, (a, b) in pairs.items():
@@ -168,7 +173,11 @@ def startup(folder, ramp_end=0.1e-6, tolerance=0.01):
 
 
 def core(folder, window_start=110e-9, periods=16, load=50.0):
-    return core_file(folder / "core.dat", window_start, periods, load)
+    """Adds harmonics, supply power, both pairs' stress and the cascode gates' ripple where the deck wrote core_pair.dat."""
+    figures = core_file(folder / "core.dat", window_start, periods, load)
+    if (folder / "core_pair.dat").exists():
+        figures |= core_pair(folder, window_start, periods, load)
+    return figures
 
 
 def core_file(path, window_start, periods=16, load=50.0):
@@ -179,6 +188,27 @@ def core_file(path, window_start, periods=16, load=50.0):
     return {
         "pout_dbm": measure.power_dbm(fundamental, load),
         "drain_eff_pct": measure.drain_efficiency_pct(fundamental**2 / (2 * load), pair_power),
+    }
+
+
+def core_pair(folder, window_start, periods=16, load=50.0):
+    waves = read(folder / "core.dat", CORE)
+    pair = read(folder / "core_pair.dat", CORE_PAIR)
+    window_stop = window_start + periods / CARRIER_HZ
+    fundamental, second, third = measure.harmonics(*waves["ant"], CARRIER_HZ, window_start, periods)
+    pair_power = measure.mean_power(*waves["vddpa"], waves["i_vddpa"][1], window_start, window_stop)
+    core_power = measure.mean_power(*pair["vdd"], pair["i_vdd"][1], window_start, window_stop)
+    active = pair_stress(pair, "", window_start, window_stop)
+    idle = pair_stress(pair, "idle_", window_start, window_stop)
+    time, cascode = pair["casc"]
+    inside = (time >= window_start) & (time <= window_stop)
+    return {
+        "h2_dbc": measure.dbc(second, fundamental),
+        "h3_dbc": measure.dbc(third, fundamental),
+        "supply_mw": (pair_power + core_power) * 1e3,
+        "stress_v": measure.worst({name: value for name, value in active.items() if not name.startswith("drain_bulk")})[1],
+        "idle_stress_v": measure.worst({name: value for name, value in idle.items() if not name.startswith("drain_bulk")})[1],
+        "casc_ripple_mv": float(np.ptp(cascode[inside])) * 1e3,
     }
 
 
