@@ -44,10 +44,10 @@ C {lab_pin.sym} 520 -250 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 650 -300 0 0 {name=C1p model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -330 0 0 {name=l21 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 650 -270 0 0 {name=l22 sig_type=std_logic lab=tapp}
-C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C2p model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C2p model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -330 0 0 {name=l23 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 750 -270 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -300 0 0 {name=Mptap l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -300 0 0 {name=Mptap l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -330 0 1 {name=l25 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 830 -300 0 0 {name=l26 sig_type=std_logic lab=range_hi}
 C {lab_pin.sym} 870 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 2920 -250 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3050 -300 0 0 {name=C1n model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3050 -330 0 0 {name=l49 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 3050 -270 0 0 {name=l50 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/cap_cmim.sym} 3150 -300 0 0 {name=C2n model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3150 -300 0 0 {name=C2n model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3150 -330 0 0 {name=l51 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 3150 -270 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -300 0 0 {name=Mntap l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -300 0 0 {name=Mntap l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3270 -330 0 1 {name=l53 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 3230 -300 0 0 {name=l54 sig_type=std_logic lab=range_hi}
 C {lab_pin.sym} 3270 -270 0 1 {name=l55 sig_type=std_logic lab=vss}
@@ -144,11 +144,11 @@ C {lab_pin.sym} 1420 570 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 600 0 0 {name=l98 sig_type=std_logic lab=casc_n}
 C {lab_pin.sym} 1420 630 0 1 {name=l99 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 1420 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 720 0 0 {name=Mcasc_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 720 0 0 {name=Mcasc_n l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 690 0 1 {name=l101 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 1380 720 0 0 {name=l102 sig_type=std_logic lab=casc_n}
 C {lab_pin.sym} 1420 750 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 720 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1680 660 0 0 {name=Ccasc model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 660 0 0 {name=Ccasc model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 630 0 0 {name=l105 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 1680 690 0 0 {name=l106 sig_type=std_logic lab=vss}
