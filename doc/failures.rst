@@ -277,3 +277,48 @@ Stop on a vector that was not saved
 -----------------------------------
 
 The standby bench's first phase stopped on v(xdut.charge_en), which its .save line left out, so ngspice reported no such node at every step and the run gave no figure. The deck now saves charge_en.
+
+High-range balun scaled like the tank
+-------------------------------------
+
+The first pa_network_hi took every element of pa_network at a tenth of its impedance, with the balun's arms at 1/sqrt(10) because the antenna stays at 50 ohm. The lattice's resistance at its taps scales with the square of the arm reactance but its off-centre reactance only with the reactance, so this balun is sqrt(10) broader than the low range's and cannot be staggered against the tank. Centred 6 % above the carrier as in pa_network, it detuned the tank, put 0.37 V on the taps and ran the high range 1.2 dB hotter than ten times the low range. The balun is now centred on the carrier and the tank retuned without the drain capacitor. The high range still loses about 0.5 dB against the low range at each capacitor corner, where pa_network is flat (core bench at tt with bcs and wcs capacitors, scratch decks).
+
+Unbalanced lattice that matched the drain impedance
+---------------------------------------------------
+
+A search over the lattice's series and shunt arms, C1, C2 and a drain capacitor matched ten times the high range's drain impedance to the low range's within 4 % at the three capacitor corners. It did so with a tap-side shunt capacitor of 0.38 pF against 2.7 pF in the series arm, which raised the taps to 0.49 V. The active core's off tap switches then took 45 uW and h2 rose to -28 dBc at tt. The lattice stays balanced.
+
+Idle high-range balun loads the low range
+-----------------------------------------
+
+With its taps shorted, the idle high-range balun presents its two 124 ohm arms in parallel at ant, resonant at the carrier, with the inductor's series resistance and both tap switches' on-resistance in series. At tt and the needed bias it takes 3.8 uW of the low range's 56 uW, and the low range lost 0.4 dB and 3 points of efficiency at a fixed bias of 0.295 V against the core bench before the change. C2 moves the power by only 0.01 dB/fF. The low pair was widened from 2 um to 2.1 um and its coupling capacitor from 11.5 um to 11.9 um, which brings the core bench to -12.71 dBm at tt against -12.67 dBm before; the efficiency stays 2 points lower. Even with ideal switches the inductor alone would take 1.3 %.
+
+Off tap switches at a fixed bias on the fast corner
+---------------------------------------------------
+
+At ff, 1.32 V, 85 C and the core bench's fixed 0.295 V, the low range's taps reach -0.44 V, so the two 12 um tap switches of the active low core conduct 22 uW of a 91 uW output. The core bench reads 0.86 dB and 7.5 points of efficiency below its figure before the change there. At the needed bias (0.194 V) the taps reach 0.36 V and the same switches take 5.4 uW (9 %).
+
+Longer tap switches leak more
+-----------------------------
+
+A tap switch of 0.2 um to 0.5 um length, at the same width and with the tap swinging 0.34 V below vss at ff, 85 C, conducted 2.5 to 3 times the power of one at 0.13 um, while its on-resistance rose with the length. The switches stay at 0.13 um.
+
+Idle low pair rings in the high range
+-------------------------------------
+
+In the high range the idle low core's taps carry 40 mV of ripple from the current in the idle balun's arms through the 12 um switches, and the idle drains, whose tank still resonates near the carrier, swing 0.28 V about vddpa. With the cascode gate at vss the upper device then sees 1.60 V from drain to gate at ff, 1.32 V, 85 C, inside the 1.65 V row. The tap switch cannot be widened much because its off capacitance is taken out of the low range's 15 fF C2.
+
+Cascode gate ripple on four capacitor units
+-------------------------------------------
+
+Four 30 um units (5.4 pF) held the high core's cascode gate to 14 mV peak to peak at ff, 1.32 V, 85 C, over 1 % of vdd. The ripple comes from the second and fourth harmonics and from the balun's unequal loading of the two drains. Six units (8.1 pF) hold it to about 5 mV. This was the only change to the first cut's device list.
+
+Operating point lost in a scratch capacitance deck
+--------------------------------------------------
+
+An AC run at 1 MHz into vbias of the earlier pa_core failed to converge at its operating point and fell back to a transient one with the drivers off, which gave 39 fF against 439 fF. The capacitance on vbias was taken from a 10 mV charge step after a supply ramp instead, which agrees with the AC run within 1.3 % where the AC operating point converges.
+
+Gate current of the high pair on the hold node
+----------------------------------------------
+
+With the carrier off at ff, 1.32 V, 85 C and 0.19 V on vbias, the two 16 um lower devices of the active high pair draw 61 pA through their bias resistors, against the 20 pA aimed for both cores together (the low range draws 6.7 pA). The current is gate-drain tunnelling with the cascode midpoints at 1.04 V, so it scales with the pair's width. It adds 0.6 mV of droop over 100 us on the 10.45 pF hold node. The pair stays at L = 0.13 um.

@@ -222,6 +222,25 @@ def test_core_figures_of_a_known_waveform(tmp_path):
     assert figures["drain_eff_pct"] == pytest.approx(63.04e-6 / 180e-6 * 100, rel=5e-3)
 
 
+def test_core_reads_both_pairs_when_the_deck_writes_them(tmp_path):
+    time = np.arange(0, 150e-9, 10e-12)
+    carrier = np.sin(2 * np.pi * F0 * time)
+    ant = 0.0794 * carrier + 0.0794 / 100 * np.sin(4 * np.pi * F0 * time)
+    write_wrdata(tmp_path / "core.dat", time, ant, np.full_like(time, VDD), np.full_like(time, -150e-6))
+    active = [VDD + 0.8 * carrier, VDD - 0.8 * carrier, 0.5 + 0.4 * carrier, 0.5 - 0.4 * carrier,
+              0.3 + 0.5 * carrier, 0.3 - 0.5 * carrier, VDD + 0.003 * np.sin(4 * np.pi * F0 * time)]
+    # the idle pair's cascode gate sits at vss, so its drain alone sets the gate-drain figure
+    idle = [VDD + 0.1 * carrier, VDD - 0.1 * carrier, np.full_like(time, 0.01), np.full_like(time, 0.01),
+            np.full_like(time, 0.3), np.full_like(time, 0.3), np.zeros_like(time)]
+    write_wrdata(tmp_path / "core_pair.dat", time, np.full_like(time, VDD), np.full_like(time, -100e-6), *active, *idle)
+    figures = post.core(tmp_path)
+    assert figures["h2_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["supply_mw"] == pytest.approx(0.3, rel=5e-3)
+    assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
+    assert figures["idle_stress_v"] == pytest.approx(VDD + 0.1, abs=0.01)
+    assert figures["casc_ripple_mv"] == pytest.approx(6.0, abs=0.1)
+
+
 def test_core_fails_on_a_short_run(tmp_path):
     time = np.arange(0, 100e-9, 10e-12)
     write_wrdata(tmp_path / "core.dat", time, np.sin(2 * np.pi * F0 * time), np.full_like(time, VDD), np.full_like(time, -1e-4))

@@ -61,10 +61,22 @@ C {lab_pin.sym} 980 290 0 1 {name=l38 sig_type=std_logic lab=far}
 C {lab_pin.sym} 980 260 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 260 0 0 {name=l40 sig_type=std_logic lab=park_n}
 T {weak so far side rises slowly} 900 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 260 0 0 {name=C1 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 260 0 0 {name=C1a model=cap_cmim w=29.93e-6 l=29.93e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 230 0 0 {name=l41 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1240 290 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {10 pF hold capacitor} 1180 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 260 0 0 {name=C1b model=cap_cmim w=29.93e-6 l=29.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 230 0 0 {name=l202 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1360 290 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1480 260 0 0 {name=C1c model=cap_cmim w=29.93e-6 l=29.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 230 0 0 {name=l204 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1480 290 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=C1d model=cap_cmim w=29.93e-6 l=29.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 230 0 0 {name=l206 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1600 290 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1720 260 0 0 {name=C1e model=cap_cmim w=29.93e-6 l=29.93e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1720 230 0 0 {name=l208 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1720 290 0 0 {name=l209 sig_type=std_logic lab=vss}
+T {6.74 pF hold capacitor in five units; both cores' coupling capacitors bring the hold node to 10.45 pF, as the 10 pF capacitor and pa_core alone did} 1180 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 550 0 1 {name=l44 sig_type=std_logic lab=hold_n}

@@ -109,38 +109,38 @@ C {lab_pin.sym} 210 780 0 1 {name=l73 sig_type=std_logic lab=drvp}
 C {lab_pin.sym} 150 740 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 150 820 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 110 820 0 0 {name=l76 sig_type=std_logic lab=en}
-C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Ccp1 model=cap_cmim w=25.78e-6 l=25.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Ccp1 model=cap_cmim w=23.06e-6 l=23.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l77 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 300 -270 0 0 {name=l78 sig_type=std_logic lab=drvp}
-C {sg13g2_pr/cap_cmim.sym} 300 -180 0 0 {name=Ccp2 model=cap_cmim w=25.78e-6 l=25.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -180 0 0 {name=Ccp2 model=cap_cmim w=23.06e-6 l=23.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -210 0 0 {name=l79 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 300 -150 0 0 {name=l80 sig_type=std_logic lab=drvp}
-C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=Rbp w=0.5e-6 l=17.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=Rbp w=0.5e-6 l=23.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l81 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 400 -270 0 0 {name=l82 sig_type=std_logic lab=gatep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mp1 l=0.13u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mp1 l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l83 sig_type=std_logic lab=midp}
 C {lab_pin.sym} 480 -100 0 0 {name=l84 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 520 -70 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -100 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=Mp2 l=0.13u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=Mp2 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -280 0 1 {name=l87 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 480 -250 0 0 {name=l88 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 520 -220 0 1 {name=l89 sig_type=std_logic lab=midp}
 C {lab_pin.sym} 520 -250 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 650 -300 0 0 {name=C1p1 model=cap_cmim w=21.06e-6 l=21.06e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 -300 0 0 {name=C1p1 model=cap_cmim w=20.41e-6 l=20.41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -330 0 0 {name=l91 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 650 -270 0 0 {name=l92 sig_type=std_logic lab=tapp}
-C {sg13g2_pr/cap_cmim.sym} 650 -180 0 0 {name=C1p2 model=cap_cmim w=21.06e-6 l=21.06e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 -180 0 0 {name=C1p2 model=cap_cmim w=20.41e-6 l=20.41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -210 0 0 {name=l93 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 650 -150 0 0 {name=l94 sig_type=std_logic lab=tapp}
-C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C2p1 model=cap_cmim w=17.39e-6 l=17.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -300 0 0 {name=C2p1 model=cap_cmim w=9.57e-6 l=9.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -330 0 0 {name=l95 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 750 -270 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 -180 0 0 {name=C2p2 model=cap_cmim w=17.39e-6 l=17.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -180 0 0 {name=C2p2 model=cap_cmim w=9.57e-6 l=9.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -210 0 0 {name=l97 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 750 -150 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -300 0 0 {name=Mptap l=0.13u w=100u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -300 0 0 {name=Mptap l=0.13u w=75u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -330 0 1 {name=l99 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 830 -300 0 0 {name=l100 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 870 -270 0 1 {name=l101 sig_type=std_logic lab=vss}
@@ -239,38 +239,38 @@ C {lab_pin.sym} 2610 780 0 1 {name=l175 sig_type=std_logic lab=drvn}
 C {lab_pin.sym} 2550 740 0 1 {name=l176 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2550 820 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2510 820 0 0 {name=l178 sig_type=std_logic lab=en}
-C {sg13g2_pr/cap_cmim.sym} 2700 -300 0 0 {name=Ccn1 model=cap_cmim w=25.78e-6 l=25.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 -300 0 0 {name=Ccn1 model=cap_cmim w=23.06e-6 l=23.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -330 0 0 {name=l179 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 2700 -270 0 0 {name=l180 sig_type=std_logic lab=drvn}
-C {sg13g2_pr/cap_cmim.sym} 2700 -180 0 0 {name=Ccn2 model=cap_cmim w=25.78e-6 l=25.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 -180 0 0 {name=Ccn2 model=cap_cmim w=23.06e-6 l=23.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -210 0 0 {name=l181 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 2700 -150 0 0 {name=l182 sig_type=std_logic lab=drvn}
-C {sg13g2_pr/rppd.sym} 2800 -300 0 0 {name=Rbn w=0.5e-6 l=17.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -300 0 0 {name=Rbn w=0.5e-6 l=23.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -330 0 0 {name=l183 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 2800 -270 0 0 {name=l184 sig_type=std_logic lab=gaten}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=Mn1 l=0.13u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=Mn1 l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -130 0 1 {name=l185 sig_type=std_logic lab=midn}
 C {lab_pin.sym} 2880 -100 0 0 {name=l186 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 2920 -70 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 -100 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=Mn2 l=0.13u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=Mn2 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -280 0 1 {name=l189 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 2880 -250 0 0 {name=l190 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 2920 -220 0 1 {name=l191 sig_type=std_logic lab=midn}
 C {lab_pin.sym} 2920 -250 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3050 -300 0 0 {name=C1n1 model=cap_cmim w=21.06e-6 l=21.06e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3050 -300 0 0 {name=C1n1 model=cap_cmim w=20.41e-6 l=20.41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3050 -330 0 0 {name=l193 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 3050 -270 0 0 {name=l194 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/cap_cmim.sym} 3050 -180 0 0 {name=C1n2 model=cap_cmim w=21.06e-6 l=21.06e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3050 -180 0 0 {name=C1n2 model=cap_cmim w=20.41e-6 l=20.41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3050 -210 0 0 {name=l195 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 3050 -150 0 0 {name=l196 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/cap_cmim.sym} 3150 -300 0 0 {name=C2n1 model=cap_cmim w=17.39e-6 l=17.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3150 -300 0 0 {name=C2n1 model=cap_cmim w=9.57e-6 l=9.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3150 -330 0 0 {name=l197 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 3150 -270 0 0 {name=l198 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3150 -180 0 0 {name=C2n2 model=cap_cmim w=17.39e-6 l=17.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3150 -180 0 0 {name=C2n2 model=cap_cmim w=9.57e-6 l=9.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3150 -210 0 0 {name=l199 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 3150 -150 0 0 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -300 0 0 {name=Mntap l=0.13u w=100u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -300 0 0 {name=Mntap l=0.13u w=75u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3270 -330 0 1 {name=l201 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 3230 -300 0 0 {name=l202 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 3270 -270 0 1 {name=l203 sig_type=std_logic lab=vss}
@@ -353,3 +353,13 @@ C {lab_pin.sym} 2160 690 0 0 {name=l262 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2280 660 0 0 {name=Ccasc6 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2280 630 0 0 {name=l263 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 2280 690 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {ten pa_driver cells a side, each loading about what the low range's one driver loads} 60 -520 0 0 0.2 0.2 {}
+T {ten times the low range's input capacitor, for ten drivers a side} -60 -600 0 0 0.2 0.2 {}
+T {1.6 pF a side, the low range's ratio to the pair gate} 280 -440 0 0 0.2 0.2 {}
+T {11.8k, the low range's time constant with cc} 380 -220 0 0 0.2 0.2 {}
+T {16 um lands -2 dBm at the low range's needed bias; cascode three times the lower device as in pa_core} 560 -80 0 0 0.2 0.2 {}
+T {tapped capacitors, tuned with pa_network_hi; C2 net of the tap switch's 50 fF} 630 -400 0 0 0.2 0.2 {}
+T {75 um: the low range's loss in this idle balun and the high range's loss in the off switch come to about 9 % together at ff and at ss} 830 -380 0 0 0.2 0.2 {}
+T {en is tx_en and range_hi; idle drives both tap switches} 0 740 0 0 0.2 0.2 {}
+T {casc rises through 4 um within a few ns; the 0.3/0.35 pull-down takes tens of ns at ff, so the upper device never sees the ringing tank with its gate low} 1120 760 0 0 0.2 0.2 {}
+T {8.1 pF in six units keeps casc within 1 % of vdd at ff} 1400 520 0 0 0.2 0.2 {}
