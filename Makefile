@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-LEAVES := pa_driver pa_core pa_core_hi ring_osc noc_gen integrator opamp vi_conv
+LEAVES := pa_driver pa_driver_hi pa_core pa_core_hi ring_osc noc_gen integrator opamp vi_conv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists cosim layout layout-png test tx map sweep datasheet clean
