@@ -42,10 +42,12 @@ Each core decodes its own selection from range_hi and tx_en. The idle pair is sw
      - low (no static current, outputs parked at vss)
    * - cascode gates
      - vdd, decoupled to vss inside the core
-     - vss, so the pair draws no current whatever its gate bias
+     - vss through a slow pull-down, so the pair draws no current whatever its gate bias
    * - tap switches, each tap to vss
      - off
      - on in the idle core, off in the selected core in standby
+
+The cascode gate falls slowly, with a time constant of at least 3 ns. A tank still ringing when the gate drops within 0.2 ns would put 1.7 V to 1.8 V across the upper device.
 
 No switch sits in the path from the hold node to either pair's gates. A series switch there would have to pass up to 0.5 V of held bias at ss, 1.08 V and -20 C, where a minimum NMOS with its gate at vdd measures 329 kohm and its leakage, with that of any pull-up beside it, adds to the hold node's.
 
@@ -80,7 +82,7 @@ Rows of the high range
 Operating sequence for a range change
 -------------------------------------
 
-1. Lower tx_en. The drivers stop, the integrator holds vhold and both ranges' gates at vss.
+1. Stop the carrier, wait at least 50 ns for the tank to ring down, then lower tx_en. The drivers stop, the integrator holds vhold and both ranges' gates at vss.
 2. Change range_hi.
 3. Raise tx_en and hold cal_rst_n low for at least 1 us while the drivers wake.
 4. Release cal_rst_n and wait for cal_done.
