@@ -3,10 +3,10 @@ set cin_w 25.77            ;# Cinp Cinn
 set cin_l 25.77
 set cc_w 11.5              ;# Ccp Ccn
 set cc_l 11.5
-set c1_w 9.1             ;# C1p C1n
+set c1_w 9.1               ;# C1p C1n
 set c1_l 9.1
-set c2_w 3.1             ;# C2p C2n
-set c2_l 3.1
+set c2_w 2.6               ;# C2p C2n
+set c2_l 2.6
 set rb_w 0.5               ;# Rbp Rbn
 set rb_l 174
 set rb_n 4                 ;# segments
@@ -31,157 +31,24 @@ set inv_l 0.13
 set drvr_w 0.5             ;# xdrvp/R1 xdrvn/R1
 set drvr_l 120
 set drvr_n 3               ;# segments
+set tap_w 10               ;# Mptap Mntap
+set tap_l 0.13
+set tap_ng 4
+set ccasc_w 20             ;# Ccasc
+set ccasc_l 20
+set logic_l 0.13
+set logic_w {
+    {0.3 0.15}
+    {0.3 0.3}
+    {0.3 0.3}
+    {0.6 0.3}
+    {0.3 0.15}
+    {1 0.3}
+}                          ;# pmos and nmos: Msel, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
 
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-proc at {x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-}
-
-proc one {layer x1 y1 x2 y2} {
-    at $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# the p half is drawn left of x = 0, and every shape is mirrored into the n half
-proc both {layer x1 y1 x2 y2} {
-    one $layer $x1 $y1 $x2 $y2
-    one $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
-}
-
-proc hwire {layer width y x1 x2} {
-    both $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer width x y1 y2} {
-    both $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc square {layer x y half} {
-    both $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# vias from metal bottom up to metal top on one point
-proc stack {bottom top x y} {
-    for {set level $bottom} {$level <= $top} {incr level} {
-        if {$level == 6} {
-            square metal6 $x $y 0.82
-        } elseif {$level == 5 && $top == 6} {
-            square metal5 $x $y 0.41
-        } else {
-            square metal$level $x $y 0.25
-        }
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        square via$level $x $y [expr {$level == 5 ? 0.31 : 0.1}]
-    }
-}
-
-# one via1 inside a 0.26 um source or drain stripe, or on up to metal3
-proc cut {x y} {
-    square via1 $x $y 0.1
-}
-
-proc cut3 {x y} {
-    both metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    square via1 $x $y 0.1
-    square via2 $x $y 0.1
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    one $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-proc pins {names layer x1 y1 x2 y2} {
-    pin [lindex $names 0] $layer $x1 $y1 $x2 $y2
-    pin [lindex $names 1] $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
-}
-
-# a generated cell with its origin on (x, y), and its mirror image
-proc place {name cell x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-    identify ${name}p
-    box 0 0 0 0
-    getcell $cell h child 0 0 parent [snap [expr {-$x}]]um [snap $y]um
-    identify ${name}n
-}
-
-# bounding box of one layer in a generated cell, in the cell's own coordinates
-# the cells are measured rather than assumed, because the generator recentres a device that has gate
-# contacts on one side only
-proc extent {cell layer} {
-    load $cell
-    select top cell
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    load pa_core
-    return $found
-}
-
-proc even {items} {
-    return [lmap {item -} $items {set item}]
-}
-
-proc odd {items} {
-    return [lrange [lmap {- item} $items {set item}] 0 [expr {[llength $items] / 2 - 1}]]
-}
-
-# a MOS cell and where its stripes and gate contacts lie: x of each stripe (drain first), stripe bottom
-# and top, gate contact bottom and top
-proc mos {type w l ng {extra {}}} {
-    set cell [magic::gencell_makecell sg13g2::$type w [expr {double($w) / $ng}] l $l nf $ng \
-        guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 doports 0 {*}$extra]
-    lassign [extent $cell [string index $type end-3]diffc] x1 y1 x2 y2
-    lassign [extent $cell polycont] - g1 - g2
-    set pitch [expr {($x2 - $x1 - 0.16) / $ng}]
-    set xs {}
-    for {set k 0} {$k <= $ng} {incr k} {
-        lappend xs [expr {$x1 + 0.08 + $k * $pitch}]
-    }
-    return [list $cell $xs $y1 $y2 $g1 $g2 [expr {$x2 - $x1 + 0.1}]]
-}
-
-# a MIM cell and the half sizes of its bottom plate and its top plate contact
-proc mim {w l} {
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 0]
-    lassign [extent $cell metal5] - - x y
-    lassign [extent $cell mimcc] - - cx cy
-    return [list $cell $x $y $cx $cy]
-}
-
-# an rppd cell and the distance of its metal2 ends from its centre
-proc rppd {w l} {
-    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0 doports 0]
-    lassign [extent $cell metal2] - - - y
-    return [list $cell [expr {$y - 0.185}]]
-}
-
-# a resistor as equal straight segments in series, one column each from x0 in steps of dx, all hanging
-# from y_top, joined at the bottom and the top in turn
-# the generator's snake geometry is not used, because Magic extracts it at half its width with both ends
-# on one net
-proc fold {name cell count x0 dx y_top end} {
-    set y_bottom [expr {$y_top - 2 * $end}]
-    for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$x0 + $k * $dx}]
-        place $name$k $cell $x [expr {$y_top - $end}]
-        if {$k > 0} {
-            hwire metal2 0.3 [expr {$k % 2 ? $y_bottom : $y_top}] [expr {$x - $dx}] $x
-        }
-    }
-}
-
+set top pa_core
 cellname create pa_core
 load pa_core
 
@@ -199,6 +66,8 @@ lassign [mim $cin_w $cin_l] cell_cin cin_x cin_y cin_cx cin_cy
 lassign [mim $cc_w $cc_l] cell_cc cc_x cc_y cc_cx cc_cy
 lassign [mim $c1_w $c1_l] cell_c1 c1_x c1_y c1_cx c1_cy
 lassign [mim $c2_w $c2_l] cell_c2 c2_x c2_y c2_cx c2_cy
+lassign [mim $ccasc_w $ccasc_l] cell_ccasc ccasc_x ccasc_y ccasc_cx ccasc_cy
+lassign [mos sg13_lv_nmos $tap_w $tap_l $tap_ng {botc 0}] cell_tap tap_xs tap_y1 tap_y2 tap_g1 tap_g2 w_tap
 lassign [rppd $rb_w [expr {double($rb_l) / $rb_n}]] cell_rb rb_end
 lassign [rppd $drvr_w [expr {double($drvr_l) / $drvr_n}]] cell_drvr drvr_end
 if {$rb_n % 2 || !($drvr_n % 2)} {
@@ -279,7 +148,7 @@ rows [expr {max($ring + 1.6, $ring + 1.2 - min($y_rb_foot, $y_fb))}]
 if {abs($x_casc - $x_c1) > $c1_cx - 1.5} {
     error "C1 is too narrow to take the cascode drains on its top plate"
 }
-set y_top [expr {max($y_cc + $cc_y + 1.0, $y_off + 1.0)}]
+set y_rung [expr {max($y_cc + $cc_y + 1.0, $y_off + 1.0) + 0.3}]
 
 # via rows on the output devices
 # the 1 um pair fingers hold only the source and midpoint buses, so the cascode drains are taken below
@@ -313,23 +182,12 @@ place xdrv_M5 $cell_invp $x_invp $y_invp
 place xdrv_M6 $cell_invn $x_invn $y_invn
 fold xdrv_R1 $cell_drvr $drvr_n $x_drvr -$pitch_res $y_drvline $drvr_end
 
-# substrate ring
-set xr [expr {-$x_ring}]
-set yr [expr {$y_top + $ring}]
-foreach {x1 y1 x2 y2} [list -$xr 0 $xr $ring  -$xr $y_top $xr $yr \
-        -$xr 0 [expr {$ring - $xr}] $yr  [expr {$xr - $ring}] 0 $xr $yr] {
-    one psd $x1 $y1 $x2 $y2
-    one metal1 $x1 $y1 $x2 $y2
-    one psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-pin vss metal1 -1 0 1 $ring
-
 # dummies: every terminal on the ring, clear of the plate of Cc
 foreach {x tie} [list $x_dummy_in $x_tie $x_dummy_out $x_tie_out] {
     both metal1 [expr {$x - $w_dummy / 2.0}] [expr {$y_row + $dummy_g1}] \
         [expr {$x + $w_dummy / 2.0}] [expr {$y_row + $dummy_g2}]
     hwire metal1 0.6 $y_row $x $tie
-    vwire metal1 0.3 $tie [expr {$y_row - 0.3}] $yr
+    vwire metal1 0.3 $tie [expr {$y_row - 0.3}] $y_rung
 }
 
 # pair sources to the inner dummy
@@ -358,9 +216,13 @@ stack 3 6 $x_drain $y_drain
 both metal6 [expr {$x_drain - 0.82}] [expr {$y_c_top - 1.6}] [expr {$x_drain + 0.82}] $y_drain
 pins {drainp drainn} metal6 [expr {$x_drain - 0.82}] [expr {$y_drain - 0.82}] [expr {$x_drain + 0.82}] [expr {$y_drain + 0.82}]
 
-# vdd: cascode gates and the pmos well, joined across the centre
-vwire metal1 0.3 $x_casc [expr {$y_vddl - 0.15}] [expr {$y_row + $casc_g1 + 0.05}]
-cut $x_casc $y_vddl
+# cascode gates, joined across the centre below the vdd line
+set y_cg [expr {$y_vddl - 0.7}]
+vwire metal1 0.3 $x_casc [expr {$y_cg - 0.15}] [expr {$y_row + $casc_g1 + 0.05}]
+cut $x_casc $y_cg
+hwire metal2 0.3 $y_cg [expr {$x_casc - 0.15}] 0
+
+# vdd: the pmos well, joined across the centre
 hwire metal2 0.3 $y_vddl [expr {$x_drvp - 0.15}] 0
 pin vdd metal2 -0.5 [expr {$y_vddl - 0.15}] 0.5 [expr {$y_vddl + 0.15}]
 
@@ -462,13 +324,12 @@ hwire metal2 0.3 $y_rail [expr {$x_drvp_s - 0.15}] [expr {[tcl::mathfunc::max {*
 set x_park_d [expr {$x_park + [lindex $park_xs 0]}]
 cut $x_park_d $y_drvline
 
-# enable: the inverter gates, up to a metal2 line that runs to the centre
+# enable: the inverter gates, up to a metal2 line that runs to the decoder
 foreach {x g2} [list $x_invp [expr {$y_invp + $invp_g2}] $x_invn [expr {$y_invn + $invn_g2}]] {
     vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_en + 0.15}]
     cut $x $y_en
 }
 hwire metal2 0.3 $y_en [expr {$x_invn - 0.15}] 0
-pin tx_en metal2 -0.5 [expr {$y_en - 0.15}] 0.5 [expr {$y_en + 0.15}]
 
 # off: the inverter drains rise in metal3 to a bus that takes the header and parking gates
 # the nmos drain has a single contact, too small to hold a via, so the via sits on a metal1 drop below it
@@ -488,6 +349,98 @@ foreach {x g2} [list $x_hdr [expr {$y_hdr + $hdr_g2}] $x_park [expr {$y_park + $
     cut3 $x $y_off
 }
 hwire metal3 0.3 $y_off [expr {$x_park - 0.15}] [expr {$x_hdr + 0.15}]
+
+# tap switches below C2, their sources on a p tap out to the ring
+set x_sw $x_c2
+set y_sw [expr {($y_cin + $cin_y + $y_c2 - $c2_y) / 2.0 - ($tap_g2 + $tap_y1) / 2.0}]
+set y_rh [expr {$y_sw + $tap_g2 + 0.45}]
+set y_swv [expr {$y_sw + $tap_y1 - 0.7}]
+set y_bus [expr {$y_sw + ($tap_y1 + $tap_y2) / 2.0}]
+if {$y_swv - 0.3 < $y_cin + $cin_y + 0.3 || $y_rh + 0.3 > $y_c2 - $c2_y - 0.3} {
+    error "the tap switch does not fit between Cin and C2"
+}
+place Mtap $cell_tap $x_sw $y_sw
+foreach x [odd $tap_xs] {
+    vwire metal1 0.26 [expr {$x_sw + $x}] $y_swv [expr {$y_sw + $tap_y1 + 0.1}]
+}
+set x_swv [expr {$x_sw - $w_tap / 2.0 - 1.5}]
+hwire metal1 0.5 $y_swv [expr {$x_sw + [lindex $tap_xs end]}] [expr {$x_ring + $ring / 2.0}]
+hwire psd 0.5 $y_swv [expr {$x_sw + [lindex $tap_xs end]}] $x_swv
+hwire psc 0.16 $y_swv [expr {$x_sw + [lindex $tap_xs end] - 0.2}] [expr {$x_swv + 0.2}]
+set xs [lmap x [even $tap_xs] {expr {$x_sw + $x}}]
+foreach x $xs {
+    cut $x $y_bus
+}
+hwire metal2 0.3 $y_bus [expr {[lindex $xs 0] - 0.15}] $x_tap
+stack 2 5 $x_tap $y_bus
+vwire metal5 0.5 $x_tap $y_bus $y_tap
+
+# range_hi: the switch gates, joined across the centre
+vwire metal1 0.3 $x_sw [expr {$y_sw + $tap_g2 - 0.05}] [expr {$y_rh + 0.15}]
+cut $x_sw $y_rh
+hwire metal2 0.3 $y_rh [expr {$x_sw - 0.15}] 0
+pin range_hi metal2 -0.5 [expr {$y_rh - 0.15}] 0.5 [expr {$y_rh + 0.15}]
+
+# decoder on the rung, with Ccasc above it
+alone {
+    set logic [decoder -4.5 $y_rung $logic_l $logic_w 1]
+    set y_g [dict get $logic y_g]
+    set y_vdd [dict get $logic y_vdd]
+    set x_inv [dict get $logic inv x]
+    set x_en [dict get $logic en join]
+    set x_cg [dict get $logic casc join]
+    set x_vdd [expr {[dict get $logic x_left] + 0.3}]
+
+    cut [dict get $logic nanda x] $y_g
+    pin tx_en metal2 [expr {[dict get $logic nanda x] - 0.25}] [expr {$y_g - 0.25}] \
+        [expr {[dict get $logic nanda x] + 0.25}] [expr {$y_g + 0.25}]
+
+    cut3 $x_inv $y_g
+    vwire metal3 0.3 $x_inv $y_rh [expr {$y_g + 0.25}]
+    stack 2 3 $x_inv $y_rh
+
+    cut3 $x_en [dict get $logic en ny]
+    vwire metal3 0.3 $x_en $y_en [expr {[dict get $logic en ny] + 0.25}]
+    stack 2 3 $x_en $y_en
+
+    stack 1 3 $x_vdd $y_vdd
+    vwire metal3 0.3 $x_vdd $y_vddl $y_vdd
+    stack 2 3 $x_vdd $y_vddl
+
+    set y_ccasc [expr {$y_vdd + 0.65 + 2.5 + $ccasc_y}]
+    set y_cs [expr {$y_ccasc - $ccasc_y - 1.2}]
+    place Ccasc $cell_ccasc 0 $y_ccasc
+    cut3 $x_cg [dict get $logic casc ny]
+    vwire metal3 0.3 $x_cg $y_cg $y_cs
+    stack 2 3 $x_cg $y_cg
+    stack 3 6 $x_cg $y_cs
+    vwire metal6 1.64 $x_cg $y_cs [expr {$y_ccasc - $ccasc_cy + 0.9}]
+}
+if {abs($x_cg) > $ccasc_cx - 1.0 || abs($x_cg) > abs($x_casc)} {
+    error "the cascode gate line misses Ccasc or the cascode row"
+}
+set y_top [expr {$y_ccasc + $ccasc_y + 1.0}]
+
+# substrate ring, with a rung under the decoder
+set xr [expr {-$x_ring}]
+set yr [expr {$y_top + $ring}]
+foreach {x1 y1 x2 y2} [list -$xr 0 $xr $ring  -$xr $y_top $xr $yr \
+        -$xr 0 [expr {$ring - $xr}] $yr  [expr {$xr - $ring}] 0 $xr $yr] {
+    one psd $x1 $y1 $x2 $y2
+    one metal1 $x1 $y1 $x2 $y2
+    one psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+pin vss metal1 -1 0 1 $ring
+
+hwire metal1 0.6 $y_rung $x_ring 0
+hwire psd 0.6 $y_rung $x_ring 0
+hwire psc 0.2 $y_rung [expr {$x_ring + 0.2}] 0
+
+# bottom plate of Ccasc up to the ring
+alone {
+    stack 1 5 0 [expr {$y_top + $ring / 2.0}]
+    vwire metal5 0.5 0 [expr {$y_ccasc + $ccasc_y - 0.2}] [expr {$y_top + $ring / 2.0}]
+}
 
 save pa_core
 catch {cellname delete (UNNAMED)}
