@@ -25,20 +25,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	rm build/xschem/$*.raw.spice
 
 # Magic leaves EXTBlock off rppd, so KLayout adds it to the GDS
+# each core is drawn in its own folder, because Magic writes its generated cells beside the top cell
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORES := pa_core pa_core_hi
 
-layout: build/layout/pa_core.gds
+layout: $(CORES:%=build/layout/%.gds)
 
-build/layout/pa_core.gds: layout/pa_core.tcl layout/extblock.py
-	rm -rf build/layout
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/pa_core.tcl < /dev/null > magic.log 2>&1
-	@if grep -q '^Error' build/layout/magic.log || [ ! -f $@ ]; then tail -20 build/layout/magic.log; exit 1; fi
-	klayout -b -r layout/extblock.py -rd gds=$@
+build/layout/%.gds: layout/%.tcl layout/core.tcl layout/extblock.py
+	rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' build/layout/$*/magic.log || [ ! -f build/layout/$*/$*.gds ]; then tail -20 build/layout/$*/magic.log; exit 1; fi
+	klayout -b -r layout/extblock.py -rd gds=build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
-layout-png: doc/layout/pa_core.png
+layout-png: $(CORES:%=doc/layout/%.png)
 
-doc/layout/pa_core.png: build/layout/pa_core.gds layout/png.py
+doc/layout/%.png: build/layout/%.gds layout/png.py
 	@mkdir -p doc/layout
 	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
 

@@ -1,8 +1,11 @@
 # sizes from xschem/pa_core.sch and xschem/pa_driver.sch, in um (a MOS w is the total over its ng fingers)
 set cin_w 25.77            ;# Cinp Cinn
 set cin_l 25.77
+set cin_cols 1
+set cin_rows 1
 set cc_w 11.5              ;# Ccp Ccn
 set cc_l 11.5
+set cc_cols 1
 set c1_w 9.1               ;# C1p C1n
 set c1_l 9.1
 set c2_w 2.6               ;# C2p C2n
@@ -16,26 +19,38 @@ set pair_ng 2
 set casc_w 6               ;# Mp2 Mn2
 set casc_l 0.13
 set casc_ng 2
-set drvp_w 6               ;# xdrvp/M2 xdrvn/M2
-set drvp_l 0.3
-set drvn_w 2.4             ;# xdrvp/M1 xdrvn/M1
-set drvn_l 0.3
-set hdr_w 12               ;# xdrvp/M3 xdrvn/M3
-set hdr_l 0.13
-set hdr_ng 2
-set park_w 0.5             ;# xdrvp/M4 xdrvn/M4
-set park_l 0.13
-set invp_w 0.5             ;# xdrvp/M5 xdrvn/M5
-set invn_w 0.3             ;# xdrvp/M6 xdrvn/M6
-set inv_l 0.13
-set drvr_w 0.5             ;# xdrvp/R1 xdrvn/R1
-set drvr_l 120
-set drvr_n 3               ;# segments
 set tap_w 10               ;# Mptap Mntap
 set tap_l 0.13
 set tap_ng 4
 set ccasc_w 20             ;# Ccasc
 set ccasc_l 20
+set ccasc_cols 1
+set ccasc_rows 1
+
+# one pa_driver a side
+set drv_count 1            ;# xdrvp xdrvn
+set drvp_w 6               ;# M2
+set drvp_l 0.3
+set drvp_ng 1
+set drvn_w 2.4             ;# M1
+set drvn_l 0.3
+set drvn_ng 1
+set hdr_w 12               ;# M3
+set hdr_l 0.13
+set hdr_ng 2
+set park_w 0.5             ;# M4
+set park_l 0.13
+set park_ng 1
+set invp_w 0.5             ;# M5
+set invp_ng 1
+set invn_w 0.3             ;# M6
+set invn_ng 1
+set inv_l 0.13
+set drvr_w 0.5             ;# R1
+set drvr_l 120
+set drvr_n 3               ;# segments
+
+# range decode: pmos and nmos width of each column
 set logic_l 0.13
 set logic_w {
     {0.3 0.15}
@@ -44,406 +59,8 @@ set logic_w {
     {0.6 0.3}
     {0.3 0.15}
     {1 0.3}
-}                          ;# pmos and nmos: Msel, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
-
-source [file join [file dirname [info script]] draw.tcl]
+}                          ;# Msel, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
+set tap_on_range_hi 1      ;# Mptap Mntap gates on range_hi
 
 set top pa_core
-cellname create pa_core
-load pa_core
-
-lassign [mos sg13_lv_nmos $pair_w $pair_l $pair_ng {botc 0}] cell_pair pair_xs pair_y1 pair_y2 pair_g1 pair_g2 w_pair
-lassign [mos sg13_lv_nmos $casc_w $casc_l $casc_ng {topc 0}] cell_casc casc_xs casc_y1 casc_y2 casc_g1 casc_g2 w_casc
-lassign [mos sg13_lv_nmos [expr {double($pair_w) / $pair_ng}] $pair_l 1] \
-    cell_dummy dummy_xs dummy_y1 dummy_y2 dummy_g1 dummy_g2 w_dummy
-lassign [mos sg13_lv_pmos $drvp_w $drvp_l 1 {botc 0}] cell_drvp drvp_xs drvp_y1 drvp_y2 drvp_g1 drvp_g2 w_drvp
-lassign [mos sg13_lv_nmos $drvn_w $drvn_l 1 {botc 0}] cell_drvn drvn_xs drvn_y1 drvn_y2 drvn_g1 drvn_g2 w_drvn
-lassign [mos sg13_lv_pmos $hdr_w $hdr_l $hdr_ng {botc 0}] cell_hdr hdr_xs hdr_y1 hdr_y2 hdr_g1 hdr_g2 w_hdr
-lassign [mos sg13_lv_nmos $park_w $park_l 1 {botc 0}] cell_park park_xs park_y1 park_y2 park_g1 park_g2 w_park
-lassign [mos sg13_lv_pmos $invp_w $inv_l 1 {botc 0}] cell_invp invp_xs invp_y1 invp_y2 invp_g1 invp_g2 w_invp
-lassign [mos sg13_lv_nmos $invn_w $inv_l 1 {botc 0}] cell_invn invn_xs invn_y1 invn_y2 invn_g1 invn_g2 w_invn
-lassign [mim $cin_w $cin_l] cell_cin cin_x cin_y cin_cx cin_cy
-lassign [mim $cc_w $cc_l] cell_cc cc_x cc_y cc_cx cc_cy
-lassign [mim $c1_w $c1_l] cell_c1 c1_x c1_y c1_cx c1_cy
-lassign [mim $c2_w $c2_l] cell_c2 c2_x c2_y c2_cx c2_cy
-lassign [mim $ccasc_w $ccasc_l] cell_ccasc ccasc_x ccasc_y ccasc_cx ccasc_cy
-lassign [mos sg13_lv_nmos $tap_w $tap_l $tap_ng {botc 0}] cell_tap tap_xs tap_y1 tap_y2 tap_g1 tap_g2 w_tap
-lassign [rppd $rb_w [expr {double($rb_l) / $rb_n}]] cell_rb rb_end
-lassign [rppd $drvr_w [expr {double($drvr_l) / $drvr_n}]] cell_drvr drvr_end
-if {$rb_n % 2 || !($drvr_n % 2)} {
-    error "Rb must end at the top, next to the gate, and R1 at the bottom"
-}
-
-# columns, from the centre line outward: bias resistors, output row with Cc above it, drivers,
-# then the inp trunk and the driver resistors
-# the long runs are on inp, which Cin holds at a low impedance
-set ring 0.6
-set pitch_res 1.2
-set x_vbias -1.0
-set x_rb [expr {$x_vbias - ($rb_n - 1) * $pitch_res}]
-set x_tie [expr {$x_rb - 0.7}]
-set x_in [expr {$x_rb - 1.2}]
-set gap_row 0.5
-set gap_tap 2.8
-set x_dummy_in [expr {$x_in - $w_dummy / 2.0}]
-set x_pair [expr {$x_in - $w_dummy - $gap_row - $w_pair / 2.0}]
-set x_casc [expr {$x_pair - $w_pair / 2.0 - $gap_row - $w_casc / 2.0}]
-set x_dummy_out [expr {$x_casc - $w_casc / 2.0 - $gap_row - $w_dummy / 2.0}]
-set x_cc [expr {min($x_pair, $x_in + 0.6 - $cc_x)}]
-set x_drv_cc [expr {min($x_cc - $cc_x, $x_dummy_out - $w_dummy / 2.0) - 1.0}]
-set x_tie_out $x_dummy_out
-if {$x_cc - $cc_x - 0.6 < $x_dummy_out} {
-    set x_tie_out [expr {min($x_cc - $cc_x - 0.6, $x_dummy_out - $w_dummy / 2.0 - 0.4)}]
-}
-# driver row, from Cc outward: header, inverter pmos, the enable inverter's pmos in the same well, then
-# the inverter nmos, the enable inverter's nmos and the parking nmos
-set gap_drv 0.6
-set x_hdr [expr {$x_drv_cc - 1.0 - $w_hdr / 2.0}]
-set x_drvp [expr {$x_hdr - $w_hdr / 2.0 - $gap_drv - $w_drvp / 2.0}]
-set x_invp [expr {$x_drvp - $w_drvp / 2.0 - $gap_drv - $w_invp / 2.0}]
-set x_drvn [expr {$x_invp - $w_invp / 2.0 - 2.0 - $w_drvn / 2.0}]
-set x_invn [expr {$x_drvn - $w_drvn / 2.0 - $gap_drv - $w_invn / 2.0}]
-set x_park [expr {$x_invn - $w_invn / 2.0 - $gap_drv - $w_park / 2.0}]
-set x_cin [expr {$x_in - $cin_x}]
-set x_c1 [expr {$x_in - $c1_x}]
-set x_c2 [expr {$x_in - 2 * $c1_x - $gap_tap - $c2_x}]
-set x_out [expr {min($x_park - $w_park / 2.0 - 1.0, $x_cin - $cin_x, $x_c2 - $c2_x)}]
-set x_stack [expr {$x_out - 0.9}]
-set x_trunk [expr {$x_stack - 1.2}]
-set x_drvr [expr {$x_trunk - 1.6}]
-set x_fb [expr {$x_drvr - ($drvr_n - 1) * $pitch_res}]
-set x_ring [expr {$x_fb - 1.8}]
-
-# rows from the bottom of Cin up, raised as far as the resistors need
-proc rows {y0} {
-    uplevel 1 [list set y0 $y0]
-    uplevel 1 {
-        set y_cin [expr {$y0 + $cin_y}]
-        set y_c1 [expr {$y_cin + $cin_y + 1.0 + $c1_y}]
-        set y_c_top [expr {$y_c1 + $c1_y}]
-        set y_c2 [expr {$y_c_top - $c2_y}]
-        set y_drain [expr {$y_c_top + 1.1}]
-        set y_vddl [expr {$y_drain + 1.0}]
-        set y_row [expr {$y_vddl + 0.5 - min($pair_g1, $casc_g1)}]
-        set y_gatel [expr {$y_row + max($pair_g2, $casc_g2) + 0.45}]
-        # room for the metal5 landing of the gate stack below the bottom plate of Cc
-        set y_cc [expr {$y_gatel + 0.7 + $cc_y}]
-        set y_drvp [expr {$y_vddl + 0.9 - $drvp_y1}]
-        set y_gate [expr {$y_drvp + ($drvp_g1 + $drvp_g2) / 2.0}]
-        set y_drvn [expr {$y_gate - ($drvn_g1 + $drvn_g2) / 2.0}]
-        set y_drvline [expr {$y_drvn + ($drvn_y1 + $drvn_y2) / 2.0}]
-        set y_hdr [expr {$y_gate - ($hdr_g1 + $hdr_g2) / 2.0}]
-        set y_invp [expr {$y_gate - ($invp_g1 + $invp_g2) / 2.0}]
-        set y_invn [expr {$y_gate - ($invn_g1 + $invn_g2) / 2.0}]
-        set y_park [expr {$y_drvline - ($park_y1 + $park_y2) / 2.0}]
-        set y_inp [expr {$y_gate + 0.6}]
-        set y_en [expr {$y_inp + 0.7}]
-        set y_off [expr {$y_en + 0.8}]
-        set y_rb_foot [expr {$y_gatel - 2 * $rb_end}]
-        set y_fb [expr {$y_drvline - 2 * $drvr_end}]
-    }
-}
-rows 0
-rows [expr {max($ring + 1.6, $ring + 1.2 - min($y_rb_foot, $y_fb))}]
-if {abs($x_casc - $x_c1) > $c1_cx - 1.5} {
-    error "C1 is too narrow to take the cascode drains on its top plate"
-}
-set y_rung [expr {max($y_cc + $cc_y + 1.0, $y_off + 1.0) + 0.3}]
-
-# via rows on the output devices
-# the 1 um pair fingers hold only the source and midpoint buses, so the cascode drains are taken below
-# them on the longer cascode stripes
-# metal2 must keep its 0.21 um spacing here, because a gap near 0.03 um gives Magic an infinite
-# sidewall capacitance and ext2spice then never ends
-set y_low [expr {$y_row + max($pair_y1, $casc_y1) + 0.15}]
-set y_mid [expr {$y_row + min($pair_y2, $casc_y2) - 0.15}]
-set y_sink [expr {$y_low - 0.65}]
-if {$y_mid - $y_low < 0.51} {
-    error "the pair fingers are too short for the source and midpoint buses"
-}
-if {$y_sink < $y_row + $casc_y1 + 0.15} {
-    error "the cascode fingers are too short to take the drains below the pair"
-}
-
-place Mp1 $cell_pair $x_pair $y_row
-place Mp2 $cell_casc $x_casc $y_row
-place Mpd1 $cell_dummy $x_dummy_in $y_row
-place Mpd2 $cell_dummy $x_dummy_out $y_row
-place Cc $cell_cc $x_cc $y_cc
-fold Rb $cell_rb $rb_n $x_rb $pitch_res $y_gatel $rb_end
-place C1 $cell_c1 $x_c1 $y_c1
-place C2 $cell_c2 $x_c2 $y_c2
-place Cin $cell_cin $x_cin $y_cin
-place xdrv_M2 $cell_drvp $x_drvp $y_drvp
-place xdrv_M1 $cell_drvn $x_drvn $y_drvn
-place xdrv_M3 $cell_hdr $x_hdr $y_hdr
-place xdrv_M4 $cell_park $x_park $y_park
-place xdrv_M5 $cell_invp $x_invp $y_invp
-place xdrv_M6 $cell_invn $x_invn $y_invn
-fold xdrv_R1 $cell_drvr $drvr_n $x_drvr -$pitch_res $y_drvline $drvr_end
-
-# dummies: every terminal on the ring, clear of the plate of Cc
-foreach {x tie} [list $x_dummy_in $x_tie $x_dummy_out $x_tie_out] {
-    both metal1 [expr {$x - $w_dummy / 2.0}] [expr {$y_row + $dummy_g1}] \
-        [expr {$x + $w_dummy / 2.0}] [expr {$y_row + $dummy_g2}]
-    hwire metal1 0.6 $y_row $x $tie
-    vwire metal1 0.3 $tie [expr {$y_row - 0.3}] $y_rung
-}
-
-# pair sources to the inner dummy
-set xs [lmap x [odd $pair_xs] {expr {$x_pair + $x}}]
-foreach x [concat $xs $x_dummy_in] {
-    cut $x $y_low
-}
-hwire metal2 0.3 $y_low [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$x_dummy_in + 0.15}]
-
-# cascode midpoint
-set xs [concat [lmap x [even $pair_xs] {expr {$x_pair + $x}}] [lmap x [odd $casc_xs] {expr {$x_casc + $x}}]]
-foreach x $xs {
-    cut $x $y_mid
-}
-hwire metal2 0.3 $y_mid [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-
-# cascode drains down to the top plate of C1
-set xs [lmap x [even $casc_xs] {expr {$x_casc + $x}}]
-foreach x $xs {
-    cut3 $x $y_sink
-}
-set x_drain [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-hwire metal3 0.3 $y_sink [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
-vwire metal3 0.3 $x_drain $y_drain $y_sink
-stack 3 6 $x_drain $y_drain
-both metal6 [expr {$x_drain - 0.82}] [expr {$y_c_top - 1.6}] [expr {$x_drain + 0.82}] $y_drain
-pins {drainp drainn} metal6 [expr {$x_drain - 0.82}] [expr {$y_drain - 0.82}] [expr {$x_drain + 0.82}] [expr {$y_drain + 0.82}]
-
-# cascode gates, joined across the centre below the vdd line
-set y_cg [expr {$y_vddl - 0.7}]
-vwire metal1 0.3 $x_casc [expr {$y_cg - 0.15}] [expr {$y_row + $casc_g1 + 0.05}]
-cut $x_casc $y_cg
-hwire metal2 0.3 $y_cg [expr {$x_casc - 0.15}] 0
-
-# vdd: the pmos well, joined across the centre
-hwire metal2 0.3 $y_vddl [expr {$x_drvp - 0.15}] 0
-pin vdd metal2 -0.5 [expr {$y_vddl - 0.15}] 0.5 [expr {$y_vddl + 0.15}]
-
-# gate: the pair, the top plate of Cc just above it, and the bias resistor
-# the pair is contacted from the top only and kept next to Cc and Rb, because every fF on the gate
-# lowers the output power. For the same reason the gate takes the top plate of Cc, and the bottom plate
-# with its larger capacitance to the substrate is driven from the driver output.
-if {$x_pair - 0.82 < $x_cc - $cc_cx || $x_pair + 0.82 > $x_cc + $cc_cx} {
-    error "the gate does not rise under the top plate of Cc"
-}
-vwire metal1 0.3 $x_pair [expr {$y_row + $pair_g2 - 0.05}] $y_gatel
-stack 1 6 $x_pair $y_gatel
-vwire metal6 1.64 $x_pair $y_gatel [expr {$y_cc - $cc_cy + 0.9}]
-hwire metal2 0.3 $y_gatel $x_pair $x_rb
-
-# bias resistors meet in the centre
-hwire metal2 0.3 $y_gatel $x_vbias 0
-pin vbias metal2 -0.5 [expr {$y_gatel - 0.15}] 0.5 [expr {$y_gatel + 0.15}]
-
-# tap: bottom plate of C1 up to the top plate of C2, level with the middle of the smaller one
-set x_c1_edge [expr {$x_c1 - $c1_x}]
-set x_tap [expr {$x_c1_edge - 1.75}]
-set y_tap [expr {$y_c_top - min($c1_y, $c2_y)}]
-stack 5 6 $x_tap $y_tap
-hwire metal5 0.82 $y_tap $x_tap [expr {$x_c1_edge + 0.2}]
-both metal6 [expr {$x_c2 + $c2_cx - 0.9}] [expr {$y_tap - 0.82}] $x_tap [expr {$y_tap + 0.82}]
-pins {tapp tapn} metal6 [expr {$x_c2 + $c2_cx - 0.9}] [expr {$y_tap - 0.82}] [expr {$x_c2 + $c2_x}] [expr {$y_tap + 0.82}]
-
-# bottom plate of C2 to the ring
-stack 1 5 $x_stack $y_c2
-hwire metal5 0.5 $y_c2 $x_stack [expr {$x_c2 - $c2_x + 0.2}]
-hwire metal1 0.5 $y_c2 $x_stack [expr {$x_ring + $ring / 2.0}]
-
-# rf inputs on the top plates of Cin
-pins {rfinp rfinn} metal6 [expr {$x_cin - 0.82}] [expr {$y_cin - 0.82}] [expr {$x_cin + 0.82}] [expr {$y_cin + 0.82}]
-
-# driver input: both gates, a trunk down to the bottom plate of Cin, and the feedback resistor
-foreach x [list $x_drvp $x_drvn] {
-    vwire metal1 0.3 $x [expr {$y_gate - 0.05}] [expr {$y_inp + 0.15}]
-    cut $x $y_inp
-}
-hwire metal2 0.3 $y_inp [expr {$x_drvp + 0.15}] $x_trunk
-stack 2 3 $x_trunk $y_inp
-set y_tab [expr {$y_cin + $cin_y - 1.5}]
-stack 3 5 $x_stack $y_tab
-hwire metal5 0.5 $y_tab $x_stack [expr {$x_cin - $cin_x + 0.2}]
-hwire metal3 0.5 $y_tab $x_stack $x_trunk
-# the far end of R1 reaches the trunk in metal3, over the metal2 jumper of its first two segments
-stack 2 3 $x_fb $y_fb
-hwire metal3 0.5 $y_fb $x_fb $x_trunk
-vwire metal3 0.5 $x_trunk [expr {min($y_fb, $y_tab)}] $y_inp
-
-# driver output: the inverter drains, the feedback resistor and the bottom plate of Cc
-set x_drvp_d [expr {$x_drvp + [lindex $drvp_xs 0]}]
-set x_drvp_s [expr {$x_drvp + [lindex $drvp_xs 1]}]
-set x_drvn_d [expr {$x_drvn + [lindex $drvn_xs 0]}]
-set x_drvn_s [expr {$x_drvn + [lindex $drvn_xs 1]}]
-cut $x_drvp_d $y_drvline
-cut $x_drvn_d $y_drvline
-hwire metal2 0.3 $y_drvline $x_drvr $x_drv_cc
-stack 2 3 $x_drv_cc $y_drvline
-vwire metal3 0.5 $x_drv_cc $y_drvline $y_cc
-stack 3 5 $x_drv_cc $y_cc
-hwire metal5 0.5 $y_cc $x_drv_cc [expr {$x_cc - $cc_x + 0.2}]
-
-# driver supplies: nmos sources to the ring, the header and the enable pmos on vdd, the well on vdd
-set y_tie [expr {$y_c_top + 0.45}]
-set x_invn_s [expr {$x_invn + [lindex $invn_xs 1]}]
-set x_park_s [expr {$x_park + [lindex $park_xs 1]}]
-foreach {x y} [list $x_drvn_s [expr {$y_drvn + $drvn_y1}] $x_invn_s [expr {$y_invn + $invn_y1}] \
-        $x_park_s [expr {$y_park + $park_y1}]] {
-    vwire metal1 0.26 $x $y_tie [expr {$y + 0.1}]
-}
-hwire metal1 0.5 $y_tie $x_drvn_s [expr {$x_ring + $ring / 2.0}]
-set x_well1 [expr {$x_invp - $w_invp / 2.0 - 0.6}]
-set x_well2 [expr {$x_hdr + $w_hdr / 2.0 + 0.6}]
-both nwell $x_well1 [expr {$y_vddl - 0.65}] $x_well2 [expr {$y_gate + 0.6}]
-both nsd [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
-both nsc [expr {$x_well1 + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_well2 - 0.45}] [expr {$y_vddl + 0.1}]
-both metal1 [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
-set x_hdr_s [expr {$x_hdr + [lindex $hdr_xs 1]}]
-set x_invp_s [expr {$x_invp + [lindex $invp_xs 1]}]
-vwire metal1 0.26 $x_hdr_s $y_vddl [expr {$y_hdr + $hdr_y1 + 0.1}]
-vwire metal1 0.26 $x_invp_s $y_vddl [expr {$y_invp + $invp_y1 + 0.1}]
-cut $x_drvp $y_vddl
-
-# rail: header drains to the inverter pmos source, low on the stripes
-set y_rail [expr {$y_drvp + $drvp_y1 + 0.4}]
-if {abs(($y_hdr + $hdr_y1) - ($y_drvp + $drvp_y1)) > 0.2} {
-    error "the header and the inverter pmos do not start level"
-}
-set xs [concat $x_drvp_s [lmap x [even $hdr_xs] {expr {$x_hdr + $x}}]]
-foreach x $xs {
-    cut $x $y_rail
-}
-hwire metal2 0.3 $y_rail [expr {$x_drvp_s - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-
-# parking nmos drain on the driver output
-set x_park_d [expr {$x_park + [lindex $park_xs 0]}]
-cut $x_park_d $y_drvline
-
-# enable: the inverter gates, up to a metal2 line that runs to the decoder
-foreach {x g2} [list $x_invp [expr {$y_invp + $invp_g2}] $x_invn [expr {$y_invn + $invn_g2}]] {
-    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_en + 0.15}]
-    cut $x $y_en
-}
-hwire metal2 0.3 $y_en [expr {$x_invn - 0.15}] 0
-
-# off: the inverter drains rise in metal3 to a bus that takes the header and parking gates
-# the nmos drain has a single contact, too small to hold a via, so the via sits on a metal1 drop below it
-set x_invp_d [expr {$x_invp + [lindex $invp_xs 0]}]
-set x_invn_d [expr {$x_invn + [lindex $invn_xs 0]}]
-set y_invn_d [expr {$y_invn + ($invn_y1 + $invn_y2) / 2.0}]
-vwire metal1 0.26 $x_invn_d [expr {$y_invn_d - 0.5}] $y_invn_d
-foreach {x y} [list $x_invp_d [expr {$y_invp + ($invp_y1 + $invp_y2) / 2.0}] $x_invn_d [expr {$y_invn_d - 0.35}]] {
-    cut3 $x $y
-    vwire metal3 0.3 $x [expr {$y - 0.15}] [expr {$y_off + 0.15}]
-}
-if {$y_invn_d - 0.6 < $y_drvline + 0.15 + 0.21} {
-    error "the enable nmos drain via is too close to the driver output"
-}
-foreach {x g2} [list $x_hdr [expr {$y_hdr + $hdr_g2}] $x_park [expr {$y_park + $park_g2}]] {
-    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_off + 0.15}]
-    cut3 $x $y_off
-}
-hwire metal3 0.3 $y_off [expr {$x_park - 0.15}] [expr {$x_hdr + 0.15}]
-
-# tap switches below C2, their sources on a p tap out to the ring
-set x_sw $x_c2
-set y_sw [expr {($y_cin + $cin_y + $y_c2 - $c2_y) / 2.0 - ($tap_g2 + $tap_y1) / 2.0}]
-set y_rh [expr {$y_sw + $tap_g2 + 0.45}]
-set y_swv [expr {$y_sw + $tap_y1 - 0.7}]
-set y_bus [expr {$y_sw + ($tap_y1 + $tap_y2) / 2.0}]
-if {$y_swv - 0.3 < $y_cin + $cin_y + 0.3 || $y_rh + 0.3 > $y_c2 - $c2_y - 0.3} {
-    error "the tap switch does not fit between Cin and C2"
-}
-place Mtap $cell_tap $x_sw $y_sw
-foreach x [odd $tap_xs] {
-    vwire metal1 0.26 [expr {$x_sw + $x}] $y_swv [expr {$y_sw + $tap_y1 + 0.1}]
-}
-set x_swv [expr {$x_sw - $w_tap / 2.0 - 1.5}]
-hwire metal1 0.5 $y_swv [expr {$x_sw + [lindex $tap_xs end]}] [expr {$x_ring + $ring / 2.0}]
-hwire psd 0.5 $y_swv [expr {$x_sw + [lindex $tap_xs end]}] $x_swv
-hwire psc 0.16 $y_swv [expr {$x_sw + [lindex $tap_xs end] - 0.2}] [expr {$x_swv + 0.2}]
-set xs [lmap x [even $tap_xs] {expr {$x_sw + $x}}]
-foreach x $xs {
-    cut $x $y_bus
-}
-hwire metal2 0.3 $y_bus [expr {[lindex $xs 0] - 0.15}] $x_tap
-stack 2 5 $x_tap $y_bus
-vwire metal5 0.5 $x_tap $y_bus $y_tap
-
-# range_hi: the switch gates, joined across the centre
-vwire metal1 0.3 $x_sw [expr {$y_sw + $tap_g2 - 0.05}] [expr {$y_rh + 0.15}]
-cut $x_sw $y_rh
-hwire metal2 0.3 $y_rh [expr {$x_sw - 0.15}] 0
-pin range_hi metal2 -0.5 [expr {$y_rh - 0.15}] 0.5 [expr {$y_rh + 0.15}]
-
-# decoder on the rung, with Ccasc above it
-alone {
-    set logic [decoder -4.5 $y_rung $logic_l $logic_w 1]
-    set y_g [dict get $logic y_g]
-    set y_vdd [dict get $logic y_vdd]
-    set x_inv [dict get $logic inv x]
-    set x_en [dict get $logic en join]
-    set x_cg [dict get $logic casc join]
-    set x_vdd [expr {[dict get $logic x_left] + 0.3}]
-
-    cut [dict get $logic nanda x] $y_g
-    pin tx_en metal2 [expr {[dict get $logic nanda x] - 0.25}] [expr {$y_g - 0.25}] \
-        [expr {[dict get $logic nanda x] + 0.25}] [expr {$y_g + 0.25}]
-
-    cut3 $x_inv $y_g
-    vwire metal3 0.3 $x_inv $y_rh [expr {$y_g + 0.25}]
-    stack 2 3 $x_inv $y_rh
-
-    cut3 $x_en [dict get $logic en ny]
-    vwire metal3 0.3 $x_en $y_en [expr {[dict get $logic en ny] + 0.25}]
-    stack 2 3 $x_en $y_en
-
-    stack 1 3 $x_vdd $y_vdd
-    vwire metal3 0.3 $x_vdd $y_vddl $y_vdd
-    stack 2 3 $x_vdd $y_vddl
-
-    set y_ccasc [expr {$y_vdd + 0.65 + 2.5 + $ccasc_y}]
-    set y_cs [expr {$y_ccasc - $ccasc_y - 1.2}]
-    place Ccasc $cell_ccasc 0 $y_ccasc
-    cut3 $x_cg [dict get $logic casc ny]
-    vwire metal3 0.3 $x_cg $y_cg $y_cs
-    stack 2 3 $x_cg $y_cg
-    stack 3 6 $x_cg $y_cs
-    vwire metal6 1.64 $x_cg $y_cs [expr {$y_ccasc - $ccasc_cy + 0.9}]
-}
-if {abs($x_cg) > $ccasc_cx - 1.0 || abs($x_cg) > abs($x_casc)} {
-    error "the cascode gate line misses Ccasc or the cascode row"
-}
-set y_top [expr {$y_ccasc + $ccasc_y + 1.0}]
-
-# substrate ring, with a rung under the decoder
-set xr [expr {-$x_ring}]
-set yr [expr {$y_top + $ring}]
-foreach {x1 y1 x2 y2} [list -$xr 0 $xr $ring  -$xr $y_top $xr $yr \
-        -$xr 0 [expr {$ring - $xr}] $yr  [expr {$xr - $ring}] 0 $xr $yr] {
-    one psd $x1 $y1 $x2 $y2
-    one metal1 $x1 $y1 $x2 $y2
-    one psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-}
-pin vss metal1 -1 0 1 $ring
-
-hwire metal1 0.6 $y_rung $x_ring 0
-hwire psd 0.6 $y_rung $x_ring 0
-hwire psc 0.2 $y_rung [expr {$x_ring + 0.2}] 0
-
-# bottom plate of Ccasc up to the ring
-alone {
-    stack 1 5 0 [expr {$y_top + $ring / 2.0}]
-    vwire metal5 0.5 0 [expr {$y_ccasc + $ccasc_y - 0.2}] [expr {$y_top + $ring / 2.0}]
-}
-
-save pa_core
-catch {cellname delete (UNNAMED)}
-writeall force
-gds write pa_core
-quit -noprompt
+source [file join [file dirname [info script]] core.tcl]
