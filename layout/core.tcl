@@ -296,19 +296,12 @@ lassign [mos sg13_lv_nmos $casc_w $casc_l $casc_ng {topc 0}] cell_casc casc_xs c
 lassign [mos sg13_lv_nmos [expr {double($pair_w) / $pair_ng}] $pair_l 1] \
     cell_dummy dummy_xs dummy_y1 dummy_y2 dummy_g1 dummy_g2 w_dummy
 
-# the drivers of one side are drawn as one set of devices with their fingers side by side
-lassign [mos sg13_lv_pmos [expr {$drvp_w * $drv_count}] $drvp_l [expr {$drvp_ng * $drv_count}] {botc 0}] \
-    cell_drvp drvp_xs drvp_y1 drvp_y2 drvp_g1 drvp_g2 w_drvp
-lassign [mos sg13_lv_nmos [expr {$drvn_w * $drv_count}] $drvn_l [expr {$drvn_ng * $drv_count}] {botc 0}] \
-    cell_drvn drvn_xs drvn_y1 drvn_y2 drvn_g1 drvn_g2 w_drvn
-lassign [mos sg13_lv_pmos [expr {$hdr_w * $drv_count}] $hdr_l [expr {$hdr_ng * $drv_count}] {botc 0}] \
-    cell_hdr hdr_xs hdr_y1 hdr_y2 hdr_g1 hdr_g2 w_hdr
-lassign [mos sg13_lv_nmos [expr {$park_w * $drv_count}] $park_l [expr {$park_ng * $drv_count}] {botc 0}] \
-    cell_park park_xs park_y1 park_y2 park_g1 park_g2 w_park
-lassign [mos sg13_lv_pmos [expr {$invp_w * $drv_count}] $inv_l [expr {$invp_ng * $drv_count}] {botc 0}] \
-    cell_invp invp_xs invp_y1 invp_y2 invp_g1 invp_g2 w_invp
-lassign [mos sg13_lv_nmos [expr {$invn_w * $drv_count}] $inv_l [expr {$invn_ng * $drv_count}] {botc 0}] \
-    cell_invn invn_xs invn_y1 invn_y2 invn_g1 invn_g2 w_invn
+lassign [mos sg13_lv_pmos $drvp_w $drvp_l $drvp_ng {botc 0}] cell_drvp drvp_xs drvp_y1 drvp_y2 drvp_g1 drvp_g2 w_drvp
+lassign [mos sg13_lv_nmos $drvn_w $drvn_l $drvn_ng {botc 0}] cell_drvn drvn_xs drvn_y1 drvn_y2 drvn_g1 drvn_g2 w_drvn
+lassign [mos sg13_lv_pmos $hdr_w $hdr_l $hdr_ng {botc 0}] cell_hdr hdr_xs hdr_y1 hdr_y2 hdr_g1 hdr_g2 w_hdr
+lassign [mos sg13_lv_nmos $park_w $park_l $park_ng {botc 0}] cell_park park_xs park_y1 park_y2 park_g1 park_g2 w_park
+lassign [mos sg13_lv_pmos $invp_w $inv_l $invp_ng {botc 0}] cell_invp invp_xs invp_y1 invp_y2 invp_g1 invp_g2 w_invp
+lassign [mos sg13_lv_nmos $invn_w $inv_l $invn_ng {botc 0}] cell_invn invn_xs invn_y1 invn_y2 invn_g1 invn_g2 w_invn
 lassign [mim $cin_w $cin_l] cell_cin cin_x cin_y cin_cx cin_cy
 lassign [mim $cc_w $cc_l] cell_cc cc_x cc_y cc_cx cc_cy
 lassign [mim $c1_w $c1_l] cell_c1 c1_x c1_y c1_cx c1_cy
@@ -316,8 +309,9 @@ lassign [mim $c2_w $c2_l] cell_c2 c2_x c2_y c2_cx c2_cy
 lassign [mim $ccasc_w $ccasc_l] cell_ccasc ccasc_x ccasc_y ccasc_cx ccasc_cy
 lassign [mos sg13_lv_nmos $tap_w $tap_l $tap_ng {botc 0}] cell_tap tap_xs tap_y1 tap_y2 tap_g1 tap_g2 w_tap
 lassign [rppd $rb_w [expr {double($rb_l) / $rb_n}]] cell_rb rb_end
-# the drivers' feedback resistors in parallel are one resistor of the same width and the summed conductance
-lassign [rppd $drvr_w [expr {double($drvr_l) / $drv_count / $drvr_n}]] cell_drvr drvr_end
+# the drivers' feedback resistors in parallel are drawn as one resistor of their summed width
+set drvr_width [expr {$drvr_w * $drv_count}]
+lassign [rppd $drvr_width [expr {double($drvr_l) / $drvr_n}]] cell_drvr drvr_end
 if {$rb_n % 2 || !($drvr_n % 2)} {
     error "Rb must end at the top, next to the gate, and R1 at the bottom"
 }
@@ -357,16 +351,20 @@ set x_invp [expr {$x_drvp - $w_drvp / 2.0 - $gap_drv - $w_invp / 2.0}]
 set x_drvn [expr {$x_invp - $w_invp / 2.0 - 2.0 - $w_drvn / 2.0}]
 set x_invn [expr {$x_drvn - $w_drvn / 2.0 - $gap_drv - $w_invn / 2.0}]
 set x_park [expr {$x_invn - $w_invn / 2.0 - $gap_drv - $w_park / 2.0}]
+# further drivers repeat outward, each with its own well; x_last moves the first one onto the last
+set pitch_drv [expr {$x_hdr + $w_hdr / 2.0 + 0.6 - ($x_park - $w_park / 2.0) + 1.0}]
+set x_last [expr {-($drv_count - 1) * $pitch_drv}]
 set x_cin [expr {$x_in - $cin_x}]
 set x_c1 [expr {$x_in - $c1_x}]
 set x_c2 [expr {$x_in - 2 * $c1_x - $gap_tap - $c2_x}]
 set x_cin_far [expr {$x_cin - ($cin_cols - 1) * $pitch_cin}]
-set x_out [expr {min($x_park - $w_park / 2.0 - 1.0, $x_cin_far - $cin_x, $x_c2 - $c2_x)}]
+set x_out [expr {min($x_park + $x_last - $w_park / 2.0 - 1.0, $x_cin_far - $cin_x, $x_c2 - $c2_x)}]
 set x_stack [expr {$x_out - 0.9}]
 set x_trunk [expr {$x_stack - 1.2}]
-set x_drvr [expr {$x_trunk - 1.6}]
-set x_fb [expr {$x_drvr - ($drvr_n - 1) * $pitch_res}]
-set x_ring [expr {$x_fb - 1.8}]
+set pitch_drvr [expr {$pitch_res - 0.5 + $drvr_width}]
+set x_drvr [expr {$x_trunk - 1.35 - $drvr_width / 2.0}]
+set x_fb [expr {$x_drvr - ($drvr_n - 1) * $pitch_drvr}]
+set x_ring [expr {$x_fb - 1.55 - $drvr_width / 2.0}]
 
 # rows from the bottom of Cin up, raised as far as the resistors need
 proc rows {y0} {
@@ -429,13 +427,7 @@ fold Rb $cell_rb $rb_n $x_rb $pitch_res $y_gatel $rb_end
 place C1 $cell_c1 $x_c1 $y_c1
 place C2 $cell_c2 $x_c2 $y_c2
 array Cin $cell_cin $cin_cols $cin_rows $x_cin $y_cin $pitch_cin
-place xdrv_M2 $cell_drvp $x_drvp $y_drvp
-place xdrv_M1 $cell_drvn $x_drvn $y_drvn
-place xdrv_M3 $cell_hdr $x_hdr $y_hdr
-place xdrv_M4 $cell_park $x_park $y_park
-place xdrv_M5 $cell_invp $x_invp $y_invp
-place xdrv_M6 $cell_invn $x_invn $y_invn
-fold xdrv_R1 $cell_drvr $drvr_n $x_drvr -$pitch_res $y_drvline $drvr_end
+fold xdrv_R1 $cell_drvr $drvr_n $x_drvr -$pitch_drvr $y_drvline $drvr_end
 
 # dummies: every terminal on the ring, clear of the plate of Cc
 foreach {x tie} [list $x_dummy_in $x_tie $x_dummy_out $x_tie_out] {
@@ -478,7 +470,7 @@ cut $x_casc $y_cg
 hwire metal2 0.3 $y_cg [expr {$x_casc - 0.15}] 0
 
 # vdd: the pmos well, joined across the centre
-hwire metal2 0.3 $y_vddl [expr {$x_drvp - 0.15}] 0
+hwire metal2 0.3 $y_vddl [expr {$x_drvp + $x_last - 0.15}] 0
 pin vdd metal2 -0.5 [expr {$y_vddl - 0.15}] 0.5 [expr {$y_vddl + 0.15}]
 
 # gate: the pair, the top plate of Cc just above it, and the bias resistor
@@ -506,19 +498,10 @@ hwire metal5 0.82 $y_tap $x_tap [expr {$x_c1_edge + 0.2}]
 both metal6 [expr {$x_c2 + $c2_cx - 0.9}] [expr {$y_tap - 0.82}] $x_tap [expr {$y_tap + 0.82}]
 pins {tapp tapn} metal6 [expr {$x_c2 + $c2_cx - 0.9}] [expr {$y_tap - 0.82}] [expr {$x_c2 + $c2_x}] [expr {$y_tap + 0.82}]
 
-# bottom plate of C2 to the ring
-stack 1 5 $x_stack $y_c2
-hwire metal5 0.5 $y_c2 $x_stack [expr {$x_c2 - $c2_x + 0.2}]
-hwire metal1 0.5 $y_c2 $x_stack [expr {$x_ring + $ring / 2.0}]
-
 # rf inputs on the top plates of Cin
 pins {rfinp rfinn} metal6 [expr {$x_cin - 0.82}] [expr {$y_cin - 0.82}] [expr {$x_cin + 0.82}] [expr {$y_cin + 0.82}]
 
-# driver input: both gates, a trunk down to the bottom plate of Cin, and the feedback resistor
-foreach x [list $x_drvp $x_drvn] {
-    vwire metal1 0.3 $x [expr {$y_gate - 0.05}] [expr {$y_inp + 0.15}]
-    cut $x $y_inp
-}
+# driver input: a trunk down to the bottom plate of Cin, and the feedback resistor
 hwire metal2 0.3 $y_inp [expr {$x_drvp + 0.15}] $x_trunk
 stack 2 3 $x_trunk $y_inp
 set y_tab [expr {$y_cin + $cin_y - 1.5}]
@@ -530,93 +513,123 @@ stack 2 3 $x_fb $y_fb
 hwire metal3 0.5 $y_fb $x_fb $x_trunk
 vwire metal3 0.5 $x_trunk [expr {min($y_fb, $y_tab)}] $y_inp
 
-# driver output: the inverter drains, the feedback resistor and the bottom plate of Cc
-foreach x [concat [lmap x [even $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $drvn_xs] {expr {$x_drvn + $x}}]] {
-    cut $x $y_drvline
-}
+# driver output: the feedback resistor and the bottom plate of Cc
 hwire metal2 0.3 $y_drvline $x_drvr $x_drv_cc
 stack 2 3 $x_drv_cc $y_drvline
 vwire metal3 0.5 $x_drv_cc $y_drvline $y_cc
 stack 3 5 $x_drv_cc $y_cc
 hwire metal5 0.5 $y_cc $x_drv_cc [expr {$x_cc_far - $cc_x + 0.2}]
 
-# driver supplies: nmos sources to the ring, the header and the enable pmos on vdd, the well on vdd
+# driver supplies: nmos sources on a line to the ring
 set y_tie [expr {$y_c_top + 0.45}]
-foreach {x0 xs y} [list $x_drvn $drvn_xs [expr {$y_drvn + $drvn_y1}] $x_invn $invn_xs [expr {$y_invn + $invn_y1}] \
-        $x_park $park_xs [expr {$y_park + $park_y1}]] {
-    foreach x [odd $xs] {
-        vwire metal1 0.26 [expr {$x0 + $x}] $y_tie [expr {$y + 0.1}]
+# the line is a p tap below the output row and the drivers, which sit too far from the ring in the
+# high range
+hwire metal1 0.5 $y_tie [expr {$x_rb - 1.0}] [expr {$x_ring + $ring / 2.0}]
+hwire psd 0.5 $y_tie [expr {$x_rb - 1.0}] [expr {$x_out + 0.5}]
+hwire psc 0.16 $y_tie [expr {$x_rb - 1.2}] [expr {$x_out + 0.7}]
+
+# enable: a metal2 line from the decoder over the enable inverters' gates
+hwire metal2 0.3 $y_en [expr {$x_invn + $x_last - 0.15}] 0
+
+
+# drivers, each with its own rail and off nodes
+foreach name {hdr drvp invp drvn invn park} {
+    set base_$name [set x_$name]
+}
+for {set unit 0} {$unit < $drv_count} {incr unit} {
+    foreach name {hdr drvp invp drvn invn park} {
+        set x_$name [expr {[set base_$name] - $unit * $pitch_drv}]
     }
-}
-set x_drvn_s [expr {$x_drvn + [lindex [odd $drvn_xs] end]}]
-hwire metal1 0.5 $y_tie $x_drvn_s [expr {$x_ring + $ring / 2.0}]
-# a p tap under the driver nmos, which sit too far from the ring in the high range
-hwire psd 0.5 $y_tie $x_drvn_s [expr {$x_out + 0.5}]
-hwire psc 0.16 $y_tie [expr {$x_drvn_s - 0.2}] [expr {$x_out + 0.7}]
-set x_well1 [expr {$x_invp - $w_invp / 2.0 - 0.6}]
-set x_well2 [expr {$x_hdr + $w_hdr / 2.0 + 0.6}]
-both nwell $x_well1 [expr {$y_vddl - 0.65}] $x_well2 [expr {$y_gate + 0.6}]
-both nsd [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
-both nsc [expr {$x_well1 + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_well2 - 0.45}] [expr {$y_vddl + 0.1}]
-both metal1 [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
-foreach {x0 xs y} [list $x_hdr $hdr_xs [expr {$y_hdr + $hdr_y1}] $x_invp $invp_xs [expr {$y_invp + $invp_y1}]] {
-    foreach x [odd $xs] {
-        vwire metal1 0.26 [expr {$x0 + $x}] $y_vddl [expr {$y + 0.1}]
+    place xdrv${unit}_M2 $cell_drvp $x_drvp $y_drvp
+    place xdrv${unit}_M1 $cell_drvn $x_drvn $y_drvn
+    place xdrv${unit}_M3 $cell_hdr $x_hdr $y_hdr
+    place xdrv${unit}_M4 $cell_park $x_park $y_park
+    place xdrv${unit}_M5 $cell_invp $x_invp $y_invp
+    place xdrv${unit}_M6 $cell_invn $x_invn $y_invn
+
+    # gates on inp, drains on the driver output
+    foreach x [list $x_drvp $x_drvn] {
+        vwire metal1 0.3 $x [expr {$y_gate - 0.05}] [expr {$y_inp + 0.15}]
+        cut $x $y_inp
     }
-}
-cut $x_drvp $y_vddl
+    foreach x [concat [lmap x [even $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $drvn_xs] {expr {$x_drvn + $x}}]] {
+        cut $x $y_drvline
+    }
 
-# rail: header drains to the inverter pmos source, low on the stripes
-set y_rail [expr {$y_drvp + $drvp_y1 + 0.4}]
-if {abs(($y_hdr + $hdr_y1) - ($y_drvp + $drvp_y1)) > 0.2} {
-    error "the header and the inverter pmos do not start level"
-}
-set xs [concat [lmap x [odd $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $hdr_xs] {expr {$x_hdr + $x}}]]
-foreach x $xs {
-    cut $x $y_rail
-}
-hwire metal2 0.3 $y_rail [expr {[lindex $xs 0] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    # nmos sources down to the tie line, the header and the enable pmos up to vdd, the well on vdd
+    foreach {x0 xs y} [list $x_drvn $drvn_xs [expr {$y_drvn + $drvn_y1}] $x_invn $invn_xs [expr {$y_invn + $invn_y1}] \
+            $x_park $park_xs [expr {$y_park + $park_y1}]] {
+        foreach x [odd $xs] {
+            vwire metal1 0.26 [expr {$x0 + $x}] $y_tie [expr {$y + 0.1}]
+        }
+    }
+    set x_well1 [expr {$x_invp - $w_invp / 2.0 - 0.6}]
+    set x_well2 [expr {$x_hdr + $w_hdr / 2.0 + 0.6}]
+    both nwell $x_well1 [expr {$y_vddl - 0.65}] $x_well2 [expr {$y_gate + 0.6}]
+    both nsd [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
+    both nsc [expr {$x_well1 + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_well2 - 0.45}] [expr {$y_vddl + 0.1}]
+    both metal1 [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
+    foreach {x0 xs y} [list $x_hdr $hdr_xs [expr {$y_hdr + $hdr_y1}] $x_invp $invp_xs [expr {$y_invp + $invp_y1}]] {
+        foreach x [odd $xs] {
+            vwire metal1 0.26 [expr {$x0 + $x}] $y_vddl [expr {$y + 0.1}]
+        }
+    }
+    cut $x_drvp $y_vddl
 
-# parking nmos drain on the driver output
-foreach x [even $park_xs] {
-    cut [expr {$x_park + $x}] $y_drvline
-}
+    # rail: header drains to the inverter pmos source, low on the stripes
+    set y_rail [expr {$y_drvp + $drvp_y1 + 0.4}]
+    if {abs(($y_hdr + $hdr_y1) - ($y_drvp + $drvp_y1)) > 0.2} {
+        error "the header and the inverter pmos do not start level"
+    }
+    set xs [concat [lmap x [odd $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $hdr_xs] {expr {$x_hdr + $x}}]]
+    foreach x $xs {
+        cut $x $y_rail
+    }
+    hwire metal2 0.3 $y_rail [expr {[lindex $xs 0] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
 
-# enable: the inverter gates, up to a metal2 line that runs to the decoder
-foreach {x g2} [list $x_invp [expr {$y_invp + $invp_g2}] $x_invn [expr {$y_invn + $invn_g2}]] {
-    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_en + 0.15}]
-    cut $x $y_en
-}
-hwire metal2 0.3 $y_en [expr {$x_invn - 0.15}] 0
+    # parking nmos drain on the driver output
+    foreach x [even $park_xs] {
+        cut [expr {$x_park + $x}] $y_drvline
+    }
 
-# off: the inverter drains rise in metal3 to a bus that takes the header and parking gates
-# the nmos drain has a single contact, too small to hold a via, so the via sits on a metal1 drop below it
-set y_invp_d [expr {$y_invp + ($invp_y1 + $invp_y2) / 2.0}]
-set y_invn_d [expr {$y_invn + ($invn_y1 + $invn_y2) / 2.0}]
-foreach x [even $invn_xs] {
-    vwire metal1 0.26 [expr {$x_invn + $x}] [expr {$y_invn_d - 0.5}] $y_invn_d
+    # enable inverter gates
+    foreach {x g2} [list $x_invp [expr {$y_invp + $invp_g2}] $x_invn [expr {$y_invn + $invn_g2}]] {
+        vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_en + 0.15}]
+        cut $x $y_en
+    }
+
+    # off: the inverter drains rise in metal3 to a bus that takes the header and parking gates
+    # the nmos drain has a single contact, too small to hold a via, so the via sits on a metal1 drop below it
+    set y_invp_d [expr {$y_invp + ($invp_y1 + $invp_y2) / 2.0}]
+    set y_invn_d [expr {$y_invn + ($invn_y1 + $invn_y2) / 2.0}]
+    foreach x [even $invn_xs] {
+        vwire metal1 0.26 [expr {$x_invn + $x}] [expr {$y_invn_d - 0.5}] $y_invn_d
+    }
+    foreach {x y} [concat {*}[lmap x [even $invp_xs] {list [expr {$x_invp + $x}] $y_invp_d}] \
+            {*}[lmap x [even $invn_xs] {list [expr {$x_invn + $x}] [expr {$y_invn_d - 0.35}]}]] {
+        cut3 $x $y
+        vwire metal3 0.3 $x [expr {$y - 0.15}] [expr {$y_off + 0.15}]
+    }
+    if {$y_invn_d - 0.6 < $y_drvline + 0.15 + 0.21} {
+        error "the enable nmos drain via is too close to the driver output"
+    }
+    foreach {x g2} [list $x_hdr [expr {$y_hdr + $hdr_g2}] $x_park [expr {$y_park + $park_g2}]] {
+        vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_off + 0.15}]
+        cut3 $x $y_off
+    }
+    hwire metal3 0.3 $y_off [expr {min($x_park, $x_invn + [lindex $invn_xs 0]) - 0.15}] [expr {$x_hdr + 0.15}]
 }
-foreach {x y} [concat {*}[lmap x [even $invp_xs] {list [expr {$x_invp + $x}] $y_invp_d}] \
-        {*}[lmap x [even $invn_xs] {list [expr {$x_invn + $x}] [expr {$y_invn_d - 0.35}]}]] {
-    cut3 $x $y
-    vwire metal3 0.3 $x [expr {$y - 0.15}] [expr {$y_off + 0.15}]
+foreach name {hdr drvp invp drvn invn park} {
+    set x_$name [set base_$name]
 }
-if {$y_invn_d - 0.6 < $y_drvline + 0.15 + 0.21} {
-    error "the enable nmos drain via is too close to the driver output"
-}
-foreach {x g2} [list $x_hdr [expr {$y_hdr + $hdr_g2}] $x_park [expr {$y_park + $park_g2}]] {
-    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_off + 0.15}]
-    cut3 $x $y_off
-}
-hwire metal3 0.3 $y_off [expr {min($x_park, $x_invn + [lindex $invn_xs 0]) - 0.15}] [expr {$x_hdr + 0.15}]
 
 # tap switches below C2, their sources on a p tap out to the ring
 set x_sw $x_c2
-set y_sw [expr {($y_cin + $cin_y + $y_c2 - $c2_y) / 2.0 - ($tap_g2 + $tap_y1) / 2.0}]
+set y_sw [expr {($y_cin_top + $y_c2 - $c2_y) / 2.0 - ($tap_g2 + $tap_y1) / 2.0}]
 set y_rh [expr {$y_sw + $tap_g2 + 0.45}]
 set y_swv [expr {$y_sw + $tap_y1 - 0.7}]
 set y_bus [expr {$y_sw + ($tap_y1 + $tap_y2) / 2.0}]
-if {$y_swv - 0.3 < $y_cin + $cin_y + 0.3 || $y_rh + 0.3 > $y_c2 - $c2_y - 0.3} {
+if {$y_swv - 0.3 < $y_cin_top + 0.3 || $y_rh + 0.3 > $y_c2 - $c2_y - 0.3} {
     error "the tap switch does not fit between Cin and C2"
 }
 place Mtap $cell_tap $x_sw $y_sw
@@ -627,6 +640,13 @@ set x_swv [expr {$x_sw - $w_tap / 2.0 - 1.5}]
 hwire metal1 0.5 $y_swv [expr {$x_sw + [lindex $tap_xs end]}] [expr {$x_ring + $ring / 2.0}]
 hwire psd 0.5 $y_swv [expr {$x_sw + [lindex $tap_xs end]}] $x_swv
 hwire psc 0.16 $y_swv [expr {$x_sw + [lindex $tap_xs end] - 0.2}] [expr {$x_swv + 0.2}]
+
+# bottom plate of C2 down to the switches' tie line, clear of the far end of R1
+set x_c2_gnd [expr {min($x_c2 - $c2_x, $x_sw - $w_tap / 2.0) - 1.0}]
+stack 1 5 $x_c2_gnd $y_swv
+vwire metal5 0.5 $x_c2_gnd $y_swv $y_c2
+hwire metal5 0.5 $y_c2 $x_c2_gnd [expr {$x_c2 - $c2_x + 0.2}]
+
 set xs [lmap x [even $tap_xs] {expr {$x_sw + $x}}]
 foreach x $xs {
     cut $x $y_bus

@@ -1,0 +1,66 @@
+# sizes from xschem/pa_core_hi.sch and xschem/pa_driver.sch, in um (a MOS w is the total over its ng fingers)
+set cin_w 28.81            ;# Cinp1 to Cinp8, Cinn1 to Cinn8
+set cin_l 28.81
+set cin_cols 4
+set cin_rows 2
+set cc_w 25.71             ;# Ccp1 Ccp2, Ccn1 Ccn2
+set cc_l 25.71
+set cc_cols 2
+set c1_w 28.78             ;# C1p C1n
+set c1_l 28.78
+set c2_w 8                 ;# C2p C2n
+set c2_l 8
+set rb_w 0.5               ;# Rbp Rbn
+set rb_l 17.4
+set rb_n 2                 ;# segments
+set pair_w 20              ;# Mp1 Mn1
+set pair_l 0.13
+set pair_ng 20
+set casc_w 60              ;# Mp2 Mn2
+set casc_l 0.13
+set casc_ng 20
+set tap_w 100              ;# Mptap Mntap
+set tap_l 0.13
+set tap_ng 20
+set ccasc_w 25             ;# Ccasc1 to Ccasc4
+set ccasc_l 25
+set ccasc_cols 4
+set ccasc_rows 1
+
+# ten pa_driver a side
+set drv_count 10           ;# xdrvp1 to xdrvp10, xdrvn1 to xdrvn10
+set drvp_w 6               ;# M2
+set drvp_l 0.3
+set drvp_ng 1
+set drvn_w 2.4             ;# M1
+set drvn_l 0.3
+set drvn_ng 1
+set hdr_w 12               ;# M3
+set hdr_l 0.13
+set hdr_ng 2
+set park_w 0.5             ;# M4
+set park_l 0.13
+set park_ng 1
+set invp_w 0.5             ;# M5
+set invp_ng 1
+set invn_w 0.3             ;# M6
+set invn_ng 1
+set inv_l 0.13
+set drvr_w 0.5             ;# R1
+set drvr_l 120
+set drvr_n 3               ;# segments
+
+# range decode: pmos and nmos width of each column
+set logic_l 0.13
+set logic_w {
+    {1 0.5}
+    {0.3 0.3}
+    {0.3 0.3}
+    {2 1}
+    {0.3 0.15}
+    {4 1}
+}                          ;# Midle, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
+set tap_on_range_hi 0      ;# Mptap Mntap gates on idle
+
+set top pa_core_hi
+source [file join [file dirname [info script]] core.tcl]
