@@ -47,14 +47,15 @@ doc/layout/%.png: build/layout/%.gds layout/png.py
 
 # every configuration but the locked limits it includes
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ORDERED := signoff/pa_core.toml signoff/crossings.toml signoff/high_range.toml signoff/regcpa.toml
+ORDERED := signoff/pa_core.toml signoff/pa_core_hi.toml signoff/crossings.toml signoff/high_range.toml signoff/regcpa.toml
 
-# pa_core is short and plants its fault first. crossings and high_range then run beside regcpa, whose faults at
-# the end leave most cores idle, and each prints its log once all have finished.
+# the two cores are short and run first, pa_core with its planted fault. crossings and high_range then run
+# beside regcpa, whose faults at the end leave most cores idle, and each prints its log once all have finished.
 test: all
 	@[ "$(sort $(CONFIGS))" = "$(sort $(ORDERED))" ] || { echo "make test runs $(ORDERED), not $(CONFIGS)"; exit 1; }
 	python3 -m pytest -q
 	signoff run signoff/pa_core.toml
+	signoff run signoff/pa_core_hi.toml
 	@mkdir -p build/test
 	@signoff run signoff/crossings.toml > build/test/crossings.log 2>&1 & crossings=$$!; \
 	signoff run signoff/high_range.toml > build/test/high_range.log 2>&1 & high=$$!; \

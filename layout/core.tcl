@@ -288,6 +288,15 @@ proc array {name cell cols rows x y pitch} {
     }
 }
 
+# save the top cell with its generated cells, and write the GDS
+proc finish {} {
+    save $::top
+    catch {cellname delete (UNNAMED)}
+    writeall force
+    gds write $::top
+    quit -noprompt
+}
+
 cellname create $top
 load $top
 
@@ -655,14 +664,13 @@ hwire metal2 0.3 $y_bus [expr {[lindex $xs 0] - 0.15}] $x_tap
 stack 2 5 $x_tap $y_bus
 vwire metal5 0.5 $x_tap $y_bus $y_tap
 
-# switch gates, joined across the centre
+# switch gates up to their line, which each core's script ties to its own selection
 vwire metal1 0.3 $x_sw [expr {$y_sw + $tap_g2 - 0.05}] [expr {$y_rh + 0.15}]
 cut $x_sw $y_rh
-hwire metal2 0.3 $y_rh [expr {$x_sw - 0.15}] 0
 
 # decoder on the rung, with Ccasc above it
 alone {
-    set logic [decoder -4.5 $y_rung $logic_l $logic_w $tap_on_range_hi]
+    set logic [decoder -4.5 $y_rung $logic_l $logic_w $nand_takes_inverter]
     set y_g [dict get $logic y_g]
     set y_vdd [dict get $logic y_vdd]
     set x_inv [dict get $logic inv x]
@@ -673,24 +681,6 @@ alone {
     cut [dict get $logic nanda x] $y_g
     pin tx_en metal2 [expr {[dict get $logic nanda x] - 0.25}] [expr {$y_g - 0.25}] \
         [expr {[dict get $logic nanda x] + 0.25}] [expr {$y_g + 0.25}]
-
-    # the switch gates take range_hi itself, or the decoder's inverted copy
-    if {$tap_on_range_hi} {
-        cut3 $x_inv $y_g
-        vwire metal3 0.3 $x_inv $y_rh [expr {$y_g + 0.25}]
-        stack 2 3 $x_inv $y_rh
-        pin range_hi metal2 -0.5 [expr {$y_rh - 0.15}] 0.5 [expr {$y_rh + 0.15}]
-    } else {
-        set x_idle [dict get $logic inv join]
-        cut3 $x_idle [dict get $logic inv ny]
-        vwire metal3 0.3 $x_idle $y_rh [expr {[dict get $logic inv ny] + 0.25}]
-        stack 2 3 $x_idle $y_rh
-        set x_nandb [dict get $logic nandb x]
-        cut $x_inv $y_g
-        cut $x_nandb $y_g
-        one metal2 [expr {$x_inv - 0.25}] [expr {$y_g - 0.25}] [expr {$x_nandb + 0.15}] [expr {$y_g + 0.15}]
-        pin range_hi metal2 [expr {$x_inv - 0.25}] [expr {$y_g - 0.25}] [expr {$x_inv + 0.25}] [expr {$y_g + 0.25}]
-    }
 
     cut3 $x_en [dict get $logic en ny]
     vwire metal3 0.3 $x_en $y_en [expr {[dict get $logic en ny] + 0.25}]
@@ -737,9 +727,3 @@ alone {
     stack 1 5 $x_ccasc [expr {$y_top + $ring / 2.0}]
     vwire metal5 0.5 $x_ccasc [expr {$y_ccasc_top - 0.2}] [expr {$y_top + $ring / 2.0}]
 }
-
-save $top
-catch {cellname delete (UNNAMED)}
-writeall force
-gds write $top
-quit -noprompt

@@ -60,7 +60,18 @@ set logic_w {
     {0.3 0.15}
     {1 0.3}
 }                          ;# Msel, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
-set tap_on_range_hi 1      ;# Mptap Mntap gates on range_hi
+set nand_takes_inverter 1  ;# Mnand_pb Mnand_nb on select
 
 set top pa_core
 source [file join [file dirname [info script]] core.tcl]
+
+# tap switches on range_hi, taken down from the decoder's input
+alone {
+    cut3 $x_inv $y_g
+    vwire metal3 0.3 $x_inv $y_rh [expr {$y_g + 0.25}]
+    stack 2 3 $x_inv $y_rh
+}
+hwire metal2 0.3 $y_rh [expr {$x_sw - 0.15}] 0
+pin range_hi metal2 -0.5 [expr {$y_rh - 0.15}] 0.5 [expr {$y_rh + 0.15}]
+
+finish

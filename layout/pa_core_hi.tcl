@@ -60,7 +60,24 @@ set logic_w {
     {0.3 0.15}
     {4 1}
 }                          ;# Midle, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
-set tap_on_range_hi 0      ;# Mptap Mntap gates on idle
+set nand_takes_inverter 0  ;# Mnand_pb Mnand_nb on range_hi
 
 set top pa_core_hi
 source [file join [file dirname [info script]] core.tcl]
+
+# range_hi into the inverter and the nand, and the tap switches on the inverter's output, idle
+alone {
+    set x_nandb [dict get $logic nandb x]
+    cut $x_inv $y_g
+    cut $x_nandb $y_g
+    one metal2 [expr {$x_inv - 0.25}] [expr {$y_g - 0.25}] [expr {$x_nandb + 0.15}] [expr {$y_g + 0.15}]
+    pin range_hi metal2 [expr {$x_inv - 0.25}] [expr {$y_g - 0.25}] [expr {$x_inv + 0.25}] [expr {$y_g + 0.25}]
+
+    set x_idle [dict get $logic inv join]
+    cut3 $x_idle [dict get $logic inv ny]
+    vwire metal3 0.3 $x_idle $y_rh [expr {[dict get $logic inv ny] + 0.25}]
+    stack 2 3 $x_idle $y_rh
+}
+hwire metal2 0.3 $y_rh [expr {$x_sw - 0.15}] 0
+
+finish
