@@ -277,3 +277,33 @@ Stop on a vector that was not saved
 -----------------------------------
 
 The standby bench's first phase stopped on v(xdut.charge_en), which its .save line left out, so ngspice reported no such node at every step and the run gave no figure. The deck now saves charge_en.
+
+Ten drivers drawn as one
+------------------------
+
+The first pa_core_hi drew the ten pa_driver cells of a side as one set of devices with ten times the fingers. LVS refused it, because each pa_driver has its own rail and off nodes, so only M1 and R1 are truly in parallel. Every driver is now drawn with its own devices, well, rail and off bus, repeated outward from Cc.
+
+Feedback resistors drawn at a tenth of the length
+-------------------------------------------------
+
+The ten parallel R1 of a side were first drawn as one 0.5 um resistor of 12 um. LVS merges the parallel resistors of the schematic into one of W = 5 um and L = 120 um and compares that size. R1 is now one resistor of 5 um width and 120 um length in three segments.
+
+Tap switch tie across the driver resistor
+-----------------------------------------
+
+The p tap that ties the tap switches' sources ran its pSD out to the ring across R1, which split each resistor in two (eight rppd against four) and broke the salicide block spacing. The pSD now stops beside the switch, and metal1 alone crosses the resistor.
+
+C2 ground on the far end of R1
+------------------------------
+
+In pa_core_hi the metal1 line that took the bottom plate of C2 to the ring crossed the far terminal of R1 and shorted inp to vss. The bottom plate of C2 now drops to the switches' tie line next to C2.
+
+Tap switch on the Cin array
+---------------------------
+
+The tap switch was centred between C2 and the top of the first row of Cin, which with two rows of Cin put it on the second row, and LVS found the taps on the substrate. The switch is now placed between C2 and the top of the whole array.
+
+Output row of the high range too far from a tie
+-----------------------------------------------
+
+The pair and cascodes of pa_core_hi lay more than 20 um from any p tap (LU.b). The metal1 line that takes the driver nmos sources to vss is now a p tap from the bias resistors to the last driver, in both cores.
