@@ -166,10 +166,16 @@ proc fold {name cell count x0 dx y_top end} {
 }
 
 
+proc contact {l} {
+    return [expr {$l < 0.5 ? {} : {conn_gates 0}}]
+}
+
 # one logic column: a pmos over an nmos, gates joined between them, drains turned to the right
-proc column {name pw nw l x y_g} {
-    lassign [mos sg13_lv_pmos $pw $l 1 {topc 0}] pcell pxs py1 py2 pg1 pg2
-    lassign [mos sg13_lv_nmos $nw $l 1 {botc 0}] ncell nxs ny1 ny2 ng1 ng2
+# a long gate keeps its contact's metal1 to the contact, because joined gate metal on a narrow device
+# comes within 0.18 um of its own stripes
+proc column {name pw nw pl nl x y_g} {
+    lassign [mos sg13_lv_pmos $pw $pl 1 [list topc 0 {*}[contact $pl]]] pcell pxs py1 py2 pg1 pg2
+    lassign [mos sg13_lv_nmos $nw $nl 1 [list botc 0 {*}[contact $nl]]] ncell nxs ny1 ny2 ng1 ng2
     set yp [expr {$y_g + 0.4 - $pg1}]
     set yn [expr {$y_g - 0.4 - $ng2}]
     place ${name}_p $pcell $x $yp h
@@ -186,28 +192,36 @@ proc column {name pw nw l x y_g} {
 # range decode, drawn once on the centre line
 # columns from the left: the range_hi inverter, the two halves of the nand (second input, then tx_en),
 # the enable inverter, and the two inverters that drive the cascode gates
-# sizes: {pmos nmos} widths of each column in that order; chain 1 takes the first inverter's output into
-# the nand, chain 0 takes range_hi there and leaves the inverter's output free
+# sizes: {pmos nmos} widths of each column in that order, then their lengths where they are not l;
+# chain 1 takes the first inverter's output into the nand, chain 0 leaves it free
 proc decoder {x0 y_vss l sizes chain} {
-    set pitch 1.8
     set names {inv nandb nanda en cascn casc}
     set drop 0
-    foreach pair $sizes {
-        lassign [mos sg13_lv_nmos [lindex $pair 1] $l 1 {botc 0}] - - ny1 - - ng2
+    set halves {}
+    set sizes [lmap size $sizes {lassign $size pw nw pl nl; list $pw $nw [expr {$pl eq "" ? $l : $pl}] [expr {$nl eq "" ? $l : $nl}]}]
+    foreach size $sizes {
+        lassign [mos sg13_lv_pmos [lindex $size 0] [lindex $size 2] 1 [list topc 0 {*}[contact [lindex $size 2]]]] - pxs
+        lassign [mos sg13_lv_nmos [lindex $size 1] [lindex $size 3] 1 [list botc 0 {*}[contact [lindex $size 3]]]] \
+            - nxs ny1 - - ng2
         set drop [expr {max($drop, 0.4 + $ng2 - $ny1)}]
+        lappend halves [expr {max(abs([lindex $pxs 0]), abs([lindex $nxs 0]))}]
     }
     set y_g [expr {$y_vss + 0.95 + $drop}]
+
+    # a long device pushes its drain join and the next column outward
     set columns {}
-    set k 0
-    foreach name $names pair $sizes {
-        lassign $pair width_p width_n
-        dict set columns $name [column X$name $width_p $width_n $l [expr {$x0 + $k * $pitch}] $y_g]
-        incr k
+    set x $x0
+    foreach name $names size $sizes half $halves {
+        lassign $size width_p width_n length_p length_n
+        set x [expr {$x + $half - 0.255}]
+        dict set columns $name [column X$name $width_p $width_n $length_p $length_n $x $y_g]
+        dict set columns $name reach [expr {$x + $half + 0.545}]
+        set x [expr {$x + $half + 1.545}]
     }
     set ptop [tcl::mathfunc::max {*}[lmap name $names {dict get $columns $name ptop}]]
     set y_vdd [expr {$ptop + 0.95}]
     set x_left [expr {$x0 - 1.2}]
-    set x_right [expr {$x0 + 5 * $pitch + 1.2}]
+    set x_right [expr {[dict get $columns casc reach] + 0.6}]
 
     # rails: an n tap on vdd inside the well, a p tap on vss
     one nwell [expr {$x_left - 0.3}] [expr {$y_g + 0.15}] [expr {$x_right + 0.3}] [expr {$y_vdd + 0.65}]
@@ -233,7 +247,7 @@ proc decoder {x0 y_vss l sizes chain} {
     foreach name $names {
         if {$name eq "nandb"} continue
         set c [dict get $columns $name]
-        set x_join [expr {[dict get $c x] + 0.8}]
+        set x_join [dict get $c reach]
         dict set columns $name join $x_join
         one metal1 [dict get $c pd] [expr {[dict get $c py] - 0.1}] $x_join [expr {[dict get $c py] + 0.1}]
         one metal1 [dict get $c nd] [expr {[dict get $c ny] - 0.1}] $x_join [expr {[dict get $c ny] + 0.1}]
@@ -339,6 +353,8 @@ set gap_tap 2.8
 set gap_cap 1.2
 set pitch_cin [expr {2 * $cin_x + $gap_cap}]
 set pitch_cc [expr {2 * $cc_x + $gap_cap}]
+set pitch_c1 [expr {2 * $c1_x + $gap_cap}]
+set pitch_c2 [expr {2 * $c2_x + $gap_cap}]
 set pitch_ccasc [expr {2 * $ccasc_x + $gap_cap}]
 set x_dummy_in [expr {$x_in - $w_dummy / 2.0}]
 set x_pair [expr {$x_in - $w_dummy - $gap_row - $w_pair / 2.0}]
@@ -365,9 +381,11 @@ set pitch_drv [expr {$x_hdr + $w_hdr / 2.0 + 0.6 - ($x_park - $w_park / 2.0) + 1
 set x_last [expr {-($drv_count - 1) * $pitch_drv}]
 set x_cin [expr {$x_in - $cin_x}]
 set x_c1 [expr {$x_in - $c1_x}]
-set x_c2 [expr {$x_in - 2 * $c1_x - $gap_tap - $c2_x}]
+set x_c1_far [expr {$x_c1 - ($c1_cols - 1) * $pitch_c1}]
+set x_c2 [expr {$x_c1_far - $c1_x - $gap_tap - $c2_x}]
+set x_c2_far [expr {$x_c2 - ($c2_cols - 1) * $pitch_c2}]
 set x_cin_far [expr {$x_cin - ($cin_cols - 1) * $pitch_cin}]
-set x_out [expr {min($x_park + $x_last - $w_park / 2.0 - 1.0, $x_cin_far - $cin_x, $x_c2 - $c2_x)}]
+set x_out [expr {min($x_park + $x_last - $w_park / 2.0 - 1.0, $x_cin_far - $cin_x, $x_c2_far - $c2_x)}]
 set x_stack [expr {$x_out - 0.9}]
 set x_trunk [expr {$x_stack - 1.2}]
 set pitch_drvr [expr {$pitch_res - 0.5 + $drvr_width}]
@@ -381,8 +399,9 @@ proc rows {y0} {
     uplevel 1 {
         set y_cin [expr {$y0 + $cin_y}]
         set y_cin_top [expr {$y0 + $cin_rows * $pitch_cin - $gap_cap}]
-        set y_c1 [expr {$y_cin_top + 1.0 + $c1_y}]
-        set y_c_top [expr {$y_c1 + $c1_y}]
+        # C1 and C2 hang from one line, with the tap switches below C2
+        set y_c_top [expr {$y_cin_top + 1.0 + max(2 * $c1_y, 2 * $c2_y + $tap_g2 - $tap_y1 + 2.75)}]
+        set y_c1 [expr {$y_c_top - $c1_y}]
         set y_c2 [expr {$y_c_top - $c2_y}]
         set y_drain [expr {$y_c_top + 1.1}]
         set y_vddl [expr {$y_drain + 1.0}]
@@ -433,8 +452,8 @@ place Mpd1 $cell_dummy $x_dummy_in $y_row
 place Mpd2 $cell_dummy $x_dummy_out $y_row
 array Cc $cell_cc $cc_cols 1 $x_cc $y_cc $pitch_cc
 fold Rb $cell_rb $rb_n $x_rb $pitch_res $y_gatel $rb_end
-place C1 $cell_c1 $x_c1 $y_c1
-place C2 $cell_c2 $x_c2 $y_c2
+array C1 $cell_c1 $c1_cols 1 $x_c1 $y_c1 $pitch_c1
+array C2 $cell_c2 $c2_cols 1 $x_c2 $y_c2 $pitch_c2
 array Cin $cell_cin $cin_cols $cin_rows $x_cin $y_cin $pitch_cin
 fold xdrv_R1 $cell_drvr $drvr_n $x_drvr -$pitch_drvr $y_drvline $drvr_end
 
@@ -499,7 +518,7 @@ hwire metal2 0.3 $y_gatel $x_vbias 0
 pin vbias metal2 -0.5 [expr {$y_gatel - 0.15}] 0.5 [expr {$y_gatel + 0.15}]
 
 # tap: bottom plate of C1 up to the top plate of C2, level with the middle of the smaller one
-set x_c1_edge [expr {$x_c1 - $c1_x}]
+set x_c1_edge [expr {$x_c1_far - $c1_x}]
 set x_tap [expr {$x_c1_edge - 1.75}]
 set y_tap [expr {$y_c_top - min($c1_y, $c2_y)}]
 stack 5 6 $x_tap $y_tap
@@ -633,7 +652,7 @@ foreach name {hdr drvp invp drvn invn park} {
 }
 
 # tap switches below C2, their sources on a p tap out to the ring
-set x_sw $x_c2
+set x_sw [expr {($x_c2 + $x_c2_far) / 2.0}]
 set y_sw [expr {($y_cin_top + $y_c2 - $c2_y) / 2.0 - ($tap_g2 + $tap_y1) / 2.0}]
 set y_rh [expr {$y_sw + $tap_g2 + 0.45}]
 set y_swv [expr {$y_sw + $tap_y1 - 0.7}]
@@ -651,10 +670,10 @@ hwire psd 0.5 $y_swv [expr {$x_sw + [lindex $tap_xs end]}] $x_swv
 hwire psc 0.16 $y_swv [expr {$x_sw + [lindex $tap_xs end] - 0.2}] [expr {$x_swv + 0.2}]
 
 # bottom plate of C2 down to the switches' tie line, clear of the far end of R1
-set x_c2_gnd [expr {min($x_c2 - $c2_x, $x_sw - $w_tap / 2.0) - 1.0}]
+set x_c2_gnd [expr {min($x_c2_far - $c2_x, $x_sw - $w_tap / 2.0) - 1.0}]
 stack 1 5 $x_c2_gnd $y_swv
 vwire metal5 0.5 $x_c2_gnd $y_swv $y_c2
-hwire metal5 0.5 $y_c2 $x_c2_gnd [expr {$x_c2 - $c2_x + 0.2}]
+hwire metal5 0.5 $y_c2 $x_c2_gnd [expr {$x_c2_far - $c2_x + 0.2}]
 
 set xs [lmap x [even $tap_xs] {expr {$x_sw + $x}}]
 foreach x $xs {

@@ -8,8 +8,10 @@ set cc_l 11.5
 set cc_cols 1
 set c1_w 9.1               ;# C1p C1n
 set c1_l 9.1
-set c2_w 2.6               ;# C2p C2n
-set c2_l 2.6
+set c1_cols 1
+set c2_w 2.5               ;# C2p C2n
+set c2_l 2.5
+set c2_cols 1
 set rb_w 0.5               ;# Rbp Rbn
 set rb_l 174
 set rb_n 4                 ;# segments
@@ -19,11 +21,11 @@ set pair_ng 2
 set casc_w 6               ;# Mp2 Mn2
 set casc_l 0.13
 set casc_ng 2
-set tap_w 10               ;# Mptap Mntap
+set tap_w 12               ;# Mptap Mntap
 set tap_l 0.13
 set tap_ng 4
-set ccasc_w 20             ;# Ccasc
-set ccasc_l 20
+set ccasc_w 25             ;# Ccasc
+set ccasc_l 25
 set ccasc_cols 1
 set ccasc_rows 1
 
@@ -50,7 +52,7 @@ set drvr_w 0.5             ;# R1
 set drvr_l 120
 set drvr_n 3               ;# segments
 
-# range decode: pmos and nmos width of each column
+# range decode: pmos and nmos width of each column, then lengths other than logic_l
 set logic_l 0.13
 set logic_w {
     {0.3 0.15}
@@ -58,7 +60,7 @@ set logic_w {
     {0.3 0.3}
     {0.6 0.3}
     {0.3 0.15}
-    {1 0.3}
+    {1 0.15 0.13 1}
 }                          ;# Msel, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
 set nand_takes_inverter 1  ;# Mnand_pb Mnand_nb on select
 

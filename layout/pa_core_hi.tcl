@@ -1,17 +1,19 @@
 # sizes from xschem/pa_core_hi.sch and xschem/pa_driver.sch, in um (a MOS w is the total over its ng fingers)
-set cin_w 28.81            ;# Cinp1 to Cinp8, Cinn1 to Cinn8
-set cin_l 28.81
+set cin_w 28.82            ;# Cinp1 to Cinp8, Cinn1 to Cinn8
+set cin_l 28.82
 set cin_cols 4
 set cin_rows 2
-set cc_w 25.71             ;# Ccp1 Ccp2, Ccn1 Ccn2
-set cc_l 25.71
+set cc_w 25.78             ;# Ccp1 Ccp2, Ccn1 Ccn2
+set cc_l 25.78
 set cc_cols 2
-set c1_w 28.78             ;# C1p C1n
-set c1_l 28.78
-set c2_w 8                 ;# C2p C2n
-set c2_l 8
+set c1_w 21.06             ;# C1p1 C1p2, C1n1 C1n2
+set c1_l 21.06
+set c1_cols 2
+set c2_w 17.39             ;# C2p1 C2p2, C2n1 C2n2
+set c2_l 17.39
+set c2_cols 2
 set rb_w 0.5               ;# Rbp Rbn
-set rb_l 17.4
+set rb_l 17.15
 set rb_n 2                 ;# segments
 set pair_w 20              ;# Mp1 Mn1
 set pair_l 0.13
@@ -21,10 +23,10 @@ set casc_l 0.13
 set casc_ng 20
 set tap_w 100              ;# Mptap Mntap
 set tap_l 0.13
-set tap_ng 20
-set ccasc_w 25             ;# Ccasc1 to Ccasc4
-set ccasc_l 25
-set ccasc_cols 4
+set tap_ng 34
+set ccasc_w 30             ;# Ccasc1 to Ccasc6
+set ccasc_l 30
+set ccasc_cols 6
 set ccasc_rows 1
 
 # ten pa_driver a side
@@ -50,7 +52,7 @@ set drvr_w 0.5             ;# R1
 set drvr_l 120
 set drvr_n 3               ;# segments
 
-# range decode: pmos and nmos width of each column
+# range decode: pmos and nmos width of each column, then lengths other than logic_l
 set logic_l 0.13
 set logic_w {
     {1 0.5}
@@ -58,7 +60,7 @@ set logic_w {
     {0.3 0.3}
     {2 1}
     {0.3 0.15}
-    {4 1}
+    {4 0.3 0.13 0.35}
 }                          ;# Midle, Mnand_pb Mnand_nb, Mnand_pa Mnand_na, Men, Mcasc_np Mcasc_nn, Mcasc
 set nand_takes_inverter 0  ;# Mnand_pb Mnand_nb on range_hi
 
