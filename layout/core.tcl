@@ -192,8 +192,8 @@ proc column {name pw nw pl nl x y_g} {
 # range decode, drawn once on the centre line
 # columns from the left: the range_hi inverter, the two halves of the nand (second input, then tx_en),
 # the enable inverter, and the two inverters that drive the cascode gates
-# sizes: {pmos nmos} widths of each column in that order, then their lengths where they are not l;
-# chain 1 takes the first inverter's output into the nand, chain 0 leaves it free
+# sizes holds the pmos and nmos widths of each column in that order, then their lengths where they are
+# not l. With chain set, the first inverter's output drives the nand, and otherwise it is left free.
 proc decoder {x0 y_vss l sizes chain} {
     set names {inv nandb nanda en cascn casc}
     set drop 0
@@ -232,7 +232,7 @@ proc decoder {x0 y_vss l sizes chain} {
     one psc [expr {$x_left + 0.2}] [expr {$y_vss - 0.1}] [expr {$x_right - 0.2}] [expr {$y_vss + 0.1}]
     one metal1 $x_left [expr {$y_vss - 0.3}] $x_right [expr {$y_vss + 0.3}]
 
-    # sources on the rails; the nand's tx_en nmos sits on the stack node instead
+    # sources on the rails, but the nand's tx_en nmos sits on the stack node
     foreach name $names {
         set c [dict get $columns $name]
         set x [dict get $c ps]
@@ -376,7 +376,7 @@ set x_invp [expr {$x_drvp - $w_drvp / 2.0 - $gap_drv - $w_invp / 2.0}]
 set x_drvn [expr {$x_invp - $w_invp / 2.0 - 2.0 - $w_drvn / 2.0}]
 set x_invn [expr {$x_drvn - $w_drvn / 2.0 - $gap_drv - $w_invn / 2.0}]
 set x_park [expr {$x_invn - $w_invn / 2.0 - $gap_drv - $w_park / 2.0}]
-# further drivers repeat outward, each with its own well; x_last moves the first one onto the last
+# further drivers repeat outward, each with its own well, and x_last moves the first one onto the last
 set pitch_drv [expr {$x_hdr + $w_hdr / 2.0 + 0.6 - ($x_park - $w_park / 2.0) + 1.0}]
 set x_last [expr {-($drv_count - 1) * $pitch_drv}]
 set x_cin [expr {$x_in - $cin_x}]
