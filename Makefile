@@ -25,33 +25,37 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	rm build/xschem/$*.raw.spice
 
 # Magic leaves EXTBlock off rppd, so KLayout adds it to the GDS
+# each core is drawn in its own folder, because Magic writes its generated cells beside the top cell
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORES := pa_core pa_core_hi
 
-layout: build/layout/pa_core.gds
+layout: $(CORES:%=build/layout/%.gds)
 
-build/layout/pa_core.gds: layout/pa_core.tcl layout/extblock.py
-	rm -rf build/layout
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/pa_core.tcl < /dev/null > magic.log 2>&1
-	@if grep -q '^Error' build/layout/magic.log || [ ! -f $@ ]; then tail -20 build/layout/magic.log; exit 1; fi
-	klayout -b -r layout/extblock.py -rd gds=$@
+build/layout/%.gds: layout/%.tcl layout/core.tcl layout/extblock.py
+	rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' build/layout/$*/magic.log || [ ! -f build/layout/$*/$*.gds ]; then tail -20 build/layout/$*/magic.log; exit 1; fi
+	klayout -b -r layout/extblock.py -rd gds=build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
-layout-png: doc/layout/pa_core.png
+layout-png: $(CORES:%=doc/layout/%.png)
 
-doc/layout/pa_core.png: build/layout/pa_core.gds layout/png.py
+doc/layout/%.png: build/layout/%.gds layout/png.py
 	@mkdir -p doc/layout
 	klayout -b -r layout/png.py -rd gds=$< -rd png=$@
 
 # every configuration but the locked limits it includes
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ORDERED := signoff/pa_core.toml signoff/crossings.toml signoff/high_range.toml signoff/regcpa.toml
+ORDERED := signoff/pa_core.toml signoff/pa_core_hi.toml signoff/crossings.toml signoff/high_range.toml signoff/regcpa.toml
 
-# pa_core is short and plants its fault first. crossings and high_range then run beside regcpa, whose faults at
-# the end leave most cores idle, and each prints its log once all have finished.
+# the two cores are short and run first, pa_core with its planted fault. crossings and high_range then run
+# beside regcpa, whose faults at the end leave most cores idle, and each prints its log once all have finished.
 test: all
 	@[ "$(sort $(CONFIGS))" = "$(sort $(ORDERED))" ] || { echo "make test runs $(ORDERED), not $(CONFIGS)"; exit 1; }
 	python3 -m pytest -q
 	signoff run signoff/pa_core.toml
+	signoff run signoff/pa_core_hi.toml
 	@mkdir -p build/test
 	@signoff run signoff/crossings.toml > build/test/crossings.log 2>&1 & crossings=$$!; \
 	signoff run signoff/high_range.toml > build/test/high_range.log 2>&1 & high=$$!; \
