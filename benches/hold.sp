@@ -22,10 +22,74 @@ xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 
-.save v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(cal_done) v(xdut.vhold)
+.save v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(cal_done) v(xdut.vhold) v(xdut.charge_en)
 
 .control
-tran 1n 47.5u 0 2n
+
+* the counts keep the trtol of 1 that XSPICE sets, at steps of up to 2 ns, because the rows compare their held biases
+* the droop is a slow ramp, so the rest runs at trtol 30 with long steps
+* no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
+* a resume after the end would start the run again, so each one checks the last time point first
+
+* power-up and reset
+set xtrtol=30
+set nostepsizelimit
+stop when v(xdut.charge_en) > 0.7
+tran 2n 47.5u
+
+* first count
+unset xtrtol
+unset nostepsizelimit
+delete all
+stop when v(cal_done) > 0.5
+if time[length(time) - 1] < 47.4u
+  resume
+end
+
+* droop, then the reset
+set xtrtol=30
+set nostepsizelimit
+delete all
+stop when v(xdut.charge_en) > 0.7
+if time[length(time) - 1] < 47.4u
+  resume
+end
+
+* second count
+unset xtrtol
+unset nostepsizelimit
+delete all
+stop when v(cal_done) > 0.5
+if time[length(time) - 1] < 47.4u
+  resume
+end
+
+* standby, the wake and its release
+set xtrtol=30
+set nostepsizelimit
+delete all
+stop when v(xdut.charge_en) > 0.7
+if time[length(time) - 1] < 47.4u
+  resume
+end
+
+* third count
+unset xtrtol
+unset nostepsizelimit
+delete all
+stop when v(cal_done) > 0.5
+if time[length(time) - 1] < 47.4u
+  resume
+end
+
+* held bias to the end
+set xtrtol=30
+set nostepsizelimit
+delete all
+if time[length(time) - 1] < 47.4u
+  resume
+end
+
 meas tran vhold_first find v(xdut.vhold) at=8.4u
 meas tran vhold_second find v(xdut.vhold) at=33u
 wrdata hold.dat v(xdut.vhold) v(cal_done) v(vdd) i(vsupply) v(vddpa) i(vsupplypa)

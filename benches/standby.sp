@@ -21,31 +21,23 @@ xdut vdd vddpa 0 rfinp rfinn vbg cal_rst_n tx_en cal_done ant regcpa
 rantenna ant 0 50
 cdone cal_done 0 100f
 
-.save v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(xdut.vhold) v(cal_done) v(xdut.charge_en) v(xdut.xcore.drvp) v(xdut.xcore.drvn)
+.save v(vdd) i(vsupply) v(vddpa) i(vsupplypa) v(xdut.vhold) v(cal_done) v(xdut.xcore.drvp) v(xdut.xcore.drvn)
 
 .control
 
-* trtol is 30 outside the count, where only the end state and the drivers' slow settling matter, and the
-* count keeps the trtol of 1 that XSPICE sets, at steps of up to 2 ns
+* the rows need only the end of the calibration, so the calibration and the wake run at trtol 100
+* their steps of up to 2 ns keep the ring swinging and hold the drivers' settling time within 0.2 ns
+* longer steps in the count ended the run with a timestep too small, even at trtol 30
+* the standby keeps trtol 30 with long steps, because trtol 100 there moved the fall of cal_done by 3 ns
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 
-* power-up and reset
-set xtrtol=30
-set nostepsizelimit
-stop when v(xdut.charge_en) > 0.7
+* power-up and calibration
+set xtrtol=100
+stop when v(cal_done) > 0.5
 tran 2n 2004.7u
 
-* count and hold
-unset xtrtol
-unset nostepsizelimit
-delete all
-stop when time > 3.6u
-if time[length(time) - 1] < 3.6u
-  resume
-end
-
-* standby
+* hold and standby
 set xtrtol=30
 set nostepsizelimit
 delete all
@@ -55,6 +47,7 @@ if time[length(time) - 1] < 2003.4u
 end
 
 * wake, and the release after 1 us
+set xtrtol=100
 unset nostepsizelimit
 delete all
 if time[length(time) - 1] < 2004.7u

@@ -35,7 +35,7 @@ cdone cal_done 0 100f
 * trtol is 30 through the power-up, the held bias and the carrier's first 90 ns, where only the end state matters
 * without the stop at 3.38 us a long step crossed the carrier's start, and vhold_v read 0.1 mV high
 * at 100 the ring stayed at its balance point at ff, since gear damps its growth over long steps
-* the count keeps the trtol of 1 that XSPICE sets, at steps of up to 400 ps, because the ring's period sets the held bias
+* the count runs at trtol 3, at steps of up to 400 ps, because the ring's period sets the held bias
 * trtol 7 from 3.49 us clears the coarse steps from the gate bias, and trtol 1 from 20 ns before the window holds h2 and h3
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
@@ -47,7 +47,7 @@ stop when v(xdut.charge_en) > 0.7
 tran 400p 3.6u
 
 * count
-unset xtrtol
+set xtrtol=3
 unset nostepsizelimit
 delete all
 stop when v(cal_done) > 0.5
