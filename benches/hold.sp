@@ -27,24 +27,14 @@ cdone cal_done 0 100f
 .control
 
 * the counts keep the trtol of 1 that XSPICE sets, at steps of up to 2 ns, because the rows compare their held biases
+* so does the power-up, since trtol 30 there moved the first held bias by 0.034 mV at ff
 * the droop is a slow ramp, so the rest runs at trtol 30 with long steps
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 
-* power-up and reset
-set xtrtol=30
-set nostepsizelimit
-stop when v(xdut.charge_en) > 0.7
-tran 2n 47.5u
-
-* first count
-unset xtrtol
-unset nostepsizelimit
-delete all
+* power-up and the first count
 stop when v(cal_done) > 0.5
-if time[length(time) - 1] < 47.4u
-  resume
-end
+tran 2n 47.5u
 
 * droop, then the reset
 set xtrtol=30

@@ -277,3 +277,8 @@ Stop on a vector that was not saved
 -----------------------------------
 
 The standby bench's first phase stopped on v(xdut.charge_en), which its .save line left out, so ngspice reported no such node at every step and the run gave no figure. The deck now saves charge_en.
+
+Standby count with long steps
+-----------------------------
+
+With the standby bench's count moved to trtol 30 and to the long steps of the standby, ngspice stopped with a timestep too small at 1.32 us, where the count starts (tt), and the later resumes added no time point, so the post step found no calibration. The cause was not probed beyond the step limit. The calibration and the wake now run at trtol 100 with steps of at most 2 ns, and only the standby itself takes long steps.
