@@ -36,7 +36,9 @@ cdone cal_done 0 100f
 * without the stop at 3.38 us a long step crossed the carrier's start, and vhold_v read 0.1 mV high
 * at 100 the ring stayed at its balance point at ff, since gear damps its growth over long steps
 * the count runs at trtol 3, at steps of up to 400 ps, because the ring's period sets the held bias
+* steps of up to 800 ps there moved vhold_v by 0.15 mV at tt
 * trtol 7 from 3.49 us clears the coarse steps from the gate bias, and trtol 1 from 20 ns before the window holds h2 and h3
+* trtol 15 up to 10 ns before the window moved h3 by 1 dB at tt, and trtol 2 in the window moved it by 2.5 dB
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 

@@ -282,3 +282,8 @@ Standby count with long steps
 -----------------------------
 
 With the standby bench's count moved to trtol 30 and to the long steps of the standby, ngspice stopped with a timestep too small at 1.32 us, where the count starts (tt), and the later resumes added no time point, so the post step found no calibration. The cause was not probed beyond the step limit. The calibration and the wake now run at trtol 100 with steps of at most 2 ns, and only the standby itself takes long steps.
+
+Hold bench's first calibration on coarse power-up steps
+-------------------------------------------------------
+
+With the hold bench's power-up at trtol 30 and long steps, the first held bias at ff rose by 0.034 mV while the second and third moved by 0.003 mV, so recal_diff_mv and cycle_diff_mv fell by 0.037 mV and 0.032 mV. The power-up leaves slow nodes still moving when the first count starts, and the coarse steps shifted their path. The power-up and the first count now keep the fine steps, and only the stretches before the later calibrations run coarse.
