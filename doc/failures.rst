@@ -286,4 +286,4 @@ With the standby bench's count moved to trtol 30 and to the long steps of the st
 Hold bench's first calibration on coarse power-up steps
 -------------------------------------------------------
 
-With the hold bench's power-up at trtol 30 and long steps, the first held bias at ff rose by 0.034 mV while the second and third moved by 0.003 mV, so recal_diff_mv and cycle_diff_mv fell by 0.037 mV and 0.032 mV. The power-up leaves slow nodes still moving when the first count starts, and the coarse steps shifted their path. The power-up and the first count now keep the fine steps, and only the stretches before the later calibrations run coarse.
+With the hold bench's power-up at trtol 30 and long steps, the first held bias at ff rose by 0.034 mV while the second and third moved by 0.003 mV, so recal_diff_mv and cycle_diff_mv fell by 0.037 mV and 0.032 mV. Slow nodes are most likely still moving after the power-up when the first count starts, and the coarse steps shifted their path (not probed node by node). The power-up and the first count now keep the fine steps, and only the stretches before the later calibrations run coarse.
