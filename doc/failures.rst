@@ -307,3 +307,13 @@ Output row of the high range too far from a tie
 -----------------------------------------------
 
 The pair and cascodes of pa_core_hi lay more than 20 um from any p tap (LU.b). The metal1 line that takes the driver nmos sources to vss is now a p tap from the bias resistors to the last driver, in both cores.
+
+Standby count with long steps
+-----------------------------
+
+With the standby bench's count moved to trtol 30 and to the long steps of the standby, ngspice stopped with a timestep too small at 1.32 us, where the count starts (tt), and the later resumes added no time point, so the post step found no calibration. The cause was not probed beyond the step limit. The calibration and the wake now run at trtol 100 with steps of at most 2 ns, and only the standby itself takes long steps.
+
+Hold bench's first calibration on coarse power-up steps
+-------------------------------------------------------
+
+With the hold bench's power-up at trtol 30 and long steps, the first held bias at ff rose by 0.034 mV while the second and third moved by 0.003 mV, so recal_diff_mv and cycle_diff_mv fell by 0.037 mV and 0.032 mV. Slow nodes are most likely still moving after the power-up when the first count starts, and the coarse steps shifted their path (not probed node by node). The power-up and the first count now keep the fine steps, and only the stretches before the later calibrations run coarse.
