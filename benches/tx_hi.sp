@@ -33,6 +33,7 @@ cdone cal_done 0 100f
 .control
 
 * stepped as the tx bench is, with the standby and the range change at trtol 30 between the two counts
+* the low-range count needs only its pulses and its end, so it runs at trtol 100 with steps of up to 400 ps
 
 * power-up and reset
 set xtrtol=30
@@ -41,7 +42,7 @@ stop when v(xdut.charge_en) > 0.7
 tran 400p 7.1u
 
 * low-range count
-unset xtrtol
+set xtrtol=100
 unset nostepsizelimit
 delete all
 stop when v(cal_done) > 0.5
@@ -64,7 +65,7 @@ if time[length(time) - 1] < 7.09u
 end
 
 * high-range count
-unset xtrtol
+set xtrtol=3
 unset nostepsizelimit
 delete all
 stop when v(cal_done) > 0.5

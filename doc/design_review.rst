@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR28 to DR38 come from a review of the signed-off circuit and of the steps beyond it, and DR39 to DR43 from a review of the whole-grid law's derivation before it was sized, by a reviewer who saw only the specification and the change. Each finding below is a case that fails on the plan as first written, with its fix and the test or run that covers it now. Entries marked with a later step name the part that is not built yet. The rows that stand open are listed in signoff/pending.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR28 to DR38 come from a review of the signed-off circuit and of the steps beyond it, DR39 to DR43 from a review of the whole-grid law's derivation before it was sized, by a reviewer who saw only the specification and the change, and DR53 to DR61 from two such reviews of the high output range before it was sized, the second on the design as revised after the first. Each finding below is a case that fails on the plan as first written, with its fix and the test or run that covers it now. Entries marked with a later step name the part that is not built yet. The rows that stand open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -205,13 +205,13 @@ The first whole circuit was read again as netlists and waveforms and run at cros
    * - DR34
      - The idle low range is overstressed by the high range.
      - high
-     - Belongs to the high output range, not built yet.
-     - Listed in signoff/pending.
+     - The idle core's tap switches short its taps to vss, and its cascode gates sit at vss, so its balun presents a tank at ant and its drains see almost nothing.
+     - The rows idle_stress of signoff/high_range.toml at every corner point and idle_stress_high_range of signoff/crossings.toml. The tx bench prints the idle high pair's stress in the low range (idle_stress_v).
    * - DR35
      - One hold node cannot serve both ranges across a range change.
      - high
-     - Belongs to the high output range, not built yet.
-     - Listed in signoff/pending.
+     - Both cores' bias resistors stay on the hold node in both ranges, and Ch is reduced by what the high-range core adds, so the hold node's capacitance, the law and the held bias are the same in either range (DR54, DR60). range_hi changes only with tx_en low, which resets the hold node, and every change is followed by a calibration.
+     - The tx_hi bench (calibration in the low range, standby, range change, wake, calibration, carrier) at every corner point and the two supply crossings, with the rows cal_pulses_first and cal_pulses.
    * - DR36
      - Charge-path headroom bought with width breaks the droop. At ss, 1.08 V, -20 C the held bias must reach about 0.5 V, and an NMOS charge switch 30 to 100 times wider leaks 0.5 nA to 1.8 nA at ff, 85 C against the 500 pA that the droop row allows.
      - medium
@@ -252,3 +252,49 @@ The first whole circuit was read again as netlists and waveforms and run at cros
      - medium
      - A 25 fF capacitor from the boost node to vss sets the boost to about 0.6 of the far node's rise. The highest voltage across two terminals of any bootstrap device is 1.54 V (ss, 1.32 V, -20 C at 0.39 V held, scratch integrator decks, schematic), and MN4 drops 17 mV at 8 uA into 0.5 V at ss, 1.08 V, -20 C.
      - The scratch integrator decks of DR40 (doc/calibration.rst, Charge path).
+   * - DR53
+     - A series cut switch from the hold node to the selected range's bias resistors brings a pull-up PMOS and two gates onto the hold node. A minimum pull-up leaks 0.63 nA at ff, 1.32 V, 85 C, 6.3 mV over 100 us on its own.
+     - high
+     - No switch on the bias path. The idle range is switched off at its cascode gates (DR56).
+     - The droop row (hold bench at ff, 85 C).
+   * - DR54
+     - The first per-range charge gain did not add up: 5 units on 12.6 pF against 4 units on 10.4 pF hold 3.2 % high in the high range, 0.18 dB to 0.58 dB over the grid.
+     - medium
+     - One hold-node capacitance for both ranges, so no per-range gain is needed.
+     - pout_typ and the spread goal of signoff/high_range.toml; the hold node's capacitance measured in both ranges (doc/high_range.rst).
+   * - DR55
+     - The change named no rows for the high range, and the specification's 1.2 mW supply row cannot be met at -2 dBm, since 631 uW at the 25 % efficiency floor needs 2.5 mW in the pair alone.
+     - medium
+     - The high range's rows in signoff/high_range.toml, with supply power under 3 mW at tt. The 1.2 mW row stays the low range's.
+     - signoff/high_range.toml.
+   * - DR56
+     - An NMOS cut switch with its gate at vdd passes 0.5 V of held bias at ss, 1.08 V, -20 C through 329 kohm (1.96 Mohm at 0.55 V), so the pair's gates lag the held bias by about 92 mV at cal_done and need 10 us to 30 us to settle.
+     - medium
+     - No switch on the bias path. The idle pair is switched off by its cascode gates at vss, and its gates stay on the hold node.
+     - tx_hi and tx at ss, -20 C, and the crossing ss_high_supply.
+   * - DR57
+     - The selected core's off tap switches conduct on the taps' negative peaks, where their gate-source voltage reaches the tap's swing of about 0.32 V. A 169 um switch in the high core loses 2 x 20.4 uW of 631 uW at ff, 85 C, which the calibration cannot see.
+     - low
+     - Each core's tap switches are sized on the sum of that loss and the idle balun's at ff, 1.32 V, 85 C and ss, 1.08 V, -20 C (doc/high_range.rst).
+     - Output power and efficiency rows of tx and tx_hi at ff, 85 C.
+   * - DR58
+     - A cascode gate pulled to vss within 0.2 ns while the tank still rings puts 1.74 V to 1.82 V across the upper device at ff, 1.32 V, 85 C.
+     - medium
+     - The cascode gate falls through a weak pull-down against its decoupling capacitor, and the operating sequence stops the carrier 50 ns before tx_en falls (DR61).
+     - A scratch transient that lowers tx_en with the carrier on at ff, 85 C and ss, -20 C (doc/high_range.rst).
+   * - DR59
+     - With the carrier on, the high pair's gate swings below vss and its overlap current charges the hold node, estimated at 180 pA at ff, 85 C, which the carrier-off droop row cannot see.
+     - low
+     - Measured in both ranges and counted in the hold node's budget (doc/high_range.rst).
+     - A scratch 2 us transient with the carrier on at ff, 1.32 V, 85 C in both ranges.
+   * - DR60
+     - The revised change stated neither Cc,hi nor Ch, and its 150 mV figure for the drivers' step at a range change did not follow from them.
+     - low
+     - Both are stated, and the hold node's total capacitance is measured in both ranges (doc/high_range.rst).
+     - The charge-ramp measurement in doc/high_range.rst.
+   * - DR61
+     - The operating sequence for a range change never stopped the carrier, so the pair would transmit through the reset and the calibration at an uncalibrated level.
+     - low
+     - The sequence begins by stopping the carrier and waiting 50 ns before tx_en falls.
+     - The operating sequence in the datasheet; tx_hi starts its carrier only after the second calibration.
+
