@@ -55,12 +55,12 @@ C {lab_pin.sym} 300 -150 0 0 {name=l80 sig_type=std_logic lab=drvp}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=Rbp w=0.5e-6 l=23.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l81 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 400 -270 0 0 {name=l82 sig_type=std_logic lab=gatep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mp1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mp1 l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l83 sig_type=std_logic lab=midp}
 C {lab_pin.sym} 480 -100 0 0 {name=l84 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 520 -70 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -100 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=Mp2 l=0.13u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=Mp2 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -280 0 1 {name=l87 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 480 -250 0 0 {name=l88 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 520 -220 0 1 {name=l89 sig_type=std_logic lab=midp}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 2700 -150 0 0 {name=l182 sig_type=std_logic lab=drvn}
 C {sg13g2_pr/rppd.sym} 2800 -300 0 0 {name=Rbn w=0.5e-6 l=23.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -330 0 0 {name=l183 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 2800 -270 0 0 {name=l184 sig_type=std_logic lab=gaten}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=Mn1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=Mn1 l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -130 0 1 {name=l185 sig_type=std_logic lab=midn}
 C {lab_pin.sym} 2880 -100 0 0 {name=l186 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 2920 -70 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 -100 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=Mn2 l=0.13u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=Mn2 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -280 0 1 {name=l189 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 2880 -250 0 0 {name=l190 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 2920 -220 0 1 {name=l191 sig_type=std_logic lab=midn}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 2160 690 0 0 {name=l262 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2280 660 0 0 {name=Ccasc6 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2280 630 0 0 {name=l263 sig_type=std_logic lab=casc}
 C {lab_pin.sym} 2280 690 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {pa_driver_hi a side, pa_driver ten times as wide, so it drives ten times the gate as pa_driver drives one} 60 -520 0 0 0.2 0.2 {}
+T {pa_driver_hi a side, pa_driver ten times as wide, so it drives ten times the gate that pa_driver drives} 60 -520 0 0 0.2 0.2 {}
 T {ten times the low range's input capacitor, for a driver ten times as wide} -60 -600 0 0 0.2 0.2 {}
 T {1.6 pF a side, the low range's ratio to the pair gate} 280 -440 0 0 0.2 0.2 {}
 T {11.8k, the low range's time constant with cc} 380 -220 0 0 0.2 0.2 {}
