@@ -322,3 +322,8 @@ Gate current of the high pair on the hold node
 ----------------------------------------------
 
 With the carrier off at ff, 1.32 V, 85 C and 0.19 V on vbias, the two 16 um lower devices of the active high pair draw 61 pA through their bias resistors, against the 20 pA aimed for both cores together (the low range draws 6.7 pA). The current is gate-drain tunnelling with the cascode midpoints at 1.04 V, so it scales with the pair's width. It adds 0.6 mV of droop over 100 us on the 10.45 pF hold node. The pair stays at L = 0.13 um.
+
+High range's needed bias off at the locked corners
+--------------------------------------------------
+
+The high range's needed bias for -2 dBm follows the low range's for -12 dBm within 3 mV of its typical offset (-2.7 mV) over the process corners at 1.2 V and 27 C, over 1.08 V to 1.32 V and over -20 C to 85 C. At the locked corners it needs 14.7 mV more at ss, 1.08 V, -20 C with wcs passives and 23.1 mV more at ff, 1.32 V, 85 C with bcs passives (scripts/needed_bias.py with --range lo and --range hi, schematic). The broad high-range balun (first note of the high range) leaves the high range about 0.5 dB down at either capacitor corner, where the staggered pa_network holds the low range flat, and the high range's off tap switches add to it at ff. A drain capacitor of 120 fF with 64 nH, in place of none with 68.5 nH, moved the error from ss to ff (5 mV and 27 mV) without shrinking it.
