@@ -31,8 +31,8 @@ rantenna ant 0 50
 cdone cal_done 0 100f
 
 .save v(ant) v(vdd) v(vddpa) i(vsupply) i(vsupplypa) v(cal_done) v(xdut.phi1) v(xdut.vhold) v(xdut.charge_en)
-.save v(xdut.drainp) v(xdut.drainn) v(xdut.xcore.midp) v(xdut.xcore.midn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
-.save v(xdut.drainp_hi) v(xdut.drainn_hi) v(xdut.xcore_hi.midp) v(xdut.xcore_hi.midn) v(xdut.xcore_hi.gatep) v(xdut.xcore_hi.gaten)
+.save v(xdut.drainp) v(xdut.drainn) v(xdut.xcore.midp) v(xdut.xcore.midn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.xcore.casc)
+.save v(xdut.drainp_hi) v(xdut.drainn_hi) v(xdut.xcore_hi.midp) v(xdut.xcore_hi.midn) v(xdut.xcore_hi.gatep) v(xdut.xcore_hi.gaten) v(xdut.xcore_hi.casc)
 
 .control
 
@@ -110,14 +110,16 @@ let w_midp = v(xdut.xcore.midp)[first, last]
 let w_midn = v(xdut.xcore.midn)[first, last]
 let w_gatep = v(xdut.xcore.gatep)[first, last]
 let w_gaten = v(xdut.xcore.gaten)[first, last]
+let w_casc = v(xdut.xcore.casc)[first, last]
 let w_idle_drainp = v(xdut.drainp_hi)[first, last]
 let w_idle_drainn = v(xdut.drainn_hi)[first, last]
 let w_idle_midp = v(xdut.xcore_hi.midp)[first, last]
 let w_idle_midn = v(xdut.xcore_hi.midn)[first, last]
 let w_idle_gatep = v(xdut.xcore_hi.gatep)[first, last]
 let w_idle_gaten = v(xdut.xcore_hi.gaten)[first, last]
+let w_idle_casc = v(xdut.xcore_hi.casc)[first, last]
 let w_time = time[first, last]
 setscale w_time
-wrdata tx_rf.dat w_ant w_vddpa w_i_vddpa w_vdd w_i_vdd w_drainp w_drainn w_midp w_midn w_gatep w_gaten w_idle_drainp w_idle_drainn w_idle_midp w_idle_midn w_idle_gatep w_idle_gaten
+wrdata tx_rf.dat w_ant w_vddpa w_i_vddpa w_vdd w_i_vdd w_drainp w_drainn w_midp w_midn w_gatep w_gaten w_casc w_idle_drainp w_idle_drainn w_idle_midp w_idle_midn w_idle_gatep w_idle_gaten w_idle_casc
 .endc
 .end

@@ -32,12 +32,13 @@ def write_rf(folder, time, amplitude, swing, core_supply=VDD, core_current=-200e
     drainn = VDD - swing * carrier
     midp, midn = 0.5 + 0.4 * carrier, 0.5 - 0.4 * carrier
     gatep, gaten = 0.3 + 0.5 * carrier, 0.3 - 0.5 * carrier
-    # the idle pair: gates parked at vss, drains moved only by what reaches them from ant
+    # the idle pair: cascode gate at vss, midpoint low, drains moved only by what reaches them from ant
     idle_drainp, idle_drainn = VDD + idle_swing * carrier, VDD - idle_swing * carrier
-    idle_mid, idle_gate = np.full_like(time, 0.6), np.zeros_like(time)
+    idle_mid, idle_gate = np.full_like(time, 0.05), np.full_like(time, 0.3)
     supply = np.full_like(time, VDD)
     write_wrdata(folder / "tx_rf.dat", time, ant, supply, pair_current, np.full_like(time, core_supply), core_current,
-                 drainp, drainn, midp, midn, gatep, gaten, idle_drainp, idle_drainn, idle_mid, idle_mid, idle_gate, idle_gate)
+                 drainp, drainn, midp, midn, gatep, gaten, supply, idle_drainp, idle_drainn, idle_mid, idle_mid, idle_gate,
+                 idle_gate, np.zeros_like(time))
 
 
 def write_tx_hi(folder, first=16, second=16, first_done=2.2e-6, second_done=5.6e-6, amplitude=0.251):
@@ -82,13 +83,14 @@ def test_tx_fails_without_the_core_supply(tmp_path):
 
 
 def test_tx_idle_pair_stress_apart_from_the_active_one(tmp_path):
+    # the idle upper device's gate-drain: its drain against a cascode gate at vss
     write_tx(tmp_path, idle_swing=0.1)
     figures = post.tx(tmp_path)
-    assert figures["idle_stress_v"] == pytest.approx(0.7, abs=0.01)
+    assert figures["idle_stress_v"] == pytest.approx(1.3, abs=0.01)
     assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
-    write_tx(tmp_path, idle_swing=1.0)
+    write_tx(tmp_path, idle_swing=0.6)
     figures = post.tx(tmp_path)
-    assert figures["idle_stress_v"] == pytest.approx(1.6, abs=0.01)
+    assert figures["idle_stress_v"] == pytest.approx(1.8, abs=0.01)
     assert figures["stress_v"] == pytest.approx(1.1, abs=0.01)
 
 

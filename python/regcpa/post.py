@@ -13,13 +13,13 @@ from .wrdata import MeasureError, read
 CARRIER_HZ = 403.5e6
 
 TX_CAL = ["phi1", "cal_done", "vdd"]
-PAIR = ["drainp", "drainn", "midp", "midn", "gatep", "gaten"]
+PAIR = ["drainp", "drainn", "midp", "midn", "gatep", "gaten", "casc"]
 TX_RF = ["ant", "vddpa", "i_vddpa", "vdd", "i_vdd", *PAIR, *("idle_" + name for name in PAIR)]
 HOLD = ["vhold", "cal_done", "vdd", "i_vdd", "vddpa", "i_vddpa"]
 STARTUP = ["drvp", "drvn", "mirror"]
 STANDBY = ["vdd", "i_vdd", "vddpa", "i_vddpa", "vhold", "cal_done", "drvp", "drvn"]
 CORE = ["ant", "vddpa", "i_vddpa"]
-CORE_PAIR = ["vdd", "i_vdd", *PAIR, "casc", *("idle_" + name for name in PAIR), "idle_casc"]
+CORE_PAIR = ["vdd", "i_vdd", *PAIR, *("idle_" + name for name in PAIR)]
 
 
 def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0, range_change=None):
