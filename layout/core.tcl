@@ -332,9 +332,7 @@ lassign [mim $c2_w $c2_l] cell_c2 c2_x c2_y c2_cx c2_cy
 lassign [mim $ccasc_w $ccasc_l] cell_ccasc ccasc_x ccasc_y ccasc_cx ccasc_cy
 lassign [mos sg13_lv_nmos $tap_w $tap_l $tap_ng {botc 0}] cell_tap tap_xs tap_y1 tap_y2 tap_g1 tap_g2 w_tap
 lassign [rppd $rb_w [expr {double($rb_l) / $rb_n}]] cell_rb rb_end
-# the drivers' feedback resistors in parallel are drawn as one resistor of their summed width
-set drvr_width [expr {$drvr_w * $drv_count}]
-lassign [rppd $drvr_width [expr {double($drvr_l) / $drvr_n}]] cell_drvr drvr_end
+lassign [rppd $drvr_w [expr {double($drvr_l) / $drvr_n}]] cell_drvr drvr_end
 if {$rb_n % 2 || !($drvr_n % 2)} {
     error "Rb must end at the top, next to the gate, and R1 at the bottom"
 }
@@ -376,22 +374,19 @@ set x_invp [expr {$x_drvp - $w_drvp / 2.0 - $gap_drv - $w_invp / 2.0}]
 set x_drvn [expr {$x_invp - $w_invp / 2.0 - 2.0 - $w_drvn / 2.0}]
 set x_invn [expr {$x_drvn - $w_drvn / 2.0 - $gap_drv - $w_invn / 2.0}]
 set x_park [expr {$x_invn - $w_invn / 2.0 - $gap_drv - $w_park / 2.0}]
-# further drivers repeat outward, each with its own well, and x_last moves the first one onto the last
-set pitch_drv [expr {$x_hdr + $w_hdr / 2.0 + 0.6 - ($x_park - $w_park / 2.0) + 1.0}]
-set x_last [expr {-($drv_count - 1) * $pitch_drv}]
 set x_cin [expr {$x_in - $cin_x}]
 set x_c1 [expr {$x_in - $c1_x}]
 set x_c1_far [expr {$x_c1 - ($c1_cols - 1) * $pitch_c1}]
 set x_c2 [expr {$x_c1_far - $c1_x - $gap_tap - $c2_x}]
 set x_c2_far [expr {$x_c2 - ($c2_cols - 1) * $pitch_c2}]
 set x_cin_far [expr {$x_cin - ($cin_cols - 1) * $pitch_cin}]
-set x_out [expr {min($x_park + $x_last - $w_park / 2.0 - 1.0, $x_cin_far - $cin_x, $x_c2_far - $c2_x)}]
+set x_out [expr {min($x_park - $w_park / 2.0 - 1.0, $x_cin_far - $cin_x, $x_c2_far - $c2_x)}]
 set x_stack [expr {$x_out - 0.9}]
 set x_trunk [expr {$x_stack - 1.2}]
-set pitch_drvr [expr {$pitch_res - 0.5 + $drvr_width}]
-set x_drvr [expr {$x_trunk - 1.35 - $drvr_width / 2.0}]
+set pitch_drvr [expr {$pitch_res - 0.5 + $drvr_w}]
+set x_drvr [expr {$x_trunk - 1.35 - $drvr_w / 2.0}]
 set x_fb [expr {$x_drvr - ($drvr_n - 1) * $pitch_drvr}]
-set x_ring [expr {$x_fb - 1.55 - $drvr_width / 2.0}]
+set x_ring [expr {$x_fb - 1.55 - $drvr_w / 2.0}]
 
 # rows from the bottom of Cin up, raised as far as the resistors need
 proc rows {y0} {
@@ -498,7 +493,7 @@ cut $x_casc $y_cg
 hwire metal2 0.3 $y_cg [expr {$x_casc - 0.15}] 0
 
 # vdd: the pmos well, joined across the centre
-hwire metal2 0.3 $y_vddl [expr {$x_drvp + $x_last - 0.15}] 0
+hwire metal2 0.3 $y_vddl [expr {$x_drvp - 0.15}] 0
 pin vdd metal2 -0.5 [expr {$y_vddl - 0.15}] 0.5 [expr {$y_vddl + 0.15}]
 
 # gate: the pair, the top plate of Cc just above it, and the bias resistor
@@ -557,99 +552,87 @@ hwire psd 0.5 $y_tie [expr {$x_rb - 1.0}] [expr {$x_out + 0.5}]
 hwire psc 0.16 $y_tie [expr {$x_rb - 1.2}] [expr {$x_out + 0.7}]
 
 # enable: a metal2 line from the decoder over the enable inverters' gates
-hwire metal2 0.3 $y_en [expr {$x_invn + $x_last - 0.15}] 0
+hwire metal2 0.3 $y_en [expr {$x_invn - 0.15}] 0
 
+# driver, with one rail and one off node a side
+place xdrv_M2 $cell_drvp $x_drvp $y_drvp
+place xdrv_M1 $cell_drvn $x_drvn $y_drvn
+place xdrv_M3 $cell_hdr $x_hdr $y_hdr
+place xdrv_M4 $cell_park $x_park $y_park
+place xdrv_M5 $cell_invp $x_invp $y_invp
+place xdrv_M6 $cell_invn $x_invn $y_invn
 
-# drivers, each with its own rail and off nodes
-foreach name {hdr drvp invp drvn invn park} {
-    set base_$name [set x_$name]
+# gates on inp, drains on the driver output
+foreach x [list $x_drvp $x_drvn] {
+    vwire metal1 0.3 $x [expr {$y_gate - 0.05}] [expr {$y_inp + 0.15}]
+    cut $x $y_inp
 }
-for {set unit 0} {$unit < $drv_count} {incr unit} {
-    foreach name {hdr drvp invp drvn invn park} {
-        set x_$name [expr {[set base_$name] - $unit * $pitch_drv}]
-    }
-    place xdrv${unit}_M2 $cell_drvp $x_drvp $y_drvp
-    place xdrv${unit}_M1 $cell_drvn $x_drvn $y_drvn
-    place xdrv${unit}_M3 $cell_hdr $x_hdr $y_hdr
-    place xdrv${unit}_M4 $cell_park $x_park $y_park
-    place xdrv${unit}_M5 $cell_invp $x_invp $y_invp
-    place xdrv${unit}_M6 $cell_invn $x_invn $y_invn
-
-    # gates on inp, drains on the driver output
-    foreach x [list $x_drvp $x_drvn] {
-        vwire metal1 0.3 $x [expr {$y_gate - 0.05}] [expr {$y_inp + 0.15}]
-        cut $x $y_inp
-    }
-    foreach x [concat [lmap x [even $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $drvn_xs] {expr {$x_drvn + $x}}]] {
-        cut $x $y_drvline
-    }
-
-    # nmos sources down to the tie line, the header and the enable pmos up to vdd, the well on vdd
-    foreach {x0 xs y} [list $x_drvn $drvn_xs [expr {$y_drvn + $drvn_y1}] $x_invn $invn_xs [expr {$y_invn + $invn_y1}] \
-            $x_park $park_xs [expr {$y_park + $park_y1}]] {
-        foreach x [odd $xs] {
-            vwire metal1 0.26 [expr {$x0 + $x}] $y_tie [expr {$y + 0.1}]
-        }
-    }
-    set x_well1 [expr {$x_invp - $w_invp / 2.0 - 0.6}]
-    set x_well2 [expr {$x_hdr + $w_hdr / 2.0 + 0.6}]
-    both nwell $x_well1 [expr {$y_vddl - 0.65}] $x_well2 [expr {$y_gate + 0.6}]
-    both nsd [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
-    both nsc [expr {$x_well1 + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_well2 - 0.45}] [expr {$y_vddl + 0.1}]
-    both metal1 [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
-    foreach {x0 xs y} [list $x_hdr $hdr_xs [expr {$y_hdr + $hdr_y1}] $x_invp $invp_xs [expr {$y_invp + $invp_y1}]] {
-        foreach x [odd $xs] {
-            vwire metal1 0.26 [expr {$x0 + $x}] $y_vddl [expr {$y + 0.1}]
-        }
-    }
-    cut $x_drvp $y_vddl
-
-    # rail: header drains to the inverter pmos source, low on the stripes
-    set y_rail [expr {$y_drvp + $drvp_y1 + 0.4}]
-    if {abs(($y_hdr + $hdr_y1) - ($y_drvp + $drvp_y1)) > 0.2} {
-        error "the header and the inverter pmos do not start level"
-    }
-    set xs [concat [lmap x [odd $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $hdr_xs] {expr {$x_hdr + $x}}]]
-    foreach x $xs {
-        cut $x $y_rail
-    }
-    hwire metal2 0.3 $y_rail [expr {[lindex $xs 0] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-
-    # parking nmos drain on the driver output
-    foreach x [even $park_xs] {
-        cut [expr {$x_park + $x}] $y_drvline
-    }
-
-    # enable inverter gates
-    foreach {x g2} [list $x_invp [expr {$y_invp + $invp_g2}] $x_invn [expr {$y_invn + $invn_g2}]] {
-        vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_en + 0.15}]
-        cut $x $y_en
-    }
-
-    # off: the inverter drains rise in metal3 to a bus that takes the header and parking gates
-    # the nmos drain has a single contact, too small to hold a via, so the via sits on a metal1 drop below it
-    set y_invp_d [expr {$y_invp + ($invp_y1 + $invp_y2) / 2.0}]
-    set y_invn_d [expr {$y_invn + ($invn_y1 + $invn_y2) / 2.0}]
-    foreach x [even $invn_xs] {
-        vwire metal1 0.26 [expr {$x_invn + $x}] [expr {$y_invn_d - 0.5}] $y_invn_d
-    }
-    foreach {x y} [concat {*}[lmap x [even $invp_xs] {list [expr {$x_invp + $x}] $y_invp_d}] \
-            {*}[lmap x [even $invn_xs] {list [expr {$x_invn + $x}] [expr {$y_invn_d - 0.35}]}]] {
-        cut3 $x $y
-        vwire metal3 0.3 $x [expr {$y - 0.15}] [expr {$y_off + 0.15}]
-    }
-    if {$y_invn_d - 0.6 < $y_drvline + 0.15 + 0.21} {
-        error "the enable nmos drain via is too close to the driver output"
-    }
-    foreach {x g2} [list $x_hdr [expr {$y_hdr + $hdr_g2}] $x_park [expr {$y_park + $park_g2}]] {
-        vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_off + 0.15}]
-        cut3 $x $y_off
-    }
-    hwire metal3 0.3 $y_off [expr {min($x_park, $x_invn + [lindex $invn_xs 0]) - 0.15}] [expr {$x_hdr + 0.15}]
+foreach x [concat [lmap x [even $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $drvn_xs] {expr {$x_drvn + $x}}]] {
+    cut $x $y_drvline
 }
-foreach name {hdr drvp invp drvn invn park} {
-    set x_$name [set base_$name]
+
+# nmos sources down to the tie line, the header and the enable pmos up to vdd, the well on vdd
+foreach {x0 xs y} [list $x_drvn $drvn_xs [expr {$y_drvn + $drvn_y1}] $x_invn $invn_xs [expr {$y_invn + $invn_y1}] \
+        $x_park $park_xs [expr {$y_park + $park_y1}]] {
+    foreach x [odd $xs] {
+        vwire metal1 0.26 [expr {$x0 + $x}] $y_tie [expr {$y + 0.1}]
+    }
 }
+set x_well1 [expr {$x_invp - $w_invp / 2.0 - 0.6}]
+set x_well2 [expr {$x_hdr + $w_hdr / 2.0 + 0.6}]
+both nwell $x_well1 [expr {$y_vddl - 0.65}] $x_well2 [expr {$y_gate + 0.6}]
+both nsd [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
+both nsc [expr {$x_well1 + 0.45}] [expr {$y_vddl - 0.1}] [expr {$x_well2 - 0.45}] [expr {$y_vddl + 0.1}]
+both metal1 [expr {$x_well1 + 0.3}] [expr {$y_vddl - 0.25}] [expr {$x_well2 - 0.3}] [expr {$y_vddl + 0.25}]
+foreach {x0 xs y} [list $x_hdr $hdr_xs [expr {$y_hdr + $hdr_y1}] $x_invp $invp_xs [expr {$y_invp + $invp_y1}]] {
+    foreach x [odd $xs] {
+        vwire metal1 0.26 [expr {$x0 + $x}] $y_vddl [expr {$y + 0.1}]
+    }
+}
+cut $x_drvp $y_vddl
+
+# rail: header drains to the inverter pmos source, low on the stripes
+set y_rail [expr {$y_drvp + $drvp_y1 + 0.4}]
+if {abs(($y_hdr + $hdr_y1) - ($y_drvp + $drvp_y1)) > 0.2} {
+    error "the header and the inverter pmos do not start level"
+}
+set xs [concat [lmap x [odd $drvp_xs] {expr {$x_drvp + $x}}] [lmap x [even $hdr_xs] {expr {$x_hdr + $x}}]]
+foreach x $xs {
+    cut $x $y_rail
+}
+hwire metal2 0.3 $y_rail [expr {[lindex $xs 0] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+
+# parking nmos drain on the driver output
+foreach x [even $park_xs] {
+    cut [expr {$x_park + $x}] $y_drvline
+}
+
+# enable inverter gates
+foreach {x g2} [list $x_invp [expr {$y_invp + $invp_g2}] $x_invn [expr {$y_invn + $invn_g2}]] {
+    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_en + 0.15}]
+    cut $x $y_en
+}
+
+# off: the inverter drains rise in metal3 to a bus that takes the header and parking gates
+# the nmos drain has a single contact, too small to hold a via, so the via sits on a metal1 drop below it
+set y_invp_d [expr {$y_invp + ($invp_y1 + $invp_y2) / 2.0}]
+set y_invn_d [expr {$y_invn + ($invn_y1 + $invn_y2) / 2.0}]
+foreach x [even $invn_xs] {
+    vwire metal1 0.26 [expr {$x_invn + $x}] [expr {$y_invn_d - 0.5}] $y_invn_d
+}
+foreach {x y} [concat {*}[lmap x [even $invp_xs] {list [expr {$x_invp + $x}] $y_invp_d}] \
+        {*}[lmap x [even $invn_xs] {list [expr {$x_invn + $x}] [expr {$y_invn_d - 0.35}]}]] {
+    cut3 $x $y
+    vwire metal3 0.3 $x [expr {$y - 0.15}] [expr {$y_off + 0.15}]
+}
+if {$y_invn_d - 0.6 < $y_drvline + 0.15 + 0.21} {
+    error "the enable nmos drain via is too close to the driver output"
+}
+foreach {x g2} [list $x_hdr [expr {$y_hdr + $hdr_g2}] $x_park [expr {$y_park + $park_g2}]] {
+    vwire metal1 0.3 $x [expr {$g2 - 0.05}] [expr {$y_off + 0.15}]
+    cut3 $x $y_off
+}
+hwire metal3 0.3 $y_off [expr {min($x_park, $x_invn + [lindex $invn_xs 0]) - 0.15}] [expr {$x_hdr + 0.15}]
 
 # tap switches below C2, their sources on a p tap out to the ring
 set x_sw [expr {($x_c2 + $x_c2_far) / 2.0}]

@@ -3,22 +3,22 @@ set cin_w 25.77            ;# Cinp Cinn
 set cin_l 25.77
 set cin_cols 1
 set cin_rows 1
-set cc_w 11.5              ;# Ccp Ccn
-set cc_l 11.5
+set cc_w 11.9              ;# Ccp Ccn
+set cc_l 11.9
 set cc_cols 1
 set c1_w 9.1               ;# C1p C1n
 set c1_l 9.1
 set c1_cols 1
-set c2_w 2.5               ;# C2p C2n
-set c2_l 2.5
+set c2_w 2.06              ;# C2p C2n
+set c2_l 2.06
 set c2_cols 1
 set rb_w 0.5               ;# Rbp Rbn
 set rb_l 174
 set rb_n 4                 ;# segments
-set pair_w 2               ;# Mp1 Mn1
+set pair_w 2.1             ;# Mp1 Mn1
 set pair_l 0.13
 set pair_ng 2
-set casc_w 6               ;# Mp2 Mn2
+set casc_w 6.3             ;# Mp2 Mn2
 set casc_l 0.13
 set casc_ng 2
 set tap_w 12               ;# Mptap Mntap
@@ -30,7 +30,6 @@ set ccasc_cols 1
 set ccasc_rows 1
 
 # one pa_driver a side
-set drv_count 1            ;# xdrvp xdrvn
 set drvp_w 6               ;# M2
 set drvp_l 0.3
 set drvp_ng 1

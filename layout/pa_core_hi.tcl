@@ -1,54 +1,53 @@
-# sizes from xschem/pa_core_hi.sch and xschem/pa_driver.sch, in um (a MOS w is the total over its ng fingers)
+# sizes from xschem/pa_core_hi.sch and xschem/pa_driver_hi.sch, in um (a MOS w is the total over its ng fingers)
 set cin_w 28.82            ;# Cinp1 to Cinp8, Cinn1 to Cinn8
 set cin_l 28.82
 set cin_cols 4
 set cin_rows 2
-set cc_w 25.78             ;# Ccp1 Ccp2, Ccn1 Ccn2
-set cc_l 25.78
+set cc_w 23.06             ;# Ccp1 Ccp2, Ccn1 Ccn2
+set cc_l 23.06
 set cc_cols 2
-set c1_w 21.06             ;# C1p1 C1p2, C1n1 C1n2
-set c1_l 21.06
+set c1_w 20.41             ;# C1p1 C1p2, C1n1 C1n2
+set c1_l 20.41
 set c1_cols 2
-set c2_w 17.39             ;# C2p1 C2p2, C2n1 C2n2
-set c2_l 17.39
+set c2_w 9.57              ;# C2p1 C2p2, C2n1 C2n2
+set c2_l 9.57
 set c2_cols 2
 set rb_w 0.5               ;# Rbp Rbn
-set rb_l 17.15
+set rb_l 23.03
 set rb_n 2                 ;# segments
-set pair_w 20              ;# Mp1 Mn1
+set pair_w 16              ;# Mp1 Mn1
 set pair_l 0.13
-set pair_ng 20
-set casc_w 60              ;# Mp2 Mn2
+set pair_ng 16
+set casc_w 48              ;# Mp2 Mn2
 set casc_l 0.13
-set casc_ng 20
-set tap_w 100              ;# Mptap Mntap
+set casc_ng 16
+set tap_w 75               ;# Mptap Mntap
 set tap_l 0.13
-set tap_ng 34
+set tap_ng 8
 set ccasc_w 30             ;# Ccasc1 to Ccasc6
 set ccasc_l 30
 set ccasc_cols 6
 set ccasc_rows 1
 
-# ten pa_driver a side
-set drv_count 10           ;# xdrvp1 to xdrvp10, xdrvn1 to xdrvn10
-set drvp_w 6               ;# M2
+# one pa_driver_hi a side
+set drvp_w 60              ;# M2
 set drvp_l 0.3
-set drvp_ng 1
-set drvn_w 2.4             ;# M1
+set drvp_ng 6
+set drvn_w 24              ;# M1
 set drvn_l 0.3
-set drvn_ng 1
-set hdr_w 12               ;# M3
+set drvn_ng 3
+set hdr_w 120              ;# M3
 set hdr_l 0.13
-set hdr_ng 2
-set park_w 0.5             ;# M4
+set hdr_ng 12
+set park_w 5               ;# M4
 set park_l 0.13
 set park_ng 1
-set invp_w 0.5             ;# M5
+set invp_w 2               ;# M5
 set invp_ng 1
-set invn_w 0.3             ;# M6
+set invn_w 1.2             ;# M6
 set invn_ng 1
 set inv_l 0.13
-set drvr_w 0.5             ;# R1
+set drvr_w 5               ;# R1
 set drvr_l 120
 set drvr_n 3               ;# segments
 
