@@ -367,3 +367,13 @@ High range's needed bias off at the locked corners
 --------------------------------------------------
 
 The high range's needed bias for -2 dBm follows the low range's for -12 dBm within 3 mV of its typical offset (-2.7 mV) over the process corners at 1.2 V and 27 C, over 1.08 V to 1.32 V and over -20 C to 85 C. At the locked corners it needs 14.7 mV more at ss, 1.08 V, -20 C with wcs passives and 23.1 mV more at ff, 1.32 V, 85 C with bcs passives (scripts/needed_bias.py with --range lo and --range hi, schematic). The broad high-range balun (first note of the high range) leaves the high range about 0.5 dB down at either capacitor corner, where the staggered pa_network holds the low range flat, and the high range's off tap switches add to it at ff. A drain capacitor of 120 fF with 64 nH, in place of none with 68.5 nH, moved the error from ss to ff (5 mV and 27 mV) without shrinking it.
+
+Tap switch fingers off the drawing grid
+---------------------------------------
+
+The high range's 75 um tap switch in eight fingers asks for fingers of 9.375 um, which lie off Magic's 5 nm grid. The generator draws 9.38 um, so each switch is 75.04 um wide in the layout and in the extracted netlist. The 0.05 % is inside the 1 % that LVS allows, and the layout keeps the schematic's eight fingers. Six or ten fingers would put the switch on the grid exactly.
+
+Tap gate fault out of step with the schematic
+---------------------------------------------
+
+After the high range was resized, the schematic hunk of the tap gate fault still carried the 100 um, 34-finger switch in its context, and patch applied it only with fuzz 2 and 126 lines away. Both planted layout faults had also drifted by a few lines. The hunks were rebuilt from the present schematic and scripts, so every hunk applies without offset or fuzz.
