@@ -377,3 +377,14 @@ Tap gate fault out of step with the schematic
 ---------------------------------------------
 
 After the high range was resized, the schematic hunk of the tap gate fault still carried the 100 um, 34-finger switch in its context, and patch applied it only with fuzz 2 and 126 lines away. Both planted layout faults had also drifted by a few lines. The hunks were rebuilt from the present schematic and scripts, so every hunk applies without offset or fuzz.
+
+Ten drivers a side slowed every whole-circuit run
+-------------------------------------------------
+
+The first pa_core_hi drove each side with ten pa_driver cells, 140 more transistors in every deck that holds the top level, since the idle core is always there. A low-range tx run at tt took 220 s of CPU against 129 s with one driver a side (same deck and load, schematic), and the extracted core held 304 transistor fingers. pa_driver_hi, pa_driver ten times as wide in wide fingers, now drives each side. At a fixed 0.295 V bias (core_hi bench, schematic) the output moved from -2.68 dBm to -2.38 dBm at tt and stayed at -0.48 dBm at ff, and a core_hi run took 32 s against 78 s. The extracted core holds 144 fingers.
+
+High-range pair in wide fingers
+-------------------------------
+
+Drawing the high range's pair and cascodes in 4 um and 8 um fingers, in place of the low range's 1 um and 3 um, raised the output by 0.37 dB at ff (core_hi bench at a fixed bias, schematic), since the kit's models move with the finger's width and its distance to the isolation. The pair keeps the low range's finger widths, so that its corners follow the low range's.
+

@@ -20,13 +20,42 @@ Ports
 Circuit
 -------
 
-pa_core_hi is a scaled copy of pa_core. The output pair keeps L = 0.13 um and has ten times the width and current, its load across the drains is about a tenth (1.4 kohm against 14 kohm), and its drivers are ten pa_driver cells in parallel on each side, so that each drives a tenth of a pair gate ten times the low range's. pa_network_hi holds the high range's tank, third-harmonic traps, common-mode trap and lattice balun at a tenth of the low range's tank impedance. Both baluns join at ant. The carrier inputs rfinp and rfinn feed both cores.
+pa_core_hi is a scaled copy of pa_core. Its pair keeps L = 0.13 um and the low range's finger widths at about eight times the width (16 um and 48 um against 2.1 um and 6.3 um), and its load across the drains is about a tenth (1.4 kohm against 14 kohm). Each side is driven by one pa_driver_hi, which is pa_driver ten times as wide with a tenth of its feedback resistance, so it drives ten times the gate with the same loop. pa_network_hi holds the high range's tank, third-harmonic traps, common-mode trap and lattice balun, and its balun (124 ohm arms) is centred on the carrier. Both baluns join at ant. The carrier inputs rfinp and rfinn feed both cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Element
+     - pa_core
+     - pa_core_hi
+   * - pair, lower and cascode devices
+     - 2.1 um and 6.3 um, 2 fingers
+     - 16 um and 48 um, 16 fingers
+   * - gate coupling Cc, a side
+     - 0.21 pF
+     - 1.60 pF (two units)
+   * - bias resistor Rb
+     - 90 kohm
+     - 11.8 kohm, the same Rb Cc
+   * - drivers, a side
+     - pa_driver
+     - pa_driver_hi
+   * - tap switches
+     - 12 um
+     - 75 um
+   * - cascode gate decoupling
+     - 0.95 pF
+     - 8.1 pF
+   * - cascode gate pull-down
+     - 0.15 um / 1 um
+     - 0.3 um / 0.35 um
 
 Both cores hang on the hold node all the time, each through its own bias resistors, so the hold node's capacitance is the same in both ranges:
 
-    Ctotal = Ch + 2 Cc,lo + 2 Cc,hi + gates and wiring = 10.4 pF
+    Ctotal = Ch + 2 Cc,lo + 2 Cc,hi + gates and wiring = 10.48 pF
 
-Ch is reduced from 10 pF by what the high-range core adds, so that Ctotal and the law stay as they are. A range change moves no charge between capacitors, and the same calibration lands the same held bias in either range. The high-range core is a scaled copy, so its needed bias for -2 dBm tracks the low range's for -12 dBm over the grid, and its match is set so that it delivers -2 dBm at the low range's needed bias at tt. The needed-bias map of both ranges checks that tracking.
+Ch is reduced from 10 pF to 6.74 pF (five units of 29.93 um) by what the high-range core adds, so that Ctotal and the law stay as they are. With 1 uA into the hold node for 2 us (tt, drivers as during a calibration, schematic) Ctotal comes within 0.009 % of the earlier 10.483 pF in the low range and within 0.052 % in the high range. A range change moves no charge between capacitors, and the same calibration lands the same held bias in either range. The high-range core is a scaled copy, so its needed bias for -2 dBm tracks the low range's for -12 dBm over the grid, and its match is set so that it delivers -2 dBm at the low range's needed bias at tt. The needed-bias map of both ranges checks that tracking.
 
 Each core decodes its own selection from range_hi and tx_en. The idle pair is switched off by its cascode gate rather than by its bias:
 
@@ -52,6 +81,49 @@ The cascode gate falls slowly, with a time constant of at least 3 ns. A tank sti
 No switch sits in the path from the hold node to either pair's gates. A series switch there would have to pass up to 0.5 V of held bias at ss, 1.08 V and -20 C, where a minimum NMOS with its gate at vdd measures 329 kohm and its leakage, with that of any pull-up beside it, adds to the hold node's.
 
 The idle network is still tuned to the carrier. With its taps shorted to vss, its balun presents its two arms in parallel at ant, a tank near its own centre frequency, so the idle range neither loads the active match much nor swings its own drains. The switches' off capacitance at the active taps is taken out of each core's C2. Each switch is sized on the sum of two losses at ff, 1.32 V, 85 C and at ss, 1.08 V, -20 C: what the idle balun absorbs through its inductors' series resistance and the switches' on-resistance, and what the active range's off switches conduct on the taps' negative peaks, where their gate-source voltage reaches the tap's swing.
+
+Measured on the schematic
+-------------------------
+
+The figures below come from scratch core decks at a fixed gate bias and from the needed-bias search (pa_core with pa_network and pa_core_hi with pa_network_hi on one antenna, schematic, with the ten-driver pa_core_hi that came before pa_driver_hi where noted). The whole-circuit figures are in the datasheet.
+
+The high range's needed bias for -2 dBm tracks the low range's for -12 dBm within -2.5 mV to +3.1 mV of its tt offset at ss, ff, sf and fs at 1.2 V and 27 C, at 1.08 V and 1.32 V, and at -20 C and 85 C (16.4 um pair, ten drivers). At the locked corners it does not: the high range needs 14.7 mV more than the low range at ss (1.08 V, -20 C, wcs passives) and 23.1 mV more at ff (1.32 V, 85 C, bcs passives), against -2.7 mV at tt (16 um pair). The high range's balun, at 124 ohm arms into 50 ohm, is about three times broader than the low range's and cannot be staggered against its tank, so the high range loses about 0.5 dB at either capacitor corner, which the law does not see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Tap switch, corner at its needed bias
+     - Idle balun's loss
+     - Off switches' loss
+     - Sum
+     - Of the output of
+   * - 75 um (pa_core_hi), ff
+     - 5.3 %
+     - 3.2 %
+     - 8.5 %
+     - low range
+   * - 75 um (pa_core_hi), ss
+     - 8.7 %
+     - 0.04 %
+     - 8.7 %
+     - low range
+   * - 12 um (pa_core), ff
+     - 3.6 %
+     - 8.9 %
+     - 12.5 %
+     - high range
+   * - 12 um (pa_core), ss
+     - 5.6 %
+     - 0.01 %
+     - 5.6 %
+     - high range
+
+Each switch's loss is split between the range it serves idle and the one it loads while off, so each width is near the minimum of the worse corner's sum. The idle high balun alone takes 1.3 % of the low range's output even with ideal switches.
+
+The hold node's currents at ff, 1.32 V, 85 C (0.19 V held) are 6.7 pA in the low range and 61 pA in the high range with the carrier off, mostly the 16 um pair's gate-drain tunnelling with its cascode midpoints near 1.04 V, and +30 pA and +191 pA with the carrier on (2 us transients, slope from 1 us to 2 us). The carrier-on current charges the node upward, and in the high range it takes about 40 % of the 500 pA that the droop row allows, although that row is taken with the carrier off.
+
+The cascode gates fall to 1/e in 33 ns (ff) and 54 ns (ss) in pa_core and in 64 ns and over 110 ns in pa_core_hi, and rise within a few nanoseconds. With tx_en lowered while the carrier runs (16.4 um pair), the highest voltage across two terminals in the 100 ns after the edge is 1.47 V on the active pair and 1.60 V on the idle one, which is the idle pair's steady ringing before the edge. The cascode gate ripples by at most 10.7 mV peak to peak (pa_core at ff, 0.81 % of vdd).
 
 Rows of the high range
 ----------------------
@@ -88,4 +160,4 @@ Operating sequence for a range change
 4. Release cal_rst_n and wait for cal_done.
 5. Start the carrier.
 
-Step 3 recalibrates because the drivers' DC levels change with the range. The low range's drivers stop and the high range's start behind their coupling capacitors, which would move a held bias by about 0.6 V x 2 (Cc,hi - Cc,lo) / Ctotal, some 150 mV.
+Step 3 recalibrates because the drivers' DC levels change with the range. The low range's drivers stop and the high range's start behind their coupling capacitors, which would move a held bias by about 0.6 V x 2 x (1.60 pF - 0.21 pF) / 10.48 pF, some 160 mV.
