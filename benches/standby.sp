@@ -36,6 +36,7 @@ cdone cal_done 0 100f
 * a resume after the end would start the run again, so each one checks the last time point first
 
 * power-up and calibration
+option reltol=1e-3
 set xtrtol=100
 stop when v(cal_done) > 0.5
 tran 2n 2004.7u
