@@ -3,11 +3,18 @@
 package regcpa_params;
 
   string file_name = "";
+  string range_name = "";
 
   function automatic string file();
     if (file_name == "" && !$value$plusargs("params=%s", file_name))
       $fatal(1, "no parameter file: give +params=FILE");
     return file_name;
+  endfunction
+
+  function automatic bit high_range();
+    if (range_name == "" && !$value$plusargs("range=%s", range_name)) range_name = "lo";
+    if (range_name != "lo" && range_name != "hi") $fatal(1, "+range=%s: give lo or hi", range_name);
+    return range_name == "hi";
   endfunction
 
   // every line must be blank, a comment, or exactly a name and a number
@@ -208,7 +215,7 @@ module regcpa_integrator (
 
 endmodule
 
-// antenna amplitude from the pair's soft threshold, limited by the supply
+// antenna amplitude from the pair's soft threshold, limited by the supply; +range=lo or hi picks the core and network
 module regcpa_output (
     input  real vbias,
     input  real vddpa,
@@ -220,25 +227,28 @@ module regcpa_output (
   real ref_vddpa, ref_temp, vth_v, soft_v, gain, vsat_v, knee;
   real vth_dv, gain_dv, vsat_dv, vth_tc, gain_tc, vsat_tc;
   real eff_k, eff_bias, eff_dv, eff_tc;
+  string prefix;
 
+  // only the chosen range's parameters are read
   initial begin
-    ref_vddpa = regcpa_params::get("out_ref_vddpa_v");
-    ref_temp  = regcpa_params::get("out_ref_temp_c");
-    vth_v     = regcpa_params::get("out_vth_v");
-    soft_v    = regcpa_params::get("out_soft_v");
-    gain      = regcpa_params::get("out_gain");
-    vsat_v    = regcpa_params::get("out_vsat_v");
-    knee      = regcpa_params::get("out_knee");
-    vth_dv    = regcpa_params::get("out_vth_dv");
-    gain_dv   = regcpa_params::get("out_gain_dv");
-    vsat_dv   = regcpa_params::get("out_vsat_dv");
-    vth_tc    = regcpa_params::get("out_vth_tc");
-    gain_tc   = regcpa_params::get("out_gain_tc");
-    vsat_tc   = regcpa_params::get("out_vsat_tc");
-    eff_k     = regcpa_params::get("out_eff_k");
-    eff_bias  = regcpa_params::get("out_eff_bias");
-    eff_dv    = regcpa_params::get("out_eff_dv");
-    eff_tc    = regcpa_params::get("out_eff_tc");
+    prefix    = regcpa_params::high_range() ? "out_hi_" : "out_";
+    ref_vddpa = regcpa_params::get({prefix, "ref_vddpa_v"});
+    ref_temp  = regcpa_params::get({prefix, "ref_temp_c"});
+    vth_v     = regcpa_params::get({prefix, "vth_v"});
+    soft_v    = regcpa_params::get({prefix, "soft_v"});
+    gain      = regcpa_params::get({prefix, "gain"});
+    vsat_v    = regcpa_params::get({prefix, "vsat_v"});
+    knee      = regcpa_params::get({prefix, "knee"});
+    vth_dv    = regcpa_params::get({prefix, "vth_dv"});
+    gain_dv   = regcpa_params::get({prefix, "gain_dv"});
+    vsat_dv   = regcpa_params::get({prefix, "vsat_dv"});
+    vth_tc    = regcpa_params::get({prefix, "vth_tc"});
+    gain_tc   = regcpa_params::get({prefix, "gain_tc"});
+    vsat_tc   = regcpa_params::get({prefix, "vsat_tc"});
+    eff_k     = regcpa_params::get({prefix, "eff_k"});
+    eff_bias  = regcpa_params::get({prefix, "eff_bias"});
+    eff_dv    = regcpa_params::get({prefix, "eff_dv"});
+    eff_tc    = regcpa_params::get({prefix, "eff_tc"});
   end
 
   function automatic real softplus(input real x);
@@ -260,7 +270,7 @@ module regcpa_output (
 endmodule
 
 // one calibration at +vddpa and +temp, or a sweep over +sweep_vddpa and +sweep_temp (first:last:step);
-// +vbias freezes the output stage's bias at that value
+// +vbias freezes the output stage's bias at that value, and +range=hi takes the high range's output stage
 module regcpa_model;
 
   real vddpa, temp_c, iref_ua, iref_charged, vhold, t1_ns, vbias, frozen, pout_dbm, drain_eff_pct;
@@ -342,6 +352,7 @@ module regcpa_model;
       if (!$value$plusargs("vddpa=%f", supply_first) || !$value$plusargs("temp=%f", temp_first))
         $fatal(1, "give +vddpa=V and +temp=C, or +sweep_vddpa and +sweep_temp");
       calibrate(supply_first, temp_first);
+      $display("model range_hi = %0d", regcpa_params::high_range());
       $display("model vhold_v = %.6f", vhold);
       $display("model vbias_v = %.6f", vbias);
       $display("model iref_ua = %.5f", iref_charged);

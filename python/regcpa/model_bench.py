@@ -1,5 +1,5 @@
 """Model bench: block runs at one corner, the model's parameters, one calibration of the model, and the
-whole circuit's tx run for comparison."""
+whole circuit's tx run for comparison, in the low range or the high range."""
 
 import argparse
 import inspect
@@ -26,6 +26,12 @@ SIDE_BIASES = (0.2, 0.3, 0.4, 0.5)
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|failed!|simulation\(s\) aborted|Timestep too small|"
                            r"no such vector|Unable to open|undefined parameter|^Too (few|many) parameters", re.MULTILINE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# range_hi's level, the core and network that drive ant, and the whole circuit's bench
+RANGES = {
+    "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "idle": "high", "bench": "tx"},
+    "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "idle": "low", "bench": "tx_hi"},
+}
 
 
 class BenchError(Exception):
@@ -118,8 +124,9 @@ end
 CHARGE_LOW = 0.2
 CHARGE_RAMP_NS = (300.0, 2300.0)
 
-# the sequencer's timeline with an ideal clock: reset for two periods, sixteen charge pulses, hold one period later
-INTEGRATOR = """model bench: sixteen charge pulses into the hold capacitor, pa_core as its load
+# the sequencer's timeline with an ideal clock: reset for two periods, sixteen charge pulses, hold one period later;
+# both cores load vhold in either range, the one that range_hi deselects idle
+INTEGRATOR = """model bench: sixteen charge pulses into the hold capacitor, both cores as its load
 .include {header}
 .include {netlist}
 .param supply={vdd} high=30n period=60n start=100n edge=0.1n
@@ -135,11 +142,16 @@ xnoc clk charge_en phi1 phi1b phi2 phi2b vdd 0 noc_gen
 xint iref phi1 phi1b phi2 phi2b int_rst hold vhold vdd 0 integrator
 rinp rfinp 0 50
 rinn rfinn 0 50
-xcore rfinp rfinn vhold drainp drainn tapp tapn vdd 0 vdd 0 pa_core
+xcore rfinp rfinn vhold drainp drainn tapp tapn vdd {range_hi} vdd 0 pa_core
+xcore_hi rfinp rfinn vhold drainp_hi drainn_hi tapp_hi tapn_hi vdd {range_hi} vdd 0 pa_core_hi
 rdrainp drainp vdd 100
 rdrainn drainn vdd 100
 rtapp tapp 0 1k
 rtapn tapn 0 1k
+rdrainp_hi drainp_hi vdd 10
+rdrainn_hi drainn_hi vdd 10
+rtapp_hi tapp_hi 0 1k
+rtapn_hi tapn_hi 0 1k
 xcwire_vhold vhold 0 cparasitic c=20f
 xcwire_iref iref 0 cparasitic c=10f
 xcwire_phi1 phi1 0 cparasitic c=10f
@@ -164,11 +176,12 @@ wrdata integrator_{index}.dat v(vhold) v(phi1)
 echo "integrator run {index} $&t1 $&before $&after"
 """
 
-# pa_core and pa_network from their operating point, so the drivers' self-bias has settled as in the tx bench
-CORE = """model bench: pa_core and pa_network into 50 ohm at fixed gate biases
+# both ranges on ant from their operating point, so the drivers' self-bias has settled as in the tx bench
+CORE = """model bench: {core} and {network} into 50 ohm at fixed gate biases, the {idle} range idle on the same antenna
 .include {header}
 .include {netlist}
 .include {root}/spice/pa_network.spice
+.include {root}/spice/pa_network_hi.spice
 .param supply={vdd} bias=0.3
 vsupply vdd 0 {{supply}}
 vsupplypa vddpa 0 {{supply}}
@@ -179,13 +192,19 @@ vcarrierp carrierp 0 sin(0 0.2 403.5meg {carrier}n 0 0)
 vcarriern carriern 0 sin(0 0.2 403.5meg {carrier}n 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
-xcore rfinp rfinn vbias drainp drainn tapp tapn vdd 0 vdd 0 pa_core
+xcore rfinp rfinn vbias drainp drainn tapp tapn vdd {range_hi} vdd 0 pa_core
 xnetwork drainp drainn tapp tapn ant vddpa 0 pa_network
+xcore_hi rfinp rfinn vbias drainp_hi drainn_hi tapp_hi tapn_hi vdd {range_hi} vdd 0 pa_core_hi
+xnetwork_hi drainp_hi drainn_hi tapp_hi tapn_hi ant vddpa 0 pa_network_hi
 rantenna ant 0 50
 xcwire_drainp drainp 0 cparasitic c=30f
 xcwire_drainn drainn 0 cparasitic c=30f
 xcwire_tapp tapp 0 cparasitic c=30f
 xcwire_tapn tapn 0 cparasitic c=30f
+xcwire_drainp_hi drainp_hi 0 cparasitic c=60f
+xcwire_drainn_hi drainn_hi 0 cparasitic c=60f
+xcwire_tapp_hi tapp_hi 0 cparasitic c=60f
+xcwire_tapn_hi tapn_hi 0 cparasitic c=60f
 .save v(ant) v(vddpa) i(vsupplypa)
 .control
 {points}
@@ -206,15 +225,24 @@ CORE_CARRIER = 5e-9
 CORE_PERIODS = 16
 
 
-def core_window():
-    """Start of the core deck's spectrum window, as long after its carrier starts as in the tx bench's post step."""
-    defaults = inspect.signature(post.tx).parameters
+def post_step(range_name):
+    bench = RANGES[range_name]["bench"]
+    step = getattr(post, bench, None)
+    if step is None:
+        raise BenchError(f"post has no step for the {bench} bench")
+    return step
+
+
+def core_window(range_name="lo"):
+    """Start of the core deck's spectrum window, as long after its carrier starts as in the whole circuit's post step."""
+    step = post_step(range_name)
+    defaults = inspect.signature(step).parameters
     try:
         delay = defaults["window_start"].default - defaults["carrier_start"].default
     except (KeyError, TypeError):
-        raise BenchError("post.tx no longer gives its carrier start and window start as defaults") from None
+        raise BenchError(f"post.{step.__name__} no longer gives its carrier start and window start as defaults") from None
     if not 0 < delay < 1e-6:
-        raise BenchError(f"post.tx puts its window {delay * 1e9:g} ns after the carrier starts")
+        raise BenchError(f"post.{step.__name__} puts its window {delay * 1e9:g} ns after the carrier starts")
     return CORE_CARRIER + delay
 
 
@@ -283,14 +311,14 @@ def converter_points(folder, files, corner, log):
     return rows, cliffs
 
 
-def integrator_runs(folder, files, corner, high_ns, period_ns, log):
+def integrator_runs(folder, files, corner, high_ns, period_ns, log, range_name="lo"):
     """Two runs of phi1 width about t1 less and more a tenth; the held bias before each pulse and around hold."""
     start, vdd = 100.0, corner["vdd"]
     hold_at = start + 19 * period_ns
     blocks = [INTEGRATOR_RUN.format(index=index, high=f"{scale * high_ns:.4f}", period=f"{period_ns:.4f}", half=vdd / 2,
                                     stop=f"{hold_at + 60:.4f}", before=f"{hold_at - 1:.4f}", after=f"{hold_at + 50:.4f}")
               for index, scale in enumerate((0.9, 1.1))]
-    deck = INTEGRATOR.format(vdd=vdd, runs="".join(blocks), **files)
+    deck = INTEGRATOR.format(vdd=vdd, runs="".join(blocks), range_hi=RANGES[range_name]["range_hi"], **files)
     for old in folder.glob("integrator_*.dat"):
         old.unlink()
     rows = lines(ngspice(folder, "integrator", deck, log), "integrator run", len(blocks), 4)
@@ -308,15 +336,15 @@ def integrator_runs(folder, files, corner, high_ns, period_ns, log):
     return runs
 
 
-def core_points(folder, files, corner, log):
+def core_points(folder, files, corner, log, range_name="lo"):
     vdd, temp = corner["vdd"], corner["temp"]
     points = [(bias, vdd, temp) for bias in BIASES]
     points += [(bias, supply, temp) for supply in SUPPLIES if supply != vdd for bias in SIDE_BIASES]
     points += [(bias, vdd, other) for other in TEMPERATURES if other != temp for bias in SIDE_BIASES]
-    window = core_window()
+    window = core_window(range_name)
     stop = f"{1e9 * (window + CORE_PERIODS / post.CARRIER_HZ) + 0.5:.1f}"
     text = "".join(CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop) for index, (bias, supply, at) in enumerate(points))
-    deck = CORE.format(vdd=vdd, points=text, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **files)
+    deck = CORE.format(vdd=vdd, points=text, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **RANGES[range_name], **files)
     for old in folder.glob("core_*.dat"):
         old.unlink()
     lines(ngspice(folder, "core", deck, log), "core point", len(points), 1)
@@ -330,29 +358,31 @@ def core_points(folder, files, corner, log):
     return rows
 
 
-def run_model(folder, params_file, corner):
+def run_model(folder, params_file, corner, range_name="lo"):
     binary = folder / "model.vvp"
     sources = [ROOT / "model/regcpa_model.sv", ROOT / "rtl/cal_sequencer.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "regcpa_model", "-o", str(binary), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()[:300]}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", f"+vddpa={corner['vdd']}", f"+temp={corner['temp']}"],
-                            capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", f"+vddpa={corner['vdd']}", f"+temp={corner['temp']}",
+                             f"+range={range_name}"], capture_output=True, text=True)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model stopped (exit {result.returncode}); see {folder}/model.log")
     figures = {}
     for name, value in re.findall(rf"^model (\w+) = ({NUMBER})$", result.stdout, re.MULTILINE):
         figures[name] = float(value)
-    missing = {"pout_dbm", "tring_ns", "vhold_v", "drain_eff_pct"} - figures.keys()
+    missing = {"range_hi", "pout_dbm", "tring_ns", "vhold_v", "drain_eff_pct"} - figures.keys()
     if missing:
         raise BenchError(f"the model printed no {', '.join(sorted(missing))}; see {folder}/model.log")
+    if figures["range_hi"] != (range_name == "hi"):
+        raise BenchError(f"the model ran range_hi = {figures['range_hi']:g} when asked for the {range_name} range")
     return figures
 
 
-def tx_deck(header, netlist, folder):
-    """benches/tx.sp over the hand-written levels of spice/regcpa.spice, with the cells from the netlist alone."""
+def tx_deck(header, netlist, folder, bench="tx"):
+    """benches/tx.sp or tx_hi.sp over the hand-written levels of spice/regcpa.spice, with the cells from the netlist alone."""
     cosim = folder / "cal_sequencer.vvp"
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(ROOT / "build/rtl/cal_sequencer.vvp")
@@ -366,26 +396,31 @@ def tx_deck(header, netlist, folder):
             levels.append(text.replace("$ROOT/build/rtl/cal_sequencer.vvp", "./cal_sequencer.vvp"))
         elif not (match[1].startswith("../build/xschem/") or match[1] == "sg13g2_stdcell.spice"):
             raise BenchError(f"spice/regcpa.spice includes {match[1]}, which the model bench does not know")
-    bench = (ROOT / "benches/tx.sp").read_text().splitlines()
-    if bench[1].strip() != ".include ../spice/regcpa.spice":
-        raise BenchError("benches/tx.sp no longer includes spice/regcpa.spice on its second line")
-    deck = "\n".join([bench[0], f".include {header}", f".include {netlist}", *levels, *bench[2:]]) + "\n"
+    path = ROOT / "benches" / f"{bench}.sp"
+    if not path.is_file():
+        raise BenchError(f"there is no bench {path}")
+    text = path.read_text().splitlines()
+    if len(text) < 2 or text[1].strip() != ".include ../spice/regcpa.spice":
+        raise BenchError(f"benches/{bench}.sp no longer includes spice/regcpa.spice on its second line")
+    deck = "\n".join([text[0], f".include {header}", f".include {netlist}", *levels, *text[2:]]) + "\n"
     shadows = re.findall(r"(?im)^\.subckt\s+(pa_core|pa_core_hi|pa_driver|ring_osc|noc_gen|integrator|opamp|vi_conv)\b", deck)
     if shadows or "build/xschem" in deck:
         raise BenchError(f"the tx deck would define {', '.join(shadows) or 'cells from build/xschem'} beside the netlist")
     return deck
 
 
-def transistors(folder, header, netlist, log):
-    ngspice(folder, "tx", tx_deck(header, netlist, folder), log)
+def transistors(folder, header, netlist, log, range_name="lo"):
+    bench = RANGES[range_name]["bench"]
+    step = post_step(range_name)
+    ngspice(folder, bench, tx_deck(header, netlist, folder, bench), log)
     try:
-        figures = post.tx(folder)
+        figures = step(folder)
     except MeasureError as error:
-        raise BenchError(f"tx post: {error}") from None
-    text = (folder / "tx.log").read_text()
+        raise BenchError(f"{bench} post: {error}") from None
+    text = (folder / f"{bench}.log").read_text()
     held = re.search(rf"^vhold_v\s*=\s*({NUMBER})", text, re.MULTILINE)
     if not held:
-        raise BenchError("the tx deck printed no vhold_v")
+        raise BenchError(f"the {bench} deck printed no vhold_v")
     return figures | {"vhold_v": float(held[1])}
 
 
@@ -397,6 +432,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--range", dest="range_name", choices=tuple(RANGES), default="lo",
+                        help="output stage to fit and run: pa_core (lo) or pa_core_hi (hi)")
     parser.add_argument("--params", type=Path, help="parameter file to write (default: params.txt in the folder)")
     parser.add_argument("--no-tx", action="store_true", help="fit and run the model only")
     args = parser.parse_args(argv)
@@ -406,6 +443,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     files = {"header": args.header.resolve(), "netlist": args.netlist.resolve()}
     corner = {"name": args.corner, "vdd": args.vdd, "temp": args.temp}
+    range_name = args.range_name
     params_file = args.params.resolve() if args.params else folder / "params.txt"
     log = []
     figures = {}
@@ -415,18 +453,19 @@ def main(argv=None):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not installed")
         # the tx deck needs nothing from the block decks, so it runs beside them
-        whole = None if args.no_tx else pool.submit(transistors, folder, files["header"], files["netlist"], log)
+        whole = None if args.no_tx else pool.submit(transistors, folder, files["header"], files["netlist"], log, range_name)
         ring = ring_points(folder, files, corner, log)
         converter, cliffs = converter_points(folder, files, corner, log)
         params = model_fit.fit_ring(ring) | model_fit.fit_converter(converter)
         here = model_fit.ring_times(params, corner["vdd"], corner["temp"])
-        runs = integrator_runs(folder, files, corner, here["high"], here["period"], log)
+        runs = integrator_runs(folder, files, corner, here["high"], here["period"], log, range_name)
         current = model_fit.iref_ua(params, corner["vdd"], corner["temp"])
         limit = model_fit.fit_cliff(cliffs, corner["vdd"], corner["temp"])
         params |= model_fit.fit_integrator(runs, current, corner["vdd"], corner["temp"], limit)
-        params |= model_fit.fit_output(core_points(folder, files, corner, log), corner["vdd"], corner["temp"])
-        model_fit.write_params(params_file, params, f"generated by the model bench (python/regcpa/model_bench.py) at corner {corner['name']}")
-        model = run_model(folder, params_file, corner)
+        params |= model_fit.fit_output(core_points(folder, files, corner, log, range_name), corner["vdd"], corner["temp"], range_name)
+        model_fit.write_params(params_file, params, f"generated by the model bench (python/regcpa/model_bench.py) at corner {corner['name']}, "
+                                                    f"{range_name} range")
+        model = run_model(folder, params_file, corner, range_name)
         figures |= model
         if not args.no_tx:
             tx = whole.result()

@@ -295,6 +295,14 @@ def fit_integrator(runs, iref, vddpa, temp, limit):
 OUTPUT = ("out_ref_vddpa_v", "out_ref_temp_c", "out_vth_v", "out_soft_v", "out_gain", "out_vsat_v", "out_knee",
           "out_vth_dv", "out_gain_dv", "out_vsat_dv", "out_vth_tc", "out_gain_tc", "out_vsat_tc",
           "out_eff_k", "out_eff_bias", "out_eff_dv", "out_eff_tc")
+RANGES = ("lo", "hi")
+
+
+def output_names(range_name="lo"):
+    """The output stage's parameter names of one range: out_* for the low range, out_hi_* for the high range."""
+    if range_name not in RANGES:
+        raise FitError(f"no range {range_name!r}: give lo or hi")
+    return OUTPUT if range_name == "lo" else tuple("out_hi_" + name[len("out_"):] for name in OUTPUT)
 
 
 def _amplitude(vbias, delta_v, delta_t, p):
@@ -309,19 +317,20 @@ def dbm(amplitude):
     return 10 * np.log10(np.asarray(amplitude, float) ** 2 / (2 * LOAD_OHM) / 1e-3)
 
 
-def output(params, vbias, vddpa, temp):
+def output(params, vbias, vddpa, temp, range_name="lo"):
     """Output power in dBm and drain efficiency in % of the carrier at the antenna."""
-    names = OUTPUT[2:13]
-    delta_v, delta_t = vddpa - params["out_ref_vddpa_v"], temp - params["out_ref_temp_c"]
-    amplitude = float(_amplitude(vbias, delta_v, delta_t, [params[name] for name in names]))
-    efficiency = params["out_eff_k"] * amplitude / vddpa * math.exp(
-        params["out_eff_bias"] * (vbias - 0.3) + params["out_eff_dv"] * delta_v + params["out_eff_tc"] * delta_t)
+    p = dict(zip(OUTPUT, (params[name] for name in output_names(range_name))))
+    delta_v, delta_t = vddpa - p["out_ref_vddpa_v"], temp - p["out_ref_temp_c"]
+    amplitude = float(_amplitude(vbias, delta_v, delta_t, [p[name] for name in OUTPUT[2:13]]))
+    efficiency = p["out_eff_k"] * amplitude / vddpa * math.exp(
+        p["out_eff_bias"] * (vbias - 0.3) + p["out_eff_dv"] * delta_v + p["out_eff_tc"] * delta_t)
     return float(dbm(amplitude)), efficiency
 
 
-def fit_output(points, vddpa_ref, temp_ref):
+def fit_output(points, vddpa_ref, temp_ref, range_name="lo"):
     """points: (bias V, vddpa V, temp C, output power dBm, drain efficiency %). The points at the reference supply and
-    temperature set the bias law; the others set its supply and temperature terms."""
+    temperature set the bias law; the others set its supply and temperature terms. The names are the range's own."""
+    names = output_names(range_name)
     table = _table(points, 5, "output")
     vbias, vddpa, temp, pout, efficiency = table.T
     delta_v, delta_t = vddpa - vddpa_ref, temp - temp_ref
@@ -351,7 +360,7 @@ def fit_output(points, vddpa_ref, temp_ref):
     design = np.column_stack([np.ones_like(vbias), vbias - 0.3, delta_v, delta_t])
     (scale, per_bias, per_volt, per_kelvin), _ = _linear(design, np.log(efficiency * vddpa / amplitude))
     values = (vddpa_ref, temp_ref, *shape, *terms, math.exp(scale), per_bias, per_volt, per_kelvin)
-    return dict(zip(OUTPUT, map(float, values)))
+    return dict(zip(names, map(float, values)))
 
 
 # parameter files
@@ -390,11 +399,11 @@ def read_params(path):
     return params
 
 
-def law(params, vddpa, temp):
+def law(params, vddpa, temp, range_name="lo"):
     """Figures of one calibration by the model's laws: ring times, Iref, held bias, output power and efficiency."""
     times = ring_times(params, vddpa, temp)
     current = iref_ua(params, vddpa, temp)
     vhold = held_bias(params, current, times["t1"], vddpa, temp)
-    pout, efficiency = output(params, vhold, vddpa, temp)
+    pout, efficiency = output(params, vhold, vddpa, temp, range_name)
     return {"tring_ns": times["period"], "t1_ns": times["t1"], "iref_ua": current, "vhold_v": vhold,
             "pout_dbm": pout, "drain_eff_pct": efficiency}

@@ -68,8 +68,8 @@ def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0
     return figures
 
 
-def tx_hi(folder):
-    return tx(folder, carrier_start=6.9e-6, window_start=7.06e-6, range_change=3.3e-6)
+def tx_hi(folder, carrier_start=6.9e-6, window_start=7.06e-6, periods=16, load=50.0, range_change=3.3e-6):
+    return tx(folder, carrier_start, window_start, periods, load, range_change)
 
 
 def pair_stress(rf, prefix, start, stop):
