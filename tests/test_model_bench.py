@@ -51,3 +51,74 @@ def test_converter_deck_ramps_the_held_voltage_after_the_reset():
 
 def test_core_window_follows_the_tx_post_step():
     assert model_bench.core_window() == pytest.approx(model_bench.CORE_CARRIER + 160e-9)
+
+
+FILES = {"header": "header.spice", "netlist": "cells.spice"}
+CORNER = {"name": "tt", "vdd": 1.2, "temp": 27}
+
+
+def instances(deck, cell):
+    return [line.split() for line in deck.splitlines() if line.split() and line.split()[-1] == cell and line.startswith("x")]
+
+
+@pytest.mark.parametrize("range_name, level", [("lo", "0"), ("hi", "vdd")])
+def test_integrator_deck_loads_the_hold_node_with_both_cores(range_name, level):
+    deck, count = model_bench.integrator_deck(FILES, CORNER, 40.0, 64.0, range_name)
+    assert count == 2
+    for cell in ("pa_core", "pa_core_hi"):
+        (ports,) = instances(deck, cell)
+        # rfinp rfinn vbias drainp drainn tapp tapn tx_en range_hi vdd vss
+        assert ports[3] == "vhold"
+        assert ports[8:12] == ["vdd", level, "vdd", "0"]
+
+
+@pytest.mark.parametrize("range_name, level, title", [("lo", "0", "pa_core and pa_network"), ("hi", "vdd", "pa_core_hi and pa_network_hi")])
+def test_core_deck_selects_the_range_with_the_other_idle_on_ant(range_name, level, title):
+    deck, points, window = model_bench.core_deck(FILES, CORNER, range_name)
+    assert deck.splitlines()[0].startswith(f"model bench: {title} into 50 ohm")
+    assert "spice/pa_network.spice" in deck and "spice/pa_network_hi.spice" in deck
+    for cell, network in (("pa_core", "pa_network"), ("pa_core_hi", "pa_network_hi")):
+        (ports,) = instances(deck, cell)
+        assert ports[3] == "vbias" and ports[8:12] == ["vdd", level, "vdd", "0"]
+        (tank,) = instances(deck, network)
+        assert tank[1:5] == ports[4:8] and tank[5] == "ant"
+    assert len(points) == 24 and window == pytest.approx(model_bench.CORE_CARRIER + 160e-9)
+
+
+def test_core_window_of_the_high_range_follows_its_post_step(monkeypatch):
+    assert model_bench.core_window("hi") == pytest.approx(model_bench.CORE_CARRIER + 160e-9)
+    monkeypatch.setattr(model_bench.post, "tx_hi", lambda folder, carrier_start=6.9e-6, window_start=7.0e-6: {})
+    assert model_bench.core_window("hi") == pytest.approx(model_bench.CORE_CARRIER + 100e-9)
+    assert model_bench.core_window("lo") == pytest.approx(model_bench.CORE_CARRIER + 160e-9)
+    monkeypatch.setattr(model_bench.post, "tx_hi", lambda folder: {})
+    with pytest.raises(BenchError):
+        model_bench.core_window("hi")
+    monkeypatch.setattr(model_bench.post, "tx_hi", lambda folder, carrier_start=6.9e-6, window_start=6.8e-6: {})
+    with pytest.raises(BenchError):
+        model_bench.core_window("hi")
+
+
+def test_tx_deck_of_the_high_range_is_the_tx_hi_bench(tmp_path):
+    deck = model_bench.tx_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tx_hi")
+    assert deck.splitlines()[0] == (ROOT / "benches/tx_hi.sp").read_text().splitlines()[0]
+    assert "3.401u {vdd}" in deck and "build/xschem" not in deck
+    assert model_bench.RANGES["hi"]["bench"] == "tx_hi" and model_bench.post_step("hi") is model_bench.post.tx_hi
+    with pytest.raises(BenchError):
+        model_bench.tx_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tx_mid")
+
+
+def test_main_takes_lo_or_hi_alone(tmp_path):
+    common = ["--folder", str(tmp_path), "--header", "h", "--netlist", "n", "--corner", "tt", "--vdd", "1.2", "--temp", "27"]
+    with pytest.raises(SystemExit):
+        model_bench.main([*common, "--range", "mid"])
+
+
+def test_run_model_runs_the_range_asked_for(tmp_path, cases):
+    corner = {"name": "tt", "vdd": 1.2, "temp": 27}
+    low = model_bench.run_model(tmp_path, cases / "model_params_ranges.txt", corner, "lo")
+    high = model_bench.run_model(tmp_path, cases / "model_params_ranges.txt", corner, "hi")
+    assert low["range_hi"] == 0 and high["range_hi"] == 1
+    assert high["pout_dbm"] - low["pout_dbm"] == pytest.approx(20.0, abs=1e-3)
+    assert high["vhold_v"] == low["vhold_v"]
+    with pytest.raises(BenchError):
+        model_bench.run_model(tmp_path, cases / "model_params.txt", corner, "hi")

@@ -258,3 +258,39 @@ def test_params_file_rejects_a_repeat_and_a_missing_file(tmp_path):
         model_fit.read_params(path)
     with pytest.raises(FitError):
         model_fit.read_params(tmp_path / "absent.txt")
+
+
+HIGH = {"out_hi_" + name[len("out_"):]: value for name, value in OUTPUT.items()} | {
+    "out_hi_gain": 4.1, "out_hi_vsat_v": 0.41, "out_hi_vth_v": 0.25, "out_hi_eff_k": 45.0}
+
+
+def test_output_names_of_each_range():
+    assert model_fit.output_names("lo") == model_fit.OUTPUT
+    high = model_fit.output_names("hi")
+    assert len(high) == len(model_fit.OUTPUT) and high[2] == "out_hi_vth_v" and high[-1] == "out_hi_eff_tc"
+    with pytest.raises(FitError):
+        model_fit.output_names("mid")
+
+
+def test_output_of_the_high_range_reads_its_own_stage():
+    params = OUTPUT | HIGH
+    low, high = model_fit.output(params, 0.35, 1.2, 27), model_fit.output(params, 0.35, 1.2, 27, "hi")
+    assert low == model_fit.output(OUTPUT, 0.35, 1.2, 27)
+    assert high == model_fit.output({"out_" + name[len("out_hi_"):]: value for name, value in HIGH.items()}, 0.35, 1.2, 27)
+    assert high[0] > low[0] + 8
+    with pytest.raises(KeyError):
+        model_fit.output(OUTPUT, 0.35, 1.2, 27, "hi")
+
+
+def test_output_fit_of_the_high_range_writes_its_own_names_in_either_order():
+    stage = {"out_" + name[len("out_hi_"):]: value for name, value in HIGH.items()}
+    points = output_points(stage)
+    for order in (points, points[::-1]):
+        fitted = model_fit.fit_output(order, 1.2, 27, "hi")
+        assert set(fitted) == set(model_fit.output_names("hi"))
+        for bias, supply, temp, pout, efficiency in points:
+            again = model_fit.output(fitted, bias, supply, temp, "hi")
+            assert again[0] == pytest.approx(pout, abs=0.01)
+            assert again[1] == pytest.approx(efficiency, rel=1e-3)
+    with pytest.raises(FitError):
+        model_fit.fit_output(points, 1.2, 27, "mid")

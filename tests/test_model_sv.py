@@ -67,3 +67,47 @@ def test_model_stops_on_a_bad_parameter_file(model, cases, tmp_path, change, nam
 def test_model_stops_without_a_parameter_file(model):
     result, figures = run(model, "+vddpa=1.2", "+temp=27")
     assert result.returncode != 0 and not figures
+
+
+@pytest.mark.parametrize("supply, temp", [(1.2, 27), (1.32, 85)])
+def test_high_range_reads_its_own_output_stage(model, cases, supply, temp):
+    path = cases / "model_params_ranges.txt"
+    params = model_fit.read_params(path)
+    _, low = run(model, f"+params={path}", f"+vddpa={supply}", f"+temp={temp}")
+    result, high = run(model, f"+params={path}", f"+vddpa={supply}", f"+temp={temp}", "+range=hi")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert low["range_hi"] == 0 and high["range_hi"] == 1
+    # ten times the gain and the limit: the same calibration, 20 dB more, the same efficiency
+    assert high["vhold_v"] == low["vhold_v"]
+    assert high["pout_dbm"] - low["pout_dbm"] == pytest.approx(20.0, abs=1e-3)
+    assert high["drain_eff_pct"] == pytest.approx(low["drain_eff_pct"], abs=0.01)
+    assert high["pout_dbm"] == pytest.approx(model_fit.law(params, supply, temp, "hi")["pout_dbm"], abs=1e-3)
+    _, default = run(model, f"+params={path}", f"+vddpa={supply}", f"+temp={temp}", "+range=lo")
+    assert default == low
+
+
+def test_high_range_needs_no_low_range_stage(model, cases, tmp_path):
+    lines = (cases / "model_params_ranges.txt").read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(line for line in lines if not re.match(r"out_(?!hi_)", line)) + "\n")
+    result, figures = run(model, f"+params={path}", "+vddpa=1.2", "+temp=27", "+range=hi")
+    assert result.returncode == 0 and figures["range_hi"] == 1
+    result, figures = run(model, f"+params={path}", "+vddpa=1.2", "+temp=27")
+    assert result.returncode != 0 and not figures
+
+
+@pytest.mark.parametrize("plusarg", ["+range=mid", "+range=HI", "+range="])
+def test_model_stops_on_an_unknown_range(model, cases, plusarg):
+    result, figures = run(model, f"+params={cases / 'model_params_ranges.txt'}", "+vddpa=1.2", "+temp=27", plusarg)
+    assert result.returncode != 0 and not figures
+
+
+def test_high_range_stops_on_a_bad_output_parameter(model, cases, tmp_path):
+    lines = (cases / "model_params_ranges.txt").read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith("out_hi_knee ")) + "\n")
+    result, figures = run(model, f"+params={path}", "+vddpa=1.2", "+temp=27", "+range=hi")
+    assert result.returncode != 0 and "out_hi_knee" in result.stdout + result.stderr and not figures
+    path.write_text("\n".join("out_hi_gain many" if line.startswith("out_hi_gain ") else line for line in lines) + "\n")
+    result, figures = run(model, f"+params={path}", "+vddpa=1.2", "+temp=27", "+range=hi")
+    assert result.returncode != 0 and not figures

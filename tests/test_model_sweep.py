@@ -1,6 +1,9 @@
+import re
+
 import pytest
 
-from regcpa.model_sweep import read_points, spread
+from regcpa import model_fit
+from regcpa.model_sweep import held_bias, merge_params, read_points, spread
 from regcpa.wrdata import MeasureError
 
 TEXT = """VCD info: nothing
@@ -28,3 +31,38 @@ def test_sweep_lines_are_counted_and_checked():
         read_points(TEXT + "point 1.2 27 0.3 -12\n", 4)
     with pytest.raises(MeasureError):
         spread([])
+
+
+def both_ranges(cases):
+    params = model_fit.read_params(cases / "model_params_ranges.txt")
+    low = {name: value for name, value in params.items() if not name.startswith("out_hi_")}
+    high = {name: value for name, value in params.items() if not re.match(r"out_(?!hi_)", name)}
+    return low, high
+
+
+def test_merged_parameters_keep_the_low_range_run_and_the_high_range_stage(cases):
+    low, high = both_ranges(cases)
+    high = high | {"int_ch_pf": high["int_ch_pf"] * 2}
+    merged = merge_params(low, high)
+    assert set(merged) == set(low) | set(model_fit.output_names("hi"))
+    assert merged["int_ch_pf"] == low["int_ch_pf"]
+    assert merged["out_gain"] == low["out_gain"] and merged["out_hi_gain"] == high["out_hi_gain"] == 10 * low["out_gain"]
+
+
+def test_merged_parameters_need_both_stages_and_the_shared_blocks(cases):
+    low, high = both_ranges(cases)
+    with pytest.raises(MeasureError):
+        merge_params(high, low)
+    with pytest.raises(MeasureError):
+        merge_params({name: value for name, value in low.items() if name != "out_knee"}, high)
+    with pytest.raises(MeasureError):
+        merge_params(low, {name: value for name, value in high.items() if name != "out_hi_eff_tc"})
+    with pytest.raises(MeasureError):
+        merge_params(low, {name: value for name, value in high.items() if name != "ring_rc_ns"})
+
+
+def test_held_bias_of_the_kept_laws(cases):
+    params = model_fit.read_params(cases / "model_params.txt")
+    assert held_bias(params, 1.2, 27) == pytest.approx(model_fit.law(params, 1.2, 27)["vhold_v"], rel=1e-12)
+    # the tt fit holds about 303 mV at 1.2 V and 27 C
+    assert held_bias(params, 1.2, 27) == pytest.approx(0.3032, abs=1e-3)

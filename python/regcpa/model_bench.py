@@ -311,17 +311,23 @@ def converter_points(folder, files, corner, log):
     return rows, cliffs
 
 
-def integrator_runs(folder, files, corner, high_ns, period_ns, log, range_name="lo"):
-    """Two runs of phi1 width about t1 less and more a tenth; the held bias before each pulse and around hold."""
+def integrator_deck(files, corner, high_ns, period_ns, range_name="lo"):
+    """The deck of two runs of phi1 width about t1 less and more a tenth, and the number of runs."""
     start, vdd = 100.0, corner["vdd"]
     hold_at = start + 19 * period_ns
     blocks = [INTEGRATOR_RUN.format(index=index, high=f"{scale * high_ns:.4f}", period=f"{period_ns:.4f}", half=vdd / 2,
                                     stop=f"{hold_at + 60:.4f}", before=f"{hold_at - 1:.4f}", after=f"{hold_at + 50:.4f}")
               for index, scale in enumerate((0.9, 1.1))]
-    deck = INTEGRATOR.format(vdd=vdd, runs="".join(blocks), range_hi=RANGES[range_name]["range_hi"], **files)
+    return INTEGRATOR.format(vdd=vdd, runs="".join(blocks), range_hi=RANGES[range_name]["range_hi"], **files), len(blocks)
+
+
+def integrator_runs(folder, files, corner, high_ns, period_ns, log, range_name="lo"):
+    """The held bias before each pulse and around hold, in each run of the integrator deck."""
+    vdd = corner["vdd"]
+    deck, count = integrator_deck(files, corner, high_ns, period_ns, range_name)
     for old in folder.glob("integrator_*.dat"):
         old.unlink()
-    rows = lines(ngspice(folder, "integrator", deck, log), "integrator run", len(blocks), 4)
+    rows = lines(ngspice(folder, "integrator", deck, log), "integrator run", count, 4)
     runs = []
     for index, t1, before, after in rows:
         try:
@@ -336,7 +342,8 @@ def integrator_runs(folder, files, corner, high_ns, period_ns, log, range_name="
     return runs
 
 
-def core_points(folder, files, corner, log, range_name="lo"):
+def core_deck(files, corner, range_name="lo"):
+    """The core deck, its points (bias, supply, temperature) and its window's start."""
     vdd, temp = corner["vdd"], corner["temp"]
     points = [(bias, vdd, temp) for bias in BIASES]
     points += [(bias, supply, temp) for supply in SUPPLIES if supply != vdd for bias in SIDE_BIASES]
@@ -345,6 +352,11 @@ def core_points(folder, files, corner, log, range_name="lo"):
     stop = f"{1e9 * (window + CORE_PERIODS / post.CARRIER_HZ) + 0.5:.1f}"
     text = "".join(CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop) for index, (bias, supply, at) in enumerate(points))
     deck = CORE.format(vdd=vdd, points=text, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **RANGES[range_name], **files)
+    return deck, points, window
+
+
+def core_points(folder, files, corner, log, range_name="lo"):
+    deck, points, window = core_deck(files, corner, range_name)
     for old in folder.glob("core_*.dat"):
         old.unlink()
     lines(ngspice(folder, "core", deck, log), "core point", len(points), 1)

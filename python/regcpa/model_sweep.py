@@ -1,8 +1,9 @@
-"""Output-power spread of the real-number model's sweeps over supply and temperature."""
+"""Output-power spread of the real-number model's sweeps over supply and temperature, and its parameter files."""
 
 import math
 import re
 
+from . import model_fit
 from .wrdata import MeasureError
 
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
@@ -35,3 +36,25 @@ def spread(points):
     highest = max(points, key=lambda point: point["pout_dbm"])
     lowest = min(points, key=lambda point: point["pout_dbm"])
     return highest["pout_dbm"] - lowest["pout_dbm"], highest, lowest
+
+
+def merge_params(low, high):
+    """One corner's parameters for both ranges: the low range's run whole, and the high range's output stage.
+
+    Both runs fit the ring, the converter and the integrator at the same corner, and the low range's are kept."""
+    for params, range_name in ((low, "lo"), (high, "hi")):
+        missing = [name for name in model_fit.output_names(range_name) if name not in params]
+        if missing:
+            raise MeasureError(f"the {range_name} range's parameters have no {missing[0]}")
+    shared = [name for name in low if not name.startswith("out_")]
+    missing = [name for name in shared if name not in high]
+    if missing:
+        raise MeasureError(f"the hi range's parameters have no {missing[0]}")
+    kept = {name: value for name, value in low.items() if not name.startswith("out_hi_")}
+    return kept | {name: high[name] for name in model_fit.output_names("hi")}
+
+
+def held_bias(params, vddpa, temp):
+    """Held bias in V of one calibration by the model's laws."""
+    times = model_fit.ring_times(params, vddpa, temp)
+    return model_fit.held_bias(params, model_fit.iref_ua(params, vddpa, temp), times["t1"], vddpa, temp)
