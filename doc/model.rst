@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-model/regcpa_model.sv is a real-number SystemVerilog model of the calibration and the output stage, one module a block, run in Icarus Verilog 13 (-g2012) around the sequencer's own RTL (rtl/cal_sequencer.sv). It computes the held bias from the ring's charge time and the converter's current, and the output power and drain efficiency from the held bias. Its parameters are fitted at each corner to short runs of the blocks on their transistors, and its output power is held against the whole circuit's tx run at tt, ss and ff.
+model/regcpa_model.sv is a real-number SystemVerilog model of the calibration and the output stage, one module a block, run in Icarus Verilog 13 (-g2012) around the sequencer's own RTL (rtl/cal_sequencer.sv). It computes the held bias from the ring's charge time and the converter's current, and the output power and drain efficiency from the held bias. Its parameters are fitted at each corner to short runs of the blocks on their transistors, and its output power is held against the whole circuit's tx run at tt, ss and ff. The output stage models either range, the -12 dBm low range (pa_core) or the -2 dBm high range (pa_core_hi), while the calibration is the same for both.
 
 Blocks
 ------
@@ -11,16 +11,16 @@ Module                 Ports                                            Block
 =====================  ===============================================  ==========================================
 ``regcpa_ring``        ring_en, vddpa, temp_c in; clk out               ring_osc
 ``regcpa_converter``   vi_en, vddpa, temp_c in; iref_ua out              vi_conv
-``regcpa_integrator``  clk, charge_en, int_rst, hold, iref_ua, vddpa,   noc_gen and integrator, with pa_core's
-                       temp_c in; vhold, t1_ns out                      bias input as load
-``regcpa_output``      vbias, vddpa, temp_c in; pout_dbm,               pa_core (extracted) and pa_network
-                       drain_eff_pct out
+``regcpa_integrator``  clk, charge_en, int_rst, hold, iref_ua, vddpa,   noc_gen and integrator, with both cores'
+                       temp_c in; vhold, t1_ns out                      bias inputs as load
+``regcpa_output``      vbias, vddpa, temp_c in; pout_dbm,               pa_core and pa_network, or pa_core_hi and
+                       drain_eff_pct out                                pa_network_hi (both extracted)
 ``regcpa_model``       plusargs                                         the top, with ``cal_sequencer``
 =====================  ===============================================  ==========================================
 
-vddpa, temp_c and the analog outputs are ``real``. clk rests high while ring_en is low, as the transistor ring does once its nodes have charged to vddpa. Each calibration follows the operating sequence: tx_en rises after 100 ns of standby with cal_rst_n low, and the reset is released 1 us later. The top runs one calibration at ``+vddpa=V +temp=C`` and prints ``model NAME = VALUE`` lines (held bias, Iref, t1, ring period, charge pulses, output power, efficiency). With ``+sweep_vddpa=first:last:step`` and ``+sweep_temp=first:last:step`` it calibrates at every point and prints one ``point`` line each, and ``+vbias=V`` holds the output stage's bias at V while the calibration still runs.
+vddpa, temp_c and the analog outputs are ``real``. clk rests high while ring_en is low, as the transistor ring does once its nodes have charged to vddpa. Each calibration follows the operating sequence: tx_en rises after 100 ns of standby with cal_rst_n low, and the reset is released 1 us later. The top runs one calibration at ``+vddpa=V +temp=C`` and prints ``model NAME = VALUE`` lines (held bias, Iref, t1, ring period, charge pulses, output power, efficiency). With ``+sweep_vddpa=first:last:step`` and ``+sweep_temp=first:last:step`` it calibrates at every point and prints one ``point`` line each, and ``+vbias=V`` holds the output stage's bias at V while the calibration still runs. ``+range=lo`` (the default) or ``+range=hi`` chooses the output stage, and the top prints it as ``model range_hi``. Any other value stops the model.
 
-The parameters come from a text file given as ``+params=FILE``, one ``name value`` a line, with ``#`` starting a comment line. Every block reads its own, and a missing, repeated or unparsed parameter stops the model with a fatal error.
+The parameters come from a text file given as ``+params=FILE``, one ``name value`` a line, with ``#`` starting a comment line. Every block reads its own, and a missing, repeated or unparsed parameter stops the model with a fatal error. The output stage reads only its range's parameters, so a file without the high range's still runs the low range.
 
 Laws
 ----
@@ -66,6 +66,8 @@ The output stage's antenna amplitude has a soft threshold and a supply limit:
 
 V_th, ln G and A_sat move linearly with supply and temperature about the corner's own point. The drain efficiency is η_k (A / vddpa) exp(η_b (V_bias - 0.3 V) + η_V ΔV + η_T ΔT).
 
+The high range's stage follows the same law with parameters of its own, named out_hi_* in place of out_*. Both cores sit on the held bias, so the calibration's blocks are shared and only the output stage changes with the range.
+
 Parameters
 ----------
 
@@ -93,6 +95,8 @@ out_vth_dv, _tc, out_gain_dv, _tc,               core deck: 4 biases at the othe
 out_vsat_dv, _tc                                 the other two temperatures
 out_eff_k, _bias, _dv, _tc                       core deck: every point
 out_ref_vddpa_v, out_ref_temp_c          V, C    the corner's own supply and temperature
+out_hi_vth_v to out_hi_eff_tc, and                as the out_* above, from the core deck of the
+out_hi_ref_vddpa_v, out_hi_ref_temp_c             high range
 =======================================  ======  ==================================================
 
 Model bench

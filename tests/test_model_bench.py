@@ -74,7 +74,11 @@ def test_integrator_deck_loads_the_hold_node_with_both_cores(range_name, level):
 
 @pytest.mark.parametrize("range_name, level, title", [("lo", "0", "pa_core and pa_network"), ("hi", "vdd", "pa_core_hi and pa_network_hi")])
 def test_core_deck_selects_the_range_with_the_other_idle_on_ant(range_name, level, title):
-    deck, points, window = model_bench.core_deck(FILES, CORNER, range_name)
+    decks, points, window = model_bench.core_decks(FILES, CORNER, range_name)
+    assert len(decks) == len(points)
+    deck = decks[5]
+    assert deck.count("alterparam bias=") == 1 and "alterparam bias=0.4\n" in deck and 'echo "core point 5"' in deck
+    assert ("option reltol=1e-3" in deck) == (range_name == "hi")
     assert deck.splitlines()[0].startswith(f"model bench: {title} into 50 ohm")
     assert "spice/pa_network.spice" in deck and "spice/pa_network_hi.spice" in deck
     for cell, network in (("pa_core", "pa_network"), ("pa_core_hi", "pa_network_hi")):
@@ -122,3 +126,16 @@ def test_run_model_runs_the_range_asked_for(tmp_path, cases):
     assert high["vhold_v"] == low["vhold_v"]
     with pytest.raises(BenchError):
         model_bench.run_model(tmp_path, cases / "model_params.txt", corner, "hi")
+
+
+def test_core_point_checks_its_own_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "ngspice", lambda folder, name, deck, log: "core point 3\n")
+    model_bench.core_point(tmp_path, 3, "deck", [])
+    with pytest.raises(BenchError):
+        model_bench.core_point(tmp_path, 4, "deck", [])
+    monkeypatch.setattr(model_bench, "ngspice", lambda folder, name, deck, log: "core point 3 failed\n")
+    with pytest.raises(BenchError):
+        model_bench.core_point(tmp_path, 3, "deck", [])
+    monkeypatch.setattr(model_bench, "ngspice", lambda folder, name, deck, log: "")
+    with pytest.raises(BenchError):
+        model_bench.core_point(tmp_path, 3, "deck", [])

@@ -28,10 +28,14 @@ NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|failed!|simu
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # range_hi's level, the core and network that drive ant, and the whole circuit's bench
+# pa_core_hi costs about 130 s of CPU a core point at reltol 1e-4, so its points run at 1e-3, which moved the output
+# at tt and 0.3 V by 0.003 dB and took 82 s
 RANGES = {
-    "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "idle": "high", "bench": "tx"},
-    "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "idle": "low", "bench": "tx_hi"},
+    "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "idle": "high", "bench": "tx", "options": ""},
+    "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "idle": "low", "bench": "tx_hi",
+           "options": "option reltol=1e-3"},
 }
+WORKERS = 2
 
 
 class BenchError(Exception):
@@ -216,6 +220,7 @@ CORE_POINT = """alterparam supply={vddpa}
 alterparam bias={bias}
 reset
 option temp={temp}
+{options}
 tran 10p {stop}n 0 25p
 wrdata core_{index}.dat v(ant) v(vddpa) i(vsupplypa)
 echo "core point {index}"
@@ -342,24 +347,28 @@ def integrator_runs(folder, files, corner, high_ns, period_ns, log, range_name="
     return runs
 
 
-def core_deck(files, corner, range_name="lo"):
-    """The core deck, its points (bias, supply, temperature) and its window's start."""
+def core_decks(files, corner, range_name="lo"):
+    """One core deck a point, the points (bias, supply, temperature) and the window's start."""
     vdd, temp = corner["vdd"], corner["temp"]
     points = [(bias, vdd, temp) for bias in BIASES]
     points += [(bias, supply, temp) for supply in SUPPLIES if supply != vdd for bias in SIDE_BIASES]
     points += [(bias, vdd, other) for other in TEMPERATURES if other != temp for bias in SIDE_BIASES]
     window = core_window(range_name)
     stop = f"{1e9 * (window + CORE_PERIODS / post.CARRIER_HZ) + 0.5:.1f}"
-    text = "".join(CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop) for index, (bias, supply, at) in enumerate(points))
-    deck = CORE.format(vdd=vdd, points=text, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **RANGES[range_name], **files)
-    return deck, points, window
+    settings = RANGES[range_name]
+    decks = [CORE.format(vdd=vdd, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **settings, **files,
+                         points=CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop, options=settings["options"]))
+             for index, (bias, supply, at) in enumerate(points)]
+    return decks, points, window
 
 
-def core_points(folder, files, corner, log, range_name="lo"):
-    deck, points, window = core_deck(files, corner, range_name)
-    for old in folder.glob("core_*.dat"):
-        old.unlink()
-    lines(ngspice(folder, "core", deck, log), "core point", len(points), 1)
+def core_point(folder, index, deck, log):
+    (number,), = lines(ngspice(folder, f"core_{index}", deck, log), "core point", 1, 1)
+    if number != index:
+        raise BenchError(f"the deck of core point {index} printed point {number:g}")
+
+
+def core_rows(folder, points, window):
     rows = []
     for index, (bias, supply, at) in enumerate(points):
         try:
@@ -368,6 +377,18 @@ def core_points(folder, files, corner, log, range_name="lo"):
             raise BenchError(f"core point {index} ({bias} V bias, {supply} V, {at} C): {error}") from None
         rows.append((bias, supply, at, figures["pout_dbm"], figures["drain_eff_pct"]))
     return rows
+
+
+def calibration_params(folder, files, corner, log, range_name="lo"):
+    """Ring, converter and integrator parameters from their decks, run one after another."""
+    ring = ring_points(folder, files, corner, log)
+    converter, cliffs = converter_points(folder, files, corner, log)
+    params = model_fit.fit_ring(ring) | model_fit.fit_converter(converter)
+    here = model_fit.ring_times(params, corner["vdd"], corner["temp"])
+    runs = integrator_runs(folder, files, corner, here["high"], here["period"], log, range_name)
+    current = model_fit.iref_ua(params, corner["vdd"], corner["temp"])
+    limit = model_fit.fit_cliff(cliffs, corner["vdd"], corner["temp"])
+    return params | model_fit.fit_integrator(runs, current, corner["vdd"], corner["temp"], limit)
 
 
 def run_model(folder, params_file, corner, range_name="lo"):
@@ -460,21 +481,24 @@ def main(argv=None):
     log = []
     figures = {}
     pool = ThreadPoolExecutor(max_workers=1)
+    workers = ThreadPoolExecutor(max_workers=WORKERS)
     try:
         for tool in ("ngspice", "iverilog", "vvp"):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not installed")
-        # the tx deck needs nothing from the block decks, so it runs beside them
+
+        # the tx deck and the core points need nothing from the calibration's decks, so the tx deck runs beside
+        # them and two workers take the calibration's decks and the core points, three ngspice processes at most
         whole = None if args.no_tx else pool.submit(transistors, folder, files["header"], files["netlist"], log, range_name)
-        ring = ring_points(folder, files, corner, log)
-        converter, cliffs = converter_points(folder, files, corner, log)
-        params = model_fit.fit_ring(ring) | model_fit.fit_converter(converter)
-        here = model_fit.ring_times(params, corner["vdd"], corner["temp"])
-        runs = integrator_runs(folder, files, corner, here["high"], here["period"], log, range_name)
-        current = model_fit.iref_ua(params, corner["vdd"], corner["temp"])
-        limit = model_fit.fit_cliff(cliffs, corner["vdd"], corner["temp"])
-        params |= model_fit.fit_integrator(runs, current, corner["vdd"], corner["temp"], limit)
-        params |= model_fit.fit_output(core_points(folder, files, corner, log, range_name), corner["vdd"], corner["temp"], range_name)
+        for old in folder.glob("core_*.dat"):
+            old.unlink()
+        calibration = workers.submit(calibration_params, folder, files, corner, log, range_name)
+        decks, points, window = core_decks(files, corner, range_name)
+        cores = [workers.submit(core_point, folder, index, deck, log) for index, deck in enumerate(decks)]
+        params = calibration.result()
+        for core in cores:
+            core.result()
+        params |= model_fit.fit_output(core_rows(folder, points, window), corner["vdd"], corner["temp"], range_name)
         model_fit.write_params(params_file, params, f"generated by the model bench (python/regcpa/model_bench.py) at corner {corner['name']}, "
                                                     f"{range_name} range")
         model = run_model(folder, params_file, corner, range_name)
@@ -488,10 +512,12 @@ def main(argv=None):
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     finally:
+        workers.shutdown(wait=True, cancel_futures=True)
         pool.shutdown(wait=True)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, seconds in log:
-        figures[f"{name}_wall_s"] = seconds
+        name = "core" if name.startswith("core_") else name
+        figures[f"{name}_wall_s"] = figures.get(f"{name}_wall_s", 0) + seconds
     figures["cpu_min"] = (children.ru_utime + children.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
