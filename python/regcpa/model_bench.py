@@ -27,13 +27,16 @@ NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|failed!|simu
                            r"no such vector|Unable to open|undefined parameter|^Too (few|many) parameters", re.MULTILINE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# range_hi's level, the core and network that drive ant, and the whole circuit's bench
-# pa_core_hi costs about 130 s of CPU a core point at reltol 1e-4, so its points run at 1e-3, which moved the output
-# at tt and 0.3 V by 0.003 dB and took 82 s
+# range_hi's level, the core and network that drive ant with their wire loads, the whole circuit's bench, and the
+# range that stands idle in the core deck
+# pa_core_hi costs about 130 s of CPU a core point at reltol 1e-4, so the high range's points run at 1e-3, which moved
+# the output at tt and 0.3 V by 0.003 dB and took 82 s; idle beside pa_core it took 82 s against 11 s alone at 1e-4,
+# so the low range's core deck leaves it out
 RANGES = {
-    "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "idle": "high", "bench": "tx", "options": ""},
-    "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "idle": "low", "bench": "tx_hi",
-           "options": "option reltol=1e-3"},
+    "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "wire": "30f", "bench": "tx", "options": "",
+           "idle": None},
+    "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "wire": "60f", "bench": "tx_hi",
+           "options": "option reltol=1e-3", "idle": "lo"},
 }
 WORKERS = 2
 
@@ -180,12 +183,11 @@ wrdata integrator_{index}.dat v(vhold) v(phi1)
 echo "integrator run {index} $&t1 $&before $&after"
 """
 
-# both ranges on ant from their operating point, so the drivers' self-bias has settled as in the tx bench
-CORE = """model bench: {core} and {network} into 50 ohm at fixed gate biases, the {idle} range idle on the same antenna
+# from the operating point, so the drivers' self-bias has settled as in the tx bench
+CORE = """model bench: {core} and {network} into 50 ohm at fixed gate biases{beside}
 .include {header}
 .include {netlist}
-.include {root}/spice/pa_network.spice
-.include {root}/spice/pa_network_hi.spice
+.include {root}/spice/{network}.spice
 .param supply={vdd} bias=0.3
 vsupply vdd 0 {{supply}}
 vsupplypa vddpa 0 {{supply}}
@@ -196,24 +198,28 @@ vcarrierp carrierp 0 sin(0 0.2 403.5meg {carrier}n 0 0)
 vcarriern carriern 0 sin(0 0.2 403.5meg {carrier}n 0 180)
 rcarrierp carrierp rfinp 50
 rcarriern carriern rfinn 50
-xcore rfinp rfinn vbias drainp drainn tapp tapn vdd {range_hi} vdd 0 pa_core
-xnetwork drainp drainn tapp tapn ant vddpa 0 pa_network
-xcore_hi rfinp rfinn vbias drainp_hi drainn_hi tapp_hi tapn_hi vdd {range_hi} vdd 0 pa_core_hi
-xnetwork_hi drainp_hi drainn_hi tapp_hi tapn_hi ant vddpa 0 pa_network_hi
+xcore rfinp rfinn vbias drainp drainn tapp tapn vdd {range_hi} vdd 0 {core}
+xnetwork drainp drainn tapp tapn ant vddpa 0 {network}
 rantenna ant 0 50
-xcwire_drainp drainp 0 cparasitic c=30f
-xcwire_drainn drainn 0 cparasitic c=30f
-xcwire_tapp tapp 0 cparasitic c=30f
-xcwire_tapn tapn 0 cparasitic c=30f
-xcwire_drainp_hi drainp_hi 0 cparasitic c=60f
-xcwire_drainn_hi drainn_hi 0 cparasitic c=60f
-xcwire_tapp_hi tapp_hi 0 cparasitic c=60f
-xcwire_tapn_hi tapn_hi 0 cparasitic c=60f
-.save v(ant) v(vddpa) i(vsupplypa)
+xcwire_drainp drainp 0 cparasitic c={wire}
+xcwire_drainn drainn 0 cparasitic c={wire}
+xcwire_tapp tapp 0 cparasitic c={wire}
+xcwire_tapn tapn 0 cparasitic c={wire}
+{idle}.save v(ant) v(vddpa) i(vsupplypa)
 .control
 {points}
 .endc
 .end
+"""
+
+# the other range on the same antenna, its core deselected by range_hi
+CORE_IDLE = """.include {root}/spice/{network}.spice
+xidle rfinp rfinn vbias idle_drainp idle_drainn idle_tapp idle_tapn vdd {range_hi} vdd 0 {core}
+xidle_network idle_drainp idle_drainn idle_tapp idle_tapn ant vddpa 0 {network}
+xcwire_idle_drainp idle_drainp 0 cparasitic c={wire}
+xcwire_idle_drainn idle_drainn 0 cparasitic c={wire}
+xcwire_idle_tapp idle_tapp 0 cparasitic c={wire}
+xcwire_idle_tapn idle_tapn 0 cparasitic c={wire}
 """
 
 CORE_POINT = """alterparam supply={vddpa}
@@ -356,7 +362,13 @@ def core_decks(files, corner, range_name="lo"):
     window = core_window(range_name)
     stop = f"{1e9 * (window + CORE_PERIODS / post.CARRIER_HZ) + 0.5:.1f}"
     settings = RANGES[range_name]
-    decks = [CORE.format(vdd=vdd, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **settings, **files,
+    idle, beside = "", ""
+    if settings["idle"]:
+        other = RANGES[settings["idle"]]
+        idle = CORE_IDLE.format(root=ROOT, core=other["core"], network=other["network"], wire=other["wire"], range_hi=settings["range_hi"])
+        beside = f", {other['core']} idle on the same antenna"
+    shared = settings | files | {"idle": idle, "beside": beside}
+    decks = [CORE.format(vdd=vdd, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **shared,
                          points=CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop, options=settings["options"]))
              for index, (bias, supply, at) in enumerate(points)]
     return decks, points, window
