@@ -313,6 +313,63 @@ Layout
 
 pa_core measures 4,965 um2 (layout/pa_core.tcl, ``make layout``). The halves mirror about the centre line, each cascode sits between dummies, and a substrate tie ring surrounds the cell. The bias and feedback resistors are drawn as series segments. Each driver's enable devices sit in its own mirrored row, and tx_en runs on a metal2 line across the centre. ``signoff run signoff/pa_core.toml`` in the clean clone of commit dbe1ad6 gives zero DRC errors, an LVS match, and the planted open caught by LVS. The other blocks are not drawn.
 
+High output range
+-----------------
+
+range_hi selects a second output range of -2 dBm (631 uW) into the same antenna. pa_core_hi is a scaled copy of pa_core, with ten times the pair's width and current, ten pa_driver cells a side and a tenth of the load across the drains, and pa_network_hi holds its tank, traps and lattice balun at a tenth of the low range's tank impedance. Both baluns join at ant, and both cores take the carrier from rfinp and rfinn. Both cores hang on the hold node all the time, each through its own bias resistors, so the hold node's capacitance is the same in either range and one calibration law serves both. The core that range_hi deselects has its drivers off, its cascode gates pulled slowly to vss and its taps shorted to vss, so its network stays tuned near the carrier and barely loads the active match. doc/high_range.rst gives the design.
+
+=========  =========  ======================================================================
+Port       Direction  Description
+=========  =========  ======================================================================
+range_hi   input      selects the -2 dBm range, vdd domain, active high; changed only while
+                      tx_en is low, and followed by a calibration
+=========  =========  ======================================================================
+
+The other ports are those of the low range.
+
+Changing the range
+~~~~~~~~~~~~~~~~~~
+
+1. Stop the carrier, wait at least 50 ns for the tank to ring down, then lower tx_en. The drivers stop, and the integrator holds vhold and both ranges' gates at vss.
+2. Change range_hi.
+3. Raise tx_en and hold cal_rst_n low for at least 1 us while the drivers wake.
+4. Release cal_rst_n and wait for cal_done.
+5. Start the carrier.
+
+The range change must be followed by a calibration, because the drivers' DC levels change with the range. The low range's drivers stop and the high range's start behind their coupling capacitors, which would move a held bias by about 0.6 V x 2 (Cc,hi - Cc,lo) / Ctotal, some 150 mV. benches/tx_hi.sp follows this sequence: a calibration in the low range, standby from 3.3 us, range_hi raised at 3.4 us and tx_en at 3.5 us, cal_rst_n released at 4.5 us and the carrier from 6.9 us.
+
+Results of the high range
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/high_range.toml holds the high range's rows. It has not been run as a whole, so no sign-off figure exists yet. The figures below come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (``make sweep`` at commit @COMMIT@, both cores drawn and extracted at the provisional sizes of commit 3768cb3), read by ``python3 -m regcpa.post tx_hi`` in each run folder. They are single points, with neither the other two temperatures nor the mismatch samples.
+
+@RESULTS@
+
+@RESULTS_NOTE@
+
+The real-number model of the high range takes its own output stage (out_hi_* parameters) on the shared calibration, and agrees with the tx_hi deck as follows:
+
+.. include:: sweep/agreement_hi.rst
+
+Over supply and temperature, uncalibrated and calibrated, from the same ``make sweep`` (model):
+
+.. include:: sweep/spread_hi.rst
+
+@SPREAD_NOTE@
+
+.. image:: sweep/pout_supply_hi.png
+
+.. image:: sweep/pout_temp_hi.png
+
+Efficiency against output power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plot is made by scripts/model_sweep.py (``make sweep``) from the real-number model with the parameter files of the same runs, in both ranges at each corner's own supply and temperature, with the bias held from 0.15 V to 0.5 V in 25 mV steps. The dots are the calibrated points.
+
+.. image:: sweep/efficiency.png
+
+@EFF_NOTE@
+
 Not run
 -------
 
@@ -326,4 +383,4 @@ Not run
 - The model away from its own corner's process and passives, and mismatch in the model.
 - A rating for the upper device's drain-bulk junction.
 - A tx_en or cal_rst_n that violates the operating sequence, beyond the logic bench's checks.
-- The later release's -2 dBm range.
+@NOTRUN@

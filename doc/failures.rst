@@ -307,3 +307,8 @@ Output row of the high range too far from a tie
 -----------------------------------------------
 
 The pair and cascodes of pa_core_hi lay more than 20 um from any p tap (LU.b). The metal1 line that takes the driver nmos sources to vss is now a p tap from the bias resistors to the last driver, in both cores.
+
+Model bench of the high range past its time-out
+-----------------------------------------------
+
+The first model bench of the high range ran its 24 core points in one deck, each with pa_core_hi selected and pa_core idle on the antenna. A point took about 130 s of CPU, most of it in pa_core_hi's devices, so the core deck alone would have run for about 55 minutes against the bench's 30. A smaller step limit saved nothing, since the step was already set by the truncation error. The core points now run one deck each on two workers beside the calibration's decks, and the high range's at reltol 1e-3, which moved the output at tt and 0.3 V by 0.003 dB and cut a point to 82 s. The low range's core deck leaves the idle pa_core_hi out, which had made a point cost 82 s against 11 s.

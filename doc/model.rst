@@ -107,7 +107,7 @@ The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs a
 - ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
 - converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 2 us with phi1 on. The ramp lasts about as long as the slowest count (22 periods at ss, 1.9 us), because at 85 C the headroom shrinks with the time since the reset, as the bootstrapped gate leaks. At ff, 1.08 V, 85 C the cliff lay at 0.86 V after a 4 us ramp and at 0.92 V after a 2 us one, against 0.97 V at 27 C for both (commit f1e5d30), and the 4 us ramp left the linear law 31 mV off.
 - integrator deck: vi_conv, noc_gen, integrator and both cores (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time. Both cores hang on the hold node in either range, so both load it here, with range_hi selecting pa_core in the low range and pa_core_hi in the high range while the other stands idle.
-- core decks: the range's core and network into 50 ohm from their operating point, one deck a point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. Both ranges' cores and networks are on ant, the other range idle as in the top level. The window's delay after the carrier's start is read from the whole circuit's post step (post.tx or post.tx_hi, 160 ns in both), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
+- core decks: the range's core and network into 50 ohm from their operating point, one deck a point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. In the high range pa_core and pa_network stand idle on the same antenna, deselected by range_hi as in the top level. The low range's deck leaves the high range out, because idle pa_core_hi made a point cost 82 s of CPU against 11 s for pa_core alone (scratch runs, commit 97eae6e), and the tx bench that the model is held against has it. The window's delay after the carrier's start is read from the whole circuit's post step (post.tx or post.tx_hi, 160 ns in both), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
 The ring, converter and integrator decks run one after another, and the core points run beside them. Two workers share these decks, and the tx deck runs in a third ngspice process, so a run never holds more than three. A core point of the high range costs about 130 s of CPU at the header's reltol of 1e-4, where pa_core_hi's devices take most of the time and a tighter step limit saves nothing, so the high range's core points run at reltol 1e-3. At tt, 1.2 V, 27 C and 0.3 V of bias this moved the output by 0.003 dB and the efficiency by 0.05 points, and took 82 s (scratch runs of the deck, commit 97eae6e).
 
@@ -116,14 +116,20 @@ It then writes the parameter file, with the range's own output parameters (out_*
 Agreement
 ---------
 
-The table is from the model bench runs that the sweep below reads, named above the table. The CPU time is each run's own on a shared machine, and the tx deck takes 2 to 3 minutes of it. The model_agree row allows 0.5 dB.
+The tables are from the model bench runs that the sweep below reads, named above each table. The CPU time is each run's own on a shared machine. The model_agree rows of both configurations allow 0.5 dB. In the low range:
 
 .. include:: sweep/agreement.rst
+
+In the high range, against the tx_hi deck:
+
+.. include:: sweep/agreement_hi.rst
+
+@AGREE_NOTE@
 
 Sweep
 -----
 
-``make sweep`` keeps the three parameter files as model/params/tt.txt, ss.txt and ff.txt, and runs the model alone from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, calibrated and with the bias frozen. The spread is the highest minus the lowest output power over the points named.
+``make sweep`` runs the model bench of both configurations at tt, ss and ff, one run at a time, and keeps one parameter file a corner as model/params/tt.txt, ss.txt and ff.txt. Each holds the low range's run whole (ring, converter, integrator and out_*) and the high range's out_* parameters as out_hi_*. It then runs the model alone from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner and in each range, calibrated and with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C. The spread is the highest minus the lowest output power over the points named. In the low range:
 
 .. include:: sweep/spread.rst
 
@@ -132,6 +138,16 @@ Slow silicon stays lowest over the whole range, 0.34 dB to 1.24 dB below -12 dBm
 .. image:: sweep/pout_supply.png
 
 .. image:: sweep/pout_temp.png
+
+In the high range:
+
+.. include:: sweep/spread_hi.rst
+
+@SPREAD_HI_NOTE@
+
+.. image:: sweep/pout_supply_hi.png
+
+.. image:: sweep/pout_temp_hi.png
 
 What the model leaves out
 -------------------------
