@@ -72,33 +72,24 @@ def test_integrator_deck_loads_the_hold_node_with_both_cores(range_name, level):
         assert ports[8:12] == ["vdd", level, "vdd", "0"]
 
 
-def test_core_deck_of_the_low_range_is_pa_core_alone():
-    decks, points, window = model_bench.core_decks(FILES, CORNER, "lo")
+@pytest.mark.parametrize("range_name, level, selected, idle, wires", [
+    ("lo", "0", ("pa_core", "pa_network"), ("pa_core_hi", "pa_network_hi"), ("30f", "60f")),
+    ("hi", "vdd", ("pa_core_hi", "pa_network_hi"), ("pa_core", "pa_network"), ("60f", "30f"))])
+def test_core_deck_selects_the_range_with_the_other_idle_on_ant(range_name, level, selected, idle, wires):
+    decks, points, window = model_bench.core_decks(FILES, CORNER, range_name)
     deck = decks[5]
-    assert deck.splitlines()[0] == "model bench: pa_core and pa_network into 50 ohm at fixed gate biases"
-    (ports,) = instances(deck, "pa_core")
-    assert ports[3] == "vbias" and ports[8:12] == ["vdd", "0", "vdd", "0"]
-    (tank,) = instances(deck, "pa_network")
-    assert tank[1:5] == ports[4:8] and tank[5] == "ant"
-    assert not instances(deck, "pa_core_hi") and "pa_network_hi" not in deck and "reltol" not in deck
-    assert deck.count("alterparam bias=") == 1 and "alterparam bias=0.4\n" in deck and 'echo "core point 5"' in deck
-    assert len(decks) == len(points) == 24 and window == pytest.approx(model_bench.CORE_CARRIER + 160e-9)
-
-
-def test_core_deck_of_the_high_range_has_the_low_range_idle_on_ant():
-    decks, points, window = model_bench.core_decks(FILES, CORNER, "hi")
-    deck = decks[0]
-    assert deck.splitlines()[0].startswith("model bench: pa_core_hi and pa_network_hi into 50 ohm")
+    assert deck.splitlines()[0] == f"model bench: {selected[0]} and {selected[1]} into 50 ohm at fixed gate biases, {idle[0]} idle on the same antenna"
     assert "spice/pa_network.spice" in deck and "spice/pa_network_hi.spice" in deck
-    (selected,), (idle,) = instances(deck, "pa_core_hi"), instances(deck, "pa_core")
-    # rfinp rfinn vbias drainp drainn tapp tapn tx_en range_hi vdd vss, range_hi high on both
-    for ports in (selected, idle):
-        assert ports[1:4] == ["rfinp", "rfinn", "vbias"] and ports[8:12] == ["vdd", "vdd", "vdd", "0"]
-    (tank,), (idle_tank,) = instances(deck, "pa_network_hi"), instances(deck, "pa_network")
-    assert tank[1:5] == selected[4:8] and idle_tank[1:5] == idle[4:8] and tank[5] == idle_tank[5] == "ant"
-    assert not set(selected[4:8]) & set(idle[4:8])
-    assert re.search(r"xcwire_drainp drainp 0 cparasitic c=60f", deck) and re.search(r"xcwire_idle_drainp idle_drainp 0 cparasitic c=30f", deck)
-    assert "option reltol=1e-3" in deck
+    (active,), (standing,) = instances(deck, selected[0]), instances(deck, idle[0])
+    # rfinp rfinn vbias drainp drainn tapp tapn tx_en range_hi vdd vss, range_hi the same on both
+    for ports in (active, standing):
+        assert ports[1:4] == ["rfinp", "rfinn", "vbias"] and ports[8:12] == ["vdd", level, "vdd", "0"]
+    (tank,), (idle_tank,) = instances(deck, selected[1]), instances(deck, idle[1])
+    assert tank[1:5] == active[4:8] and idle_tank[1:5] == standing[4:8] and tank[5] == idle_tank[5] == "ant"
+    assert not set(active[4:8]) & set(standing[4:8])
+    assert f"xcwire_drainp drainp 0 cparasitic c={wires[0]}" in deck and f"xcwire_idle_drainp idle_drainp 0 cparasitic c={wires[1]}" in deck
+    assert ("option reltol=1e-3" in deck) == (range_name == "hi")
+    assert deck.count("alterparam bias=") == 1 and "alterparam bias=0.4\n" in deck and 'echo "core point 5"' in deck
     assert len(decks) == len(points) == 24 and window == pytest.approx(model_bench.CORE_CARRIER + 160e-9)
 
 

@@ -29,12 +29,11 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # range_hi's level, the core and network that drive ant with their wire loads, the whole circuit's bench, and the
 # range that stands idle in the core deck
-# pa_core_hi costs about 130 s of CPU a core point at reltol 1e-4, so the high range's points run at 1e-3, which moved
-# the output at tt and 0.3 V by 0.003 dB and took 82 s; idle beside pa_core it took 82 s against 11 s alone at 1e-4,
-# so the low range's core deck leaves it out
+# pa_core_hi costs about 130 s of CPU a core point at reltol 1e-4 once extracted, so the high range's points run at
+# 1e-3, which moved the output at tt and 0.3 V by 0.003 dB and took 82 s
 RANGES = {
     "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "wire": "30f", "bench": "tx", "options": "",
-           "idle": None},
+           "idle": "hi"},
     "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "wire": "60f", "bench": "tx_hi",
            "options": "option reltol=1e-3", "idle": "lo"},
 }
@@ -183,7 +182,8 @@ wrdata integrator_{index}.dat v(vhold) v(phi1)
 echo "integrator run {index} $&t1 $&before $&after"
 """
 
-# from the operating point, so the drivers' self-bias has settled as in the tx bench
+# from the operating point, so the drivers' self-bias has settled as in the tx bench; the other range stands idle on
+# ant, which took 0.25 dB off the low range at tt and 0.22 V of bias
 CORE = """model bench: {core} and {network} into 50 ohm at fixed gate biases{beside}
 .include {header}
 .include {netlist}
