@@ -94,9 +94,10 @@ map: netlists cosim
 
 # the model bench at tt, ss and ff in both ranges, one run at a time, then the model alone over
 # supply and temperature; writes doc/sweep/ and model/params/ (the plot needs matplotlib)
+# SWEEP_FLAGS=--schematic simulates the cores' schematics where their layouts lag behind
 sweep: netlists cosim layout
 	@mkdir -p build/sweep
-	PYTHONPATH=python python3 scripts/model_sweep.py build/sweep
+	PYTHONPATH=python python3 scripts/model_sweep.py build/sweep $(SWEEP_FLAGS)
 
 # corner tables of the datasheet, from the last signoff run; RUN names it
 datasheet:
