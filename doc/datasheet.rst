@@ -341,7 +341,7 @@ The range change must be followed by a calibration, because the drivers' DC leve
 Results of the high range
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/high_range.toml holds the high range's rows. It has not been run as a whole, so no sign-off figure exists yet. The figures below come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (``make sweep`` at commit @COMMIT@, both cores drawn and extracted at the provisional sizes of commit 3768cb3), read by ``python3 -m regcpa.post tx_hi`` in each run folder. They are single points, with neither the other two temperatures nor the mismatch samples.
+signoff/high_range.toml holds the high range's rows. It has not been run as a whole, so no sign-off figure exists yet. The figures below come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (``make sweep SWEEP_FLAGS=--schematic`` at commit @COMMIT@, every cell on its schematic, the cores at the sizes of commit 566d8ac, whose layouts are not yet redrawn), read by ``python3 -m regcpa.post tx_hi`` in each run folder. They are single points, with neither the other two temperatures nor the mismatch samples.
 
 @RESULTS@
 

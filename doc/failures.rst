@@ -356,4 +356,9 @@ With the carrier off at ff, 1.32 V, 85 C and 0.19 V on vbias, the two 16 um lowe
 Model bench of the high range past its time-out
 -----------------------------------------------
 
-The first model bench of the high range ran its 24 core points in one deck, each with pa_core_hi selected and pa_core idle on the antenna. A point took about 130 s of CPU, most of it in pa_core_hi's devices, so the core deck alone would have run for about 55 minutes against the bench's 30. A smaller step limit saved nothing, since the step was already set by the truncation error. The core points now run one deck each on two workers beside the calibration's decks, and the high range's at reltol 1e-3, which moved the output at tt and 0.3 V by 0.003 dB and cut a point to 82 s. The low range's core deck leaves the idle pa_core_hi out, which had made a point cost 82 s against 11 s.
+The first model bench of the high range ran its 24 core points in one deck, each with pa_core_hi selected and pa_core idle on the antenna. A point took about 130 s of CPU, most of it in pa_core_hi's devices, so the core deck alone would have run for about 55 minutes against the bench's 30. A smaller step limit saved nothing, since the step was already set by the truncation error. The core points now run one deck each on two workers beside the calibration's decks, and the high range's at reltol 1e-3, which moved the output at tt and 0.3 V by 0.003 dB and cut a point to 82 s.
+
+Low range's model off by the idle high range
+--------------------------------------------
+
+To save time, the low range's core deck was first run without the idle high range, which costs 82 s a point against 11 s. The model then missed the tx bench by 0.28 dB at tt and 0.94 dB at ff, past the model_agree row's 0.5 dB (make sweep on commit 3a73cb4, extracted cores at the sizes of commit 3768cb3, where the held bias had fallen to 0.22 V at tt and 0.15 V at ff). The idle range's network at ant took 0.25 dB off the output at tt and 0.22 V. The low range's core deck now carries the idle high range as the tx bench does.

@@ -107,11 +107,11 @@ The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs a
 - ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
 - converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 2 us with phi1 on. The ramp lasts about as long as the slowest count (22 periods at ss, 1.9 us), because at 85 C the headroom shrinks with the time since the reset, as the bootstrapped gate leaks. At ff, 1.08 V, 85 C the cliff lay at 0.86 V after a 4 us ramp and at 0.92 V after a 2 us one, against 0.97 V at 27 C for both (commit f1e5d30), and the 4 us ramp left the linear law 31 mV off.
 - integrator deck: vi_conv, noc_gen, integrator and both cores (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time. Both cores hang on the hold node in either range, so both load it here, with range_hi selecting pa_core in the low range and pa_core_hi in the high range while the other stands idle.
-- core decks: the range's core and network into 50 ohm from their operating point, one deck a point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. In the high range pa_core and pa_network stand idle on the same antenna, deselected by range_hi as in the top level. The low range's deck leaves the high range out, because idle pa_core_hi made a point cost 82 s of CPU against 11 s for pa_core alone (scratch runs, commit 97eae6e), and the tx bench that the model is held against has it. The window's delay after the carrier's start is read from the whole circuit's post step (post.tx or post.tx_hi, 160 ns in both), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
+- core decks: the range's core and network into 50 ohm from their operating point, one deck a point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The other range's core and network stand idle on the same antenna, deselected by range_hi as in the top level. Left out, the idle high range raised the low range's output at tt and 0.22 V of bias by 0.25 dB and its efficiency by 1.2 points, which the model then carried into its agreement with the tx bench (scratch runs of the deck at commit 3a73cb4, extracted cores at the sizes of commit 3768cb3). The window's delay after the carrier's start is read from the whole circuit's post step (post.tx or post.tx_hi, 160 ns in both), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
-The ring, converter and integrator decks run one after another, and the core points run beside them. Two workers share these decks, and the tx deck runs in a third ngspice process, so a run never holds more than three. A core point of the high range costs about 130 s of CPU at the header's reltol of 1e-4, where pa_core_hi's devices take most of the time and a tighter step limit saves nothing, so the high range's core points run at reltol 1e-3. At tt, 1.2 V, 27 C and 0.3 V of bias this moved the output by 0.003 dB and the efficiency by 0.05 points, and took 82 s (scratch runs of the deck, commit 97eae6e).
+The ring, converter and integrator decks run one after another, and the core points run beside them. Two workers share these decks, and the tx deck runs in a third ngspice process, so a run never holds more than three. With pa_core_hi extracted, a core point of the high range costs about 130 s of CPU at the header's reltol of 1e-4, and one of the low range with pa_core_hi idle about 82 s against 11 s without it. pa_core_hi's devices take most of that time, and a larger step limit saves nothing, because the truncation error already sets the step. The high range's core points therefore run at reltol 1e-3. At tt, 1.2 V, 27 C and 0.3 V of bias this moved the output by 0.003 dB and the efficiency by 0.05 points, and took 82 s (scratch runs of the deck at commit 97eae6e, extracted cores at the sizes of commit 3768cb3).
 
-It then writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so both cores are the extracted ones) and its post step need nothing from the block decks, so they run beside them from the start. The run at tt in the agreement table took 8.7 CPU minutes and 6.5 minutes of wall time, which the block decks set (ring 79 s, converter 15 s, integrator 43 s, core 254 s), while the tx deck took 131 s beside them. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+It then writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so its cores are those of the block decks) and its post step need nothing from the block decks, so they run beside them from the start. @TIMING@ It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------
