@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -143,3 +144,26 @@ def test_core_point_checks_its_own_line(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "ngspice", lambda folder, name, deck, log: "")
     with pytest.raises(BenchError):
         model_bench.core_point(tmp_path, 3, "deck", [])
+
+
+def test_ngspice_runs_three_at_most(tmp_path, monkeypatch):
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    running, most, lock = [0], [0], threading.Lock()
+
+    def fake(*args, **kwargs):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return subprocess.CompletedProcess(args, 0, "", "")
+
+    monkeypatch.setattr(model_bench.subprocess, "run", fake)
+    log = []
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        list(pool.map(lambda index: model_bench.ngspice(tmp_path, f"deck_{index}", "* deck\n", log), range(12)))
+    assert most[0] == model_bench.SIMULATIONS == 3 and len(log) == 12

@@ -9,6 +9,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -37,7 +38,8 @@ RANGES = {
     "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "wire": "60f", "bench": "tx_hi",
            "options": "option reltol=1e-3", "idle": "lo"},
 }
-WORKERS = 2
+SIMULATIONS = 3
+SLOTS = threading.BoundedSemaphore(SIMULATIONS)
 
 
 class BenchError(Exception):
@@ -260,11 +262,12 @@ def core_window(range_name="lo"):
 def ngspice(folder, name, deck, log):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    with SLOTS:
+        started = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        log.append((name, time.monotonic() - started))
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
-    log.append((name, time.monotonic() - started))
     errors = NGSPICE_ERROR.findall(text)
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice {name} failed (exit {result.returncode}); see {folder / name}.log")
@@ -493,14 +496,14 @@ def main(argv=None):
     log = []
     figures = {}
     pool = ThreadPoolExecutor(max_workers=1)
-    workers = ThreadPoolExecutor(max_workers=WORKERS)
+    workers = ThreadPoolExecutor(max_workers=SIMULATIONS)
     try:
         for tool in ("ngspice", "iverilog", "vvp"):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not installed")
 
-        # the tx deck and the core points need nothing from the calibration's decks, so the tx deck runs beside
-        # them and two workers take the calibration's decks and the core points, three ngspice processes at most
+        # the tx deck and the core points need nothing from the calibration's decks, so all run at once, three
+        # ngspice processes at most
         whole = None if args.no_tx else pool.submit(transistors, folder, files["header"], files["netlist"], log, range_name)
         for old in folder.glob("core_*.dat"):
             old.unlink()
