@@ -318,6 +318,7 @@ Hold bench's first calibration on coarse power-up steps
 
 With the hold bench's power-up at trtol 30 and long steps, the first held bias at ff rose by 0.034 mV while the second and third moved by 0.003 mV, so recal_diff_mv and cycle_diff_mv fell by 0.037 mV and 0.032 mV. Slow nodes are most likely still moving after the power-up when the first count starts, and the coarse steps shifted their path (not probed node by node). The power-up and the first count now keep the fine steps, and only the stretches before the later calibrations run coarse.
 
+
 High-range balun scaled like the tank
 -------------------------------------
 
@@ -388,3 +389,12 @@ High-range pair in wide fingers
 
 Drawing the high range's pair and cascodes in 4 um and 8 um fingers, in place of the low range's 1 um and 3 um, raised the output by 0.37 dB at ff (core_hi bench at a fixed bias, schematic), since the kit's models move with the finger's width and its distance to the isolation. The pair keeps the low range's finger widths, so that its corners follow the low range's.
 
+Model bench of the high range past its time-out
+-----------------------------------------------
+
+The first model bench of the high range ran its 24 core points in one deck, each with pa_core_hi selected and pa_core idle on the antenna. A point took about 130 s of CPU, most of it in pa_core_hi's devices, so the core deck alone would have run for about 55 minutes against the bench's 30. A smaller step limit saved nothing, since the step was already set by the truncation error. The core points now run one deck each on two workers beside the calibration's decks, and the high range's at reltol 1e-3, which moved the output at tt and 0.3 V by 0.003 dB and cut a point to 82 s.
+
+Low range's model off by the idle high range
+--------------------------------------------
+
+To save time, the low range's core deck was first run without the idle high range, which costs 82 s a point against 11 s. The model then missed the tx bench by 0.28 dB at tt and 0.94 dB at ff, past the model_agree row's 0.5 dB (make sweep on commit 3a73cb4, extracted cores at the sizes of commit 3768cb3, where the held bias had fallen to 0.22 V at tt and 0.15 V at ff). The idle range's network at ant took 0.25 dB off the output at tt and 0.22 V. The low range's core deck now carries the idle high range as the tx bench does.

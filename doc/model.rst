@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-model/regcpa_model.sv is a real-number SystemVerilog model of the calibration and the output stage, one module a block, run in Icarus Verilog 13 (-g2012) around the sequencer's own RTL (rtl/cal_sequencer.sv). It computes the held bias from the ring's charge time and the converter's current, and the output power and drain efficiency from the held bias. Its parameters are fitted at each corner to short runs of the blocks on their transistors, and its output power is held against the whole circuit's tx run at tt, ss and ff.
+model/regcpa_model.sv is a real-number SystemVerilog model of the calibration and the output stage, one module a block, run in Icarus Verilog 13 (-g2012) around the sequencer's own RTL (rtl/cal_sequencer.sv). It computes the held bias from the ring's charge time and the converter's current, and the output power and drain efficiency from the held bias. Its parameters are fitted at each corner to short runs of the blocks on their transistors, and its output power is held against the whole circuit's tx run at tt, ss and ff. The output stage models either range, the -12 dBm low range (pa_core) or the -2 dBm high range (pa_core_hi), while the calibration is the same for both.
 
 Blocks
 ------
@@ -11,16 +11,16 @@ Module                 Ports                                            Block
 =====================  ===============================================  ==========================================
 ``regcpa_ring``        ring_en, vddpa, temp_c in; clk out               ring_osc
 ``regcpa_converter``   vi_en, vddpa, temp_c in; iref_ua out              vi_conv
-``regcpa_integrator``  clk, charge_en, int_rst, hold, iref_ua, vddpa,   noc_gen and integrator, with pa_core's
-                       temp_c in; vhold, t1_ns out                      bias input as load
-``regcpa_output``      vbias, vddpa, temp_c in; pout_dbm,               pa_core (extracted) and pa_network
-                       drain_eff_pct out
+``regcpa_integrator``  clk, charge_en, int_rst, hold, iref_ua, vddpa,   noc_gen and integrator, with both cores'
+                       temp_c in; vhold, t1_ns out                      bias inputs as load
+``regcpa_output``      vbias, vddpa, temp_c in; pout_dbm,               pa_core and pa_network, or pa_core_hi and
+                       drain_eff_pct out                                pa_network_hi (both extracted)
 ``regcpa_model``       plusargs                                         the top, with ``cal_sequencer``
 =====================  ===============================================  ==========================================
 
-vddpa, temp_c and the analog outputs are ``real``. clk rests high while ring_en is low, as the transistor ring does once its nodes have charged to vddpa. Each calibration follows the operating sequence: tx_en rises after 100 ns of standby with cal_rst_n low, and the reset is released 1 us later. The top runs one calibration at ``+vddpa=V +temp=C`` and prints ``model NAME = VALUE`` lines (held bias, Iref, t1, ring period, charge pulses, output power, efficiency). With ``+sweep_vddpa=first:last:step`` and ``+sweep_temp=first:last:step`` it calibrates at every point and prints one ``point`` line each, and ``+vbias=V`` holds the output stage's bias at V while the calibration still runs.
+vddpa, temp_c and the analog outputs are ``real``. clk rests high while ring_en is low, as the transistor ring does once its nodes have charged to vddpa. Each calibration follows the operating sequence: tx_en rises after 100 ns of standby with cal_rst_n low, and the reset is released 1 us later. The top runs one calibration at ``+vddpa=V +temp=C`` and prints ``model NAME = VALUE`` lines (held bias, Iref, t1, ring period, charge pulses, output power, efficiency). With ``+sweep_vddpa=first:last:step`` and ``+sweep_temp=first:last:step`` it calibrates at every point and prints one ``point`` line each, and ``+vbias=V`` holds the output stage's bias at V while the calibration still runs. ``+range=lo`` (the default) or ``+range=hi`` chooses the output stage, and the top prints it as ``model range_hi``. Any other value stops the model.
 
-The parameters come from a text file given as ``+params=FILE``, one ``name value`` a line, with ``#`` starting a comment line. Every block reads its own, and a missing, repeated or unparsed parameter stops the model with a fatal error.
+The parameters come from a text file given as ``+params=FILE``, one ``name value`` a line, with ``#`` starting a comment line. Every block reads its own, and a missing, repeated or unparsed parameter stops the model with a fatal error. The output stage reads only its range's parameters, so a file without the high range's still runs the low range.
 
 Laws
 ----
@@ -66,6 +66,8 @@ The output stage's antenna amplitude has a soft threshold and a supply limit:
 
 V_th, ln G and A_sat move linearly with supply and temperature about the corner's own point. The drain efficiency is η_k (A / vddpa) exp(η_b (V_bias - 0.3 V) + η_V ΔV + η_T ΔT).
 
+The high range's stage follows the same law with parameters of its own, named out_hi_* in place of out_*. Both cores sit on the held bias, so the calibration's blocks are shared and only the output stage changes with the range.
+
 Parameters
 ----------
 
@@ -93,31 +95,41 @@ out_vth_dv, _tc, out_gain_dv, _tc,               core deck: 4 biases at the othe
 out_vsat_dv, _tc                                 the other two temperatures
 out_eff_k, _bias, _dv, _tc                       core deck: every point
 out_ref_vddpa_v, out_ref_temp_c          V, C    the corner's own supply and temperature
+out_hi_vth_v to out_hi_eff_tc, and                as the out_* above, from the core deck of the
+out_hi_ref_vddpa_v, out_hi_ref_temp_c             high range
 =======================================  ======  ==================================================
 
 Model bench
 -----------
 
-The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The block decks run one after another:
+The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs at the corner it is given, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the low range. The ``model`` bench of signoff/high_range.toml runs the same bench with ``--range hi``. The decks are:
 
 - ring deck: ring_osc with noc_gen, the integrator's switches and the sequencer's input buffer as loads, at 1.08 V, 1.2 V and 1.32 V and -20 C, 27 C and 85 C. The fifth period after the ring starts is measured, because the first four are still settling (at tt the second high phase is 0.7 ns short).
 - converter deck: vi_conv into 0.2 V at the same nine points (operating point), and at each a transient of a second vi_conv through the integrator's charge path into a held voltage: 200 ns of reset, then 0.2 V held for 100 ns and ramped to vddpa over 2 us with phi1 on. The ramp lasts about as long as the slowest count (22 periods at ss, 1.9 us), because at 85 C the headroom shrinks with the time since the reset, as the bootstrapped gate leaks. At ff, 1.08 V, 85 C the cliff lay at 0.86 V after a 4 us ramp and at 0.92 V after a 2 us one, against 0.97 V at 27 C for both (commit f1e5d30), and the 4 us ramp left the linear law 31 mV off.
-- integrator deck: vi_conv, noc_gen, integrator and pa_core (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time.
-- core deck: pa_core and pa_network into 50 ohm from their operating point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The window's delay after the carrier's start is read from the tx bench's post step (160 ns), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
+- integrator deck: vi_conv, noc_gen, integrator and both cores (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time. Both cores hang on the hold node in either range, so both load it here, with range_hi selecting pa_core in the low range and pa_core_hi in the high range while the other stands idle.
+- core decks: the range's core and network into 50 ohm from their operating point, one deck a point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The other range's core and network stand idle on the same antenna, deselected by range_hi as in the top level. Left out, the idle high range raised the low range's output at tt and 0.22 V of bias by 0.25 dB and its efficiency by 1.2 points, which the model then carried into its agreement with the tx bench (scratch runs of the deck at commit 3a73cb4, extracted cores at the sizes of commit 3768cb3). The window's delay after the carrier's start is read from the whole circuit's post step (post.tx or post.tx_hi, 160 ns in both), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
-It then writes the parameter file and runs one calibration of the model at the corner's vddpa and temperature. The tx deck (benches/tx.sp over spice/regcpa.spice's levels, with every cell from the netlist, so pa_core is the extracted one) and its post step need nothing from the block decks, so they run beside them in a second ngspice process from the start. The run at tt in the agreement table took 8.7 CPU minutes and 6.5 minutes of wall time, which the block decks set (ring 79 s, converter 15 s, integrator 43 s, core 254 s), while the tx deck took 131 s beside them. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+The ring, converter and integrator decks run one after another, and the core points run beside them. Two workers share these decks, and the tx deck runs in a third ngspice process, so a run never holds more than three. With pa_core_hi extracted, a core point of the high range costs about 130 s of CPU at the header's reltol of 1e-4, and one of the low range with pa_core_hi idle about 82 s against 11 s without it. pa_core_hi's devices take most of that time, and a larger step limit saves nothing, because the truncation error already sets the step. The high range's core points therefore run at reltol 1e-3. At tt, 1.2 V, 27 C and 0.3 V of bias this moved the output by 0.003 dB and the efficiency by 0.05 points, and took 82 s (scratch runs of the deck at commit 97eae6e, extracted cores at the sizes of commit 3768cb3).
+
+It then writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so its cores are those of the block decks) and its post step need nothing from the block decks, so they run beside them from the start. @TIMING@ It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------
 
-The table is from the model bench runs that the sweep below reads, named above the table. The CPU time is each run's own on a shared machine, and the tx deck takes 2 to 3 minutes of it. The model_agree row allows 0.5 dB.
+The tables are from the model bench runs that the sweep below reads, named above each table. The CPU time is each run's own on a shared machine. The model_agree rows of both configurations allow 0.5 dB. In the low range:
 
 .. include:: sweep/agreement.rst
+
+In the high range, against the tx_hi deck:
+
+.. include:: sweep/agreement_hi.rst
+
+@AGREE_NOTE@
 
 Sweep
 -----
 
-``make sweep`` keeps the three parameter files as model/params/tt.txt, ss.txt and ff.txt, and runs the model alone from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, calibrated and with the bias frozen. The spread is the highest minus the lowest output power over the points named.
+``make sweep`` runs the model bench of both configurations at tt, ss and ff, one run at a time, and keeps one parameter file a corner as model/params/tt.txt, ss.txt and ff.txt. Each holds the low range's run whole (ring, converter, integrator and out_*) and the high range's out_* parameters as out_hi_*. It then runs the model alone from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner and in each range, calibrated and with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C. The spread is the highest minus the lowest output power over the points named. In the low range:
 
 .. include:: sweep/spread.rst
 
@@ -126,6 +138,16 @@ Slow silicon stays lowest over the whole range, 0.34 dB to 1.24 dB below -12 dBm
 .. image:: sweep/pout_supply.png
 
 .. image:: sweep/pout_temp.png
+
+In the high range:
+
+.. include:: sweep/spread_hi.rst
+
+@SPREAD_HI_NOTE@
+
+.. image:: sweep/pout_supply_hi.png
+
+.. image:: sweep/pout_temp_hi.png
 
 What the model leaves out
 -------------------------
