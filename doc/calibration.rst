@@ -9,7 +9,7 @@ The held bias is the charge that the converter's current Iref puts on Ch during 
    I_{ref} = M \, \frac{V_{ref} - k \, (v_{ddpa} - V_{gs,d})}{R_v + R_{th}}, \qquad
    V_{ref} = \frac{v_{bg}}{3} + b \, V_{gs,r}
 
-t1 is the width of one phi1 pulse, M = 4 the mirror ratio and Ch = 10 pF. The converter's loop holds Vref at the top of Rv, and Rv returns to a tap of an rppd divider that hangs from vddpa below a diode-connected NMOS (gate voltage Vgs,d), with ratio k and Thevenin resistance Rth. Vgs,r is the gate voltage of a diode-connected replica at the output pair's length (L = 0.13 um), summed into the reference with the share b. The reset level is vss.
+t1 is the width of one phi1 pulse, M = 4 the mirror ratio and Ch the hold node's whole capacitance, 10.48 pF: the 6.74 pF hold capacitor with both output cores' coupling capacitors, gates and wiring, which hang on the node in either range. The converter's loop holds Vref at the top of Rv, and Rv returns to a tap of an rppd divider that hangs from vddpa below a diode-connected NMOS (gate voltage Vgs,d), with ratio k and Thevenin resistance Rth. Vgs,r is the gate voltage of a diode-connected replica at the output pair's length (L = 0.13 um), summed into the reference with the share b. The reset level is vss.
 
 The tap carries the supply gain, the replica carries the NMOS process gain at the pair's own length, and the ring's charge phase adds its own share of both. The rppd corner cancels between the ring's Rd and Rv + Rth to the ring's residue, and the cap_cmim corner cancels between the ring's capacitors and Ch.
 

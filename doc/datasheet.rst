@@ -3,7 +3,7 @@ regcpa datasheet
 
 regcpa is a 403.5 MHz class-C power amplifier for MedRadio body-worn transmitters on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). It delivers -12 dBm into a 50 ohm antenna from a supply of 1.08 V to 1.32 V between -20 C and 85 C. A pseudo-differential cascoded NMOS pair drives a tapped-capacitor match, third-harmonic traps, a common-mode second-harmonic trap and a lattice balun into the antenna. Its inductors are lumped models with a Q of 30 outside the core.
 
-Class-C output power follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply runs for exactly sixteen periods. During the high phase of each period a current derived from the bandgap voltage charges a 10 pF hold capacitor, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on.
+Class-C output power follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply runs for exactly sixteen periods. During the high phase of each period a current derived from the bandgap voltage charges a hold node of 10.5 pF, and the held voltage biases the output pair of the selected range through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on.
 
 ::
 
@@ -107,7 +107,7 @@ The held bias is
    I_{ref} = 4 \, \frac{V_{ref} - k \, (v_{ddpa} - V_{gs,d})}{R_v + R_{th}}, \qquad
    V_{ref} = \frac{v_{bg}}{3} + b \, V_{gs,r}
 
-where t1 is the charge phase of the ring and Ch is 10 pF. Rv returns to a tap of an rppd divider (k = 0.315) that hangs from vddpa below a diode-connected NMOS, which carries the supply gain. Vgs,r is the gate voltage of a diode-connected replica at the output pair's own length, summed into the converter's reference with the share b = 0.2575, which carries the NMOS process gain apart from the supply. Rv + Rth is 103.4 kohm and Iref is 6.09 uA into 0.3 V at tt, 1.2 V and 27 C (scripts/law_map.py, a DC run of the converter as drawn, schematic). The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, the charge path and the mismatch split.
+where t1 is the charge phase of the ring and Ch is the hold node's 10.48 pF, a 6.74 pF capacitor with both output cores' coupling capacitors, gates and wiring. Rv returns to a tap of an rppd divider (k = 0.315) that hangs from vddpa below a diode-connected NMOS, which carries the supply gain. Vgs,r is the gate voltage of a diode-connected replica at the output pair's own length, summed into the converter's reference with the share b = 0.2575, which carries the NMOS process gain apart from the supply. Rv + Rth is 103.4 kohm and Iref is 6.09 uA into 0.3 V at tt, 1.2 V and 27 C (scripts/law_map.py, a DC run of the converter as drawn, schematic). The ring's stages are NMOS pull-downs with 9.4 kohm rppd pull-ups into two 1.2 pF cap_cmim, so each rise lasts Rd C ln(vddpa / (vddpa - Vtrip)). The resistor and capacitor corners cancel against Rv and Ch. doc/calibration.rst gives the derivation, the held bias against the needed bias at 59 points, the charge path and the mismatch split.
 
 The hold switch's gate is bootstrapped above its far node while the charge flows, so at ss, 1.08 V and -20 C a pulse loses at most about 1 % of its charge up to the highest held bias of the grid (0.50 V with bcs passives), and the hold switch drops 17 mV at 8 uA into 0.5 V (doc/calibration.rst, Charge path).
 
@@ -296,7 +296,7 @@ ring_osc    three stages of 9.4 kohm rppd, 2 x 1.2 pF cap_cmim and a 4 um / 1 um
 noc_gen     NAND of clk and charge_en into cross-coupled NORs, L = 0.7 um delays
 integrator  transmission-gate steering (8 um and 4 um at 0.13 um), 39 kohm dump,
             NMOS hold switch with its gate bootstrapped in RESET and COUNT, far
-            side pulled to vdd in HOLD and DONE, Ch 10 pF
+            side pulled to vdd in HOLD and DONE, Ch 6.74 pF in five units
 opamp       two-stage Miller, PMOS input pair 64 um / 4 um, rppd-biased tail
 vi_conv     reference vbg/3 plus 0.2575 of a replica (four 1 um / 0.13 um NMOS),
             5 um / 1 um follower, Rv to a tap of vddpa (k = 0.315, through a

@@ -2,7 +2,7 @@
 
 regcpa is a 403.5 MHz class-C power amplifier for MedRadio body-worn transmitters on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim). It delivers -12 dBm into a 50 ohm antenna from a supply of 1.08 V to 1.32 V between -20 C and 85 C.
 
-Class-C output power normally follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply serves as the process, supply and temperature detector. Its stages are NMOS pull-downs with rppd pull-ups into cap_cmim loads, so its charge phase follows the NMOS threshold and the supply while the resistor and capacitor corners cancel. For exactly sixteen of its periods it gates a current derived from the bandgap voltage into a 10 pF hold capacitor, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on. With tx_en low the IP is in standby: the drivers draw no static current, the ring and the reference are off, and the hold node and the pair gates sit at vss, so every wake recalibrates.
+Class-C output power normally follows the threshold voltage, because the gate bias relative to Vth sets the conduction angle. regcpa removes this with an open-loop calibration before each transmission. A three-stage ring oscillator on the PA supply serves as the process, supply and temperature detector. Its stages are NMOS pull-downs with rppd pull-ups into cap_cmim loads, so its charge phase follows the NMOS threshold and the supply while the resistor and capacitor corners cancel. For exactly sixteen of its periods it gates a current derived from the bandgap voltage into a 10.5 pF hold node, and the held voltage biases the output pair through rppd resistors. The ring then stops and the reference powers down, so only the drivers and the output pair draw current while the carrier is on. With tx_en low the IP is in standby: the drivers draw no static current, the ring and the reference are off, and the hold node and the pair gates sit at vss, so every wake recalibrates.
 
 ```
  rfinp, rfinn --> pa_core -------------------------------> pa_network --> ant (50 ohm)
