@@ -210,15 +210,15 @@ With the earlier law the first crossing held 0.255 V against 0.298 V needed and 
 Uncalibrated against calibrated spread
 --------------------------------------
 
-The real-number model (model/regcpa_model.sv, doc/model.rst) is fitted at each corner to short transistor runs of the ring, the converter, the integrator and the extracted pa_core, and agrees with the whole circuit within the model_agree row's 0.5 dB:
+The real-number model (model/regcpa_model.sv, doc/model.rst) is fitted at each corner to short transistor runs of the ring, the converter, the integrator and the output stage, and agrees with the whole circuit within the model_agree row's 0.5 dB. The runs below are on the schematics, with the cores at the sizes of commit 566d8ac, whose layouts are not yet redrawn:
 
 .. include:: sweep/agreement.rst
 
-``make sweep`` ran the model from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, once calibrated and once with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C (model bench runs at commit 03aa2af, model):
+``make sweep`` ran the model from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner, once calibrated and once with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C (model, on the parameters of the runs above):
 
 .. include:: sweep/spread.rst
 
-The calibration cuts the spread over the whole range from 10.7 dB to 1.57 dB, within the 3 dB that the specification sets for the calibrated spread and 0.07 dB above its 1.5 dB stretch. With the bias frozen, the output power follows the process and the supply (7.3 dB at slow silicon alone) and moves little with temperature, because the bias that the pair needs is nearly flat with temperature. Calibrated, it stays within 0.9 dB at every corner, and the whole-grid law holds the supply slope at slow silicon that the earlier law over-corrected (1.4 dB from 1.08 V to 1.32 V at commit 234e490). The lowest point is slow silicon near 1.1 V and 85 C.
+The calibration cuts the spread over the whole range from 9.17 dB to 1.24 dB, within the 3 dB that the specification sets for the calibrated spread and within its 1.5 dB stretch. With the bias frozen, the output power follows the process and the supply (6.84 dB at slow silicon alone) and moves little with temperature, because the bias that the pair needs is nearly flat with temperature. Calibrated, it stays within 0.88 dB at every corner, and the whole-grid law holds the supply slope at slow silicon that the earlier law over-corrected (1.4 dB from 1.08 V to 1.32 V at commit 234e490). The lowest point is slow silicon near 1.1 V and 85 C, and the highest fast silicon at 1.08 V and -20 C.
 
 .. image:: sweep/pout_supply.png
 
@@ -316,7 +316,7 @@ pa_core measures 4,965 um2 (layout/pa_core.tcl, ``make layout``). The halves mir
 High output range
 -----------------
 
-range_hi selects a second output range of -2 dBm (631 uW) into the same antenna. pa_core_hi is a scaled copy of pa_core, with ten times the pair's width and current, ten pa_driver cells a side and a tenth of the load across the drains, and pa_network_hi holds its tank, traps and lattice balun at a tenth of the low range's tank impedance. Both baluns join at ant, and both cores take the carrier from rfinp and rfinn. Both cores hang on the hold node all the time, each through its own bias resistors, so the hold node's capacitance is the same in either range and one calibration law serves both. The core that range_hi deselects has its drivers off, its cascode gates pulled slowly to vss and its taps shorted to vss, so its network stays tuned near the carrier and barely loads the active match. doc/high_range.rst gives the design.
+range_hi selects a second output range of -2 dBm (631 uW) into the same antenna. pa_core_hi is a scaled copy of pa_core, with ten times the pair's width and current, ten pa_driver cells a side and a tenth of the load across the drains, and pa_network_hi holds its tank, traps and lattice balun at a tenth of the low range's tank impedance. Both baluns join at ant, and both cores take the carrier from rfinp and rfinn. Both cores hang on the hold node all the time, each through its own bias resistors, so the hold node's capacitance is the same in either range and one calibration law serves both. The core that range_hi deselects has its drivers off, its cascode gates pulled slowly to vss and its taps shorted to vss, so its network stays tuned near the carrier and barely loads the active match. The design note High output range gives the design.
 
 =========  =========  ======================================================================
 Port       Direction  Description
@@ -341,11 +341,24 @@ The range change must be followed by a calibration, because the drivers' DC leve
 Results of the high range
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/high_range.toml holds the high range's rows. It has not been run as a whole, so no sign-off figure exists yet. The figures below come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (``make sweep SWEEP_FLAGS=--schematic`` at commit @COMMIT@, every cell on its schematic, the cores at the sizes of commit 566d8ac, whose layouts are not yet redrawn), read by ``python3 -m regcpa.post tx_hi`` in each run folder. They are single points, with neither the other two temperatures nor the mismatch samples.
+signoff/high_range.toml holds the high range's rows. It has not been run as a whole, so no sign-off figure exists yet. The figures below come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (the sweep script with --schematic, as ``make sweep SWEEP_FLAGS=--schematic`` runs it, at commit 836ff9f, every cell on its schematic, the cores at the sizes of commit 566d8ac, whose layouts are not yet redrawn), read by ``python3 -m regcpa.post tx_hi`` in each run folder. They are single points, with neither the other two temperatures nor the mismatch samples.
 
-@RESULTS@
+================================  ==============================================  ===============  =================  ================  ============
+Figure                            Limit                                           tt, 1.2 V, 27 C  ss, 1.08 V, -20 C  ff, 1.32 V, 85 C  Sign-off run
+================================  ==============================================  ===============  =================  ================  ============
+output power                      -2 dBm within 1.5 dB at tt                      -1.70 dBm        -2.05 dBm          -2.21 dBm         not yet run
+calibrated spread                 at most 3 dB (stretch 1.5 dB)                                                                         not yet run
+drain efficiency                  25 % at tt (stretch 40 %), 18 % at every point  42.4 %           41.6 %             33.3 %            not yet run
+second harmonic                   at most -25 dBc                                 -53.4 dBc        -35.4 dBc          -33.3 dBc         not yet run
+third harmonic                    at most -25 dBc                                 -55.6 dBc        -47.9 dBc          -41.2 dBc         not yet run
+supply power while transmitting   under 3 mW at tt                                2.47 mW          1.80 mW            4.00 mW           not yet run
+peak voltage, active pair         at most 1.65 V                                  1.31 V           1.36 V             1.41 V            not yet run
+peak voltage, idle pair           at most 1.65 V                                  1.41 V           1.23 V             1.60 V            not yet run
+charge pulses, both calibrations  exactly 16                                      16, 16           16, 16             16, 16            not yet run
+model against transistors         within 0.5 dB                                   0.107 dB         0.044 dB           0.105 dB          not yet run
+================================  ==============================================  ===============  =================  ================  ============
 
-@RESULTS_NOTE@
+The calibrated spread row needs both temperature ends of every corner and the mismatch samples, which these runs lack. The model's spread over supply and temperature is given below. At ff, 1.32 V and 85 C the idle low-range pair reaches 1.60 V, 0.05 V inside its limit, and the supply power is 4.00 mW, which only the typical row bounds. The global efficiency, the antenna power over the power from both supplies, is 27.5 % at tt, 34.7 % at ss and 15.1 % at ff. After the range change at tt the held bias is 305.4 mV, against 302.3 mV from the calibration in the low range before it.
 
 The real-number model of the high range takes its own output stage (out_hi_* parameters) on the shared calibration, and agrees with the tx_hi deck as follows:
 
@@ -355,7 +368,7 @@ Over supply and temperature, uncalibrated and calibrated, from the same ``make s
 
 .. include:: sweep/spread_hi.rst
 
-@SPREAD_NOTE@
+Calibrated, the high range spreads over 1.31 dB, against 8.97 dB with the bias frozen, within the 3 dB row and its 1.5 dB stretch. Slow silicon is lowest, -2.98 dBm hot near 1.09 V, and typical silicon highest, -1.67 dBm cold near 1.10 V. At ss and ff the high range sits lower against its target than the low range does, because its broad balun loses about 0.5 dB at either capacitor corner (Design failures, High range's needed bias off at the locked corners).
 
 .. image:: sweep/pout_supply_hi.png
 
@@ -368,7 +381,7 @@ The plot is made by scripts/model_sweep.py (``make sweep``) from the real-number
 
 .. image:: sweep/efficiency.png
 
-@EFF_NOTE@
+At the calibrated points the model gives the high range 41.3 % at tt, 41.1 % at ss and 33.0 % at ff, against 34.8 %, 38.5 % and 33.5 % for the low range. In both ranges the efficiency rises with the output power over the whole bias range, and the high range's curves lie about 10 dB above the low range's in power.
 
 Not run
 -------
@@ -383,4 +396,5 @@ Not run
 - The model away from its own corner's process and passives, and mismatch in the model.
 - A rating for the upper device's drain-bulk junction.
 - A tx_en or cal_rst_n that violates the operating sequence, beyond the logic bench's checks.
-@NOTRUN@
+- The high range's sign-off run (``signoff run signoff/high_range.toml``): the tx_hi bench at both temperature ends of every corner, the ten mismatch samples and the planted tap switch gate. The high range's figures above are single points at each corner's own supply and temperature.
+- The model bench of either range on the extracted cores at the sizes of commit 566d8ac, whose layouts are not yet redrawn. The model's tables and plots are from the schematics.

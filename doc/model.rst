@@ -109,9 +109,9 @@ The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs a
 - integrator deck: vi_conv, noc_gen, integrator and both cores (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time. Both cores hang on the hold node in either range, so both load it here, with range_hi selecting pa_core in the low range and pa_core_hi in the high range while the other stands idle.
 - core decks: the range's core and network into 50 ohm from their operating point, one deck a point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The other range's core and network stand idle on the same antenna, deselected by range_hi as in the top level. Left out, the idle high range raised the low range's output at tt and 0.22 V of bias by 0.25 dB and its efficiency by 1.2 points, which the model then carried into its agreement with the tx bench (scratch runs of the deck at commit 3a73cb4, extracted cores at the sizes of commit 3768cb3). The window's delay after the carrier's start is read from the whole circuit's post step (post.tx or post.tx_hi, 160 ns in both), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
-The ring, converter and integrator decks run one after another, and the core points run beside them. Two workers share these decks, and the tx deck runs in a third ngspice process, so a run never holds more than three. With pa_core_hi extracted, a core point of the high range costs about 130 s of CPU at the header's reltol of 1e-4, and one of the low range with pa_core_hi idle about 82 s against 11 s without it. pa_core_hi's devices take most of that time, and a larger step limit saves nothing, because the truncation error already sets the step. The high range's core points therefore run at reltol 1e-3. At tt, 1.2 V, 27 C and 0.3 V of bias this moved the output by 0.003 dB and the efficiency by 0.05 points, and took 82 s (scratch runs of the deck at commit 97eae6e, extracted cores at the sizes of commit 3768cb3).
+A run holds at most three ngspice processes. The whole circuit's deck starts first, the ring, converter and integrator decks follow one another, and the core points take whichever of the three is free, so they take the whole circuit's place once it ends. With pa_core_hi extracted, a core point of the high range costs about 130 s of CPU at the header's reltol of 1e-4, and one of the low range with pa_core_hi idle about 82 s against 11 s without it. pa_core_hi's devices take most of that time, and a larger step limit saves nothing, because the truncation error already sets the step. The high range's core points therefore run at reltol 1e-3. At tt, 1.2 V, 27 C and 0.3 V of bias this moved the output by 0.003 dB and the efficiency by 0.05 points, and took 82 s (scratch runs of the deck at commit 97eae6e, extracted cores at the sizes of commit 3768cb3).
 
-It then writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so its cores are those of the block decks) and its post step need nothing from the block decks, so they run beside them from the start. @TIMING@ It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+It writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so its cores are those of the block decks) and its post step need nothing from the block decks, so they run beside them from the start. On the schematics at the sizes of commit 566d8ac a run took 36 to 50 CPU minutes in the low range and 39 to 40 in the high range, and 12 to 19 minutes of wall time on a shared machine. In the high range at tt the core points took 1,438 s of ngspice time in all, the tx_hi deck 728 s, the ring 108 s, the converter 21 s and the integrator 126 s. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------
@@ -124,16 +124,16 @@ In the high range, against the tx_hi deck:
 
 .. include:: sweep/agreement_hi.rst
 
-@AGREE_NOTE@
+In the high range the model lies 0.04 dB to 0.11 dB below the tx_hi deck. At tt its held bias is 2.3 mV below that of the deck's second calibration, which lands 3.1 mV above the first one in the low range. The integrator deck starts from its operating point in the range it models, so it does not see the range change.
 
 Sweep
 -----
 
-``make sweep`` runs the model bench of both configurations at tt, ss and ff, one run at a time, and keeps one parameter file a corner as model/params/tt.txt, ss.txt and ff.txt. Each holds the low range's run whole (ring, converter, integrator and out_*) and the high range's out_* parameters as out_hi_*. It then runs the model alone from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner and in each range, calibrated and with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C. The spread is the highest minus the lowest output power over the points named. In the low range:
+``make sweep`` runs the model bench of both configurations at tt, ss and ff, one run at a time, and keeps one parameter file a corner as model/params/tt.txt, ss.txt and ff.txt. Each holds the low range's run whole (ring, converter, integrator and out_*) and the out_hi_* parameters of the high range's run. It then runs the model alone from 1.08 V to 1.32 V in 10 mV steps and from -20 C to 85 C in 5 C steps at each corner and in each range, calibrated and with the bias frozen at the model's calibrated value at tt, 1.2 V and 27 C. The spread is the highest minus the lowest output power over the points named. In the low range:
 
 .. include:: sweep/spread.rst
 
-Slow silicon stays lowest over the whole range, 0.34 dB to 1.24 dB below -12 dBm, and reaches its lowest hot and at low supply. The plots are from the same runs. The model's parameters at ss were fitted with the ss corner's wcs passives and those at ff with bcs, so the ss points at 1.32 V and the ff points at 1.08 V stand for the crossings of signoff/crossings.toml.
+Slow silicon reaches the lowest point, -12.64 dBm hot and near 1.1 V, and fast silicon the highest, -11.40 dBm cold at 1.08 V. The plots are from the same runs. The model's parameters at ss were fitted with the ss corner's wcs passives and those at ff with bcs, so the ss points at 1.32 V and the ff points at 1.08 V stand for the crossings of signoff/crossings.toml.
 
 .. image:: sweep/pout_supply.png
 
@@ -143,7 +143,7 @@ In the high range:
 
 .. include:: sweep/spread_hi.rst
 
-@SPREAD_HI_NOTE@
+Slow silicon is lowest in the high range as well, down to -2.98 dBm hot near 1.09 V, and typical silicon highest, -1.67 dBm cold. The high range's calibrated spread of 1.31 dB is 0.07 dB wider than the low range's.
 
 .. image:: sweep/pout_supply_hi.png
 
@@ -154,7 +154,7 @@ What the model leaves out
 
 - Mismatch. The model has no random terms.
 - The integrator deck runs at the corner's own supply and temperature only. Away from it, C_h, t_x and C_in are held, and V_c moves with the ramp's slopes.
-- The output stage's supply and temperature terms rest on four biases at each of four points. In the fits of the runs in the agreement table they missed those points by up to 0.14 dB at tt, 0.29 dB at ss and 0.06 dB at ff, while the bias law missed its eight points at the corner by up to 0.02 dB at tt and ff and 0.13 dB at ss (at 0.2 V, far below the held bias).
+- The output stage's supply and temperature terms rest on four biases at each of four points. In the low range's fits of the runs in the agreement tables they missed those points by up to 0.15 dB at tt, 0.23 dB at ss and 0.05 dB at ff, while the bias law missed its eight points at the corner by up to 0.02 dB at tt, 0.09 dB at ss (at 0.2 V, far below the held bias) and 0.01 dB at ff. In the high range the side points were missed by up to 0.09 dB at tt and ff and 0.20 dB at ss, and the bias law's points by up to 0.02 dB at tt and ff and 0.06 dB at ss.
 - The ring's first periods after it starts. The model's clk runs at its steady period from the first edge.
 - The converter's start-up and the loop's settling, the carrier's effect on the held bias, droop, harmonics, device stress, and the drivers' supply current.
 - Process and passive corners other than the one the parameters were fitted at. A parameter file serves one corner.

@@ -57,7 +57,7 @@ Figures from `signoff run signoff/regcpa.toml` in a clean clone of commit dbe1ad
 
 Global efficiency, the antenna power over the power from both supplies, is 22.8 % at tt and 16.2 % to 30.3 % over the corners. The output power's mismatch sigma over the 10 samples is 0.26 dB, and the held bias's is 2.22 mV (0.74 %). The planted faults (a swapped opamp input pair, a ring load capacitor of the wrong value, a sequencer that counts fifteen, and a broken connection in pa_core's layout) are each caught.
 
-The real-number model (model/regcpa_model.sv), swept with `make sweep` over the whole supply and temperature range at each corner, spreads the output power over 10.71 dB with the bias frozen at its tt value and over 1.57 dB calibrated (model bench runs at commit 03aa2af). doc/datasheet.rst sets the two side by side with their curves.
+The real-number model (model/regcpa_model.sv), swept with `make sweep` over the whole supply and temperature range at each corner, spreads the output power over 9.17 dB with the bias frozen at its tt value and over 1.24 dB calibrated in the low range, and over 8.97 dB and 1.31 dB in the high range (model bench runs on the schematics, with the cores at the sizes of commit 566d8ac, at commits 817c7af and 836ff9f). doc/datasheet.rst sets them side by side with their curves.
 
 The crossings of the ranges (`signoff run signoff/crossings.toml` in the same clean clone, extracted core) give -11.15 dBm (ss, 1.08 V, -20 C, bcs passives), -13.33 dBm (ff, 1.32 V, 85 C, wcs), -11.86 dBm (ff, 1.08 V, 85 C, bcs) and -12.92 dBm (ss, 1.32 V, -20 C, wcs), all within -12 dBm plus or minus 1.5 dB. The whole-grid law lifted the last from -14.39 dBm, where three recorded attempts with the earlier law had left it (doc/attempts/). Efficiency there is at least 27.8 %, both harmonics are at most -37.1 dBc, the standby current is at most 0.34 uA and the wake at most 0.067 us.
 
@@ -70,7 +70,7 @@ On a fresh machine of the chip kind (ngspice 45, xschem, Icarus Verilog 13 with 
     scripts/setup.sh && make tx       # the whole circuit at tt and 27 C: calibration, then the carrier
     scripts/setup.sh && make test     # unit tests, then signoff on every configuration
 
-`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations first and then the crossings beside the main one, about half an hour on 8 cores. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (@SWEEP_TIME@; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
+`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations first and then the crossings beside the main one, about half an hour on 8 cores. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (about 95 minutes and 255 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
 
 The project is signed off by `signoff` alone, which runs the benches at every corner, holds each figure to the specification, checks the layouts of pa_core and pa_core_hi (DRC, LVS, extraction), and plants the faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff/regcpa.toml holds the locked rows, signoff/pa_core.toml and signoff/pa_core_hi.toml the drawn cores, and signoff/crossings.toml the project's own rows at the crossings of the supply, temperature and passive ranges.
 
