@@ -47,7 +47,6 @@ cdone cal_done 0 100f
 * a resume after the end would start the run again, so each one checks the last time point first
 
 * power-up and reset
-option reltol=1e-3
 set xtrtol=30
 set nostepsizelimit
 stop when v(xdut.charge_en) > 0.7

@@ -36,7 +36,6 @@ cdone cal_done 0 100f
 * the low-range count needs only its pulses and its end, so it runs at trtol 100 with steps of up to 400 ps
 
 * power-up and reset
-option reltol=1e-3
 set xtrtol=30
 set nostepsizelimit
 stop when v(xdut.charge_en) > 0.7
