@@ -316,7 +316,7 @@ pa_core measures 4,965 um2 (layout/pa_core.tcl, ``make layout``). The halves mir
 High output range
 -----------------
 
-range_hi selects a second output range of -2 dBm (631 uW) into the same antenna. pa_core_hi is a scaled copy of pa_core, with ten times the pair's width and current, ten pa_driver cells a side and a tenth of the load across the drains, and pa_network_hi holds its tank, traps and lattice balun at a tenth of the low range's tank impedance. Both baluns join at ant, and both cores take the carrier from rfinp and rfinn. Both cores hang on the hold node all the time, each through its own bias resistors, so the hold node's capacitance is the same in either range and one calibration law serves both. The core that range_hi deselects has its drivers off, its cascode gates pulled slowly to vss and its taps shorted to vss, so its network stays tuned near the carrier and barely loads the active match. The design note High output range gives the design.
+range_hi selects a second output range of -2 dBm (631 uW) into the same antenna. pa_core_hi is a scaled copy of pa_core, with about eight times the pair's width at the same finger widths, one pa_driver_hi a side (pa_driver ten times as wide) and a tenth of the load across the drains, and pa_network_hi holds its tank, traps and lattice balun at a tenth of the low range's tank impedance. Both baluns join at ant, and both cores take the carrier from rfinp and rfinn. Both cores hang on the hold node all the time, each through its own bias resistors, so the hold node's capacitance is the same in either range and one calibration law serves both. The core that range_hi deselects has its drivers off, its cascode gates pulled slowly to vss and its taps shorted to vss, so its network stays tuned near the carrier and barely loads the active match. The design note High output range gives the design.
 
 =========  =========  ======================================================================
 Port       Direction  Description
@@ -336,7 +336,7 @@ Changing the range
 4. Release cal_rst_n and wait for cal_done.
 5. Start the carrier.
 
-The range change must be followed by a calibration, because the drivers' DC levels change with the range. The low range's drivers stop and the high range's start behind their coupling capacitors, which would move a held bias by about 0.6 V x 2 (Cc,hi - Cc,lo) / Ctotal, some 150 mV. benches/tx_hi.sp follows this sequence: a calibration in the low range, standby from 3.3 us, range_hi raised at 3.4 us and tx_en at 3.5 us, cal_rst_n released at 4.5 us and the carrier from 6.9 us.
+The range change must be followed by a calibration, because the drivers' DC levels change with the range. The low range's drivers stop and the high range's start behind their coupling capacitors, which would move a held bias by about 0.6 V x 2 x (1.60 pF - 0.21 pF) / 10.48 pF, some 160 mV. benches/tx_hi.sp follows this sequence: a calibration in the low range, standby from 3.3 us, range_hi raised at 3.4 us and tx_en at 3.5 us, cal_rst_n released at 4.5 us and the carrier from 6.9 us.
 
 Results of the high range
 ~~~~~~~~~~~~~~~~~~~~~~~~~
