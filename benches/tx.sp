@@ -36,6 +36,9 @@ cdone cal_done 0 100f
 
 .control
 
+* the whole run is at reltol 1e-3, which cut a run at tt to about 0.4 of its CPU time and moved the output power by
+* 0.015 dB and the held bias by 0.35 mV; the power-up keeps steps of up to 400 ps, because with long steps at 1e-3 the
+* ring stayed at its balance point at ss, 85 C and at ff, 1.08 V, 85 C
 * trtol is 30 through the power-up, the held bias and the carrier's first 90 ns, where only the end state matters
 * without the stop at 3.38 us a long step crossed the carrier's start, and vhold_v read 0.1 mV high
 * at 100 the ring stayed at its balance point at ff, since gear damps its growth over long steps
@@ -47,8 +50,8 @@ cdone cal_done 0 100f
 * a resume after the end would start the run again, so each one checks the last time point first
 
 * power-up and reset
+option reltol=1e-3
 set xtrtol=30
-set nostepsizelimit
 stop when v(xdut.charge_en) > 0.7
 tran 400p 3.6u
 

@@ -32,12 +32,12 @@ cdone cal_done 0 100f
 
 .control
 
-* stepped as the tx bench is, with the standby and the range change at trtol 30 between the two counts
+* stepped as the tx bench is, at reltol 1e-3, with the standby and the range change at trtol 30 between the two counts
 * the low-range count needs only its pulses and its end, so it runs at trtol 100 with steps of up to 400 ps
 
 * power-up and reset
+option reltol=1e-3
 set xtrtol=30
-set nostepsizelimit
 stop when v(xdut.charge_en) > 0.7
 tran 400p 7.1u
 

@@ -398,3 +398,9 @@ Low range's model off by the idle high range
 --------------------------------------------
 
 To save time, the low range's core deck was first run without the idle high range, which costs 82 s a point against 11 s. The model then missed the tx bench by 0.28 dB at tt and 0.94 dB at ff, past the model_agree row's 0.5 dB (make sweep on commit 3a73cb4, extracted cores at the sizes of commit 3768cb3, where the held bias had fallen to 0.22 V at tt and 0.15 V at ff). The idle range's network at ant took 0.25 dB off the output at tt and 0.22 V. The low range's core deck now carries the idle high range as the tx bench does.
+
+Ring held still at reltol 1e-3
+------------------------------
+
+With the tx and tx_hi decks at reltol 1e-3 and the power-up on its long steps, the ring never started at ss, 85 C and at ff, 1.08 V, 85 C, so no charge pulse came and cal_done stayed low (clean-clone run at commit 5638362, extracted cores). Gear damps the ring's growth over long steps, as trtol 100 had done at ff before. The power-up now keeps steps of up to 400 ps, and the rest of the run keeps its stepping at reltol 1e-3.
+
