@@ -29,7 +29,7 @@ cdone cal_done 0 100f
 .control
 
 * the rows need only the end of the calibration, so the calibration and the wake run at trtol 100, and the whole
-* run at reltol 1e-3, which the tx decks cannot take, since their long power-up steps then held the ring still
+* run at reltol 1e-3, as the tx decks do
 * their steps of up to 2 ns keep the ring swinging and hold the drivers' settling time within 0.2 ns
 * longer steps in the count ended the run with a timestep too small, even at trtol 30
 * the standby keeps trtol 30 with long steps, because trtol 100 there moved the fall of cal_done by 3 ns
