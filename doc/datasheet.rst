@@ -183,7 +183,7 @@ At commit 0f3d509 the whole circuit at tt and 27 C read -11.61 dBm and 38.6 % wi
 tx bench
 ~~~~~~~~
 
-The tx bench calibrates from power-up, with tx_en rising with the supplies and cal_rst_n released at 1.0 us, and starts the carrier at 3.4 us. Its spectrum window runs from 3.56 us to 3.60 us, 160 ns after the carrier starts, where runs with 600 ns of carrier read within 0.0022 dB of the settled output power at tt, ss and ff (the old window at 100 ns read up to 0.0195 dB low). The power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. The count runs at trtol 3 with steps of up to 400 ps, the next 50 ns of carrier at trtol 7, and the last 20 ns before the window and the window itself at the trtol of 1 that the co-simulation sets. Side by side with the deck that counted at trtol 1 (commit 1cf18c4), one run of the deck at commit c5ff2ed took 0.86, 0.75 and 0.87 of its CPU time at tt, ss and ff at 27 C, and 0.89 at ss and -20 C (134 s against 156 s at tt). Both were run with ``signoff sim -j 1 --samples 0`` on the extracted pa_core and the other blocks' schematics, with up to three runs sharing the machine. The held bias moved by at most 0.083 mV (ff), the output power by 0.0016 dB, the drain efficiency by 0.006 points, the supply power by 0.010 %, the peak device voltage by 0.2 mV, and h2 and h3 by 0.03 dB, and every run counted sixteen pulses. Coarser steps moved the figures too far in runs of the same deck by hand at tt. Steps of up to 800 ps in the count moved the held bias by 0.15 mV, trtol 15 up to 10 ns before the window moved h3 by 1 dB, and trtol 2 in the window moved it by 2.5 dB. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window. An earlier deck with 25 ps steps through the count and the carrier took two to three times the CPU time of the deck at commit 1cf18c4 (branch runs at commit 47ef2eb, the earlier law).
+The tx bench calibrates from power-up, with tx_en rising with the supplies and cal_rst_n released at 1.0 us, and starts the carrier at 3.4 us. Its spectrum window runs from 3.56 us to 3.60 us, 160 ns after the carrier starts, where runs with 600 ns of carrier read within 0.0022 dB of the settled output power at tt, ss and ff (the old window at 100 ns read up to 0.0195 dB low). The power-up, the held bias and the carrier's first 90 ns run at trtol 30 with long steps. The count runs at trtol 3 with steps of up to 400 ps, the next 50 ns of carrier at trtol 7, and the last 20 ns before the window and the window itself at the trtol of 1 that the co-simulation sets. Side by side with the deck that counted at trtol 1 (commit 1cf18c4), one run of the deck at commit c5ff2ed took 0.86, 0.75 and 0.87 of its CPU time at tt, ss and ff at 27 C, and 0.89 at ss and -20 C (134 s against 156 s at tt). Both were run with ``signoff sim -j 1 --samples 0`` on the extracted pa_core and the other blocks' schematics, with up to three runs sharing the machine. The held bias moved by at most 0.083 mV (ff), the output power by 0.0016 dB, the drain efficiency by 0.006 points, the supply power by 0.010 %, the peak device voltage by 0.2 mV, and h2 and h3 by 0.03 dB, and every run counted sixteen pulses. Coarser steps moved the figures too far in runs of the same deck by hand at tt. Steps of up to 800 ps in the count moved the held bias by 0.15 mV, trtol 15 up to 10 ns before the window moved h3 by 1 dB, and trtol 2 in the window moved it by 2.5 dB. Harmonics 38 dB to 71 dB below the carrier follow the step pattern inside the window. An earlier deck with 25 ps steps through the count and the carrier took two to three times the CPU time of the deck at commit 1cf18c4 (branch runs at commit 47ef2eb, the earlier law). With both output cores in the top level the deck grew slower, and it now runs at reltol 1e-3 in place of the configuration's 1e-4, with the power-up held to steps of up to 400 ps. Side by side at tt on the schematics (hand runs of the same netlist at commit 9aa9caa on a loaded machine), a tx run took 90 s against 231 s and a tx_hi run 134 s against 384 s. The output power moved by 0.015 dB and 0.009 dB, the held bias by +0.35 mV and -1.07 mV, the efficiency by 0.04 points, and the harmonics, 50 dB to 80 dB below the carrier, by 1 dB to 12 dB. With long power-up steps at 1e-3 the ring never started at ss, 85 C and at ff, 1.08 V, 85 C (Design failures, Ring held still at reltol 1e-3), and with the power-up so held both points counted sixteen pulses.
 
 Corner tables
 -------------
