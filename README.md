@@ -61,7 +61,24 @@ The real-number model (model/regcpa_model.sv), swept with `make sweep` over the 
 
 The crossings of the ranges (`signoff run signoff/crossings.toml` in the same clean clone, extracted core) give -11.15 dBm (ss, 1.08 V, -20 C, bcs passives), -13.33 dBm (ff, 1.32 V, 85 C, wcs), -11.86 dBm (ff, 1.08 V, 85 C, bcs) and -12.92 dBm (ss, 1.32 V, -20 C, wcs), all within -12 dBm plus or minus 1.5 dB. The whole-grid law lifted the last from -14.39 dBm, where three recorded attempts with the earlier law had left it (doc/attempts/). Efficiency there is at least 27.8 %, both harmonics are at most -37.1 dBc, the standby current is at most 0.34 uA and the wake at most 0.067 us.
 
-Two open items are listed in signoff/pending with their reasons: the cal map's first-order error on the schematic, which the slow corners' aim for the extracted core takes past 1.0 dB at two points, and the later release's -2 dBm range, which is not built yet. doc/datasheet.rst has the figures at every corner, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
+### Both ranges on the present design
+
+The table above is the low range before the high range was added. The figures below come from a clean-clone run of `.ci/run` at commit 5638362 (extracted cores, the calibration blocks on their schematics), which ran every corner point and sample of the tx and tx_hi benches but was stopped before its model benches and faults had finished. Its tx decks then ran at reltol 1e-3 with long power-up steps, which held the ring still at ss, 85 C and at ff, 1.08 V, 85 C, so those two points gave no figure there. They are taken from single runs of the present decks (`signoff sim`, commit 37e1e74), which hold the power-up to steps of up to 400 ps.
+
+| Figure | Limit | Low range (-12 dBm) | High range (-2 dBm) |
+|---|---|---|---|
+| output power at tt, 27 C | target within 1.5 dB | -12.26 dBm | -1.63 dBm |
+| output power, lowest and highest over corners, both temperature ends and 10 samples | spread at most 3 dB | -12.97 dBm (ss, 85 C) to -11.71 dBm (ff, 27 C), 1.26 dB | -2.64 dBm (ss, 85 C) to -1.49 dBm (sample 5), 1.15 dB |
+| drain efficiency at tt, and worst | 25 % at tt, 18 % everywhere | 34.1 %, 32.7 % (ff, 85 C) | 42.9 %, 34.2 % (ff, 85 C) |
+| second and third harmonics, worst | at most -25 dBc | -36.5 dBc (ss, -20 C), -44.9 dBc (ff, 85 C) | -33.0 dBc, -40.0 dBc (ff, 85 C) |
+| supply power at tt | under 1.2 mW (low), 3 mW (high) | 0.27 mW | 2.52 mW |
+| peak device voltage, active pair | at most 1.65 V | 1.41 V (ff, 85 C) | 1.41 V (ff, 85 C) |
+| peak device voltage, idle pair | at most 1.65 V | 1.37 V (ff, 85 C) | 1.673 V (ff, 85 C), open |
+| charge pulses | exactly 16 | 16 at every point | 16 and 16 at every point |
+
+The crossings give -13.46 dBm (ff, 1.32 V, 85 C, wcs passives), -11.21 dBm (ss, 1.08 V, -20 C, bcs), -12.87 dBm (ss, 1.32 V, -20 C, wcs) and -12.17 dBm (ff, 1.08 V, 85 C, bcs) in the low range, and -2.26 dBm and -2.40 dBm at the two supply crossings in the high range. The ff, wcs crossing keeps only 0.04 dB against its -13.5 dBm row, because the idle high-range balun takes about 7 % of the low range's output. The real-number model agrees with the whole-circuit decks within 0.02 dB in the low range and 0.11 dB in the high range, and spreads the calibrated output over 1.24 dB and 1.31 dB over the whole supply and temperature range (`make sweep` on the schematics, commits 817c7af and 836ff9f).
+
+Two open items are listed in signoff/pending with their reasons: the cal map's first-order error on the schematic, which the slow corners' aim for the extracted core takes past 1.0 dB at two points, and the idle low range's stress while the high range transmits at ff, 1.673 V against 1.65 V. doc/datasheet.rst has the figures at every corner, doc/high_range.rst the high range's design, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
 
 ## Set-up and use
 
