@@ -396,5 +396,5 @@ Not run
 - The model away from its own corner's process and passives, and mismatch in the model.
 - A rating for the upper device's drain-bulk junction.
 - A tx_en or cal_rst_n that violates the operating sequence, beyond the logic bench's checks.
-- The high range's sign-off run (``signoff run signoff/high_range.toml``): the tx_hi bench at both temperature ends of every corner, the ten mismatch samples and the planted tap switch gate. The high range's figures above are single points at each corner's own supply and temperature.
-- The model bench of either range on the extracted cores at the sizes of commit 566d8ac, whose layouts are not yet redrawn. The model's tables and plots are from the schematics.
+- A whole sign-off run of the present commit. The clean-clone run at commit 5638362 was stopped before its model benches, its hold bench and its planted faults (the ring capacitor, the swapped opamp inputs, the sequencer that counts fifteen and the tap switch gate of pa_core_hi) had finished, so model_agree, model_pout, droop, recal and standby_cycle have no figure on the present design, and no planted fault was seen caught there except pa_core's open.
+- The model bench of either range on the extracted cores, and on pa_driver_hi. The model's tables and plots are from the schematics with ten pa_driver cells a side.
