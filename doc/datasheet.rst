@@ -341,7 +341,7 @@ The range change must be followed by a calibration, because the drivers' DC leve
 Results of the high range
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/high_range.toml holds the high range's rows. A clean-clone run of ``.ci/run`` at commit 5638362 (extracted cores) ran tx_hi at every corner point and the ten samples before it was stopped, with its model benches and its planted fault unfinished. Its decks then ran at reltol 1e-3 with long power-up steps, which held the ring still at ss, 85 C, so that point is taken from a single run of the present deck (``signoff sim``, commit 37e1e74). The last column gives the worst of that run over the corners, both temperature ends and the samples. The other columns come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (the sweep script with --schematic, as ``make sweep SWEEP_FLAGS=--schematic`` runs it, at commit 836ff9f, every cell on its schematic, the cores at the sizes of commit 566d8ac with ten pa_driver cells a side), read by ``python3 -m regcpa.post tx_hi`` in each run folder.
+signoff/high_range.toml holds the high range's rows. A clean-clone run of ``.ci/run`` at commit 5638362 (extracted cores) ran tx_hi at every corner point and the ten samples before it was stopped, with its model benches and its planted fault unfinished. Its decks then ran at reltol 1e-3 with long power-up steps, which held the ring still at ss, 85 C, so that point is taken from a single run of the present deck (``signoff sim``, commit 37e1e74). The last column gives the worst of that run over the corners, both temperature ends and the samples, and the model's agreement at tt from a single model bench run on the extracted cores (``signoff sim``, commit 19ddb8b, 39 CPU minutes). The other columns come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (the sweep script with --schematic, as ``make sweep SWEEP_FLAGS=--schematic`` runs it, at commit 836ff9f, every cell on its schematic, the cores at the sizes of commit 566d8ac with ten pa_driver cells a side), read by ``python3 -m regcpa.post tx_hi`` in each run folder.
 
 ================================  ==============================================  ===============  =================  ================  ============
 Figure                            Limit                                           tt, 1.2 V, 27 C  ss, 1.08 V, -20 C  ff, 1.32 V, 85 C  Sign-off run
@@ -355,7 +355,7 @@ supply power while transmitting   under 3 mW at tt                              
 peak voltage, active pair         at most 1.65 V                                  1.31 V           1.36 V             1.41 V            1.41 V
 peak voltage, idle pair           at most 1.65 V                                  1.41 V           1.23 V             1.60 V            1.673 V, open
 charge pulses, both calibrations  exactly 16                                      16, 16           16, 16             16, 16            16, 16
-model against transistors         within 0.5 dB                                   0.107 dB         0.044 dB           0.105 dB          not finished
+model against transistors         within 0.5 dB                                   0.107 dB         0.044 dB           0.105 dB          0.130 dB (tt)
 ================================  ==============================================  ===============  =================  ================  ============
 
 The spread in the clean-clone run is 1.15 dB, from -2.64 dBm at ss, 85 C to -1.49 dBm in sample 5, within the 3 dB row and its 1.5 dB stretch. The idle low pair's 1.673 V at ff, 85 C (1.651 V at 27 C) misses its 1.65 V row and stands in signoff/pending. The model's spread over supply and temperature is given below. At ff, 1.32 V and 85 C the idle low-range pair reaches 1.60 V, 0.05 V inside its limit, and the supply power is 4.00 mW, which only the typical row bounds. The global efficiency, the antenna power over the power from both supplies, is 27.5 % at tt, 34.7 % at ss and 15.1 % at ff. After the range change at tt the held bias is 305.4 mV, against 302.3 mV from the calibration in the low range before it.
