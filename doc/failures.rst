@@ -404,3 +404,8 @@ Ring held still at reltol 1e-3
 
 With the tx and tx_hi decks at reltol 1e-3 and the power-up on its long steps, the ring never started at ss, 85 C and at ff, 1.08 V, 85 C, so no charge pulse came and cal_done stayed low (clean-clone run at commit 5638362, extracted cores). Gear damps the ring's growth over long steps, as trtol 100 had done at ff before. The power-up now keeps steps of up to 400 ps, and the rest of the run keeps its stepping at reltol 1e-3.
 
+Model and hold benches timed out beside the other configurations
+----------------------------------------------------------------
+
+In the clean-clone run at commit 5638362 the three long configurations ran at once, with scratch runs beside them, and the load reached about 27 on 8 cores. The low range's model bench passed its 30 minute limit at every corner and the hold bench its 20 minute limit at ff, so model_agree, model_pout, droop, recal and standby_cycle gave no figure. Single runs afterwards took 19 minutes (model, 50.5 CPU minutes) and 16 minutes (hold, 887 CPU s) on a lighter load. The limits are now 60 minutes for the model benches, 40 for hold and 30 for tx, and no row or step was changed for it.
+

@@ -62,14 +62,19 @@ def tx(folder, carrier_start=3.4e-6, window_start=3.56e-6, periods=16, load=50.0
         figures[kind + "_v"] = max(active[kind + "_p"], active[kind + "_n"])
     for side in "pn":
         figures[f"drain_bulk_{side}_v"] = active[f"drain_bulk_{side}"]
-    figures["stress_v"] = measure.worst({name: value for name, value in active.items() if not name.startswith("drain_bulk")})[1]
+    figures["stress_v"] = peak_stress(active)
     idle = pair_stress(rf, "idle_", window_start, window_stop)
-    figures["idle_stress_v"] = measure.worst({name: value for name, value in idle.items() if not name.startswith("drain_bulk")})[1]
+    figures["idle_stress_v"] = peak_stress(idle)
     return figures
 
 
 def tx_hi(folder, carrier_start=6.9e-6, window_start=7.06e-6, periods=16, load=50.0, range_change=3.3e-6):
     return tx(folder, carrier_start, window_start, periods, load, range_change)
+
+
+def peak_stress(stress):
+    """Highest voltage across two terminals of a pair's devices, leaving out the drains' junctions to bulk."""
+    return measure.worst({name: value for name, value in stress.items() if not name.startswith("drain_bulk")})[1]
 
 
 def pair_stress(rf, prefix, start, stop):
@@ -206,8 +211,8 @@ def core_pair(folder, window_start, periods=16, load=50.0):
         "h2_dbc": measure.dbc(second, fundamental),
         "h3_dbc": measure.dbc(third, fundamental),
         "supply_mw": (pair_power + core_power) * 1e3,
-        "stress_v": measure.worst({name: value for name, value in active.items() if not name.startswith("drain_bulk")})[1],
-        "idle_stress_v": measure.worst({name: value for name, value in idle.items() if not name.startswith("drain_bulk")})[1],
+        "stress_v": peak_stress(active),
+        "idle_stress_v": peak_stress(idle),
         "casc_ripple_mv": float(np.ptp(cascode[inside])) * 1e3,
     }
 
