@@ -43,18 +43,23 @@ ant        output     single-ended RF into the 50 ohm antenna
 Operating conditions
 --------------------
 
-==================  =====================  ==========================================
-Quantity            Value                  Note
-==================  =====================  ==========================================
-Carrier             403.5 MHz              200 mV peak each side, 50 ohm
-vdd, vddpa          1.08 V to 1.32 V       tied on the board
+==================  ==========================  ==========================================
+Quantity            Value                       Note
+==================  ==========================  ==========================================
+Carrier             403.5 MHz                   200 mV peak each side, 50 ohm
+vdd, vddpa          1.08 V to 1.32 V            tied on the board
+vdd, vddpa after    at their level at the       after a supply move, lower tx_en and wake
+the calibration     calibration until tx_en     again
+                    falls
 Temperature         -20 C to 85 C
-vbg                 0.6 V                  from 1 kohm
-Antenna             50 ohm                 single-ended
-tx_en to release    at least 1 us          cal_rst_n held low, the drivers' wake
-cal_rst_n low       at least 1 us          before the release that starts a calibration
-Carrier start       after cal_done rises   the calibration takes at most 22 ring periods
-==================  =====================  ==========================================
+vbg                 0.6 V                       from 1 kohm
+Antenna             50 ohm                      single-ended
+tx_en to release    at least 1 us               cal_rst_n held low, the drivers' wake
+cal_rst_n low       at least 1 us               before the release that starts a calibration
+Carrier start       after cal_done rises        the calibration takes at most 22 ring periods
+==================  ==========================  ==========================================
+
+The calibration is open loop, so the held bias fits only the supply of its count. With the bias held from a calibration at tt, 1.2 V and 27 C, the output power there moves by 1.6 dB to 1.8 dB per 100 mV of supply on average, from -14.3 dBm at 1.08 V to -10.1 dBm at 1.32 V in the low range and from -4.1 dBm to -0.2 dBm in the high range (read off the bias-frozen curves of ``make sweep`` in Uncalibrated against calibrated spread and Results of the high range, model, commits 817c7af and 836ff9f).
 
 Operating sequence
 ------------------
@@ -162,7 +167,7 @@ The project adds rows of its own to the same run:
 =================================  =======================  ===========  ==============================  ==============  ===========
 Figure                             Own limit                tt, 27 C     Worst over corners              Netlist         Bench
 =================================  =======================  ===========  ==============================  ==============  ===========
-peak device voltage                at most 1.65 V           1.09 V       1.41 V (ff, 85 C)               extracted       tx
+peak Vgs, Vgd, Vds of the pair     at most 1.65 V           1.09 V       1.41 V (ff, 85 C)               extracted       tx
 recalibration difference           at most 5 mV                          0.74 mV (ff, 85 C)              extracted       hold
 standby supply current             at most 1 uA at tt,      0.008 uA     0.35 uA (ff, 85 C)              extracted       standby
                                    10 uA at every point
@@ -205,7 +210,7 @@ ss, bcs passives   1.08 V   -20 C     bcs   -11.15      45.9     -42.4     -71.6
 ff, wcs passives   1.32 V   85 C      wcs   -13.33      27.8     -37.3     -49.7     16      0.162     0.34        0.067
 =================  =======  ========  ====  ==========  =======  ========  ========  ======  ========  ==========  =======
 
-With the earlier law the first crossing held 0.255 V against 0.298 V needed and gave -14.39 dBm, and three recorded attempts (doc/attempts/) found no tap ratio that held both it and the locked spread. The whole-grid law carries the NMOS process gain in the replica apart from the supply gain in the tap, and holds 0.293 V there. The fast corner with wcs passives is now the lowest point, 0.17 dB inside the window, and the slow corner with bcs passives the highest, which holds 0.504 V, the highest held bias of the grid. The peak device voltage at the crossings is at most 1.45 V (ff, wcs passives). The vi_loop, driver_loop, startup and hold benches were not run at the crossings on the present design.
+With the earlier law the first crossing held 0.255 V against 0.298 V needed and gave -14.39 dBm, and three recorded attempts (doc/attempts/) found no tap ratio that held both it and the locked spread. The whole-grid law carries the NMOS process gain in the replica apart from the supply gain in the tap, and holds 0.293 V there. The fast corner with wcs passives is now the lowest point, 0.17 dB inside the window, and the slow corner with bcs passives the highest, which holds 0.504 V, the highest held bias of the grid. The peak Vgs, Vgd and Vds of the pair's devices at the crossings are at most 1.45 V (ff, wcs passives). The vi_loop, driver_loop, startup and hold benches were not run at the crossings on the present design.
 
 Uncalibrated against calibrated spread
 --------------------------------------
@@ -352,8 +357,8 @@ drain efficiency                  25 % at tt (stretch 40 %), 18 % at every point
 second harmonic                   at most -25 dBc                                 -53.4 dBc        -35.4 dBc          -33.3 dBc         -33.0 dBc
 third harmonic                    at most -25 dBc                                 -55.6 dBc        -47.9 dBc          -41.2 dBc         -40.0 dBc
 supply power while transmitting   under 3 mW at tt                                2.47 mW          1.80 mW            4.00 mW           2.52 mW (tt)
-peak voltage, active pair         at most 1.65 V                                  1.31 V           1.36 V             1.41 V            1.41 V
-peak voltage, idle pair           at most 1.65 V                                  1.41 V           1.23 V             1.60 V            1.673 V, open
+peak Vgs, Vgd, Vds, active pair   at most 1.65 V                                  1.31 V           1.36 V             1.41 V            1.41 V
+peak Vgs, Vgd, Vds, idle pair     at most 1.65 V                                  1.41 V           1.23 V             1.60 V            1.673 V, open
 charge pulses, both calibrations  exactly 16                                      16, 16           16, 16             16, 16            16, 16
 model against transistors         within 0.5 dB                                   0.107 dB         0.044 dB           0.105 dB          0.130 dB (tt)
 ================================  ==============================================  ===============  =================  ================  ============

@@ -144,7 +144,7 @@ Rows of the high range
      - at most -25 dBc at every corner point
    * - supply power while transmitting at tt
      - under 3 mW (the specification's 1.2 mW row is the low range's)
-   * - peak voltage across any two terminals of the active pair and of the idle pair
+   * - peak Vgs, Vgd and Vds of the devices of the active pair and of the idle pair
      - at most 1.65 V at every corner point
    * - charge pulses in each of the two calibrations
      - exactly 16 at every corner point

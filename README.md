@@ -33,7 +33,7 @@ Figures from `signoff run signoff/regcpa.toml` in a clean clone of commit dbe1ad
 |---|---|---|---|---|---|
 | output power | -12 dBm within 1.5 dB at tt | -12.22 dBm | -12.83 dBm (ss, 85 C) to -11.61 dBm (ff, 27 C) | extracted core | met |
 | calibrated spread | at most 3 dB (stretch 1.5 dB) | | 1.22 dB | extracted core | met, stretch met |
-| drain efficiency | at least 25 % at tt (stretch 35 %), 18 % at every corner | 35.8 % | 34.2 % (tt, sample 8) | extracted core | met, stretch met |
+| drain efficiency | at least 25 % at tt (stretch 35 %), 18 % at every corner | 35.8 % | 34.2 % (tt, sample 8) | extracted core | met, stretch missed on the present design (34.1 % at tt, run at commit 5638362 below) |
 | second harmonic | at most -25 dBc | -57.4 dBc | -37.6 dBc (ss, -20 C) | extracted core | met |
 | third harmonic | at most -25 dBc | -70.8 dBc | -54.8 dBc (ss, -20 C) | extracted core | met |
 | supply power while transmitting | under 1.2 mW at tt | 0.263 mW | | extracted core | met |
@@ -47,7 +47,8 @@ Figures from `signoff run signoff/regcpa.toml` in a clean clone of commit dbe1ad
 | outputs unknown after reset | 0 | 0 | | RTL | met |
 | routing violations of the sequencer | 0 | 0 | | stock OpenROAD flow | met |
 | setup and hold slack, slow and fast, 5 % derate | not negative | 3.390 ns, 0.212 ns | | stock OpenROAD flow | met |
-| peak device voltage (own row) | at most 1.65 V | 1.09 V | 1.41 V (ff, 85 C) | extracted core | met |
+| peak device voltage, Vgs, Vgd and Vds of the pair's devices (own row) | at most 1.65 V | 1.09 V | 1.41 V (ff, 85 C) | extracted core | met |
+| drain to bulk of the pair's upper devices | no row | 1.98 V | 2.25 V (ff, 27 C) | extracted core | above the kit models' 1.6 V, held by no row |
 | recalibration difference (own row) | at most 5 mV | | 0.74 mV (ff, 85 C) | extracted core | met |
 | standby supply current (own row) | at most 1 uA at tt, 10 uA at every corner point | 0.008 uA | 0.35 uA (ff, 85 C) | extracted core | met |
 | drivers' wake after tx_en (own row) | at most 1 us | 0.053 us | 0.089 us (ss, -20 C) | extracted core | met |
@@ -72,8 +73,8 @@ The table above is the low range before the high range was added. The figures be
 | drain efficiency at tt, and worst | 25 % at tt, 18 % everywhere | 34.1 %, 32.7 % (ff, 85 C) | 42.9 %, 34.2 % (ff, 85 C) |
 | second and third harmonics, worst | at most -25 dBc | -36.5 dBc (ss, -20 C), -44.9 dBc (ff, 85 C) | -33.0 dBc, -40.0 dBc (ff, 85 C) |
 | supply power at tt | under 1.2 mW (low), 3 mW (high) | 0.27 mW | 2.52 mW |
-| peak device voltage, active pair | at most 1.65 V | 1.41 V (ff, 85 C) | 1.41 V (ff, 85 C) |
-| peak device voltage, idle pair | at most 1.65 V | 1.37 V (ff, 85 C) | 1.673 V (ff, 85 C), open |
+| peak device voltage (Vgs, Vgd, Vds), active pair | at most 1.65 V | 1.41 V (ff, 85 C) | 1.41 V (ff, 85 C) |
+| peak device voltage (Vgs, Vgd, Vds), idle pair | at most 1.65 V | 1.37 V (ff, 85 C) | 1.673 V (ff, 85 C), open |
 | charge pulses | exactly 16 | 16 at every point | 16 and 16 at every point |
 
 The crossings give -13.46 dBm (ff, 1.32 V, 85 C, wcs passives), -11.21 dBm (ss, 1.08 V, -20 C, bcs), -12.87 dBm (ss, 1.32 V, -20 C, wcs) and -12.17 dBm (ff, 1.08 V, 85 C, bcs) in the low range, and -2.26 dBm and -2.40 dBm at the two supply crossings in the high range. The ff, wcs crossing keeps only 0.04 dB against its -13.5 dBm row, because the idle high-range balun takes about 7 % of the low range's output. The real-number model agrees with the whole-circuit decks within 0.02 dB in the low range and 0.11 dB in the high range, and spreads the calibrated output over 1.24 dB and 1.31 dB over the whole supply and temperature range (`make sweep` on the schematics, commits 817c7af and 836ff9f).
@@ -122,3 +123,5 @@ The project is signed off by `signoff` alone, which runs the benches at every co
 | tx_en | input | transmit enable, vdd domain, active high; low is standby: drivers off, hold node and pair gates at vss, ring and reference off whatever cal_rst_n does |
 | cal_done | output | high once the bias is held and the ring has stopped |
 | ant | output | single-ended RF into the 50 ohm antenna |
+
+vdd and vddpa must stay at their level at the calibration until tx_en falls, because the open-loop calibration fits the held bias to the supply of its count. After a supply move, lower tx_en and wake again. With the bias held from a calibration at tt, 1.2 V and 27 C, the output power there moves by 1.6 dB to 1.8 dB per 100 mV of supply on average, from -14.3 dBm at 1.08 V to -10.1 dBm at 1.32 V in the low range and from -4.1 dBm to -0.2 dBm in the high range (read off the bias-frozen curves of `make sweep`, model, commits 817c7af and 836ff9f).
