@@ -407,5 +407,5 @@ With the tx and tx_hi decks at reltol 1e-3 and the power-up on its long steps, t
 Model and hold benches timed out beside the other configurations
 ----------------------------------------------------------------
 
-In the clean-clone run at commit 5638362 the three long configurations ran at once, with scratch runs beside them, and the load reached about 27 on 8 cores. The low range's model bench passed its 30 minute limit at every corner and the hold bench its 20 minute limit at ff, so model_agree, model_pout, droop, recal and standby_cycle gave no figure. Single runs afterwards took 19 minutes (model, 50.5 CPU minutes) and 16 minutes (hold, 887 CPU s) on a lighter load. The limits are now 60 minutes for the model benches, 40 for hold and 30 for tx, and no row or step was changed for it.
+In the clean-clone run at commit 5638362 the three long configurations ran at once, with scratch runs beside them, and the load reached about 27 on 8 cores. The low range's model bench passed its 30 minute limit at every corner and the hold bench its 20 minute limit at ff, so model_agree, model_pout, droop, recal and standby_cycle gave no figure. Single runs afterwards took 19 minutes (model, 50.5 CPU minutes) and 16 minutes (hold, 887 CPU s) on a lighter load. The limits are now 60 minutes for the model benches, 40 for hold and 30 for tx, and no row or step was changed for it. In the clean-clone run at commit 33d545c, with no scratch runs beside it and a load of about 20, the model benches finished within their 60 minutes, but the hold bench at ff still reached its 40 minutes during its third calibration, so droop, recal and standby_cycle again gave no figure.
 

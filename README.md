@@ -124,4 +124,4 @@ The project is signed off by `signoff` alone, which runs the benches at every co
 | cal_done | output | high once the bias is held and the ring has stopped |
 | ant | output | single-ended RF into the 50 ohm antenna |
 
-vdd and vddpa must stay at their level at the calibration until tx_en falls, because the open-loop calibration fits the held bias to the supply of its count. After a supply move, lower tx_en and wake again. With the bias held from a calibration at tt, 1.2 V and 27 C, the output power there moves by 1.6 dB to 1.8 dB per 100 mV of supply on average, from -14.3 dBm at 1.08 V to -10.1 dBm at 1.32 V in the low range and from -4.1 dBm to -0.2 dBm in the high range (read off the bias-frozen curves of `make sweep`, model, commits 817c7af and 836ff9f).
+vdd and vddpa must stay at their level at the calibration until tx_en falls, because the open-loop calibration fits the held bias to the supply of its count. After a supply move, lower tx_en and wake again. The datasheet's Operating conditions give the output's supply slope with the bias held.
