@@ -49,20 +49,23 @@ doc/layout/%.png: build/layout/%.gds layout/png.py
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ORDERED := signoff/pa_core.toml signoff/pa_core_hi.toml signoff/crossings.toml signoff/high_range.toml signoff/regcpa.toml
 
-# the two cores are short and run first, pa_core with its planted fault. crossings and high_range then run
-# beside regcpa, whose faults at the end leave most cores idle, and each prints its log once all have finished.
+# the two cores are short and run first, pa_core with its planted fault, and crossings after them on every core.
+# high_range then runs beside regcpa, whose faults at the end leave most cores idle, each on half the cores (at least
+# one), so that the load stays near the cores and the wall-time limits of the long runs hold; a model run counts as one
+# core but runs up to two ngspice processes. high_range prints its log once both have finished.
+HALF := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+
 test: all
 	@[ "$(sort $(CONFIGS))" = "$(sort $(ORDERED))" ] || { echo "make test runs $(ORDERED), not $(CONFIGS)"; exit 1; }
 	python3 -m pytest -q
 	signoff run signoff/pa_core.toml
 	signoff run signoff/pa_core_hi.toml
 	@mkdir -p build/test
-	@signoff run signoff/crossings.toml > build/test/crossings.log 2>&1 & crossings=$$!; \
-	signoff run signoff/high_range.toml > build/test/high_range.log 2>&1 & high=$$!; \
-	signoff run signoff/regcpa.toml; status=$$?; \
-	wait $$crossings || status=1; \
+	@status=0; echo "signoff run signoff/crossings.toml"; signoff run signoff/crossings.toml || status=1; \
+	signoff run -j $(HALF) signoff/high_range.toml > build/test/high_range.log 2>&1 & high=$$!; \
+	echo; echo "signoff run -j $(HALF) signoff/regcpa.toml"; signoff run -j $(HALF) signoff/regcpa.toml || status=1; \
 	wait $$high || status=1; \
-	for name in crossings high_range; do echo; echo "signoff run signoff/$$name.toml"; cat build/test/$$name.log; done; \
+	echo; echo "signoff run -j $(HALF) signoff/high_range.toml"; cat build/test/high_range.log; \
 	exit $$status
 
 # one run, tt at 27 C, on one core

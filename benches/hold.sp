@@ -29,15 +29,25 @@ cdone cal_done 0 100f
 
 .control
 
-* the counts keep the trtol of 1 that XSPICE sets, at steps of up to 2 ns, because the rows compare their held biases
-* so does the power-up, since trtol 30 there moved the first held bias by 0.034 mV at ff
-* the droop is a slow ramp, so the rest runs at trtol 30 with long steps
+* the three counts run alike, at trtol 3 and steps of up to 2 ns, because the rows compare their held biases; the
+* power-up, the droop, standby and the wake run at trtol 30, the power-up at steps of up to 2 ns as well
+* against trtol 1 in the power-up and the counts, the run at ff took 0.64 of the CPU and moved the first held bias by
+* 0.2 mV, recal_diff_mv by 0.05 mV, cycle_diff_mv by 0.06 mV and droop_mv by 0.001 mV
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 
-* power-up and the first count
-stop when v(cal_done) > 0.5
+* power-up
+set xtrtol=30
+stop when v(xdut.charge_en) > 0.7
 tran 2n 47.5u
+
+* first count
+set xtrtol=3
+delete all
+stop when v(cal_done) > 0.5
+if time[length(time) - 1] < 47.4u
+  resume
+end
 
 * droop, then the reset
 set xtrtol=30
@@ -49,7 +59,7 @@ if time[length(time) - 1] < 47.4u
 end
 
 * second count
-unset xtrtol
+set xtrtol=3
 unset nostepsizelimit
 delete all
 stop when v(cal_done) > 0.5
@@ -67,7 +77,7 @@ if time[length(time) - 1] < 47.4u
 end
 
 * third count
-unset xtrtol
+set xtrtol=3
 unset nostepsizelimit
 delete all
 stop when v(cal_done) > 0.5

@@ -109,7 +109,7 @@ The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs a
 - integrator deck: vi_conv, noc_gen, integrator and both cores (carrier off) with an ideal clock on the sequencer's timeline at the corner's supply and temperature, twice, with clk high for 0.9 and 1.1 times the ring's high time. Both cores hang on the hold node in either range, so both load it here, with range_hi selecting pa_core in the low range and pa_core_hi in the high range while the other stands idle.
 - core decks: the range's core and network into 50 ohm from their operating point, one deck a point, with the top level's wire loads as the kit's parasitic capacitors, the carrier from 5 ns and the spectrum over 16 periods from 165 ns. The other range's core and network stand idle on the same antenna, deselected by range_hi as in the top level. Left out, the idle high range raised the low range's output at tt and 0.22 V of bias by 0.25 dB and its efficiency by 1.2 points, which the model then carried into its agreement with the tx bench (scratch runs of the deck at commit 3a73cb4, extracted cores at the sizes of commit 3768cb3). The window's delay after the carrier's start is read from the whole circuit's post step (post.tx or post.tx_hi, 160 ns in both), so both take the output at the same point of the gate bias's settling. Run from a supply ramp instead, the drivers' self-bias has not settled by then. A plain 30 fF capacitor at each drain, which ignores the capacitor corner, moved the output at ss by 0.12 dB.
 
-A run holds at most three ngspice processes. The whole circuit's deck starts first, the ring, converter and integrator decks follow one another, and the core points take whichever of the three is free, so they take the whole circuit's place once it ends. With pa_core_hi extracted, a core point of the high range costs about 130 s of CPU at the header's reltol of 1e-4, and one of the low range with pa_core_hi idle about 82 s against 11 s without it. pa_core_hi's devices take most of that time, and a larger step limit saves nothing, because the truncation error already sets the step. The high range's core points therefore run at reltol 1e-3. At tt, 1.2 V, 27 C and 0.3 V of bias this moved the output by 0.003 dB and the efficiency by 0.05 points, and took 82 s (scratch runs of the deck at commit 97eae6e, extracted cores at the sizes of commit 3768cb3).
+A run holds at most two ngspice processes, and signoff counts it as one core. The whole circuit's deck starts first, the ring, converter and integrator decks follow one another, and the core points take whichever of the two is free. Every core point runs at reltol 1e-3. The carrier's ring-up runs at the steps that the truncation error allows, and the last 25 ns before the window and the window itself at steps of up to 25 ps, where the step limit and not the truncation error sets the step: 50 ps steps throughout moved the low range's output by 0.05 dB, 100 ps by 0.35 dB, and trtol 30 through a ring-up that ended 15 ns before the window by 0.018 dB. Side by side with points at 25 ps throughout (scratch runs at tt, 1.2 V, 27 C of the decks and extracted netlist of the clean-clone run at commit 33d545c), the low range, whose points ran at the header's reltol of 1e-4 before, moved by +0.002 dB at 0.15 V of bias and -0.001 dB at 0.4 V in 0.56 and 0.51 of the CPU time, and the high range by at most 0.001 dB in 0.71 and 0.81. pa_core_hi's 144 extracted fingers take most of a point's time, idle in the low range or driving in the high range.
 
 It writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so its cores are those of the block decks) and its post step need nothing from the block decks, so they run beside them from the start. On the schematics at the sizes of commit 566d8ac a run took 36 to 50 CPU minutes in the low range and 39 to 40 in the high range, and 12 to 19 minutes of wall time on a shared machine. In the high range at tt the core points took 1,438 s of ngspice time in all, the tx_hi deck 728 s, the ring 108 s, the converter 21 s and the integrator 126 s. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 

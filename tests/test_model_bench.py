@@ -89,7 +89,8 @@ def test_core_deck_selects_the_range_with_the_other_idle_on_ant(range_name, leve
     assert tank[1:5] == active[4:8] and idle_tank[1:5] == standing[4:8] and tank[5] == idle_tank[5] == "ant"
     assert not set(active[4:8]) & set(standing[4:8])
     assert f"xcwire_drainp drainp 0 cparasitic c={wires[0]}" in deck and f"xcwire_idle_drainp idle_drainp 0 cparasitic c={wires[1]}" in deck
-    assert ("option reltol=1e-3" in deck) == (range_name == "hi")
+    # both ranges at reltol 1e-3, the ring-up at free steps, and 25 ps steps from 25 ns before the window to its end
+    assert "option reltol=1e-3" in deck and "stop when time > 140.0n\ntran 25p 205.2n\nunset nostepsizelimit" in deck
     assert deck.count("alterparam bias=") == 1 and "alterparam bias=0.4\n" in deck and 'echo "core point 5"' in deck
     assert len(decks) == len(points) == 24 and window == pytest.approx(model_bench.CORE_CARRIER + 160e-9)
 

@@ -30,15 +30,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # range_hi's level, the core and network that drive ant with their wire loads, the whole circuit's bench, and the
 # range that stands idle in the core deck
-# pa_core_hi costs about 130 s of CPU a core point at reltol 1e-4 once extracted, so the high range's points run at
-# 1e-3, which moved the output at tt and 0.3 V by 0.003 dB and took 82 s
 RANGES = {
-    "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "wire": "30f", "bench": "tx", "options": "",
-           "idle": "hi"},
-    "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "wire": "60f", "bench": "tx_hi",
-           "options": "option reltol=1e-3", "idle": "lo"},
+    "lo": {"range_hi": "0", "core": "pa_core", "network": "pa_network", "wire": "30f", "bench": "tx", "idle": "hi"},
+    "hi": {"range_hi": "vdd", "core": "pa_core_hi", "network": "pa_network_hi", "wire": "60f", "bench": "tx_hi", "idle": "lo"},
 }
-SIMULATIONS = 3
+# ngspice processes of one run at once, the whole circuit's deck among them; signoff counts the run as one core
+SIMULATIONS = 2
 SLOTS = threading.BoundedSemaphore(SIMULATIONS)
 
 
@@ -224,18 +221,33 @@ xcwire_idle_tapp idle_tapp 0 cparasitic c={wire}
 xcwire_idle_tapn idle_tapn 0 cparasitic c={wire}
 """
 
+# every point runs at reltol 1e-3; the carrier's ring-up runs at the steps that the truncation error allows, and
+# the last 25 ns before the window and the window itself at steps of up to 25 ps
+# side by side with the points at 25 ps throughout (extracted cores, tt, 1.2 V, 27 C), the low range, once at reltol
+# 1e-4, moved by +0.002 dB at 0.15 V and -0.001 dB at 0.4 V in 0.56 and 0.51 of the CPU, and the high range by at
+# most 0.001 dB in 0.71 and 0.81
+# 50 ps steps throughout moved the low range by 0.05 dB and 100 ps by 0.35 dB; trtol 30 in a ring-up to 15 ns before the window moved it 0.018 dB
+# a resume after the end would start the run again, so the one resume checks the last time point first
 CORE_POINT = """alterparam supply={vddpa}
 alterparam bias={bias}
 reset
 option temp={temp}
-{options}
-tran 10p {stop}n 0 25p
+option reltol=1e-3
+set nostepsizelimit
+stop when time > {fine}n
+tran 25p {stop}n
+unset nostepsizelimit
+delete all
+if time[length(time) - 1] < {stop}n
+  resume
+end
 wrdata core_{index}.dat v(ant) v(vddpa) i(vsupplypa)
 echo "core point {index}"
 """
 
 CORE_CARRIER = 5e-9
 CORE_PERIODS = 16
+CORE_FINE_LEAD = 25e-9
 
 
 def post_step(range_name):
@@ -364,6 +376,7 @@ def core_decks(files, corner, range_name="lo"):
     points += [(bias, vdd, other) for other in TEMPERATURES if other != temp for bias in SIDE_BIASES]
     window = core_window(range_name)
     stop = f"{1e9 * (window + CORE_PERIODS / post.CARRIER_HZ) + 0.5:.1f}"
+    fine = f"{1e9 * max(window - CORE_FINE_LEAD, CORE_CARRIER):.1f}"
     settings = RANGES[range_name]
     idle, beside = "", ""
     if settings["idle"]:
@@ -372,7 +385,7 @@ def core_decks(files, corner, range_name="lo"):
         beside = f", {other['core']} idle on the same antenna"
     shared = settings | files | {"idle": idle, "beside": beside}
     decks = [CORE.format(vdd=vdd, root=ROOT, carrier=f"{CORE_CARRIER * 1e9:g}", **shared,
-                         points=CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop, options=settings["options"]))
+                         points=CORE_POINT.format(index=index, bias=bias, vddpa=supply, temp=at, stop=stop, fine=fine))
              for index, (bias, supply, at) in enumerate(points)]
     return decks, points, window
 
@@ -502,7 +515,7 @@ def main(argv=None):
             if not shutil.which(tool):
                 raise BenchError(f"{tool} is not installed")
 
-        # the tx deck and the core points need nothing from the calibration's decks, so all run at once, three
+        # the tx deck and the core points need nothing from the calibration's decks, so all run at once, SIMULATIONS
         # ngspice processes at most
         whole = None if args.no_tx else pool.submit(transistors, folder, files["header"], files["netlist"], log, range_name)
         for old in folder.glob("core_*.dat"):
