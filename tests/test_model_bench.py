@@ -147,7 +147,7 @@ def test_core_point_checks_its_own_line(tmp_path, monkeypatch):
         model_bench.core_point(tmp_path, 3, "deck", [])
 
 
-def test_ngspice_runs_three_at_most(tmp_path, monkeypatch):
+def test_ngspice_runs_two_at_most(tmp_path, monkeypatch):
     import threading
     import time
     from concurrent.futures import ThreadPoolExecutor
@@ -167,4 +167,4 @@ def test_ngspice_runs_three_at_most(tmp_path, monkeypatch):
     log = []
     with ThreadPoolExecutor(max_workers=6) as pool:
         list(pool.map(lambda index: model_bench.ngspice(tmp_path, f"deck_{index}", "* deck\n", log), range(12)))
-    assert most[0] == model_bench.SIMULATIONS == 3 and len(log) == 12
+    assert most[0] == model_bench.SIMULATIONS == 2 and len(log) == 12
