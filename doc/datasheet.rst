@@ -346,24 +346,24 @@ The range change must be followed by a calibration, because the drivers' DC leve
 Results of the high range
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/high_range.toml holds the high range's rows. A clean-clone run of ``.ci/run`` at commit 5638362 (extracted cores) ran tx_hi at every corner point and the ten samples before it was stopped, with its model benches and its planted fault unfinished. Its decks then ran at reltol 1e-3 with long power-up steps, which held the ring still at ss, 85 C, so that point is taken from a single run of the present deck (``signoff sim``, commit 37e1e74). The last column gives the worst of that run over the corners, both temperature ends and the samples, and the model's agreement at tt from a single model bench run on the extracted cores (``signoff sim``, commit 19ddb8b, 39 CPU minutes). The other columns come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (the sweep script with --schematic, as ``make sweep SWEEP_FLAGS=--schematic`` runs it, at commit 836ff9f, every cell on its schematic, the cores at the sizes of commit 566d8ac with ten pa_driver cells a side), read by ``python3 -m regcpa.post tx_hi`` in each run folder.
+signoff/high_range.toml holds the high range's rows. The last column gives the worst of the clean-clone run of ``.ci/run`` at commit 57851af (extracted cores, the calibration blocks on their schematics) over the corners, both temperature ends and the ten samples, and the model's worst agreement over tt, ss and ff there. The other columns come from the tx_hi deck that the model bench runs beside its block decks at each corner's own supply and temperature (the sweep script with --schematic, as ``make sweep SWEEP_FLAGS=--schematic`` runs it, at commit 836ff9f, every cell on its schematic, the cores at the sizes of commit 566d8ac with ten pa_driver cells a side), read by ``python3 -m regcpa.post tx_hi`` in each run folder.
 
 ================================  ==============================================  ===============  =================  ================  ============
 Figure                            Limit                                           tt, 1.2 V, 27 C  ss, 1.08 V, -20 C  ff, 1.32 V, 85 C  Sign-off run
 ================================  ==============================================  ===============  =================  ================  ============
-output power                      -2 dBm within 1.5 dB at tt                      -1.70 dBm        -2.05 dBm          -2.21 dBm         -2.64 to -1.49
-calibrated spread                 at most 3 dB (stretch 1.5 dB)                                                                         1.15 dB
+output power                      -2 dBm within 1.5 dB at tt                      -1.70 dBm        -2.05 dBm          -2.21 dBm         -2.64 to -1.50
+calibrated spread                 at most 3 dB (stretch 1.5 dB)                                                                         1.14 dB
 drain efficiency                  25 % at tt (stretch 40 %), 18 % at every point  42.4 %           41.6 %             33.3 %            34.2 %
-second harmonic                   at most -25 dBc                                 -53.4 dBc        -35.4 dBc          -33.3 dBc         -33.0 dBc
+second harmonic                   at most -25 dBc                                 -53.4 dBc        -35.4 dBc          -33.3 dBc         -32.8 dBc
 third harmonic                    at most -25 dBc                                 -55.6 dBc        -47.9 dBc          -41.2 dBc         -40.0 dBc
 supply power while transmitting   under 3 mW at tt                                2.47 mW          1.80 mW            4.00 mW           2.52 mW (tt)
 peak Vgs, Vgd, Vds, active pair   at most 1.65 V                                  1.31 V           1.36 V             1.41 V            1.41 V
 peak Vgs, Vgd, Vds, idle pair     at most 1.65 V                                  1.41 V           1.23 V             1.60 V            1.673 V, open
 charge pulses, both calibrations  exactly 16                                      16, 16           16, 16             16, 16            16, 16
-model against transistors         within 0.5 dB                                   0.107 dB         0.044 dB           0.105 dB          0.130 dB (tt)
+model against transistors         within 0.5 dB                                   0.107 dB         0.044 dB           0.105 dB          0.139 dB (ff)
 ================================  ==============================================  ===============  =================  ================  ============
 
-The spread in the clean-clone run is 1.15 dB, from -2.64 dBm at ss, 85 C to -1.49 dBm in sample 5, within the 3 dB row and its 1.5 dB stretch. The idle low pair's 1.673 V at ff, 85 C (1.651 V at 27 C) misses its 1.65 V row and stands in signoff/pending. The model's spread over supply and temperature is given below. At ff, 1.32 V and 85 C the idle low-range pair reaches 1.60 V, 0.05 V inside its limit, and the supply power is 4.00 mW, which only the typical row bounds. The global efficiency, the antenna power over the power from both supplies, is 27.5 % at tt, 34.7 % at ss and 15.1 % at ff. After the range change at tt the held bias is 305.4 mV, against 302.3 mV from the calibration in the low range before it.
+The spread in the clean-clone run is 1.14 dB, from -2.64 dBm at ss, 85 C to -1.50 dBm in sample 3, within the 3 dB row and its 1.5 dB stretch. The idle low pair's 1.673 V at ff, 85 C and 1.6504 V at ff, 27 C miss its 1.65 V row and stands in signoff/pending. The model's spread over supply and temperature is given below. At ff, 1.32 V and 85 C the idle low-range pair reaches 1.60 V, 0.05 V inside its limit, and the supply power is 4.00 mW, which only the typical row bounds. The global efficiency, the antenna power over the power from both supplies, is 27.5 % at tt, 34.7 % at ss and 15.1 % at ff. After the range change at tt the held bias is 305.4 mV, against 302.3 mV from the calibration in the low range before it.
 
 The real-number model of the high range takes its own output stage (out_hi_* parameters) on the shared calibration, and agrees with the tx_hi deck as follows:
 
@@ -401,5 +401,4 @@ Not run
 - The model away from its own corner's process and passives, and mismatch in the model.
 - A rating for the upper device's drain-bulk junction.
 - A tx_en or cal_rst_n that violates the operating sequence, beyond the logic bench's checks.
-- A whole sign-off run of the present commit. The clean-clone run at commit 5638362 was stopped before its model benches, its hold bench and its planted faults (the ring capacitor, the swapped opamp inputs, the sequencer that counts fifteen and the tap switch gate of pa_core_hi) had finished, so model_agree, model_pout, droop, recal and standby_cycle have no figure on the present design, and no planted fault was seen caught there except pa_core's open.
-- The model bench of either range on the extracted cores, and on pa_driver_hi. The model's tables and plots are from the schematics with ten pa_driver cells a side.
+- The model's tables and plots (``make sweep``) on the extracted cores and on pa_driver_hi. They are from the schematics with ten pa_driver cells a side. The model bench itself ran on the extracted cores at tt, ss and ff in both ranges in the clean-clone run at commit 57851af.

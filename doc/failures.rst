@@ -316,7 +316,7 @@ With the standby bench's count moved to trtol 30 and to the long steps of the st
 Hold bench's first calibration on coarse power-up steps
 -------------------------------------------------------
 
-With the hold bench's power-up at trtol 30 and long steps, the first held bias at ff rose by 0.034 mV while the second and third moved by 0.003 mV, so recal_diff_mv and cycle_diff_mv fell by 0.037 mV and 0.032 mV. Slow nodes are most likely still moving after the power-up when the first count starts, and the coarse steps shifted their path (not probed node by node). The power-up and the first count now keep the fine steps, and only the stretches before the later calibrations run coarse.
+With the hold bench's power-up at trtol 30 and long steps, the first held bias at ff rose by 0.034 mV while the second and third moved by 0.003 mV, so recal_diff_mv and cycle_diff_mv fell by 0.037 mV and 0.032 mV. Slow nodes are most likely still moving after the power-up when the first count starts, and the coarse steps shifted their path (not probed node by node). The power-up and the first count then kept the fine steps, and only the stretches before the later calibrations ran coarse. That run took 887 CPU s at ff and timed out under load, so the power-up now runs at trtol 30 with steps of up to 2 ns and all three counts alike at trtol 3. Against the fine steps this took 0.64 of the CPU (hand runs of the clean-clone decks at commit 33d545c, extracted core) and moved the first held bias by 0.2 mV, recal_diff_mv from 0.733 mV to 0.682 mV and cycle_diff_mv from 0.619 mV to 0.556 mV, step error well inside their rows of 5 mV and 2 mV.
 
 
 High-range balun scaled like the tank
@@ -407,5 +407,10 @@ With the tx and tx_hi decks at reltol 1e-3 and the power-up on its long steps, t
 Model and hold benches timed out beside the other configurations
 ----------------------------------------------------------------
 
-In the clean-clone run at commit 5638362 the three long configurations ran at once, with scratch runs beside them, and the load reached about 27 on 8 cores. The low range's model bench passed its 30 minute limit at every corner and the hold bench its 20 minute limit at ff, so model_agree, model_pout, droop, recal and standby_cycle gave no figure. Single runs afterwards took 19 minutes (model, 50.5 CPU minutes) and 16 minutes (hold, 887 CPU s) on a lighter load. The limits are now 60 minutes for the model benches, 40 for hold and 30 for tx, and no row or step was changed for it. In the clean-clone run at commit 33d545c, with no scratch runs beside it and a load of about 20, the model benches finished within their 60 minutes, but the hold bench at ff still reached its 40 minutes during its third calibration, so droop, recal and standby_cycle again gave no figure.
+In the clean-clone run at commit 5638362 the three long configurations ran at once, with scratch runs beside them, and the load reached about 27 on 8 cores. The low range's model bench passed its 30 minute limit at every corner and the hold bench its 20 minute limit at ff, so model_agree, model_pout, droop, recal and standby_cycle gave no figure. Single runs afterwards took 19 minutes (model, 50.5 CPU minutes) and 16 minutes (hold, 887 CPU s) on a lighter load. The limits are now 60 minutes for the model benches, 40 for hold and 30 for tx, and no row or step was changed for it. In the clean-clone run at commit 33d545c, with no scratch runs beside it and a load of about 20, the model benches finished within their 60 minutes, but the hold bench at ff still reached its 40 minutes during its third calibration, so droop, recal and standby_cycle again gave no figure. Each configuration had taken every core, and each model run three ngspice processes beside it. make test now runs crossings alone and then high_range beside regcpa on half the cores each, a model run holds two ngspice processes, and the hold deck and the model's core points step more cheaply (Hold bench's first calibration on coarse power-up steps above, and Real-number model, Model bench).
 
+
+CI printed no CPU time
+----------------------
+
+``.ci/run`` piped bash's ``times`` into awk, so ``times`` ran in the pipe's subshell, which had waited for no process, and the clean-clone run at commit 57851af printed 0.0 CPU minutes. ``times`` now writes to a file from the script's own shell, and awk reads the file.

@@ -111,7 +111,7 @@ The ``model`` bench of signoff/regcpa.toml (python/regcpa/model_bench.py) runs a
 
 A run holds at most two ngspice processes, and signoff counts it as one core. The whole circuit's deck starts first, the ring, converter and integrator decks follow one another, and the core points take whichever of the two is free. Every core point runs at reltol 1e-3. The carrier's ring-up runs at the steps that the truncation error allows, and the last 25 ns before the window and the window itself at steps of up to 25 ps, where the step limit and not the truncation error sets the step: 50 ps steps throughout moved the low range's output by 0.05 dB, 100 ps by 0.35 dB, and trtol 30 through a ring-up that ended 15 ns before the window by 0.018 dB. Side by side with points at 25 ps throughout (scratch runs at tt, 1.2 V, 27 C of the decks and extracted netlist of the clean-clone run at commit 33d545c), the low range, whose points ran at the header's reltol of 1e-4 before, moved by +0.002 dB at 0.15 V of bias and -0.001 dB at 0.4 V in 0.56 and 0.51 of the CPU time, and the high range by at most 0.001 dB in 0.71 and 0.81. pa_core_hi's 144 extracted fingers take most of a point's time, idle in the low range or driving in the high range.
 
-It writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so its cores are those of the block decks) and its post step need nothing from the block decks, so they run beside them from the start. On the schematics at the sizes of commit 566d8ac a run took 36 to 50 CPU minutes in the low range and 39 to 40 in the high range, and 12 to 19 minutes of wall time on a shared machine. In the high range at tt the core points took 1,438 s of ngspice time in all, the tx_hi deck 728 s, the ring 108 s, the converter 21 s and the integrator 126 s. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
+It writes the parameter file, with the range's own output parameters (out_* or out_hi_*), and runs one calibration of the model at the corner's vddpa and temperature with ``+range`` set. The whole circuit's deck (benches/tx.sp in the low range and benches/tx_hi.sp in the high range, over spice/regcpa.spice's levels with every cell from the netlist, so its cores are those of the block decks) and its post step need nothing from the block decks, so they run beside them from the start. At tt on the extracted cores (``signoff sim`` of the decks of commit 37fbf41, the other blocks on their schematics, the low range still on three processes) a run took 26.5 CPU minutes in the low range and 30.5 in the high range, against 39.1 and 43.7 in the clean-clone run at commit 33d545c. In the high range the core points took 1,319 s of ngspice time in all, the tx_hi deck 263 s, the ring 119 s, the converter 20 s and the integrator 119 s. The model's figures moved by at most 0.003 dB: model_agree read 0.033 dB and 0.130 dB, and model_pout -12.22 dBm. It prints the model's figures, the transistors' (tx_pout_dbm, tx_vhold_v, tx_drain_eff_pct), pout_error_db (the magnitude of model minus transistors), vhold_error_mv, the wall time of each run and cpu_min, and exits non-zero when a run, a fit or a parse fails.
 
 Agreement
 ---------

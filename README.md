@@ -64,20 +64,21 @@ The crossings of the ranges (`signoff run signoff/crossings.toml` in the same cl
 
 ### Both ranges on the present design
 
-The table above is the low range before the high range was added. The figures below come from a clean-clone run of `.ci/run` at commit 5638362 (extracted cores, the calibration blocks on their schematics), which ran every corner point and sample of the tx and tx_hi benches but was stopped before its model benches and faults had finished. Its tx decks then ran at reltol 1e-3 with long power-up steps, which held the ring still at ss, 85 C and at ff, 1.08 V, 85 C, so those two points gave no figure there. They are taken from single runs of the present decks (`signoff sim`, commit 37e1e74), which hold the power-up to steps of up to 400 ps.
+The table above is the low range before the high range was added. The figures below come from a clean-clone run of `.ci/run` at commit 57851af (extracted cores, the calibration blocks on their schematics, 60 minutes on 8 cores), which ran every configuration whole. It ends SIGNOFF PASS for regcpa, both cores and the crossings, with every planted fault caught, and SIGNOFF OPEN for the high range, whose one open row is the idle pair's stress.
 
 | Figure | Limit | Low range (-12 dBm) | High range (-2 dBm) |
 |---|---|---|---|
-| output power at tt, 27 C | target within 1.5 dB | -12.26 dBm | -1.63 dBm |
-| output power, lowest and highest over corners, both temperature ends and 10 samples | spread at most 3 dB | -12.97 dBm (ss, 85 C) to -11.71 dBm (ff, 27 C), 1.26 dB | -2.64 dBm (ss, 85 C) to -1.49 dBm (sample 5), 1.15 dB |
-| drain efficiency at tt, and worst | 25 % at tt, 18 % everywhere | 34.1 %, 32.7 % (ff, 85 C) | 42.9 %, 34.2 % (ff, 85 C) |
-| second and third harmonics, worst | at most -25 dBc | -36.5 dBc (ss, -20 C), -44.9 dBc (ff, 85 C) | -33.0 dBc, -40.0 dBc (ff, 85 C) |
+| output power at tt, 27 C | target within 1.5 dB | -12.25 dBm | -1.63 dBm |
+| output power, lowest and highest over corners, both temperature ends and 10 samples | spread at most 3 dB | -12.97 dBm (ss, 85 C) to -11.71 dBm (ff, 27 C), 1.26 dB | -2.64 dBm (ss, 85 C) to -1.50 dBm (sample 3), 1.14 dB |
+| drain efficiency at tt, and worst | 25 % at tt, 18 % everywhere | 34.1 %, 32.7 % (tt, 85 C) | 43.1 %, 34.2 % (ff, 85 C) |
+| second and third harmonics, worst | at most -25 dBc | -36.5 dBc (ss, -20 C), -45.0 dBc (ff, 85 C) | -32.8 dBc, -40.0 dBc (ff, 85 C) |
 | supply power at tt | under 1.2 mW (low), 3 mW (high) | 0.27 mW | 2.52 mW |
 | peak device voltage (Vgs, Vgd, Vds), active pair | at most 1.65 V | 1.41 V (ff, 85 C) | 1.41 V (ff, 85 C) |
 | peak device voltage (Vgs, Vgd, Vds), idle pair | at most 1.65 V | 1.37 V (ff, 85 C) | 1.673 V (ff, 85 C), open |
 | charge pulses | exactly 16 | 16 at every point | 16 and 16 at every point |
+| real-number model against transistors, worst of tt, ss and ff | within 0.5 dB | 0.044 dB (ss) | 0.139 dB (ff) |
 
-The crossings give -13.46 dBm (ff, 1.32 V, 85 C, wcs passives), -11.21 dBm (ss, 1.08 V, -20 C, bcs), -12.87 dBm (ss, 1.32 V, -20 C, wcs) and -12.17 dBm (ff, 1.08 V, 85 C, bcs) in the low range, and -2.26 dBm and -2.40 dBm at the two supply crossings in the high range. The ff, wcs crossing keeps only 0.04 dB against its -13.5 dBm row, because the idle high-range balun takes about 7 % of the low range's output. The real-number model agrees with the whole-circuit decks within 0.02 dB in the low range and 0.11 dB in the high range, and spreads the calibrated output over 1.24 dB and 1.31 dB over the whole supply and temperature range (`make sweep` on the schematics, commits 817c7af and 836ff9f).
+The crossings give -13.48 dBm (ff, 1.32 V, 85 C, wcs passives), -11.21 dBm (ss, 1.08 V, -20 C, bcs), -12.87 dBm (ss, 1.32 V, -20 C, wcs) and -12.17 dBm (ff, 1.08 V, 85 C, bcs) in the low range, and -2.30 dBm and -2.40 dBm at the two supply crossings in the high range. The ff, wcs crossing keeps only 0.02 dB against its -13.5 dBm row, because the idle high-range balun takes about 7 % of the low range's output. Over supply and temperature the real-number model spreads the calibrated output over 1.24 dB and 1.31 dB over the whole supply and temperature range (`make sweep` on the schematics, commits 817c7af and 836ff9f).
 
 Two open items are listed in signoff/pending with their reasons: the cal map's first-order error on the schematic, which the slow corners' aim for the extracted core takes past 1.0 dB at two points, and the idle low range's stress while the high range transmits at ff, 1.673 V against 1.65 V. doc/datasheet.rst has the figures at every corner, doc/high_range.rst the high range's design, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
 
@@ -88,7 +89,7 @@ On a fresh machine of the chip kind (ngspice 45, xschem, Icarus Verilog 13 with 
     scripts/setup.sh && make tx       # the whole circuit at tt and 27 C: calibration, then the carrier
     scripts/setup.sh && make test     # unit tests, then signoff on every configuration
 
-`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations first and then the crossings and the high range beside the main one. It has not run whole on the present design, and its model benches alone take 39 to 50 CPU minutes a run (`signoff sim` at commit 19ddb8b), so it takes well over an hour on 8 cores. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (about 95 minutes and 255 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
+`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations and the crossings first, on every core, and then the high range beside the main one on half the cores each. In the clean-clone run at commit 57851af it took 60 minutes on 8 cores, and a model bench run took 24 to 30 CPU minutes. That is well over the 120 minutes that CI allows on a machine of 2 cores. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (about 95 minutes and 255 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
 
 The project is signed off by `signoff` alone, which runs the benches at every corner, holds each figure to the specification, checks the layouts of pa_core and pa_core_hi (DRC, LVS, extraction), and plants the faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff/regcpa.toml holds the locked rows, signoff/pa_core.toml and signoff/pa_core_hi.toml the drawn cores, and signoff/crossings.toml the project's own rows at the crossings of the supply, temperature and passive ranges.
 
