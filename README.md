@@ -89,7 +89,7 @@ On a fresh machine of the chip kind (ngspice 45, xschem, Icarus Verilog 13 with 
     scripts/setup.sh && make tx       # the whole circuit at tt and 27 C: calibration, then the carrier
     scripts/setup.sh && make test     # unit tests, then signoff on every configuration
 
-`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations and the crossings first, on every core, and then the high range beside the main one on half the cores each. In the clean-clone run at commit 57851af it took 60 minutes on 8 cores, and a model bench run took 24 to 30 CPU minutes. That is well over the 120 minutes that CI allows on a machine of 2 cores. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (about 95 minutes and 255 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
+`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations and the crossings first, on every core, and then the high range beside the main one on half the cores each. In the clean-clone run at commit 57851af it took 60 minutes on 8 cores. Its seven model bench runs took 24 to 30 CPU minutes each and 186 in all, so on a machine of 2 cores it would run well over the 120 minutes that CI allows. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (about 95 minutes and 255 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
 
 The project is signed off by `signoff` alone, which runs the benches at every corner, holds each figure to the specification, checks the layouts of pa_core and pa_core_hi (DRC, LVS, extraction), and plants the faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff/regcpa.toml holds the locked rows, signoff/pa_core.toml and signoff/pa_core_hi.toml the drawn cores, and signoff/crossings.toml the project's own rows at the crossings of the supply, temperature and passive ranges.
 
