@@ -80,7 +80,7 @@ The table above is the low range before the high range was added. The figures be
 
 The crossings give -13.48 dBm (ff, 1.32 V, 85 C, wcs passives), -11.21 dBm (ss, 1.08 V, -20 C, bcs), -12.87 dBm (ss, 1.32 V, -20 C, wcs) and -12.17 dBm (ff, 1.08 V, 85 C, bcs) in the low range, and -2.30 dBm and -2.40 dBm at the two supply crossings in the high range. The ff, wcs crossing keeps only 0.02 dB against its -13.5 dBm row, because the idle high-range balun takes about 7 % of the low range's output. Over supply and temperature the real-number model spreads the calibrated output over 1.24 dB and 1.31 dB over the whole supply and temperature range (`make sweep` on the schematics, commits 817c7af and 836ff9f).
 
-Two open items are listed in signoff/pending with their reasons: the cal map's first-order error on the schematic, which the slow corners' aim for the extracted core takes past 1.0 dB at two points, and the idle low range's stress while the high range transmits at ff, 1.673 V against 1.65 V. doc/datasheet.rst has the figures at every corner, doc/high_range.rst the high range's design, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
+Three open items are listed in signoff/pending with their reasons: the cal map's first-order error on the schematic, which the slow corners' aim for the extracted core takes past 1.0 dB at two points, the idle low range's stress while the high range transmits at ff, 1.673 V against 1.65 V, and the cost of CI. doc/datasheet.rst has the figures at every corner, doc/high_range.rst the high range's design, doc/calibration.rst the calibration law with its maps, doc/model.rst the model, and doc/logic.rst the sequencer and its flow.
 
 ## Set-up and use
 
@@ -89,7 +89,7 @@ On a fresh machine of the chip kind (ngspice 45, xschem, Icarus Verilog 13 with 
     scripts/setup.sh && make tx       # the whole circuit at tt and 27 C: calibration, then the carrier
     scripts/setup.sh && make test     # unit tests, then signoff on every configuration
 
-`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations and the crossings first, on every core, and then the high range beside the main one on half the cores each. In the clean-clone run at commit 57851af it took 60 minutes on 8 cores. Its seven model bench runs took 24 to 30 CPU minutes each and 186 in all, so on a machine of 2 cores it would run well over the 120 minutes that CI allows. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (about 95 minutes and 255 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
+`scripts/setup.sh` installs the Python package (numpy, pytest) and the few Debian packages the build uses, and checks for the tools above, Yosys, OpenROAD and the flow scripts under $FLOW_HOME (default /opt/orfs/flow). `make test` runs the two cores' configurations and the crossings first, on every core, and then the high range beside the main one on half the cores each. In the clean-clone run at commit 93dc02e it took 58.5 minutes and 382 CPU minutes on 8 cores, of which the seven model bench runs took 23 to 30 CPU minutes each. That is over the 200 CPU minutes and the 120 minutes on 2 cores that CI allows, and stands in signoff/pending. `make sweep` runs the model bench at tt, ss and ff in both ranges, one run at a time, and sweeps the model over supply and temperature in both ranges into doc/sweep/ (about 95 minutes and 255 CPU minutes; the plots need matplotlib: `python3 -m pip install -e ".[plot]"`). `make logic` and `make flow` run the sequencer's testbench and its stock OpenROAD flow alone. `make layout` draws pa_core and pa_core_hi from layout/pa_core.tcl and layout/pa_core_hi.tcl, which size the drawing that both share in layout/core.tcl, and `make layout-png` renews their pictures in doc/layout/. `make map` records the sensitivity map, the needed-bias map, the ring's charge time and the whole calibration's held bias in doc/map/ (about two CPU hours; the plot needs matplotlib: `python3 -m pip install -e ".[plot]"`). `make datasheet RUN="..."` turns the last signoff run into the corner tables of doc/corners.rst.
 
 The project is signed off by `signoff` alone, which runs the benches at every corner, holds each figure to the specification, checks the layouts of pa_core and pa_core_hi (DRC, LVS, extraction), and plants the faults listed in the configurations. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. signoff/regcpa.toml holds the locked rows, signoff/pa_core.toml and signoff/pa_core_hi.toml the drawn cores, and signoff/crossings.toml the project's own rows at the crossings of the supply, temperature and passive ranges.
 
