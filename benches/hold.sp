@@ -31,8 +31,8 @@ cdone cal_done 0 100f
 
 * the three counts run alike, at trtol 3 and steps of up to 2 ns, because the rows compare their held biases; the
 * power-up, the droop, standby and the wake run at trtol 30, the power-up at steps of up to 2 ns as well
-* against trtol 1 in the power-up and the counts, the run at ff took 0.64 of the CPU and moved the first held bias by
-* 0.2 mV, recal_diff_mv by 0.05 mV, cycle_diff_mv by 0.06 mV and droop_mv by 0.001 mV
+* this moved recal_diff_mv and cycle_diff_mv by about 0.05 mV against trtol 1 in 0.64 of the CPU (Design failures,
+* Hold bench's first calibration on coarse power-up steps, gives the run)
 * no tmax is given, so each resume limits the step to tstep, or to tstop/50 while nostepsizelimit is set
 * a resume after the end would start the run again, so each one checks the last time point first
 

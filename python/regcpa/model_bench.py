@@ -222,11 +222,8 @@ xcwire_idle_tapn idle_tapn 0 cparasitic c={wire}
 """
 
 # every point runs at reltol 1e-3; the carrier's ring-up runs at the steps that the truncation error allows, and
-# the last 25 ns before the window and the window itself at steps of up to 25 ps
-# side by side with the points at 25 ps throughout (extracted cores, tt, 1.2 V, 27 C), the low range, once at reltol
-# 1e-4, moved by +0.002 dB at 0.15 V and -0.001 dB at 0.4 V in 0.56 and 0.51 of the CPU, and the high range by at
-# most 0.001 dB in 0.71 and 0.81
-# 50 ps steps throughout moved the low range by 0.05 dB and 100 ps by 0.35 dB; trtol 30 in a ring-up to 15 ns before the window moved it 0.018 dB
+# the last 25 ns before the window and the window itself at steps of up to 25 ps, since 50 ps there moved the output
+# by 0.05 dB (Real-number model, Model bench, gives the runs and their figures)
 # a resume after the end would start the run again, so the one resume checks the last time point first
 CORE_POINT = """alterparam supply={vddpa}
 alterparam bias={bias}
